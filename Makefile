@@ -1,0 +1,53 @@
+# dahgm: build every block and sign it off
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+# netlist path: hdl21 (the generators in hdl/) or jinja2 (templates/); never switched by CI
+NETLIST_PATH = hdl21
+
+PYTHON = .venv/bin/python
+HDL_PYTHON = .venv-hdl21/bin/python
+BLOCKS = flash_comparator
+
+.PHONY: all venvs netlists layouts signoff test clean
+
+all: signoff
+
+venvs: .venv/ready .venv-hdl21/ready
+
+.venv/ready: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
+	touch $@
+
+.venv-hdl21/ready: requirements-hdl21.txt
+	python3 -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
+	touch $@
+
+netlists: $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
+
+build/%.spice: venvs
+	@echo "netlist path: $(NETLIST_PATH)"
+ifeq ($(NETLIST_PATH),hdl21)
+	$(HDL_PYTHON) hdl/$(notdir $*).py $@
+else
+	$(error NETLIST_PATH=$(NETLIST_PATH): only the hdl21 path has generators; templates/ holds none yet)
+endif
+	$(PYTHON) -m dahgm.cli check-netlist $@
+
+layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+
+build/gds/%.gds: layout/%.py layout/common.py designs/%.toml
+	$(PYTHON_EXE) layout/$*.py
+
+signoff: netlists layouts
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit $$?; done
+
+test: venvs
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

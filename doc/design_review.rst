@@ -1,0 +1,190 @@
+Design review
+=============
+
+The plan of the front end was reviewed before any design work, and the
+review's cases are kept here with what covers each of them. A second set of
+cases, read from the plan and the specification, was taken with the first
+layout of the flash comparator (cases C1 to C3), and the first schematic runs
+of the comparator added cases of their own (S1 to S4). Each row says whether
+a test or run covers the case now, or which later part brings its test.
+
+Severity is *serious* for a case that fails a row of the specification or
+stops a flow, and *minor* otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The gm/ID grid stopped at VSB = 0.6 V, but the latch NMOS conducts
+       with its source near 0.72 to 0.85 V and the sampling switch's source
+       reaches 0.78 V. A switch at VDS near zero has no gm/ID.
+     - serious
+     - VSB up to 1.2 V, lengths up to 3 um, a 0.3 um sweep width, gm/ID
+       lookups only at VDS of 50 mV or more, and a VGS-keyed on-conductance
+       lookup for switches.
+     - Comes with the gm/ID tables: a latch NMOS at VSB = 0.75 V and a
+       switch at VGS = 1.2 V, VSB = 0.78 V against direct operating points.
+   * - R2
+     - The sampling switch's stress row measured any two terminals, and the
+       bootstrapped gate sits about 1.83 V above the bulk, so it failed
+       whatever the sizing.
+     - serious
+     - The row measures abs(VGS), abs(VGD) and abs(VDS) over the supply; the
+       largest junction reverse bias goes into the datasheet.
+     - Comes with the sampling switch: the stress measurement on a deck with
+       known voltages, one device driven past 1.1 times the supply.
+   * - R3
+     - The noise model counted two of the four input devices and assumed a
+       hard tail, where the input devices integrate at gm/ID near 5 and
+       0.6 mV costs over 300 fJ.
+     - serious
+     - Four-device model 16 k T gamma / ((gm/ID) Q_int), noise and energy
+       sized together, input devices at gm/ID of 15 or more through a
+       starved tail, and dahgm size fails when both cannot be met.
+     - Comes with the sizing tool: the model against a hand calculation,
+       and the noise and energy predictions against sign-off.
+   * - R4
+     - Trim devices sharing the input gates lost one direction at tap 31,
+       and a 20 mV range left the residual row failing for most seed sets.
+     - serious
+     - Trim gates driven by the code, a range of at least 3.2 times the raw
+       offset sigma, six magnitude bits and a nearest-code search. Case C2
+       extends the range rule to both taps, and case S2 shows that the
+       drawn trim cannot give a fine enough step.
+     - Comes with the trim and offset benches.
+   * - R5
+     - The report looked for per-corner figures in report.json, which keeps
+       only the worst value of each row.
+     - serious
+     - Read spec/values.csv by row and point, predict mismatch rows at tt as
+       the pair of mean - 3 sigma and mean + 3 sigma, and fail on a
+       prediction with no signed-off point.
+     - Comes with dahgm report: tests on committed values.csv cases.
+   * - R6
+     - The decision-time model left out the clock buffer, the charge sharing
+       at the isolation devices and the output buffer, and missed by about
+       100 %.
+     - serious
+     - The model follows the drawn phases, and the energy model adds the
+       crowbar charge of slow edges.
+     - Comes with the sizing tool; the decision bench that the predictions
+       are compared with runs in CI now.
+   * - R7
+     - About 11,000 decisions at 0.5 s each would take the CI run past its
+       60 minutes.
+     - serious
+     - At most 15 decisions per mismatch run and the cost per decision
+       measured on the first extracted netlist. Case C3 removes the
+       fall-back to fewer decisions.
+     - The cost per decision is measured and recorded in the datasheet.
+   * - R8
+     - Halving the vin or vrn device is trimmed out at tap 0 and does not act
+       at tap 31, so the fault would go uncaught.
+     - serious
+     - The halved_input_device fault halves the vip device.
+     - Comes with the offset bench and its fault.
+   * - m1
+     - The noise fit's error was 5.1 % at 1,000 decisions.
+     - minor
+     - At least 1,500 decisions at about 1.5 sigma, and a design predicted
+       at 540 uV or less.
+     - Comes with the noise bench: the fit on synthetic decisions of known
+       sigma.
+   * - m2
+     - A fall-back from Hdl21 to Jinja2 could happen silently.
+     - minor
+     - The netlist path is the Makefile setting NETLIST_PATH, printed by
+       every netlist build, and CI fails when that path fails.
+     - The netlist step of the CI log prints the path.
+   * - m3
+     - The trim LSB was narrower than the kit allows at the input's length.
+     - minor
+     - Long LSB devices and table lengths up to 3 um. Case S2 shows that
+       a long device on the summing node acts mostly as a capacitor.
+     - Comes with the trim bench.
+   * - C1
+     - A .noise analysis uses the DC point, where the comparator is not
+       integrating. At ss, 125 C and tap 31 the vip device of the first cut
+       carries 0.04 nA with the clock low and 0.29 nA with it high, against
+       8.2 uA averaged from 0.3 ns to 1.1 ns after the clock edge, so sources sized
+       at the DC point would be far too small.
+     - serious
+     - The noise bench sizes every trnoise source from a .noise run with the
+       internal nodes held at voltages taken from a transient in
+       mid-integration, at each corner and tap.
+     - Not built yet: the rule stands in the noise bench's pending row.
+       The operating points above came from single ngspice runs of the
+       schematic.
+   * - C2
+     - A range of 3.2 sigma at tap 31 can leave tap 0 short, where the plan
+       expects half the step but 7.6 mV of raw sigma.
+     - serious
+     - The range is required at each tap: at least 3.2 times the raw offset
+       sigma at tap 0 and at tap 31 (about 24 mV and 35 mV with 4 um by
+       0.26 um input devices).
+     - Comes with the trim bench, which measures both taps at every corner.
+       For the drawn trim, the step at tap 0 is not half the step at tap 31
+       (case S2), so the range at tap 0 must be measured, not scaled.
+   * - C3
+     - The plan allowed fewer noise decisions when simulation is slow, which
+       doubles the noise fit's error and can pass a failing comparator.
+     - serious
+     - The noise bench never takes fewer than 1,500 decisions per run. Time
+       is recovered by a faster noise clock with a full reset, or by a
+       netlist reduction shown to be equivalent.
+     - Not built yet: the rule stands in the noise bench's pending row, and
+       the cost per decision is in the datasheet.
+   * - S1
+     - With the input-pair drains left near 0 V by the previous evaluation,
+       the isolation devices share the latch's charge with them. In the
+       first schematic runs the latch nodes fell from 1.2 V to 0.78 V within
+       50 ps and the latch decided on capacitance mismatch, wrongly at 1 mV.
+     - serious
+     - A MOS capacitor on each latch source node (source_cap) holds enough
+       charge that the summing nodes settle near 0.45 V and the input
+       devices integrate in saturation.
+     - The decision bench, which needs a correct decision at 1 mV of either
+       sign, at every corner and tap.
+   * - S2
+     - The summing nodes start each evaluation near 0 V, so the threshold
+       moves by about 7 mV (tap 0) to 10 mV (tap 31) per fF on a summing node.
+       A code-driven trim device with its gate at VDD carries microamps and
+       adds its channel capacitance. In the drawn trim, code 1 moves the
+       threshold by 25 mV at tap 0 and 28 mV at tap 31, against the 0.4 to
+       0.8 mV step that the residual row needs, and the transfer is not
+       monotonic at tap 31 (codes 1 and 2 give -27.8 mV and -21.6 mV).
+       Devices on a summing node act mostly through their channel charge:
+       an added 0.15 um by 1.5 um device with its gate on vip moves the
+       threshold by 9.4 mV at tap 0, a 0.15 um by 0.26 um one by 5.0 mV,
+       and the long one with its gate at vss by 1.1 mV.
+     - serious
+     - None yet. The drawn trim follows the plan and gives a range far above
+       the limit but no usable step. The trim must be redrawn with the trim
+       and offset benches.
+     - Schematic bisections of the threshold at tt, taps 0 and 31, run
+       outside the repository; the trim bench will repeat them. The offset
+       row stands in signoff/pending with this reason.
+   * - S3
+     - The first cut integrates little charge before the latch regenerates.
+       One fF on a latch node moves the threshold by 13 mV at tap 0 and
+       61 mV at tap 31, which implies about 2 fC of integrated charge per
+       side against the 10 to 14 fC that 540 uV needs at gm/ID of 15.
+     - serious
+     - None yet. The sizing tool must raise the integrated charge, within
+       the energy limit.
+     - Comes with the noise bench and the sizing tool.
+   * - S4
+     - The starved tail gives the input devices a gm/ID of 17 to 21 at tap 0,
+       but at tap 31 the conducting devices carry the whole tail current and
+       reach only 7 to 9, averaged from 0.3 ns to 1.1 ns after the clock
+       edge at the three corners.
+     - serious
+     - None yet. A weaker tail or wider input devices, within the
+       decision-time limit, are for the sizing tool.
+     - Comes with the sizing tool, which sizes noise at ss, 125 C and tap 31.

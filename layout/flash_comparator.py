@@ -1,0 +1,705 @@
+"""Flash comparator layout"""
+
+import os
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+from common import snap  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "flash_comparator.toml"
+GDS = ROOT / "build" / "gds" / "flash_comparator.gds"
+
+WIRE = 0.20
+TRACK = 0.45
+BAND = 0.50
+# A gate via stack carries a 0.39 um Metal2 pad; tracks keep this far from its centre.
+CLEAR = 0.51
+STUB = 0.20
+# a 0.16 um strip meets the 0.09 um2 Metal1 minimum area at this length
+STRIP = 0.60
+PAD = 0.30
+BUS = 0.22
+VSS_BUS = 0.30
+XA_GAP = 0.30
+ROW_SPACE = 0.18
+CORE_GAP = 0.22
+NWELL_SPACE = 0.25
+PIN = 0.40
+
+DEVICES = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail", "input",
+           "isolation", "latch_n", "latch_p", "reset_out", "reset_source", "source_cap",
+           "output_n", "output_p", "sign_n", "sign_p", "trim_switch"]
+
+# orient the outer via pads where a horizontal wire meets a vertical one
+H1_V2 = {"Metal1": "x", "Metal2": "y"}
+V1_H2 = {"Metal1": "y", "Metal2": "x"}
+H2_V3 = {"Metal2": "x", "Metal3": "y"}
+V2_H3 = {"Metal2": "y", "Metal3": "x"}
+H1_V3 = {"Metal1": "x", "Metal3": "y"}
+H1_H3 = {"Metal1": "x", "Metal3": "x"}
+
+
+@dataclass
+class Size:
+    kind: str
+    w: float
+    l: float
+    ng: int
+    units: int
+
+
+@dataclass
+class Outline:
+    width: float
+    height: float
+    source: float
+    drain: float
+    gate_low: float
+    gate_high: float
+    below: float
+    above: float
+    box_below: float
+
+
+def load_design(path):
+    with open(path, "rb") as stream:
+        design = tomllib.load(stream)
+    bits = design.get("trim", {}).get("magnitude_bits")
+    if not isinstance(bits, int) or bits < 1:
+        raise SystemExit(f"{path}: trim.magnitude_bits must be a whole number")
+
+    # read every device the schematic uses
+    sizes = {}
+    for name in DEVICES + [f"trim{k}" for k in range(bits)]:
+        entry = design.get("device", {}).get(name)
+        if entry is None:
+            raise SystemExit(f"{path}: no [device.{name}]")
+        sizes[name] = Size(kind=entry["kind"], w=float(entry["w"]), l=float(entry["l"]),
+                           ng=int(entry.get("fingers", 1)), units=int(entry.get("units", 1)))
+
+    # refuse what this floorplan cannot draw
+    for name, size in sizes.items():
+        if size.ng != 1:
+            raise SystemExit(f"{path}: device.{name} has {size.ng} fingers; this layout draws one finger")
+        if name != "input" and size.units != 1:
+            raise SystemExit(f"{path}: device.{name} has {size.units} units; only the inputs may have units")
+    if sizes["input"].units < 2 or sizes["input"].units % 2:
+        raise SystemExit(f"{path}: device.input needs an even number of units for the quads")
+    return sizes, bits
+
+
+def snap_up(value):
+    return snap(value + common.GRID / 2 - 1e-9)
+
+
+class Block:
+    def __init__(self, sizes, bits):
+        self.sizes = sizes
+        self.bits = bits
+        self.layout, self.top = common.new_layout("flash_comparator")
+        self.outlines = {}
+
+    def outline(self, name):
+        if name not in self.outlines:
+            size = self.sizes[name]
+            cell = common.device_cell(self.layout, size.kind, size.w, size.l, size.ng)
+            active, _, strips, metal = common.device_geometry(cell)
+            gate = next(box for box in metal if box.bottom >= active.top)
+            poly = common.to_um(common.shapes_region(cell, "GatPoly").bbox())
+            self.outlines[name] = Outline(
+                width=active.width(), height=active.height(),
+                source=strips[0].center().x - active.left, drain=strips[-1].center().x - active.left,
+                gate_low=gate.bottom - active.top, gate_high=gate.top - active.top,
+                below=active.bottom - poly.bottom, above=max(poly.top, gate.top) - active.top,
+                box_below=active.bottom - cell.dbbox().bottom)
+        return self.outlines[name]
+
+    def place(self, name, x, y, flip=False, mirror=False):
+        size = self.sizes[name]
+        return common.place_device(self.top, size.kind, size.w, size.l, x, y, size.ng, mirror, flip)
+
+    def pair(self, name, x, y, flip=False, mirror=False):
+        # place side 1 at x and its mirror image for side 2
+        width = self.outline(name).width
+        left = self.place(name, x, y, flip, mirror)
+        right = self.place(name, -(snap(x) + width), y, not flip, mirror)
+        return left, right
+
+    def rect(self, layer, x1, y1, x2, y2, s=1):
+        x1, x2 = sorted((s * x1, s * x2))
+        return common.rect(self.top, layer, db.DBox(x1, min(y1, y2), x2, max(y1, y2)))
+
+    def hwire(self, layer, x1, x2, y, s=1, width=WIRE):
+        half = width / 2
+        return self.rect(layer, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half, s)
+
+    def vwire(self, layer, x, y1, y2, s=1, width=WIRE):
+        half = width / 2
+        return self.rect(layer, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half, s)
+
+    def via(self, x, y, bottom, top, axis=None, s=1):
+        return common.via_stack(self.top, s * x, y, bottom, top, axis)
+
+
+def quad_pattern(units, names):
+    a, b = names
+    return [a if i % 4 in (0, 3) else b for i in range(units)]
+
+
+def build_quads(block):
+    size = block.sizes["input"]
+    shape = block.outline("input")
+    pitch = snap_up(shape.width + common.ACTIV_SPACE + 0.05)
+    span = (size.units + 1) * pitch + shape.width
+    x = snap(-span / 2)
+
+    # Keep the two drain tracks of a row clear of the gate via stacks; in a
+    # short unit the far track leaves the active, so the bus moves away.
+    gate = shape.height + (shape.gate_low + shape.gate_high) / 2
+    near = snap(min(shape.height / 2 + TRACK / 2, gate - CLEAR))
+    far = near - TRACK
+    gap = snap_up(max(ROW_SPACE, 0.105 + ROW_SPACE - far, TRACK - BUS / 2 - far))
+
+    # stack the signal quad under the reference quad with one cs bus between
+    signal = common.common_centroid_quad(block.top, "nmos", size.w, size.l, pitch, x, 0.0, names=("ip", "in"),
+                                         pattern=quad_pattern(size.units, ("ip", "in")))
+    middle = max(2 * gap + BUS, 2 * shape.below + ROW_SPACE)
+    y = snap_up(signal[1].order[0].active.top + middle)
+    reference = common.common_centroid_quad(block.top, "nmos", size.w, size.l, pitch, x, y, names=("rn", "rp"),
+                                            pattern=quad_pattern(size.units, ("rn", "rp")))
+    rows = signal + reference
+    print(f"quads: 2 x {2 * size.units} units of {size.w}/{size.l} um at pitch {pitch}, {span:.2f} um wide")
+
+    # draw the cs buses below, between and above the quads
+    def bus(bottom):
+        return block.rect("Metal1", x, bottom, x + span, bottom + BUS)
+
+    low = bus(rows[0].order[0].active.bottom - gap - BUS)
+    mid = bus(snap((rows[1].order[0].active.top + rows[2].order[0].active.bottom - BUS) / 2))
+    high = bus(rows[3].order[0].active.top + gap)
+    buses = [low, mid, high]
+
+    # extend every unit source to its bus
+    for row, target in zip(rows, [low, mid, mid, high]):
+        for units in row.units.values():
+            for unit in units:
+                source = unit.sources[0]
+                if target.top <= source.bottom:
+                    block.rect("Metal1", source.left, target.top, source.right, source.bottom)
+                else:
+                    block.rect("Metal1", source.left, source.top, source.right, target.bottom)
+
+    # assign side columns from the quads outwards: signal input, reference input, s, cs
+    slots = [snap(x - 0.30 - TRACK * i) for i in range(4)]
+    exits = {"ip": slots[0], "in": -slots[0], "rn": slots[1], "rp": -slots[1]}
+    s_column, cs_column = slots[2], slots[3]
+
+    # Collect drains on two Metal2 tracks per row. s1 takes the track nearer the
+    # gate channel in the lower rows and the farther one in the upper rows, so
+    # s1 and s2 see the same neighbours.
+    s_tracks = []
+    for index, row in enumerate(rows):
+        active = row.order[0].active
+        if index % 2 == 0:
+            tracks = [active.bottom + near, active.bottom + far]
+        else:
+            tracks = [active.top - far, active.top - near]
+        first, second = ("ip", "in") if index < 2 else ("rn", "rp")
+        for name, y, s in ((first, tracks[0], 1), (second, tracks[1], -1)):
+            xs = [unit.drains[0].center().x for unit in row.units[name]]
+            for unit in row.units[name]:
+                drain = unit.drains[0]
+                block.rect("Metal1", drain.left, min(drain.bottom, y - 0.105), drain.right, max(drain.top, y + 0.105))
+            for drain_x in xs:
+                block.via(drain_x, y, "Metal1", "Metal2", "x")
+            block.hwire("Metal2", s * s_column, max(xs) if s == 1 else min(xs), y)
+            block.via(s_column, y, "Metal2", "Metal3", H2_V3, s)
+            s_tracks.append(y)
+
+    # route the gates: own track over the bars, Metal2 across the channel
+    channels = {}
+    for lower, upper in ((rows[0], rows[1]), (rows[2], rows[3])):
+        lower_y = lower.order[1].gate.center().y
+        upper_y = upper.order[1].gate.center().y
+        a, b = ("ip", "in") if lower is rows[0] else ("rn", "rp")
+        for row, own_y, other_y, own in ((lower, lower_y, upper_y, a), (upper, upper_y, lower_y, b)):
+            for name, units in row.units.items():
+                for unit in units:
+                    gate_x = unit.gate.center().x
+                    if name == own:
+                        block.via(gate_x, own_y, "Metal1", "Metal3", "x")
+                        continue
+                    gate_x += -0.25 if row is lower else 0.25
+                    block.via(gate_x, own_y, "Metal1", "Metal2", "x")
+                    block.vwire("Metal2", gate_x, own_y, other_y)
+                    block.via(gate_x, other_y, "Metal2", "Metal3", "x")
+
+        # run each input track out of its own side of the quad
+        a_xs = [unit.gate.center().x + (0.25 if row is upper else 0) for row in (lower, upper) for unit in row.units[a]]
+        b_xs = [unit.gate.center().x - (0.25 if row is lower else 0) for row in (lower, upper) for unit in row.units[b]]
+        block.hwire("Metal3", exits[a], max(a_xs), lower_y)
+        block.hwire("Metal3", min(b_xs), exits[b], upper_y)
+        channels[a], channels[b] = lower_y, upper_y
+
+    # leave each bus at both ends for the cs columns
+    for target in buses:
+        y = target.center().y
+        for s in (1, -1):
+            block.via(x + 0.15, y, "Metal1", "Metal2", "x", s)
+            block.hwire("Metal2", cs_column, x + 0.15, y, s)
+            block.via(cs_column, y, "Metal2", "Metal3", H2_V3, s)
+    for s in (1, -1):
+        block.vwire("Metal3", cs_column, low.center().y, high.center().y, s)
+    return {"rows": rows, "buses": buses, "x": x, "span": span, "exits": exits, "channels": channels,
+            "s_column": s_column, "s_low": min(s_tracks)}
+
+
+def plan_core(block):
+    names = ["output_n", "isolation", "latch_n", "sign_n", "clock_in_n", "clock_out_n",
+             "output_p", "reset_source", "latch_p", "reset_out", "sign_p", "clock_in_p", "clock_out_p"]
+    widest = max(block.outline(name).width for name in names)
+
+    # Column 5 (first clock inverter) sits on the axis; columns 0 to 3 are side 1
+    # (output, isolation/reset, latch, output reset) and 7 to 10 mirror them.
+    pitch = max(snap_up(widest + CORE_GAP), 0.92)
+    columns = [snap((i - 5) * pitch) for i in range(11)]
+
+    # centre the tail; its drain column is the cs column of the trim
+    tail = block.outline("tail")
+    tail_x = snap(-tail.width / 2)
+    tail_drain = snap(tail_x + tail.drain)
+    cs_x = max(0.35, tail_drain)
+    return {"pitch": pitch, "columns": columns, "tail_x": tail_x, "tail_drain": tail_drain, "cs_x": cs_x}
+
+
+def column_left(block, name, column):
+    return snap(column - block.outline(name).width / 2)
+
+
+def build_trim(block, quads, plan):
+    cs_x = plan["cs_x"]
+    switch_shape = block.outline("trim_switch")
+    bits = block.bits
+
+    # right-align the current devices so every source sits on the cs column
+    current_left = {}
+    for k in range(bits):
+        shape = block.outline(f"trim{k}")
+        current_left[k] = snap(-cs_x - shape.width + shape.source)
+    switch_left = snap(min(current_left.values()) - XA_GAP - switch_shape.width)
+    s_column = min(snap(switch_left + switch_shape.width - switch_shape.drain - 0.40), quads["s_column"])
+    sign_column = snap(-cs_x - TRACK)
+
+    # stack one row per bit, the switch outside and the current device inside
+    y_join = snap(quads["buses"][-1].center().y + TRACK)
+    y = snap(y_join + TRACK)
+    rows = []
+    for k in range(bits):
+        shape = block.outline(f"trim{k}")
+        if k:
+            y = snap_up(y + max(switch_shape.below, shape.below))
+        switches = block.pair("trim_switch", switch_left, y, flip=True)
+        currents = block.pair(f"trim{k}", current_left[k], y, flip=True)
+        rows.append((switches, currents))
+        y = y + max(switch_shape.height + switch_shape.above, shape.height + shape.above) + ROW_SPACE
+
+    # wire each row on side 1 and mirror it for side 2
+    for (switch, _), (current, _) in rows:
+        if not current.gate.left + common.VIA / 2 <= sign_column <= current.gate.right - common.VIA / 2:
+            raise SystemExit(f"trim: sign column {sign_column} misses the gate of a {current.w}/{current.l} device")
+        for s in (1, -1):
+            # join switch source and current drain (xa, xb)
+            source, drain = switch.sources[0], current.drains[0]
+            bottom, top = max(source.bottom, drain.bottom), min(source.top, drain.top)
+            block.rect("Metal1", source.left, bottom, drain.right, top, s)
+
+            # take the switch drain out to the s column
+            drain = switch.drains[0]
+            block.rect("Metal1", s_column, drain.bottom, drain.right, drain.top, s)
+            block.via(s_column, drain.center().y, "Metal1", "Metal2", H1_V2, s)
+
+            # pad the current source towards the axis for Metal1 area, drop it onto cs
+            source = current.sources[0]
+            block.rect("Metal1", source.left, source.bottom, source.right + PAD, source.top, s)
+            block.via(-cs_x, source.center().y, "Metal1", "Metal2", H1_V2, s)
+
+            # connect the gate to the sign column
+            block.via(sign_column, current.gate.center().y, "Metal1", "Metal2", H1_V2, s)
+
+            # lift the code gate to its Metal3 track
+            block.via(switch.gate.center().x, switch.gate.center().y, "Metal1", "Metal3", H1_H3, s)
+
+    top_row = [device for pair in rows[-1] for device in pair]
+    print(f"trim: {bits} bits per side, rows {rows[0][0][0].active.bottom:.2f} to {rows[-1][0][0].active.top:.2f} um")
+    return {"rows": rows, "s_column": s_column, "sign_column": sign_column, "y_join": y_join,
+            "gate_y": max(device.gate.center().y for device in top_row),
+            "gate_top": max(device.gate.top for device in top_row),
+            "first_gate": min(device.gate.center().y for pair in rows[0] for device in pair)}
+
+
+def riser(block, low, high, low_floor, high_ceiling, s=1):
+    # Join an NMOS strip to a PMOS strip on Metal2, with each via clear of
+    # its device's gate stack; short strips get stretched to reach the via.
+    x = low.center().x
+    y_low = max(low.top - 0.145, low_floor)
+    y_high = min(high.bottom + 0.145, high_ceiling)
+    block.rect("Metal1", low.left, low.bottom, low.right, max(low.top, y_low + 0.145, low.bottom + STRIP), s)
+    block.rect("Metal1", high.left, min(high.bottom, y_high - 0.145, high.top - STRIP), high.right, high.top, s)
+    block.via(x, y_low, "Metal1", "Metal2", "y", s)
+    block.via(x, y_high, "Metal1", "Metal2", "y", s)
+    block.vwire("Metal2", x, y_low, y_high, s)
+    return x
+
+
+def gate_stack(block, device, x, s=1):
+    return block.via(x, device.gate.center().y, "Metal1", "Metal3", H1_V3, s)
+
+
+def stub(block, device, x, track, s=1):
+    # run a Metal1 stub from the gate bar to a Metal2 track
+    y = device.gate.center().y
+    block.rect("Metal1", x - STUB / 2, min(y, track), x + STUB / 2, max(y, track), s)
+    block.via(x, track, "Metal1", "Metal2", V1_H2, s)
+
+
+def build_core(block, trim, plan):
+    columns = plan["columns"]
+    core = {}
+
+    # stack the band levels between the trim and the core
+    core["join"] = snap(trim["gate_y"] + BAND)
+    core["sign"] = snap(core["join"] + BAND)
+    core["sgb"] = snap(core["sign"] + BAND)
+    core["vss"] = snap_up(trim["gate_top"] + ROW_SPACE)
+
+    # place the tail on the axis and a MOS capacitor under each l node
+    tail = block.outline("tail")
+    cap = block.outline("source_cap")
+    iso = block.outline("isolation")
+    y_low = snap_up(max(core["vss"] + VSS_BUS + ROW_SPACE, core["sgb"] + WIRE / 2 + 0.21 + 0.195 - tail.height / 2))
+    core["l_column"] = snap(columns[1] + iso.width / 2 - iso.source)
+    core["tail"] = block.place("tail", plan["tail_x"], y_low)
+    core["caps"] = block.pair("source_cap", snap(core["l_column"] - cap.width / 2), y_low)
+
+    # Put clki between o1 and o2 in the gate channel, so both couple to it alike.
+    low_gate = max(device.gate.center().y for device in (core["tail"], core["caps"][0]))
+    core["o2"] = snap(low_gate + CLEAR)
+    core["clki"] = core["o2"] + TRACK
+    core["o1"] = core["clki"] + TRACK
+
+    # place the upper core row, gate bars down towards the channel
+    names = ["output_n", "isolation", "latch_n", "sign_n", "clock_in_n", "clock_out_n"]
+    drop = max((block.outline(name).gate_low + block.outline(name).gate_high) / 2 for name in names)
+    y_up = snap_up(core["o1"] + CLEAR + drop)
+    core["gate_up"] = y_up - drop
+    core["out_n"] = block.pair("output_n", column_left(block, "output_n", columns[0]), y_up, flip=True, mirror=True)
+    core["iso"] = block.pair("isolation", column_left(block, "isolation", columns[1]), y_up, flip=True, mirror=True)
+    core["latch_n"] = block.pair("latch_n", column_left(block, "latch_n", columns[2]), y_up, mirror=True)
+    core["sign_n"] = block.place("sign_n", column_left(block, "sign_n", columns[4]), y_up, mirror=True)
+    core["clock_in_n"] = block.place("clock_in_n", column_left(block, "clock_in_n", columns[5]), y_up, mirror=True)
+    core["clock_out_n"] = block.place("clock_out_n", column_left(block, "clock_out_n", columns[6]), y_up, mirror=True)
+    core["nmos"] = [core["tail"], *core["caps"], *core["out_n"], *core["iso"], *core["latch_n"],
+                 core["sign_n"], core["clock_in_n"], core["clock_out_n"]]
+    return core
+
+
+def build_pmos(block, plan, core, ring):
+    columns = plan["columns"]
+
+    # place the PMOS row above the guard ring, gate bars up
+    probe = block.outline("latch_p")
+    well_bottom = ring.outer.top + NWELL_SPACE
+    y_p = snap_up(well_bottom + common.NWELL_TIE_ENCLOSURE + common.RING_WIDTH + 0.20 + probe.box_below)
+    core["out_p"] = block.pair("output_p", column_left(block, "output_p", columns[0]), y_p, flip=True)
+    core["reset_l"] = block.pair("reset_source", column_left(block, "reset_source", columns[1]), y_p)
+    core["latch_p"] = block.pair("latch_p", column_left(block, "latch_p", columns[2]), y_p)
+    core["reset_o"] = block.pair("reset_out", column_left(block, "reset_out", columns[3]), y_p, flip=True)
+    core["sign_p"] = block.place("sign_p", column_left(block, "sign_p", columns[4]), y_p)
+    core["clock_in_p"] = block.place("clock_in_p", column_left(block, "clock_in_p", columns[5]), y_p)
+    core["clock_out_p"] = block.place("clock_out_p", column_left(block, "clock_out_p", columns[6]), y_p)
+    pmos = [*core["out_p"], *core["reset_l"], *core["latch_p"], *core["reset_o"],
+            core["sign_p"], core["clock_in_p"], core["clock_out_p"]]
+    core["pmos"] = pmos
+
+    # fill pSD across the row
+    implant = db.DBox()
+    for device in pmos:
+        implant += device.instance.dcplx_trans * common.to_um(common.shapes_region(device.instance.cell, "pSD").bbox())
+    common.rect(block.top, "pSD", implant)
+
+    # Stack o1 and o2 in the reverse order of the NMOS channel, so each sits once
+    # next to a device row.
+    high_gate = max(device.gate.center().y for device in pmos)
+    core["p_o2"] = snap(high_gate + CLEAR)
+    core["p_clki"] = core["p_o2"] + TRACK
+    core["p_o1"] = core["p_clki"] + TRACK
+
+    # close the n-well ring around row and tracks
+    box = common.bounding_box(pmos)
+    box += db.DBox(box.left, box.bottom, box.right, core["p_o1"] + 0.145)
+    return common.nwell_ring(block.top, box)
+
+
+def route_sides(block, quads, trim, core, ring, well_ring, edge):
+    out_n, iso, latch_n = core["out_n"][0], core["iso"][0], core["latch_n"][0]
+    out_p, reset_l, latch_p, reset_o = core["out_p"][0], core["reset_l"][0], core["latch_p"][0], core["reset_o"][0]
+    cap = core["caps"][0]
+    floor = core["gate_up"] + 0.55
+    y_mid = core["mid"]
+
+    # draw side 1 from the side 1 devices; s = -1 draws side 2 as its mirror image
+    for s in (1, -1):
+        own, own_p, other, other_p = ((core["o1"], core["p_o1"], core["o2"], core["p_o2"]) if s == 1
+                                      else (core["o2"], core["p_o2"], core["o1"], core["p_o1"]))
+
+        # bring the output inverter drain to the outer edge
+        x_out = riser(block, out_n.drains[0], out_p.drains[0], floor, out_p.gate.center().y - 0.55, s)
+        block.hwire("Metal2", edge + WIRE / 2, x_out, y_mid, s)
+
+        # join l1: isolation and latch sources, reset drain, capacitor gate
+        strip_top = min(iso.sources[0].top, latch_n.sources[0].top)
+        block.rect("Metal1", iso.sources[0].left, strip_top - 0.26, latch_n.sources[0].right, strip_top, s)
+        x_l1 = iso.sources[0].center().x
+        y_l1 = strip_top - 0.13
+        y_reset = reset_l.drains[0].bottom + 0.145
+        block.via(x_l1, y_l1, "Metal1", "Metal2", "y", s)
+        block.via(x_l1, y_reset, "Metal1", "Metal2", "y", s)
+        block.vwire("Metal2", x_l1, y_l1, y_reset, s)
+        block.via(x_l1, y_mid, "Metal2", "Metal3", "y", s)
+        gate_stack(block, cap, x_l1, s)
+        block.vwire("Metal3", x_l1, cap.gate.center().y, y_mid, s)
+
+        # run s1 from the quad column through the trim to the isolation drain
+        x_quad, x_trim = quads["s_column"], trim["s_column"]
+        block.vwire("Metal3", x_quad, quads["s_low"], trim["y_join"], s)
+        block.via(x_quad, trim["y_join"], "Metal2", "Metal3", H2_V3, s)
+        block.hwire("Metal2", x_quad, x_trim, trim["y_join"], s)
+        block.vwire("Metal2", x_trim, trim["y_join"], core["sgb"], s)
+        block.via(x_trim, core["sgb"], "Metal2", "Metal3", V2_H3, s)
+        x_s1 = iso.drains[0].center().x
+        y_s1 = iso.drains[0].bottom + 0.145
+        block.hwire("Metal3", x_trim, x_s1, core["sgb"], s)
+        block.vwire("Metal3", x_s1, core["sgb"], y_s1, s)
+        block.via(x_s1, y_s1, "Metal1", "Metal3", "y", s)
+
+        # join the o1 drains and run a spine between the gate channels
+        x_o1 = riser(block, latch_n.drains[0], latch_p.drains[0], floor, latch_p.gate.center().y - 0.55, s)
+        joint = reset_o.drains[0]
+        block.rect("Metal1", latch_p.drains[0].left, joint.bottom, joint.right, joint.bottom + 0.26, s)
+        block.via(x_o1, y_mid, "Metal2", "Metal3", "y", s)
+        block.via(x_o1, own, "Metal2", "Metal3", H2_V3, s)
+        block.via(x_o1, own_p, "Metal2", "Metal3", H2_V3, s)
+        block.vwire("Metal3", x_o1, own, own_p, s)
+
+        # drop the output inverter gate column to its own track
+        x_gate = out_n.gate.center().x
+        gate_stack(block, out_n, x_gate, s)
+        gate_stack(block, out_p, x_gate, s)
+        block.via(x_gate, own, "Metal2", "Metal3", H2_V3, s)
+        block.vwire("Metal3", x_gate, own, out_p.gate.center().y, s)
+
+        # stub the remaining gates into the channels
+        stub(block, iso, iso.gate.center().x, core["clki"], s)
+        stub(block, latch_n, latch_n.gate.center().x, other, s)
+        stub(block, reset_l, reset_l.gate.center().x, core["p_clki"], s)
+        stub(block, reset_o, reset_o.gate.center().x, core["p_clki"], s)
+        stub(block, latch_p, latch_p.gate.center().x, other_p, s)
+
+        # tie sources to the rings and capacitor plates to the vss bus
+        common.tie_to_ring(block.top, block_mirror(out_n.sources[0], s), ring, "top")
+        for device in (out_p, reset_l, latch_p, reset_o):
+            common.tie_to_ring(block.top, block_mirror(device.sources[0], s), well_ring, "bottom")
+        for strip in cap.sources + cap.drains:
+            block.rect("Metal1", strip.left, core["vss"] + 0.1, strip.right, strip.bottom, s)
+
+    # run the channel tracks across both sides
+    block.hwire("Metal2", core["iso"][0].gate.center().x, core["iso"][1].gate.center().x, core["clki"])
+    block.hwire("Metal2", core["out_n"][0].gate.center().x, core["latch_n"][1].gate.center().x, core["o1"])
+    block.hwire("Metal2", core["latch_n"][0].gate.center().x, core["out_n"][1].gate.center().x, core["o2"])
+    block.hwire("Metal2", core["reset_l"][0].gate.center().x, core["reset_l"][1].gate.center().x, core["p_clki"])
+    block.hwire("Metal2", core["latch_n"][0].drains[0].center().x, core["latch_p"][1].gate.center().x, core["p_o1"])
+    block.hwire("Metal2", core["latch_p"][0].gate.center().x, core["latch_n"][1].drains[0].center().x, core["p_o2"])
+
+
+def block_mirror(box, s):
+    return box if s == 1 else db.DBox(-box.right, box.bottom, -box.left, box.top)
+
+
+def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
+    cs_x, pitch, columns = plan["cs_x"], plan["pitch"], plan["columns"]
+    floor = core["gate_up"] + 0.55
+    y_mid = core["mid"]
+
+    # carry cs up from the quads, through the trim columns, into the tail drain
+    block.vwire("Metal2", 0.0, core["quad_top"], trim["y_join"])
+    block.via(0.0, core["quad_top"], "Metal1", "Metal2", "x")
+    block.hwire("Metal2", -cs_x, cs_x, trim["y_join"])
+    block.hwire("Metal2", -cs_x, max(cs_x, plan["tail_drain"]), core["join"])
+    for s in (1, -1):
+        block.vwire("Metal2", -cs_x, trim["y_join"], core["join"], s)
+    drain = core["tail"].drains[0]
+    block.via(plan["tail_drain"], core["join"], "Metal2", "Metal3", "y")
+    block.vwire("Metal3", plan["tail_drain"], core["join"], drain.center().y)
+    block.via(plan["tail_drain"], drain.center().y, "Metal1", "Metal3", "y")
+    block.rect("Metal1", drain.left, drain.bottom, drain.right + PAD, drain.top)
+
+    # tie the tail source down to the vss bus and its gate up to clki
+    source = core["tail"].sources[0]
+    block.rect("Metal1", source.left, core["vss"] + 0.1, source.right, source.bottom)
+    stub(block, core["tail"], core["tail"].gate.center().x, core["clki"])
+
+    # route trim_sign from the side 1 trim gates to the sign inverter
+    sign_n, sign_p = core["sign_n"], core["sign_p"]
+    x_sign = sign_n.gate.center().x
+    block.vwire("Metal2", trim["sign_column"], trim["first_gate"], core["sign"])
+    block.via(trim["sign_column"], core["sign"], "Metal2", "Metal3", V2_H3)
+    block.hwire("Metal3", core["edge"] + WIRE / 2, x_sign, core["sign"])
+    block.vwire("Metal3", x_sign, core["sign"], sign_p.gate.center().y)
+    gate_stack(block, sign_n, x_sign)
+    gate_stack(block, sign_p, x_sign)
+
+    # route sgb from the sign inverter to the side 2 trim gates
+    x_drop = snap(columns[4] + pitch / 2)
+    x_drain = riser(block, sign_n.drains[0], sign_p.drains[0], floor, sign_p.gate.center().y - 0.55)
+    block.hwire("Metal2", x_drain, x_drop, y_mid)
+    block.via(x_drop, y_mid, "Metal2", "Metal3", H2_V3)
+    block.vwire("Metal3", x_drop, core["sgb"], y_mid)
+    block.via(x_drop, core["sgb"], "Metal2", "Metal3", H2_V3)
+    block.hwire("Metal2", x_drop, -trim["sign_column"], core["sgb"])
+    block.vwire("Metal2", -trim["sign_column"], trim["first_gate"], core["sgb"])
+
+    # run clk down one column through both gates of the first inverter
+    clock_in_n, clock_in_p = core["clock_in_n"], core["clock_in_p"]
+    x_clk = clock_in_n.gate.center().x
+    gate_stack(block, clock_in_n, x_clk)
+    gate_stack(block, clock_in_p, x_clk)
+    block.vwire("Metal3", x_clk, clock_in_n.gate.center().y, top_edge - WIRE / 2)
+
+    # Put the second inverter's gate column over its source end, so the clkb
+    # via stays 0.21 um clear of its own drain riser.
+    clock_out_n, clock_out_p = core["clock_out_n"], core["clock_out_p"]
+    x_clkb = snap(clock_out_n.sources[0].center().x + 0.05)
+    x_first = riser(block, clock_in_n.drains[0], clock_in_p.drains[0], floor, clock_in_p.gate.center().y - 0.55)
+    block.hwire("Metal2", x_first, x_clkb, y_mid)
+    block.via(x_clkb, y_mid, "Metal2", "Metal3", H2_V3)
+    gate_stack(block, clock_out_n, x_clkb)
+    gate_stack(block, clock_out_p, x_clkb)
+    block.vwire("Metal3", x_clkb, clock_out_n.gate.center().y, clock_out_p.gate.center().y)
+
+    # put clki onto a spine between both gate channels
+    x_spine = snap(columns[6] + pitch / 2)
+    x_second = riser(block, clock_out_n.drains[0], clock_out_p.drains[0], floor,
+                     clock_out_p.gate.center().y - 0.55)
+    block.hwire("Metal2", x_second, x_spine, y_mid)
+    for y in (y_mid, core["clki"], core["p_clki"]):
+        block.via(x_spine, y, "Metal2", "Metal3", H2_V3)
+    block.vwire("Metal3", x_spine, core["clki"], core["p_clki"])
+
+    # tie the centre sources to the rings
+    for device in (sign_n, clock_in_n, clock_out_n):
+        common.tie_to_ring(block.top, device.sources[0], ring, "top")
+    for device in (sign_p, clock_in_p, clock_out_p):
+        common.tie_to_ring(block.top, device.sources[0], well_ring, "bottom")
+
+
+def build(sizes, bits):
+    block = Block(sizes, bits)
+    quads = build_quads(block)
+    plan = plan_core(block)
+    trim = build_trim(block, quads, plan)
+    core = build_core(block, trim, plan)
+    core["quad_top"] = quads["buses"][-1].center().y
+
+    # close the p+ guard ring around every NMOS device
+    nmos = [device for row in quads["rows"] for device in row.order]
+    nmos += [device for row in trim["rows"] for pair in row for device in pair]
+    nmos += core["nmos"]
+    reach = db.DBox(trim["s_column"] - 0.15, 0, -trim["s_column"] + 0.15, 0)
+    ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"]) + reach)
+    print(f"nmos: {len(nmos)} devices, guard ring {ring.outer.width():.2f} x {ring.outer.height():.2f} um")
+    well_ring = build_pmos(block, plan, core, ring)
+    well = well_ring.outer
+    print(f"pmos: {len(core['pmos'])} devices, n-well {well.width():.2f} x {well.height():.2f} um")
+
+    # take the block outline, symmetric about the axis
+    outline = ring.outer + well_ring.outer
+    half = max(-outline.left, outline.right)
+    bottom, top_edge = outline.bottom, outline.top
+    core["edge"] = -half
+    core["mid"] = snap((ring.metal.bbox().top + well_ring.inner.bottom - common.RING_WIDTH) / 2)
+
+    # run the vss bus across the ring under the lower core row
+    block.rect("Metal1", ring.inner.left - 0.15, core["vss"], ring.inner.right + 0.15, core["vss"] + VSS_BUS)
+
+    # tie the quad dummies to the ring
+    for row in quads["rows"]:
+        common.tie_dummy(block.top, row.dummies[0], ring, "left")
+        common.tie_dummy(block.top, row.dummies[1], ring, "right")
+
+    route_sides(block, quads, trim, core, ring, well_ring, -half)
+    route_centre(block, plan, trim, core, ring, well_ring, top_edge)
+
+    # take the inputs down to the bottom edge
+    pins = {}
+    for name, net in (("ip", "vip"), ("in", "vin"), ("rn", "vrn"), ("rp", "vrp")):
+        x = quads["exits"][name]
+        block.vwire("Metal3", x, bottom + WIRE / 2, quads["channels"][name])
+        pins[net] = ("Metal3", db.DBox(x - WIRE / 2, bottom, x + WIRE / 2, bottom + PIN))
+
+    # run the trim code tracks across the whole block
+    for k, ((switch, _), _) in enumerate(trim["rows"]):
+        y = switch.gate.center().y
+        block.hwire("Metal3", -half + WIRE / 2, half - WIRE / 2, y)
+        pins[f"trim{k}"] = ("Metal3", db.DBox(-half, y - WIRE / 2, -half + PIN, y + WIRE / 2))
+
+    # label every port at the outer edge
+    pins["trim_sign"] = ("Metal3", db.DBox(-half, core["sign"] - WIRE / 2, -half + PIN, core["sign"] + WIRE / 2))
+    pins["outp"] = ("Metal2", db.DBox(-half, core["mid"] - WIRE / 2, -half + PIN, core["mid"] + WIRE / 2))
+    pins["outn"] = ("Metal2", db.DBox(half - PIN, core["mid"] - WIRE / 2, half, core["mid"] + WIRE / 2))
+    x_clk = core["clock_in_n"].gate.center().x
+    pins["clk"] = ("Metal3", db.DBox(x_clk - WIRE / 2, top_edge - PIN, x_clk + WIRE / 2, top_edge))
+    pins["vdd"] = ("Metal1", db.DBox(-0.5, well_ring.inner.top, 0.5, well_ring.inner.top + common.RING_WIDTH))
+    pins["vss"] = ("Metal1", db.DBox(-0.5, ring.inner.bottom - common.RING_WIDTH, 0.5, ring.inner.bottom))
+    for net, (layer, box) in pins.items():
+        common.label(block.top, layer, box, net)
+    print(f"block: {2 * half:.2f} x {top_edge - bottom:.2f} um, {len(pins)} pins")
+    return block
+
+
+def render(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    if lyp.exists():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 1400, 2000)
+
+
+def main():
+    start = time.time()
+    design = Path(sys.argv[1]) if len(sys.argv) > 1 else DESIGN
+    gds = Path(sys.argv[2]) if len(sys.argv) > 2 else GDS
+    sizes, bits = load_design(design)
+    print(f"design: {design}, {bits} trim bits")
+    block = build(sizes, bits)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    block.layout.write(str(gds))
+    print(f"wrote {gds} in {time.time() - start:.1f} s")
+    render(gds, gds.with_suffix(".png"))
+    print(f"wrote {gds.with_suffix('.png')}")
+
+
+if __name__ == "__main__":
+    main()

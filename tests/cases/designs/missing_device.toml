@@ -1,0 +1,8 @@
+# design file without the tail device
+block = "flash_comparator"
+kit = "ihp-sg13g2"
+
+[device.input]
+kind = "nmos"
+w = 1.0
+l = 0.26

@@ -1,0 +1,4 @@
+* length just over the upper bound
+.SUBCKT pair d g s vss
+xm1 d g s vss sg13_lv_pmos w='1u' l='100.1u' ng='1' m='1'
+.ENDS

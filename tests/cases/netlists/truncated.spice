@@ -1,0 +1,3 @@
+* the netlister stopped before the first device
+.SUBCKT pair d g s vss
+xm1 d g s vss

@@ -1,0 +1,43 @@
+"""Design files"""
+
+from pathlib import Path
+
+import pytest
+
+from dahgm import design
+from dahgm.cli import main
+
+CASES = Path(__file__).parent / "cases" / "designs"
+ROOT = Path(__file__).parent.parent
+
+
+def test_flash_comparator_design_reads():
+    data = design.load(ROOT / "designs" / "flash_comparator.toml", ["tail", "input"])
+    assert data["device"]["input"] == {"kind": "nmos", "w": 1.0, "l": 0.26, "fingers": 1, "units": 4}
+
+
+def test_unknown_kit_names_it():
+    with pytest.raises(design.DesignError, match="kit 'nokit' is not supported"):
+        design.load(CASES / "nokit.toml")
+
+
+def test_kit_missing_under_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(design.DesignError, match="not installed under"):
+        design.kit_root("ihp-sg13g2")
+
+
+@pytest.mark.parametrize("case, devices, words", [
+    ("missing_device.toml", ["tail"], "device 'tail' is missing"),
+    ("garbled.toml", [], "not valid TOML"),
+    ("bad_size.toml", ["tail"], "device.tail.w must be a positive number"),
+    ("absent.toml", [], "does not exist"),
+])
+def test_bad_design_file_fails(case, devices, words):
+    with pytest.raises(design.DesignError, match=words):
+        design.load(CASES / case, devices)
+
+
+def test_command_names_the_kit(capsys):
+    assert main(["check-design", str(CASES / "nokit.toml")]) == 1
+    assert "nokit" in capsys.readouterr().err

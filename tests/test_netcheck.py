@@ -1,0 +1,54 @@
+"""Netlist size check"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dahgm import netcheck
+from dahgm.cli import main
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+ROOT = Path(__file__).parent.parent
+
+
+def test_good_netlist_passes():
+    devices = netcheck.check(CASES / "good.spice")
+    sizes = {name: (width, length) for name, _model, width, length in devices}
+    assert sizes["xm1"] == pytest.approx((0.15, 0.13))
+    assert sizes["xm2"] == pytest.approx((100.0, 100.0))
+    assert sizes["xp"] == pytest.approx((4.0, 0.26))
+
+
+@pytest.mark.parametrize("case, words", [
+    ("narrow.spice", "w = 0.149 um"),
+    ("wide.spice", "w = 100.1 um"),
+    ("short.spice", "l = 0.129 um"),
+    ("long.spice", "l = 100.1 um"),
+    ("metres.spice", r"w = 4e\+06 um"),
+])
+def test_size_just_past_a_bound_fails(case, words):
+    with pytest.raises(netcheck.NetlistError, match=words):
+        netcheck.check(CASES / case)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled.spice", "not a number"),
+    ("truncated.spice", "cut off"),
+    ("nosize.spice", "has no l"),
+    ("absent.spice", "does not exist"),
+])
+def test_missing_or_garbled_netlist_fails(case, words):
+    with pytest.raises(netcheck.NetlistError, match=words):
+        netcheck.check(CASES / case)
+
+
+def test_command_exit_status(capsys):
+    assert main(["check-netlist", str(CASES / "good.spice")]) == 0
+    assert main(["check-netlist", str(CASES / "narrow.spice")]) == 1
+    assert "0.149" in capsys.readouterr().err
+
+
+def test_committed_schematic_passes():
+    devices = netcheck.check(ROOT / "cells" / "flash_comparator.spice")
+    assert len(devices) > 40

@@ -1,0 +1,59 @@
+# dahgm
+
+dahgm is a gm/ID sizing tool and the analog blocks it sizes: the front end of a
+12-bit, 80 MS/s hybrid converter (a shared 6-bit flash ahead of five interleaved
+SAR channels) on IHP SG13G2 at 1.2 V. The blocks use sg13_lv_nmos, sg13_lv_pmos
+and cap_cmim only. Each block goes from a target file to a schematic, a layout
+and a sign-off run; its figures are printed by ngspice benches on the extracted
+netlist at every corner.
+
+| Block | State |
+|---|---|
+| flash comparator | first cut, sized by hand; drawn, extracted and signed off in CI |
+| sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
+
+## Commands
+
+Run both from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every block (netlists, layouts) and signs it off with `signoff run signoff/BLOCK.toml` |
+| `make test` | runs the tests |
+
+`.ci/run` installs what the project uses, creates both virtual environments,
+runs `make test` and `make`, and prints `signoff/pending` at its end.
+
+## Tools the project needs
+
+- `signoff`, the sign-off command of this machine (`signoff help`). Only a run
+  whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
+  that failed stands in `signoff/pending`.
+- ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`
+  (set `PDK=ihp-sg13g2`; the Makefile does).
+- `$PYTHON_EXE`, a Python with the klayout module, for the layout scripts.
+- Python 3.11 for the two virtual environments: `.venv` for the `dahgm`
+  package and its tests, `.venv-hdl21` for the Hdl21 generators (hdl21 and
+  ihp-hdl21 pinned in `requirements-hdl21.txt`).
+
+## Netlist path
+
+Schematics are written by the Hdl21 generators in `hdl/` (with ihp-hdl21). The
+path is the setting `NETLIST_PATH` in the Makefile, and it is `hdl21`. The
+Jinja2 templates in `templates/` are the fall-back where Hdl21 cannot serve;
+none is needed so far, and CI never switches paths by itself.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `dahgm/` | the Python package: design files, netlist checks, command line |
+| `designs/` | one target file per block |
+| `hdl/` | Hdl21 generators |
+| `templates/` | Jinja2 netlists, used only where Hdl21 fails |
+| `layout/` | KLayout scripts per block and the shared pieces in `common.py` |
+| `benches/` | ngspice benches per block |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `cells/` | committed schematic views, generated and held equal to the built ones |
+| `tests/` | pytest suites, `tests/cases/` (inputs written here), `tests/fixtures/`, `tests/faults/` |
+| `doc/` | datasheets and the design review |
