@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of the front end was reviewed before any design work, and the
-review's cases are kept here with what covers each of them. A second set of
-cases, read from the plan and the specification, was taken with the first
-layout of the flash comparator (cases C1 to C3), and the first schematic runs
-of the comparator added cases of their own (S1 to S4). Each row says whether
-a test or run covers the case now, or which later part brings its test.
+This table keeps the faults found in the plan of the front end before any
+design work (cases R1 to R8 and m1 to m3) with what covers each of them. A
+second set of cases, read from the plan and the specification, was taken
+with the first layout of the flash comparator (cases C1 to C3), and the first
+schematic and extracted runs of the comparator added cases of their own (S1
+to S5). Each row says whether a test or run covers the case now, or which
+later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
 stops a flow, and *minor* otherwise.

@@ -150,3 +150,30 @@ were then chosen on the schematic from a small sweep at the three corners and
 both taps, for a decision time below 2.5 ns at ss and an energy below 125 fJ
 at ff. That sweep ran outside the repository; the figures below come from the
 committed schematic and the extracted layout.
+
+Decision bench
+--------------
+
+``benches/flash_comparator/decision.sp`` is the bench named ``decision``. It
+drives the clock at 80 MHz from an ideal source into the block's clock buffer,
+loads each output with 10 fF and holds the trim at the zero code. signoff runs
+it on the extracted netlist at every corner and at taps 0 and 31, and
+``signoff sim signoff/flash_comparator.toml decision --schematic`` runs it on
+the schematic while you design.
+
+The bench first finds the comparator's own threshold at the zero code by a
+bisection of 13 decisions over +-80 mV about the tap's nominal threshold
+(k x 12.5 mV), and prints its distance from the nominal one as ``offset_mv``.
+It then sets the inputs 1 mV above and 1 mV below that threshold, and for each
+sign measures the time from the clock input at VDD/2 to the rising output at
+VDD/2, and the supply charge over one whole clock period from mid-reset to
+mid-reset. ``tdec_ns`` is the worse of the two times and ``energy_fj`` the
+larger charge times VDD. The overdrive is taken from the comparator's own
+threshold because the untrimmed layout has a systematic offset of many
+millivolts (case S2 of the design review), so 1 mV from the nominal threshold
+would give the same decision for both signs. A threshold outside the search
+range prints no figure, and the run fails.
+
+Every transient limits its time step to 50 ps. On the schematic at tt this
+changed tdec by 0.2 % and the energy by 0.06 % against a 10 ps limit, at a
+quarter of the run time.
