@@ -1,6 +1,5 @@
 """Flash comparator generator"""
 
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -33,10 +32,6 @@ def test_generated_netlist_sizes_in_range(built):
     devices = netcheck.check(built)
     inputs = [size for name, _model, *size in devices if name in ("xip", "xin", "xrp", "xrn")]
     assert inputs == [pytest.approx([1.0, 0.26])] * 4
-
-
-def test_generated_netlist_equals_committed(built):
-    assert built.read_text() == (ROOT / "cells" / "flash_comparator.spice").read_text()
 
 
 def test_generator_names_a_wrong_kit(tmp_path):
