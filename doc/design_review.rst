@@ -113,7 +113,7 @@ stops a flow, and *minor* otherwise.
      - A .noise analysis uses the DC point, where the comparator is not
        integrating. At ss, 125 C and tap 31 the vip device of the first cut
        carries 0.04 nA with the clock low and 0.29 nA with it high, against
-       8.2 uA averaged from 0.3 ns to 1.1 ns after the clock edge, so sources sized
+       8.6 uA averaged from 0.3 ns to 1.1 ns after the clock edge, so sources sized
        at the DC point would be far too small.
      - serious
      - The noise bench sizes every trnoise source from a .noise run with the
@@ -154,7 +154,7 @@ stops a flow, and *minor* otherwise.
        sign, at every corner and tap.
    * - S2
      - The summing nodes start each evaluation near 0 V, so the threshold
-       moves by about 7 mV (tap 0) to 10 mV (tap 31) per fF on a summing node.
+       moves by 6.9 mV (tap 0) and 10.3 mV (tap 31) per fF on a summing node.
        A code-driven trim device with its gate at VDD carries microamps and
        adds its channel capacitance. In the drawn trim, code 1 moves the
        threshold by 25 mV at tap 0 and 28 mV at tap 31, against the 0.4 to
@@ -173,15 +173,16 @@ stops a flow, and *minor* otherwise.
        row stands in signoff/pending with this reason.
    * - S3
      - The first cut integrates little charge before the latch regenerates.
-       One fF on a latch node moves the threshold by 13 mV at tap 0 and
-       61 mV at tap 31, which implies about 2 fC of integrated charge per
-       side against the 10 to 14 fC that 540 uV needs at gm/ID of 15.
+       One fF on a latch output moves the threshold by 16 mV at tap 0 and
+       75 mV at tap 31 (19 mV and 71 mV on a latch source), which implies
+       about 2 fC of integrated charge per side against the 10 to 14 fC that
+       540 uV needs at gm/ID of 15.
      - serious
      - None yet. The sizing tool must raise the integrated charge, within
        the energy limit.
      - Comes with the noise bench and the sizing tool.
    * - S4
-     - The starved tail gives the input devices a gm/ID of 17 to 21 at tap 0,
+     - The starved tail gives the input devices a gm/ID of 16 to 20 at tap 0,
        but at tap 31 the conducting devices carry the whole tail current and
        reach only 7 to 9, averaged from 0.3 ns to 1.1 ns after the clock
        edge at the three corners.
@@ -189,3 +190,21 @@ stops a flow, and *minor* otherwise.
      - None yet. A weaker tail or wider input devices, within the
        decision-time limit, are for the sizing tool.
      - Comes with the sizing tool, which sizes noise at ss, 125 C and tap 31.
+   * - S5
+     - The first layout puts 12.9 fF and 12.5 fF of wiring on the summing
+       nodes, 18.3 fF on the common source node and 10.7 fF on the internal
+       clock. Extracted, the decision takes 4.18 ns at ss (2.37 ns on the
+       schematic) and 166 fJ at ff (111 fJ), and unequal coupling between the
+       two sides leaves a systematic offset of -4.6 to -19.8 mV. Crossing o1
+       and o2 symmetrically in the gate channel had cut it, with the first
+       sizes, from -15.9 mV and -44.3 mV at tt.
+     - None yet. The trim rows must move beside the input quads so that the
+       summing nodes are short, and dahgm size must size the tail and the
+       reservoir with the layout's capacitance. A trial with a stronger tail
+       (0.6 um by 0.8 um) and a smaller reservoir (0.3 um by 0.6 um) met both
+       rows (2.93 ns and 146 fJ) but dropped the input devices' gm/ID to
+       about 3 to 7 on the schematic (measured as in case S4), so it was not
+       taken.
+     - The decision bench prints the systematic offset, the decision time
+       and the energy at every corner and tap in CI. The trial ran outside
+       the repository with the same flow.

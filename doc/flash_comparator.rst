@@ -85,7 +85,7 @@ units are parallel copies).
      - Role
    * - clock_in, clock_out
      - inverters
-     - 0.35 / 0.65 and 0.6 / 1.2 (n / p), L 0.13
+     - 0.25 / 0.45 and 0.4 / 0.8 (n / p), L 0.13
      - clock buffer, clk to clkb to clki
    * - tail
      - nmos
@@ -113,7 +113,7 @@ units are parallel copies).
      - charge reservoir on l1 and l2
    * - output_n, output_p
      - inverter
-     - 0.4 / 0.9, L 0.13
+     - 0.4 / 0.45, L 0.13
      - output buffer into 10 fF
    * - trim_switch
      - nmos
@@ -148,8 +148,9 @@ summing nodes near 0.45 V after the charge sharing, so the input devices
 integrate in saturation. The tail length, the tail width and the reservoir
 were then chosen on the schematic from a small sweep at the three corners and
 both taps, for a decision time below 2.5 ns at ss and an energy below 125 fJ
-at ff. That sweep ran outside the repository; the figures below come from the
-committed schematic and the extracted layout.
+at ff, and the clock and output buffers were made smaller after the first
+extraction. Those sweeps ran outside the repository; the figures below come
+from the committed schematic and the extracted layout.
 
 Decision bench
 --------------
@@ -174,6 +175,99 @@ millivolts (case S2 of the design review), so 1 mV from the nominal threshold
 would give the same decision for both signs. A threshold outside the search
 range prints no figure, and the run fails.
 
-Every transient limits its time step to 50 ps. On the schematic at tt this
-changed tdec by 0.2 % and the energy by 0.06 % against a 10 ps limit, at a
-quarter of the run time.
+Every transient limits its time step to 50 ps. In a 50 ns run of the
+schematic at tt with four decisions, this changed tdec by 0.2 % and the energy
+by 0.06 % against a 10 ps limit, at a quarter of the run time.
+
+Layout
+------
+
+``layout/flash_comparator.py`` draws the block from the same design file, with
+the shared pieces of ``layout/common.py`` (device placement, guard rings,
+matched rows, common-centroid quads, vias and labels). The two input quads sit
+at the bottom, the signal pair below the reference pair, each in two rows of
+A B B A and B A A B with a dummy at both ends of every row. Above them are the
+six trim rows, the tail with the two reservoir capacitors, and the NMOS row of
+output, isolation and latch devices with the clock buffer and the sign
+inverter in the middle. A continuous p+ guard ring on vss surrounds all NMOS
+devices, and the PMOS row sits in an n-well ring with n+ contacts on vdd at
+the top. Every row of matched devices has a dummy at both ends, and side 1
+(s1, l1, o1, outp) is the mirror image of side 2 about the vertical axis. The
+latch outputs o1 and o2 swap tracks once in the gate channel, so that each
+sees the internal clock alike. All ports are labelled on metal in the top
+cell. signoff gives the block an area of 444 um2 (15.3 um by 28.2 um).
+
+Figures
+-------
+
+The figures below come from the decision bench. The schematic figures were
+printed by ``signoff sim signoff/flash_comparator.toml decision --schematic``,
+and the extracted figures by the sign-off run of ``make``, both on the commit
+that added this table. signoff's verdict for that run was SIGNOFF OPEN, with
+drc, lvs, pex, lock and rebuilt passing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - tdec (ns), schematic
+     - tdec (ns), extracted
+     - energy (fJ), schematic
+     - energy (fJ), extracted
+     - systematic offset (mV), extracted
+   * - tt, 0
+     - 1.35
+     - 2.24
+     - 85.4
+     - 130.8
+     - -4.6
+   * - tt, 31
+     - 1.29
+     - 2.16
+     - 86.8
+     - 133.6
+     - -13.3
+   * - ss, 0
+     - 2.21
+     - 3.95
+     - 67.0
+     - 102.8
+     - -4.9
+   * - ss, 31
+     - 2.37
+     - 4.18
+     - 68.2
+     - 105.2
+     - -19.8
+   * - ff, 0
+     - 0.91
+     - 1.43
+     - 109.6
+     - 163.7
+     - -4.9
+   * - ff, 31
+     - 0.78
+     - 1.26
+     - 111.0
+     - 166.5
+     - -9.0
+
+The limits are 3 ns and 150 fJ. On the schematic both rows are met at every
+corner and tap; after extraction the decision time fails at ss and the energy
+fails at ff, and both stand in ``signoff/pending`` (design review, case S5).
+The extracted netlist carries 84 fF of wiring capacitance, of which 12.9 fF and
+12.5 fF are on the summing nodes, 18.3 fF on the common source node and
+10.7 fF on the internal clock.
+
+Cost per decision
+-----------------
+
+``benches/flash_comparator/cost.sh`` reruns the sign-off decision deck at tt,
+tap 0 on the extracted netlist on one core and divides the CPU time by the 30
+decisions it simulates. CI runs it after sign-off. On the commit that added
+this table it printed 0.763, 0.886 and 0.673 s per decision in three runs,
+and 0.476 s on the schematic. This is three to four times the 0.2 s that the
+CI budget of the noise and offset benches assumes. The extracted netlist
+holds 89 devices, the 38 dummies among them, against 51 in the schematic. The noise bench will still take at least 1,500 decisions per
+run; time is to come from a faster noise clock with a full reset or a netlist
+reduction shown to be equivalent (design review, case C3).

@@ -295,6 +295,7 @@ def build_trim(block, quads, plan):
         shape = block.outline(f"trim{k}")
         current_left[k] = snap(-cs_x - shape.width + shape.source)
     switch_left = snap(min(current_left.values()) - XA_GAP - switch_shape.width)
+    dummy_left = snap(switch_left - XA_GAP - switch_shape.width)
     s_column = min(snap(switch_left + switch_shape.width - switch_shape.drain - 0.40), quads["s_column"])
     sign_column = snap(-cs_x - TRACK)
 
@@ -302,12 +303,14 @@ def build_trim(block, quads, plan):
     y_join = snap(quads["buses"][-1].center().y + TRACK)
     y = snap(y_join + TRACK)
     rows = []
+    dummies = []
     for k in range(bits):
         shape = block.outline(f"trim{k}")
         if k:
             y = snap_up(y + max(switch_shape.below, shape.below))
         switches = block.pair("trim_switch", switch_left, y, flip=True)
         currents = block.pair(f"trim{k}", current_left[k], y, flip=True)
+        dummies.append(block.pair("trim_switch", dummy_left, y, flip=True))
         rows.append((switches, currents))
         y = y + max(switch_shape.height + switch_shape.above, shape.height + shape.above) + ROW_SPACE
 
@@ -321,10 +324,13 @@ def build_trim(block, quads, plan):
             bottom, top = max(source.bottom, drain.bottom), min(source.top, drain.top)
             block.rect("Metal1", source.left, bottom, drain.right, top, s)
 
-            # take the switch drain out to the s column
+            # Take the switch drain over the dummy to the s column; the via sits
+            # outside the drain strip to keep clear of the code gate stack.
             drain = switch.drains[0]
-            block.rect("Metal1", s_column, drain.bottom, drain.right, drain.top, s)
-            block.via(s_column, drain.center().y, "Metal1", "Metal2", H1_V2, s)
+            x_via = drain.center().x - 0.19
+            block.rect("Metal1", x_via, drain.bottom, drain.right, drain.top, s)
+            block.via(x_via, drain.center().y, "Metal1", "Metal2", "x", s)
+            block.hwire("Metal2", s_column, x_via, drain.center().y, s)
 
             # pad the current source towards the axis for Metal1 area, drop it onto cs
             source = current.sources[0]
@@ -339,7 +345,7 @@ def build_trim(block, quads, plan):
 
     top_row = [device for pair in rows[-1] for device in pair]
     print(f"trim: {bits} bits per side, rows {rows[0][0][0].active.bottom:.2f} to {rows[-1][0][0].active.top:.2f} um")
-    return {"rows": rows, "s_column": s_column, "sign_column": sign_column, "y_join": y_join,
+    return {"rows": rows, "dummies": dummies, "s_column": s_column, "sign_column": sign_column, "y_join": y_join,
             "gate_y": max(device.gate.center().y for device in top_row),
             "gate_top": max(device.gate.top for device in top_row),
             "first_gate": min(device.gate.center().y for pair in rows[0] for device in pair)}
@@ -387,18 +393,22 @@ def build_core(block, trim, plan):
     y_low = snap_up(max(core["vss"] + VSS_BUS + ROW_SPACE, core["sgb"] + WIRE / 2 + 0.21 + 0.195 - tail.height / 2))
     core["l_column"] = snap(columns[1] + iso.width / 2 - iso.source)
     core["tail"] = block.place("tail", plan["tail_x"], y_low)
-    core["caps"] = block.pair("source_cap", snap(core["l_column"] - cap.width / 2), y_low)
+    cap_left = snap(core["l_column"] - cap.width / 2)
+    core["caps"] = block.pair("source_cap", cap_left, y_low)
+    core["cap_dummies"] = block.pair("source_cap", cap_left - CORE_GAP - cap.width, y_low)
 
-    # Put clki between o1 and o2 in the gate channel, so both couple to it alike.
+    # Fence the o pair with clki on both sides; o1 and o2 swap tracks at the
+    # axis, so each side holds its own net on the lower track.
     low_gate = max(device.gate.center().y for device in (core["tail"], core["caps"][0]))
-    core["o2"] = snap(low_gate + CLEAR)
-    core["clki"] = core["o2"] + TRACK
-    core["o1"] = core["clki"] + TRACK
+    core["clki_low"] = snap(low_gate + CLEAR)
+    core["own"] = core["clki_low"] + TRACK
+    core["other"] = core["own"] + TRACK
+    core["clki"] = core["other"] + TRACK
 
     # place the upper core row, gate bars down towards the channel
     names = ["output_n", "isolation", "latch_n", "sign_n", "clock_in_n", "clock_out_n"]
     drop = max((block.outline(name).gate_low + block.outline(name).gate_high) / 2 for name in names)
-    y_up = snap_up(core["o1"] + CLEAR + drop)
+    y_up = snap_up(core["clki"] + CLEAR + drop)
     core["gate_up"] = y_up - drop
     core["out_n"] = block.pair("output_n", column_left(block, "output_n", columns[0]), y_up, flip=True, mirror=True)
     core["iso"] = block.pair("isolation", column_left(block, "isolation", columns[1]), y_up, flip=True, mirror=True)
@@ -406,7 +416,10 @@ def build_core(block, trim, plan):
     core["sign_n"] = block.place("sign_n", column_left(block, "sign_n", columns[4]), y_up, mirror=True)
     core["clock_in_n"] = block.place("clock_in_n", column_left(block, "clock_in_n", columns[5]), y_up, mirror=True)
     core["clock_out_n"] = block.place("clock_out_n", column_left(block, "clock_out_n", columns[6]), y_up, mirror=True)
-    core["nmos"] = [core["tail"], *core["caps"], *core["out_n"], *core["iso"], *core["latch_n"],
+    outer = columns[0] - plan["pitch"]
+    core["n_dummies"] = block.pair("output_n", column_left(block, "output_n", outer), y_up, flip=True, mirror=True)
+    core["dummies"] = [*core["cap_dummies"], *core["n_dummies"]]
+    core["nmos"] = [*core["dummies"], core["tail"], *core["caps"], *core["out_n"], *core["iso"], *core["latch_n"],
                  core["sign_n"], core["clock_in_n"], core["clock_out_n"]]
     return core
 
@@ -425,7 +438,9 @@ def build_pmos(block, plan, core, ring):
     core["sign_p"] = block.place("sign_p", column_left(block, "sign_p", columns[4]), y_p)
     core["clock_in_p"] = block.place("clock_in_p", column_left(block, "clock_in_p", columns[5]), y_p)
     core["clock_out_p"] = block.place("clock_out_p", column_left(block, "clock_out_p", columns[6]), y_p)
-    pmos = [*core["out_p"], *core["reset_l"], *core["latch_p"], *core["reset_o"],
+    outer = columns[0] - plan["pitch"]
+    dummies = block.pair("output_p", column_left(block, "output_p", outer), y_p, flip=True)
+    pmos = [*dummies, *core["out_p"], *core["reset_l"], *core["latch_p"], *core["reset_o"],
             core["sign_p"], core["clock_in_p"], core["clock_out_p"]]
     core["pmos"] = pmos
 
@@ -445,7 +460,12 @@ def build_pmos(block, plan, core, ring):
     # close the n-well ring around row and tracks
     box = common.bounding_box(pmos)
     box += db.DBox(box.left, box.bottom, box.right, core["p_o1"] + 0.145)
-    return common.nwell_ring(block.top, box)
+    well_ring = common.nwell_ring(block.top, box)
+
+    # tie the row dummies to the well ring
+    common.tie_dummy(block.top, dummies[0], well_ring, "left")
+    common.tie_dummy(block.top, dummies[1], well_ring, "right")
+    return well_ring
 
 
 def route_sides(block, quads, trim, core, ring, well_ring, edge):
@@ -457,8 +477,8 @@ def route_sides(block, quads, trim, core, ring, well_ring, edge):
 
     # draw side 1 from the side 1 devices; s = -1 draws side 2 as its mirror image
     for s in (1, -1):
-        own, own_p, other, other_p = ((core["o1"], core["p_o1"], core["o2"], core["p_o2"]) if s == 1
-                                      else (core["o2"], core["p_o2"], core["o1"], core["p_o1"]))
+        own, other = core["own"], core["other"]
+        own_p, other_p = (core["p_o1"], core["p_o2"]) if s == 1 else (core["p_o2"], core["p_o1"])
 
         # bring the output inverter drain to the outer edge
         x_out = riser(block, out_n.drains[0], out_p.drains[0], floor, out_p.gate.center().y - 0.55, s)
@@ -522,11 +542,37 @@ def route_sides(block, quads, trim, core, ring, well_ring, edge):
 
     # run the channel tracks across both sides
     block.hwire("Metal2", core["iso"][0].gate.center().x, core["iso"][1].gate.center().x, core["clki"])
-    block.hwire("Metal2", core["out_n"][0].gate.center().x, core["latch_n"][1].gate.center().x, core["o1"])
-    block.hwire("Metal2", core["latch_n"][0].gate.center().x, core["out_n"][1].gate.center().x, core["o2"])
+    twist(block, core)
     block.hwire("Metal2", core["reset_l"][0].gate.center().x, core["reset_l"][1].gate.center().x, core["p_clki"])
     block.hwire("Metal2", core["latch_n"][0].drains[0].center().x, core["latch_p"][1].gate.center().x, core["p_o1"])
     block.hwire("Metal2", core["latch_p"][0].gate.center().x, core["latch_n"][1].drains[0].center().x, core["p_o2"])
+
+
+def twist(block, core):
+    # run each half of the o pair out to the crossing
+    own, other = core["own"], core["other"]
+    near, far = 0.30, 0.80
+    for s in (1, -1):
+        block.hwire("Metal2", core["out_n"][0].gate.center().x, -near, own, s)
+        block.hwire("Metal2", core["latch_n"][0].gate.center().x, near if s == -1 else -far, other, s)
+
+    # Cross o1 over o2 on Metal3 and o2 under o1 on Metal1; only this
+    # crossing breaks the mirror.
+    block.via(-near, own, "Metal2", "Metal3", H2_V3)
+    block.vwire("Metal3", -near, own, other)
+    block.via(-near, other, "Metal2", "Metal3", H2_V3)
+    block.via(-far, other, "Metal1", "Metal2", V1_H2)
+    block.vwire("Metal1", -far, other, own)
+    block.hwire("Metal1", -far, near, own)
+    block.via(near, own, "Metal1", "Metal2", "x")
+
+    # tie the lower clki track to the upper one at both sides
+    column = core["clki_column"]
+    block.hwire("Metal2", -column, column, core["clki_low"])
+    for s in (1, -1):
+        block.via(column, core["clki_low"], "Metal2", "Metal3", H2_V3, s)
+        block.via(column, core["clki"], "Metal2", "Metal3", H2_V3, s)
+        block.vwire("Metal3", column, core["clki_low"], core["clki"], s)
 
 
 def block_mirror(box, s):
@@ -554,7 +600,7 @@ def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
     # tie the tail source down to the vss bus and its gate up to clki
     source = core["tail"].sources[0]
     block.rect("Metal1", source.left, core["vss"] + 0.1, source.right, source.bottom)
-    stub(block, core["tail"], core["tail"].gate.center().x, core["clki"])
+    stub(block, core["tail"], core["tail"].gate.center().x, core["clki_low"])
 
     # route trim_sign from the side 1 trim gates to the sign inverter
     sign_n, sign_p = core["sign_n"], core["sign_p"]
@@ -567,7 +613,7 @@ def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
     gate_stack(block, sign_p, x_sign)
 
     # route sgb from the sign inverter to the side 2 trim gates
-    x_drop = snap(columns[4] + pitch / 2)
+    x_drop = columns[3]
     x_drain = riser(block, sign_n.drains[0], sign_p.drains[0], floor, sign_p.gate.center().y - 0.55)
     block.hwire("Metal2", x_drain, x_drop, y_mid)
     block.via(x_drop, y_mid, "Metal2", "Metal3", H2_V3)
@@ -595,7 +641,7 @@ def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
     block.vwire("Metal3", x_clkb, clock_out_n.gate.center().y, clock_out_p.gate.center().y)
 
     # put clki onto a spine between both gate channels
-    x_spine = snap(columns[6] + pitch / 2)
+    x_spine = core["clki_column"]
     x_second = riser(block, clock_out_n.drains[0], clock_out_p.drains[0], floor,
                      clock_out_p.gate.center().y - 0.55)
     block.hwire("Metal2", x_second, x_spine, y_mid)
@@ -616,11 +662,13 @@ def build(sizes, bits):
     plan = plan_core(block)
     trim = build_trim(block, quads, plan)
     core = build_core(block, trim, plan)
+    core["clki_column"] = snap(plan["columns"][6] + plan["pitch"] / 2)
     core["quad_top"] = quads["buses"][-1].center().y
 
     # close the p+ guard ring around every NMOS device
     nmos = [device for row in quads["rows"] for device in row.order]
     nmos += [device for row in trim["rows"] for pair in row for device in pair]
+    nmos += [device for pair in trim["dummies"] for device in pair]
     nmos += core["nmos"]
     reach = db.DBox(trim["s_column"] - 0.15, 0, -trim["s_column"] + 0.15, 0)
     ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"]) + reach)
@@ -639,10 +687,17 @@ def build(sizes, bits):
     # run the vss bus across the ring under the lower core row
     block.rect("Metal1", ring.inner.left - 0.15, core["vss"], ring.inner.right + 0.15, core["vss"] + VSS_BUS)
 
-    # tie the quad dummies to the ring
-    for row in quads["rows"]:
-        common.tie_dummy(block.top, row.dummies[0], ring, "left")
-        common.tie_dummy(block.top, row.dummies[1], ring, "right")
+    # join the top trim dummies to the vss bus
+    dummy = trim["dummies"][-1][0]
+    for s in (1, -1):
+        block.rect("Metal1", ring.inner.left, dummy.gate.top - 0.1, dummy.gate.right, core["vss"] + 0.1, s)
+
+    # tie the row dummies to the ring
+    pairs = [row.dummies for row in quads["rows"]] + trim["dummies"]
+    pairs += [core["cap_dummies"], core["n_dummies"]]
+    for left, right in pairs:
+        common.tie_dummy(block.top, left, ring, "left")
+        common.tie_dummy(block.top, right, ring, "right")
 
     route_sides(block, quads, trim, core, ring, well_ring, -half)
     route_centre(block, plan, trim, core, ring, well_ring, top_edge)
