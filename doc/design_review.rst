@@ -36,7 +36,7 @@ stops a flow, and *minor* otherwise.
        bootstrapped gate sits about 1.83 V above the bulk, so it failed
        whatever the sizing.
      - serious
-     - The row measures abs(VGS), abs(VGD) and abs(VDS) over the supply; the
+     - The row measures abs(VGS), abs(VGD) and abs(VDS) over the supply. The
        largest junction reverse bias goes into the datasheet.
      - Comes with the sampling switch: the stress measurement on a deck with
        known voltages, one device driven past 1.1 times the supply.
@@ -74,7 +74,7 @@ stops a flow, and *minor* otherwise.
      - serious
      - The model follows the drawn phases, and the energy model adds the
        crowbar charge of slow edges.
-     - Comes with the sizing tool; the decision bench that the predictions
+     - Comes with the sizing tool. The decision bench that the predictions
        are compared with runs in CI now.
    * - R7
      - About 11,000 decisions at 0.5 s each would take the CI run past its
@@ -169,7 +169,7 @@ stops a flow, and *minor* otherwise.
        the limit but no usable step. The trim must be redrawn with the trim
        and offset benches.
      - Schematic bisections of the threshold at tt, taps 0 and 31, run
-       outside the repository; the trim bench will repeat them. The offset
+       outside the repository. The trim bench will repeat them. The offset
        row stands in signoff/pending with this reason.
    * - S3
      - The first cut integrates little charge before the latch regenerates.

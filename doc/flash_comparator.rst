@@ -54,11 +54,11 @@ Ports
      - reference pair from the ladder
    * - trim_sign, trim5 to trim0
      - input
-     - trim code, static digital levels; trim_sign high adds current to side 1
+     - trim code, static digital levels (trim_sign high adds current to side 1)
    * - outp, outn
      - output
-     - buffered decisions, both low during reset; outp goes high when
-       vip - vin exceeds vrp - vrn
+     - buffered decisions, both low during reset. outp goes high when
+       vip - vin exceeds vrp - vrn.
    * - vdd, vss
      - supply
      -
@@ -73,8 +73,8 @@ drives 10 fF. The limits are those of ``signoff/flash_comparator.limits.toml``.
 First-cut sizes
 ---------------
 
-The sizes are in ``designs/flash_comparator.toml`` (widths and lengths in um;
-units are parallel copies).
+The sizes are in ``designs/flash_comparator.toml``, with widths and lengths in
+um. Units are parallel copies.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ integrate in saturation. The tail length, the tail width and the reservoir
 were then chosen on the schematic from a small sweep at the three corners and
 both taps, for a decision time below 2.5 ns at ss and an energy below 125 fJ
 at ff, and the clock and output buffers were made smaller after the first
-extraction. Those sweeps ran outside the repository; the figures below come
+extraction. Those sweeps ran outside the repository. The figures below come
 from the committed schematic and the extracted layout.
 
 Decision bench
@@ -253,7 +253,7 @@ drc, lvs, pex, lock and rebuilt passing.
      - -9.0
 
 The limits are 3 ns and 150 fJ. On the schematic both rows are met at every
-corner and tap; after extraction the decision time fails at ss and the energy
+corner and tap. After extraction the decision time fails at ss and the energy
 fails at ff, and both stand in ``signoff/pending`` (design review, case S5).
 The extracted netlist carries 84 fF of wiring capacitance, of which 12.9 fF and
 12.5 fF are on the summing nodes, 18.3 fF on the common source node and
@@ -269,5 +269,5 @@ this table it printed 0.763, 0.886 and 0.673 s per decision in three runs,
 and 0.476 s on the schematic. This is three to four times the 0.2 s that the
 CI budget of the noise and offset benches assumes. The extracted netlist
 holds 89 devices, the 38 dummies among them, against 51 in the schematic. The noise bench will still take at least 1,500 decisions per
-run; time is to come from a faster noise clock with a full reset or a netlist
+run. Time is to come from a faster noise clock with a full reset or a netlist
 reduction shown to be equivalent (design review, case C3).

@@ -4,12 +4,12 @@ dahgm is a gm/ID sizing tool and the analog blocks it sizes: the front end of a
 12-bit, 80 MS/s hybrid converter (a shared 6-bit flash ahead of five interleaved
 SAR channels) on IHP SG13G2 at 1.2 V. The blocks use sg13_lv_nmos, sg13_lv_pmos
 and cap_cmim only. Each block goes from a target file to a schematic, a layout
-and a sign-off run; its figures are printed by ngspice benches on the extracted
-netlist at every corner.
+and a sign-off run. Its figures are printed by ngspice benches on the
+extracted netlist at every corner.
 
 | Block | State |
 |---|---|
-| flash comparator | first cut, sized by hand; drawn, extracted and signed off in CI |
+| flash comparator | first cut, sized by hand, drawn and extracted. CI runs signoff on it, which ends in SIGNOFF OPEN. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
@@ -30,7 +30,7 @@ runs `make test` and `make`, and prints `signoff/pending` at its end.
   whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
   that failed stands in `signoff/pending`.
 - ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`
-  (set `PDK=ihp-sg13g2`; the Makefile does).
+  (set `PDK=ihp-sg13g2`, as the Makefile does).
 - `$PYTHON_EXE`, a Python with the klayout module, for the layout scripts.
 - Python 3.11 for the two virtual environments: `.venv` for the `dahgm`
   package and its tests, `.venv-hdl21` for the Hdl21 generators (hdl21 and
@@ -40,8 +40,8 @@ runs `make test` and `make`, and prints `signoff/pending` at its end.
 
 Schematics are written by the Hdl21 generators in `hdl/` (with ihp-hdl21). The
 path is the setting `NETLIST_PATH` in the Makefile, and it is `hdl21`. The
-Jinja2 templates in `templates/` are the fall-back where Hdl21 cannot serve;
-none is needed so far, and CI never switches paths by itself.
+Jinja2 templates in `templates/` are the fall-back where Hdl21 cannot serve.
+None is needed so far, and CI never switches paths by itself.
 
 ## Layout of the repository
 
