@@ -265,8 +265,10 @@ Cost per decision
 ``benches/flash_comparator/cost.sh`` reruns the sign-off decision deck at tt,
 tap 0 on the extracted netlist on one core and divides the CPU time by the 30
 decisions it simulates. CI runs it after sign-off. On the commit that added
-this table it printed 0.763, 0.886 and 0.673 s per decision in three runs,
-and 0.476 s on the schematic. This is three to four times the 0.2 s that the
+this table it printed 0.763, 0.886 and 0.673 s per decision in three runs
+by hand and 0.739 and 0.588 s in two CI runs of clean clones, and 0.476 s on
+the schematic. The spread follows the machine's load. This is three to four
+times the 0.2 s that the
 CI budget of the noise and offset benches assumes. The extracted netlist
 holds 89 devices, the 38 dummies among them, against 51 in the schematic. The noise bench will still take at least 1,500 decisions per
 run. Time is to come from a faster noise clock with a full reset or a netlist
