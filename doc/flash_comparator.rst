@@ -264,12 +264,14 @@ Cost per decision
 
 ``benches/flash_comparator/cost.sh`` reruns the sign-off decision deck at tt,
 tap 0 on the extracted netlist on one core and divides the CPU time by the 30
-decisions it simulates. CI runs it after sign-off. On the commit that added
-this table it printed 0.763, 0.886 and 0.673 s per decision in three runs
-by hand and 0.739 and 0.588 s in two CI runs of clean clones, and 0.476 s on
-the schematic. The spread follows the machine's load. This is three to four
-times the 0.2 s that the
-CI budget of the noise and offset benches assumes. The extracted netlist
-holds 89 devices, the 38 dummies among them, against 51 in the schematic. The noise bench will still take at least 1,500 decisions per
-run. Time is to come from a faster noise clock with a full reset or a netlist
-reduction shown to be equivalent (design review, case C3).
+decisions it simulates. CI runs it after sign-off. For the layout in this
+datasheet it printed 0.763, 0.886, 0.673, 0.467, 0.488 and 0.567 s per
+decision in six runs by hand, and 0.739, 0.588 and 0.444 s in three CI runs
+of clean clones. CPU seconds on this virtual machine follow the host's load,
+so the cost is about 0.45 to 0.9 s per decision (0.476 s for the schematic in
+one run). This is two to four times the 0.2 s that the CI budget of the noise
+and offset benches assumes. The extracted netlist holds 89 devices, the 38
+dummies among them, against 51 in the schematic. The noise bench will still
+take at least 1,500 decisions per run. Time is to come from a faster noise
+clock with a full reset or a netlist reduction shown to be equivalent (design
+review, case C3).
