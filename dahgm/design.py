@@ -5,6 +5,9 @@ import tomllib
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
+FLASH_COMPARATOR = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail", "input",
+                    "isolation", "latch_n", "latch_p", "reset_out", "reset_source", "source_cap",
+                    "output_n", "output_p", "sign_n", "sign_p", "trim_switch"]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
@@ -71,3 +74,12 @@ def load(path, devices=()):
         sizes[name] = _device(table[name], f"{path}: device.{name}")
     data["device"] = {**table, **sizes}
     return data
+
+
+def load_flash_comparator(path):
+    """Read the flash comparator's design file with every device it draws."""
+    data = load(path)
+    bits = data.get("trim", {}).get("magnitude_bits") if isinstance(data.get("trim"), dict) else None
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise DesignError(f"{path}: trim.magnitude_bits must be a whole number of at least 1, got {bits!r}")
+    return load(path, FLASH_COMPARATOR + [f"trim{k}" for k in range(bits)])

@@ -10,11 +10,7 @@ from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from dahgm.design import DesignError, load  # noqa: E402
-
-DEVICES = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail", "input",
-           "isolation", "latch_n", "latch_p", "reset_out", "reset_source", "source_cap",
-           "output_n", "output_p", "sign_n", "sign_p", "trim_switch"]
+from dahgm.design import DesignError, load_flash_comparator  # noqa: E402
 
 
 def mos(size):
@@ -90,11 +86,7 @@ def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "flash_comparator" / "flash_comparator.spice"
     design_path = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "designs" / "flash_comparator.toml"
     try:
-        design = load(design_path, DEVICES)
-        bits = design.get("trim", {}).get("magnitude_bits")
-        if not isinstance(bits, int) or bits < 1:
-            raise DesignError(f"{design_path}: trim.magnitude_bits must be a whole number")
-        design = load(design_path, DEVICES + [f"trim{k}" for k in range(bits)])
+        design = load_flash_comparator(design_path)
     except DesignError as error:
         sys.exit(f"hdl/flash_comparator.py: {error}")
 

@@ -3,7 +3,6 @@
 import os
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +13,9 @@ import common  # noqa: E402
 from common import snap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from dahgm.design import FLASH_COMPARATOR, DesignError, load_flash_comparator  # noqa: E402
+
 DESIGN = ROOT / "designs" / "flash_comparator.toml"
 GDS = ROOT / "build" / "gds" / "flash_comparator.gds"
 
@@ -33,10 +35,6 @@ ROW_SPACE = 0.18
 CORE_GAP = 0.22
 NWELL_SPACE = 0.25
 PIN = 0.40
-
-DEVICES = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail", "input",
-           "isolation", "latch_n", "latch_p", "reset_out", "reset_source", "source_cap",
-           "output_n", "output_p", "sign_n", "sign_p", "trim_switch"]
 
 # orient the outer via pads where a horizontal wire meets a vertical one
 H1_V2 = {"Metal1": "x", "Metal2": "y"}
@@ -70,20 +68,15 @@ class Outline:
 
 
 def load_design(path):
-    with open(path, "rb") as stream:
-        design = tomllib.load(stream)
-    bits = design.get("trim", {}).get("magnitude_bits")
-    if not isinstance(bits, int) or bits < 1:
-        raise SystemExit(f"{path}: trim.magnitude_bits must be a whole number")
-
-    # read every device the schematic uses
+    try:
+        design = load_flash_comparator(path)
+    except DesignError as error:
+        raise SystemExit(f"layout/flash_comparator.py: {error}") from None
+    bits = design["trim"]["magnitude_bits"]
     sizes = {}
-    for name in DEVICES + [f"trim{k}" for k in range(bits)]:
-        entry = design.get("device", {}).get(name)
-        if entry is None:
-            raise SystemExit(f"{path}: no [device.{name}]")
-        sizes[name] = Size(kind=entry["kind"], w=float(entry["w"]), l=float(entry["l"]),
-                           ng=int(entry.get("fingers", 1)), units=int(entry.get("units", 1)))
+    for name in FLASH_COMPARATOR + [f"trim{k}" for k in range(bits)]:
+        entry = design["device"][name]
+        sizes[name] = Size(kind=entry["kind"], w=entry["w"], l=entry["l"], ng=entry["fingers"], units=entry["units"])
 
     # refuse what this floorplan cannot draw
     for name, size in sizes.items():

@@ -38,6 +38,22 @@ def test_bad_design_file_fails(case, devices, words):
         design.load(CASES / case, devices)
 
 
+def test_flash_comparator_reads_every_drawn_device():
+    data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
+    assert data["device"]["trim5"]["kind"] == "nmos"
+    assert data["device"]["trim_switch"]["units"] == 1
+
+
+def test_flash_comparator_needs_its_trim_bits():
+    with pytest.raises(design.DesignError, match="trim.magnitude_bits must be a whole number"):
+        design.load_flash_comparator(CASES / "no_trim_bits.toml")
+
+
+def test_flash_comparator_names_a_missing_device():
+    with pytest.raises(design.DesignError, match="device 'clock_in_n' is missing"):
+        design.load_flash_comparator(CASES / "missing_clock.toml")
+
+
 def test_command_names_the_kit(capsys):
     assert main(["check-design", str(CASES / "nokit.toml")]) == 1
     assert "nokit" in capsys.readouterr().err
