@@ -40,7 +40,7 @@ endif
 
 layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 
-build/gds/%.gds: layout/%.py layout/common.py designs/%.toml
+build/gds/%.gds: layout/%.py layout/common.py designs/%.toml dahgm/design.py
 	$(PYTHON_EXE) layout/$*.py
 
 signoff: netlists layouts
