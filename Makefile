@@ -11,9 +11,9 @@ PYTHON = .venv/bin/python
 HDL_PYTHON = .venv-hdl21/bin/python
 BLOCKS = flash_comparator
 
-.PHONY: all venvs netlists layouts signoff test clean
+.PHONY: all venvs lut charts netlists layouts signoff test clean
 
-all: signoff
+all: lut signoff
 
 venvs: .venv/ready .venv-hdl21/ready
 
@@ -26,6 +26,14 @@ venvs: .venv/ready .venv-hdl21/ready
 	python3 -m venv .venv-hdl21
 	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
+
+# sweep the gm/ID tables; dahgm lut rebuilds only a table whose key changed
+lut: venvs
+	$(PYTHON) -m dahgm.cli lut
+
+# redraw the committed tt charts of the user guide
+charts: lut
+	$(PYTHON) -m dahgm.cli plot --corner tt --temp 27 --out doc/gmid
 
 netlists: $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 
@@ -46,7 +54,7 @@ build/gds/%.gds: layout/%.py layout/common.py designs/%.toml dahgm/design.py
 signoff: netlists layouts
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit $$?; done
 
-test: venvs
+test: venvs lut
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, netcheck
+from . import design, lut, netcheck
 
 
 def check_netlist(args):
@@ -14,6 +14,32 @@ def check_netlist(args):
 def check_design(args):
     design.load(args.design)
     print(f"{args.design}: kit and devices read")
+
+
+def build_tables(args):
+    lut.build(root=args.out, jobs=args.jobs)
+
+
+def plot_tables(args):
+    from . import plot
+
+    corners = [(corner, temp) for corner, temp in lut.CORNERS
+               if args.corner in (None, corner) and args.temp in (None, temp)]
+    if not corners:
+        lut.check_corner(args.corner, args.temp)
+    for path in plot.plot(root=args.tables, out=args.out, corners=corners):
+        print(f"plot: {path}")
+
+
+def look_up(args):
+    table = lut.open_table(args.device, args.corner, args.temp, args.finger_width, args.tables)
+    if args.vgs is not None:
+        value = table.look_up_switch(args.output, VGS=args.vgs, L=args.l, VSB=args.vsb)
+    else:
+        if args.gm_id is None or args.vds is None:
+            raise lut.LutError("a gm/ID lookup needs --gm-id and --vds; a switch lookup needs --vgs")
+        value = table.look_up(args.output, GM_ID=args.gm_id, L=args.l, VDS=args.vds, VSB=args.vsb)
+    print(f"{args.output} = {value:.6g}  ({table!r})")
 
 
 def main(argv=None):
@@ -28,10 +54,37 @@ def main(argv=None):
     command.add_argument("design")
     command.set_defaults(run=check_design)
 
+    command = commands.add_parser("lut", help="sweep the devices and write the gm/ID tables")
+    command.add_argument("--out", default=str(lut.ROOT), help="table folder (default build/lut)")
+    command.add_argument("--jobs", type=int, help="ngspice runs side by side (default: every core)")
+    command.set_defaults(run=build_tables)
+
+    command = commands.add_parser("plot", help="draw the gm/ID charts of the tables")
+    command.add_argument("--tables", default=str(lut.ROOT))
+    command.add_argument("--out", default="build/plots")
+    command.add_argument("--corner", help="one process corner (default: every corner)")
+    command.add_argument("--temp", type=int, help="one temperature in C (default: every one)")
+    command.set_defaults(run=plot_tables)
+
+    command = commands.add_parser("lookup", help="look up one figure in a table")
+    command.add_argument("device", help="sg13_lv_nmos or sg13_lv_pmos")
+    command.add_argument("output", help=f"one of {', '.join(lut.OUTPUTS)}, or with --vgs "
+                                        f"one of {', '.join(lut.SWITCH_OUTPUTS)}")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--temp", type=int, default=27)
+    command.add_argument("--finger-width", type=float, default=lut.WIDTHS[0], help="um")
+    command.add_argument("--l", type=float, required=True, help="length in um")
+    command.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
+    command.add_argument("--vds", type=float, help="V")
+    command.add_argument("--vgs", type=float, help="V, for a switch lookup at VDS = 0")
+    command.add_argument("--vsb", type=float, default=0.0, help="V")
+    command.add_argument("--tables", default=str(lut.ROOT))
+    command.set_defaults(run=look_up)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (netcheck.NetlistError, design.DesignError) as error:
+    except (netcheck.NetlistError, design.DesignError, lut.LutError) as error:
         print(f"dahgm: {error}", file=sys.stderr)
         return 1
     return 0
