@@ -1,0 +1,200 @@
+"""gm/ID tables against direct simulation and hand calculation"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dahgm import lut
+
+ROOT = Path(__file__).parent.parent
+TABLES = ROOT / "build" / "lut"
+KT_Q = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+# the kit's thermal-noise coefficient fnto: 1.0 for sg13_lv_nmos, 1.85 for sg13_lv_pmos
+NOISE_FACTOR = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": 1.85}
+
+
+def table(device, corner="tt", temp=27, width=5.0):
+    path = TABLES / f"{lut.table_name(device, width, corner, temp)}.npz"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; build the tables with make lut")
+    return lut.Table(path)
+
+
+def ngspice(folder, deck):
+    """Run a deck in its own folder and return the values it prints as name = value."""
+    folder.mkdir(parents=True, exist_ok=True)
+    tech = lut.model_paths()[0]
+    (folder / ".spiceinit").write_text(lut.spiceinit(tech))
+    (folder / "direct.sp").write_text(deck.replace("MODELS", str(tech / "models")))
+    env = {**os.environ, "PDK": lut.KIT, "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    print(result.stdout[-1500:])
+    values = {name.lower(): float(value)
+              for name, value in re.findall(r"^(\S+)\s*=\s*(\S+)", result.stdout, re.M)
+              if re.match(r"^[-+0-9.]", value)}
+    assert result.returncode == 0, f"ngspice failed in {folder}"
+    return values
+
+
+def direct_point(folder, device, width, fingers, gm_id, length, vds, vsb):
+    """Bias a device at a gm/ID by a fine VGS sweep, then print ID, gm and Cgg from AC."""
+    sign = -1 if device.endswith("pmos") else 1
+    op = f"@n.x1.n{device}"
+    deck = f"""* direct operating point
+.lib MODELS/cornerMOSlv.lib mos_tt
+vg g 0 dc 0 ac 1
+vd d 0 dc {sign * vds}
+vb b 0 dc {-sign * vsb}
+x1 d g 0 b {device} w={width}u l={length}u ng={fingers}
+.control
+set num_threads=1
+save v(g) i(vg) {op}[ids] {op}[gm]
+dc vg {sign * 0.1} {sign * 1.2} {sign * 0.0005}
+let ratio = {op}[gm] / {op}[ids]
+meas dc vgate find v(g) when ratio={gm_id} cross=last
+let vset = vgate
+alter vg dc = $&vset
+op
+let drain = {op}[ids]
+let gm = {op}[gm]
+print drain gm
+ac lin 1 1e6 1e6
+let cgate = -imag(i(vg)) / (2 * pi * 1e6)
+print cgate
+.endc
+.end
+"""
+    values = ngspice(folder, deck)
+    return {"ID_W": values["drain"] / width, "GM_W": values["gm"] / width,
+            "CGG_W": values["cgate"] / width}
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_lookup_matches_a_device_of_another_width(tmp_path, device):
+    point = dict(GM_ID=15, L=0.26, VDS=0.6, VSB=0.0)
+    looked = {name: table(device).look_up(name, **point) for name in ("ID_W", "GM_W", "CGG_W")}
+
+    # a 4 um device of one finger, looked up in the 5 um table
+    direct = direct_point(tmp_path, device, 4, 1, 15, 0.26, 0.6, 0.0)
+    for name, value in looked.items():
+        print(f"{device} {name}: lookup {value:.5g}, direct {direct[name]:.5g}")
+        assert direct[name] == pytest.approx(value, rel=0.02, abs=0), name
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's model gives a multi-finger device less overlap "
+                   "capacitance per um than one finger: 4 fingers of 5 um have 14 % less Cgg per "
+                   "um (NMOS) than the one-finger table")
+def test_lookup_cgg_of_a_four_finger_device(tmp_path):
+    looked = table("sg13_lv_nmos").look_up("CGG_W", GM_ID=15, L=0.26, VDS=0.6, VSB=0.0)
+    direct = direct_point(tmp_path, "sg13_lv_nmos", 20, 4, 15, 0.26, 0.6, 0.0)
+    print(f"Cgg per um: lookup {looked:.5g}, direct {direct['CGG_W']:.5g}")
+    assert direct["CGG_W"] == pytest.approx(looked, rel=0.02, abs=0)
+
+
+def test_latch_nmos_at_vsb_of_0_75(tmp_path):
+    point = dict(GM_ID=10, L=0.13, VDS=0.3, VSB=0.75)
+    looked = {name: table("sg13_lv_nmos").look_up(name, **point) for name in ("ID_W", "GM_W")}
+    direct = direct_point(tmp_path, "sg13_lv_nmos", 5, 1, 10, 0.13, 0.3, 0.75)
+    for name, value in looked.items():
+        print(f"latch {name}: lookup {value:.5g}, direct {direct[name]:.5g}")
+        assert direct[name] == pytest.approx(value, rel=0.02, abs=0), name
+
+
+def test_switch_at_vgs_of_1_2_and_vsb_of_0_78(tmp_path):
+    looked = table("sg13_lv_nmos").look_up_switch("GON_W", VGS=1.2, L=0.13, VSB=0.78)
+
+    # conductance from the current at 5 mV across the channel
+    values = ngspice(tmp_path, """* switch operating point
+.lib MODELS/cornerMOSlv.lib mos_tt
+vg g 0 1.2
+vd d 0 0.005
+vb b 0 -0.78
+x1 d g 0 b sg13_lv_nmos w=5u l=0.13u ng=1
+.control
+set num_threads=1
+op
+let conductance = -i(vd) / 0.005
+print conductance
+.endc
+.end
+""")
+    direct = values["conductance"] / 5
+    print(f"switch: lookup {looked:.5g} S/um, direct {direct:.5g} S/um")
+    assert direct == pytest.approx(looked, rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+@pytest.mark.parametrize("width", lut.WIDTHS)
+def test_weak_inversion_limit_of_gm_id(device, width):
+    peak = table(device, width=width).gm_id().max()
+    print(f"{device} {width:g} um: largest gm/ID {peak:.2f} 1/V at tt, 27 C")
+    assert 1 / (1.6 * KT_Q) < peak < 1 / (1.1 * KT_Q)
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+@pytest.mark.parametrize("width", lut.WIDTHS)
+def test_cold_fast_over_hot_slow_gm_id(device, width):
+    cold = table(device, "ff", -40, width).gm_id().max()
+    hot = table(device, "ss", 125, width).gm_id().max()
+    print(f"{device} {width:g} um: ff -40 C {cold:.2f}, ss 125 C {hot:.2f}, ratio {cold / hot:.3f}")
+    assert cold / hot == pytest.approx(398 / 233, rel=0.2, abs=0)
+
+
+def saturated_gamma(tab):
+    """gamma where the gm/ID lookup may go and VDS is 0.1 V past VGS - VTH (or 0.1 V)."""
+    vgs = tab.axes["VGS"][None, None, None, :]
+    vds = tab.axes["VDS"][None, None, :, None]
+    ratio = tab.gm_id()
+    branch = np.arange(vgs.shape[-1])[None, None, None, :] >= np.argmax(ratio, axis=-1)[..., None]
+    saturated = branch & (vds >= lut.GM_ID_MIN_VDS) \
+        & (vds >= np.maximum(vgs - tab.data["VTH"], 0) + 0.1)
+    gamma = tab.data["SID"] / (4 * tab.kt * tab.data["GM"])
+    return gamma[saturated]
+
+
+PMOS_GAMMA = pytest.mark.xfail(strict=True, reason="the kit sets the PMOS thermal-noise "
+                               "coefficient fnto to 1.85, and at L = 0.13 um in strong inversion "
+                               "gamma reaches 2.04 to 2.18 at every corner of the 5 um table")
+
+
+@pytest.mark.parametrize("device, width", [
+    ("sg13_lv_nmos", 5.0), ("sg13_lv_nmos", 0.3),
+    pytest.param("sg13_lv_pmos", 5.0, marks=PMOS_GAMMA), ("sg13_lv_pmos", 0.3),
+])
+def test_gamma_over_the_saturated_grid(device, width):
+    for corner, temp in lut.CORNERS:
+        gamma = saturated_gamma(table(device, corner, temp, width))
+        print(f"{device} {width:g} um {corner} {temp} C: gamma {gamma.min():.3f} to {gamma.max():.3f}")
+        assert gamma.min() > 0.5 and gamma.max() < 2.0, f"{corner} {temp} C"
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_gamma_at_the_weak_inversion_peak(device):
+    # in weak inversion the channel noise is shot noise, so gamma = fnto x n / 2
+    tab = table(device)
+    ratio = tab.gm_id()
+    where = np.unravel_index(np.argmax(ratio), ratio.shape)
+    slope = 1 / (ratio[where] * KT_Q)
+    gamma = tab.data["SID"][where] / (4 * tab.kt * tab.data["GM"][where])
+    expected = NOISE_FACTOR[device] * slope / 2
+    print(f"{device}: n = {slope:.3f}, gamma {gamma:.3f}, expected {expected:.3f}")
+    assert gamma == pytest.approx(expected, rel=0.1, abs=0)
+
+
+def test_overlap_is_in_the_gate_capacitance():
+    # the model's own cgg at 5 um and minimum length is about 1.9 fF of the 8.1 fF in all
+    tab = table("sg13_lv_nmos")
+    il = list(tab.axes["L"]).index(0.13)
+    idd = int(np.argmin(abs(tab.axes["VDS"] - 0.6)))
+    ig = int(np.argmin(abs(tab.axes["VGS"] - 0.6)))
+    cgg = tab.data["CGG"][il, 0, idd, ig] * 5
+    print(f"Cgg of 5 um by 0.13 um at VGS = VDS = 0.6 V: {cgg * 1e15:.2f} fF")
+    assert cgg == pytest.approx(8.1e-15, rel=0.03, abs=0)
+    assert math.isclose(tab.width, 5.0)
