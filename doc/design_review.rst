@@ -29,8 +29,11 @@ stops a flow, and *minor* otherwise.
      - VSB up to 1.2 V, lengths up to 3 um, a 0.3 um sweep width, gm/ID
        lookups only at VDS of 50 mV or more, and a VGS-keyed on-conductance
        lookup for switches.
-     - Comes with the gm/ID tables: a latch NMOS at VSB = 0.75 V and a
-       switch at VGS = 1.2 V, VSB = 0.78 V against direct operating points.
+     - The tables reach VSB = 1.2 V and L = 3 um. In ``tests/test_lut.py``,
+       test_latch_nmos_at_vsb_of_0_75 and
+       test_switch_at_vgs_of_1_2_and_vsb_of_0_78 compare the lookups with
+       direct ngspice operating points, within 2 %. The grid edges and the
+       50 mV rule are tested in ``tests/test_lut_input.py``.
    * - R2
      - The sampling switch's stress row measured any two terminals, and the
        bootstrapped gate sits about 1.83 V above the bulk, so it failed
@@ -108,7 +111,8 @@ stops a flow, and *minor* otherwise.
      - minor
      - Long LSB devices and table lengths up to 3 um. Case S2 shows that
        a long device on the summing node acts mostly as a capacitor.
-     - Comes with the trim bench.
+     - The tables reach L = 3 um, and ``tests/test_lut_input.py`` looks up
+       at its edge. The trim itself comes with the trim bench.
    * - C1
      - A .noise analysis uses the DC point, where the comparator is not
        integrating. At ss, 125 C and tap 31 the vip device of the first cut

@@ -1,0 +1,230 @@
+gm/ID tables
+============
+
+The sizing reads every device figure from gm/ID tables that dahgm builds from
+ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos with the kit's PSP models
+(cornerMOSlv). A table holds one device, one finger width, one process corner
+and one temperature. You look a device up by its gm/ID, length, VDS and VSB,
+and a switch by its VGS.
+
+Building the tables
+-------------------
+
+Run ``make lut`` from the repository root, or ``dahgm lut`` in the ``.venv``
+environment. The command writes 28 tables to ``build/lut/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - device
+     - sg13_lv_nmos, sg13_lv_pmos
+   * - finger width
+     - 5 um and 0.3 um, one finger
+   * - corner
+     - tt, ss, ff, sf and fs at 27 C, ss at 125 C, ff at -40 C
+   * - L
+     - 0.13, 0.18, 0.26, 0.36, 0.5, 0.75, 1.0, 1.5, 2.0 and 3.0 um
+   * - VGS
+     - 0 to 1.32 V in 20 mV steps
+   * - VDS
+     - 0 to 1.32 V in 60 mV steps
+   * - VSB
+     - 0 to 1.2 V in 0.2 V steps
+
+Each sign-off corner has a table at its own process and temperature (tt at
+27 C, ss at 125 C and ff at -40 C). A file is named after its device, finger
+width, corner and temperature, for example ``sg13_lv_nmos_w5-tt-27C.npz`` or
+``sg13_lv_pmos_w0.3-ff-n40C.npz``.
+
+The sweep deck is ``dahgm/sweep.sp``. There is one ngspice run for each
+device, width, length and VSB, 1,960 runs in all. Each run sweeps VGS inside
+VDS with a DC analysis, uses one thread and has its own folder under
+``build/lut/runs/``, and the runs go side by side on every core that the
+process may use (``--jobs N`` sets another count). A line is printed as each
+run finishes. A run folder is removed once its results are read. When a run
+fails, the build stops, names the run's ``ngspice.log``, which is kept, and
+writes no table for that device, width and corner.
+
+Every table is keyed by a hash of the kit's model files (``cornerMOSlv.lib``,
+``sg13g2_moslv_mod.lib``, ``sg13g2_moslv_parm.lib`` and the PSP OSDI
+libraries), the sweep deck and the grid. ``dahgm lut`` sweeps only the
+tables whose key has changed or whose file is missing or unreadable, so a
+second ``make lut`` finishes in about a second.
+
+The tables step of ``.ci/run`` prints the build time. The budget is
+6 minutes on a 2-core machine. A whole build held to two cores of an 8-core
+machine (``taskset -c 0,1 dahgm lut --jobs 2``) took 322 s of wall time and
+637 s of processor time, about 0.33 s for each run, and gave tables equal to
+those of an 8-core build. About half of each run is ngspice reading the
+kit's model library.
+
+Stored quantities
+-----------------
+
+Every point holds the quantities below. All but VTH are divided by the
+sweep width, so they are per um of width. PSP reports PMOS currents,
+conductances and voltages as magnitudes, and the tables store them so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Quantity
+   * - ID, GM, GDS, GMB
+     - drain current and small-signal conductances
+   * - VTH
+     - threshold voltage
+   * - SID
+     - white drain-current noise density (A^2/Hz per um)
+   * - CGG, CGS, CGD
+     - gate capacitances, overlaps included
+   * - CDD, CSS
+     - drain and source capacitances with the gate overlap, junction left out
+   * - CJD, CJS
+     - drain and source junction capacitances of the one-finger sweep device
+
+The PSP model's operating-point capacitances leave out the gate overlap, which
+it reports apart as cgsol and cgdol. At 5 um and minimum length the
+operating-point cgg is 1.9 fF against 8.1 fF from an AC analysis, so the
+tables add the overlaps to every gate, drain and source capacitance. The
+junction capacitances depend on the drain and source areas, which change
+with the finger count, so they are kept apart and the sizing scales them for
+each device.
+
+Looking up a device
+-------------------
+
+Open a table with ``lut.open_table`` and call ``look_up`` with the names that
+a pygmid user knows. gm/ID is in 1/V, lengths in um and voltages in V.
+
+.. code-block:: python
+
+   from dahgm import lut
+
+   nmos = lut.open_table("sg13_lv_nmos", "tt", 27, finger_width=4.0)
+   nmos.look_up("ID_W", GM_ID=15, L=0.26, VDS=0.6, VSB=0.0)    # 5.06e-06 A/um
+   nmos.look_up("GM_CGG", GM_ID=15, L=0.26, VDS=0.6)           # 3.47e+10 1/s
+   nmos.look_up("GM_GDS", GM_ID=15, L=0.26, VDS=0.6)           # 21.2
+   nmos.look_up("VGS", GM_ID=15, L=0.26, VDS=0.6)              # 0.387 V
+
+The figures in the comments were printed by these calls on tables from the
+build described above. For a worked example, take an input device that must
+give gm = 1 mS at gm/ID = 15 and L = 0.26 um. It carries ID = gm / (gm/ID)
+= 66.7 uA, so it needs W = 66.7 uA / 5.06 uA/um = 13.2 um, for example three
+fingers of 4.4 um. Its gate capacitance is about 13.2 um x 2.19 fF/um =
+28.9 fF (``CGG_W``), and its intrinsic gain is 21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Meaning
+   * - ID_W, GM_W
+     - drain current and gm per um of width
+   * - GM_CGG, GM_GDS
+     - transit frequency gm/Cgg (rad/s) and intrinsic gain gm/gds
+   * - GAMMA
+     - channel noise factor SID / (4 k T gm)
+   * - VGS, VTH, GMB_GM
+     - gate-source voltage, threshold and gmb/gm at the point
+   * - CGG_W, CGS_W, CGD_W, CDD_W, CSS_W, CJD_W, CJS_W
+     - capacitances per um of width
+
+A gm/ID lookup follows these rules:
+
+* It uses only points with VDS of at least 50 mV, because gm/ID is 0/0 at
+  VDS = 0. The lowest VDS it takes is therefore 0.06 V.
+* Along VGS it uses the curve from the peak of gm/ID upwards, so a gm/ID that
+  leakage also produces below the peak is never matched there.
+* Between two VGS points, ln ID is a cubic whose slopes at both ends are the
+  exact gm/ID values, and the other quantities are interpolated linearly.
+  Across L, VDS and VSB the lookup is linear between grid points.
+* A value outside the grid (of L, VDS, VSB, or of gm/ID on any curve that the
+  interpolation needs) raises ``LutError`` with the quantity and the range.
+  The lookup never extrapolates.
+
+A device whose finger width is below the geometric mean of the two sweep
+widths (1.22 um) is looked up in the 0.3 um table, and every other device in
+the 5 um table.
+
+Switches sit at VDS near zero, where gm/ID means nothing. Use
+``look_up_switch`` with VGS instead. Its ``GON_W`` is the channel
+conductance per um at VDS = 0, and it also returns ``CGG_W``, ``CJD_W`` and
+``CJS_W`` at that point.
+
+.. code-block:: python
+
+   nmos.look_up_switch("GON_W", VGS=1.2, L=0.13, VSB=0.78)    # 1.37e-03 S/um
+
+The command ``dahgm lookup`` gives the same figures from the shell, for
+example ``dahgm lookup sg13_lv_nmos ID_W --l 0.26 --gm-id 15 --vds 0.6`` or
+``dahgm lookup sg13_lv_nmos GON_W --l 0.13 --vgs 1.2 --vsb 0.78``.
+
+Charts
+------
+
+``dahgm plot`` draws ID/W, gm/Cgg and gm/gds against gm/ID, a line per
+length, at VDS = 0.6 V and VSB = 0, for every table into ``build/plots/``
+(``--corner`` and ``--temp`` choose one corner, ``--out`` another folder).
+The charts below are the tt set. They were generated by ``make charts``,
+which runs ``dahgm plot --corner tt --temp 27 --out doc/gmid``, and each PNG
+file says so in its text chunk.
+
+.. image:: gmid/sg13_lv_nmos_w5-tt-27C.png
+.. image:: gmid/sg13_lv_pmos_w5-tt-27C.png
+.. image:: gmid/sg13_lv_nmos_w0.3-tt-27C.png
+.. image:: gmid/sg13_lv_pmos_w0.3-tt-27C.png
+
+Checks
+------
+
+``tests/test_lut.py`` compares the tables with direct ngspice runs and with
+hand calculations, and ``tests/test_lut_input.py`` tests the grid edges, the
+table key and bad input. Both read the tables that ``make lut`` builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result in the test run
+   * - ID/W, gm and Cgg at gm/ID = 15, L = 0.26 um, VDS = 0.6 V against a
+       4 um one-finger device biased at gm/ID = 15
+     - within 2 % for both devices (NMOS ID/W 1.2 % low, Cgg within 0.1 %)
+   * - latch NMOS at gm/ID = 10, L = 0.13 um, VDS = 0.3 V, VSB = 0.75 V
+     - within 2 %
+   * - switch at VGS = 1.2 V, VSB = 0.78 V, L = 0.13 um, against the current
+       at 5 mV
+     - within 2 %
+   * - largest gm/ID at tt, 27 C between 1/(1.6 kT/q) and 1/(1.1 kT/q)
+     - 33.6 to 34.2 1/V
+   * - largest gm/ID at ff, -40 C over that at ss, 125 C, within 20 % of
+       398/233
+     - 1.66 to 1.73
+   * - gamma at the peak of gm/ID against fnto x n / 2
+     - within 10 %
+   * - gamma between 0.5 and 2 over the saturated grid
+     - met by both NMOS tables and the 0.3 um PMOS table, missed by the 5 um
+       PMOS table (see below)
+
+The saturated grid is the part of each VGS curve that the gm/ID lookup uses,
+where VDS is also at least 0.1 V above VGS - VTH (or 0.1 V in weak
+inversion).
+
+Known misses
+------------
+
+Two checks fail and stand in the tests as strict expected failures, so CI
+shows them without failing, and fails once they pass.
+
+* The kit sets the PMOS thermal-noise coefficient fnto to 1.85 (1.0 for the
+  NMOS). In the 5 um PMOS table, gamma reaches 2.04 to 2.18 at L = 0.13 um in
+  strong inversion (gm/ID below 2.3) at every corner, above the bound of 2.
+  The lookup returns the model's figure, so noise predictions for a PMOS
+  carry the factor.
+* The kit's model gives a multi-finger device less overlap capacitance per um
+  than a one-finger device of the same finger width. At gm/ID = 15 and
+  L = 0.26 um, four 5 um fingers of NMOS have 14 % less Cgg per um than the
+  table. ID/W and gm agree within 0.01 %. Gate capacitances of multi-finger
+  devices are therefore overestimated by the lookup.

@@ -7,22 +7,29 @@ and cap_cmim only. Each block goes from a target file to a schematic, a layout
 and a sign-off run. Its figures are printed by ngspice benches on the
 extracted netlist at every corner.
 
-| Block | State |
+| Part | State |
 |---|---|
+| gm/ID tables (`dahgm lut`) | 28 tables at every corner of cornerMOSlv, built by `make`; see `doc/gmid.rst` |
 | flash comparator | first cut, sized by hand, drawn and extracted. CI runs signoff on it, which ends in SIGNOFF OPEN. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
 
-Run both from the repository root.
+Run them from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every block (netlists, layouts) and signs it off with `signoff run signoff/BLOCK.toml` |
-| `make test` | runs the tests |
+| `make` | builds the gm/ID tables and every block (netlists, layouts), and signs each block off with `signoff run signoff/BLOCK.toml` |
+| `make test` | builds the gm/ID tables where they are missing or out of date, and runs the tests |
+| `make lut` | builds the gm/ID tables in `build/lut/` |
+| `make charts` | redraws the tt charts of `doc/gmid.rst` |
+
+In `.venv`, the command `dahgm` also gives `dahgm lut`, `dahgm lookup` and
+`dahgm plot` (see `doc/gmid.rst`).
 
 `.ci/run` installs what the project uses, creates both virtual environments,
-runs `make test` and `make`, and prints `signoff/pending` at its end.
+builds the tables with `make lut` and prints how long they took, runs
+`make test` and `make`, and prints `signoff/pending` at its end.
 
 ## Tools the project needs
 
@@ -47,7 +54,7 @@ None is needed so far, and CI never switches paths by itself.
 
 | Folder | Contents |
 |---|---|
-| `dahgm/` | the Python package: design files, netlist checks, command line |
+| `dahgm/` | the Python package: gm/ID tables and their sweep deck, design files, netlist checks, charts, command line |
 | `designs/` | one target file per block |
 | `hdl/` | Hdl21 generators |
 | `templates/` | Jinja2 netlists, used only where Hdl21 fails |
@@ -56,4 +63,4 @@ None is needed so far, and CI never switches paths by itself.
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `cells/` | committed schematic views, generated and held equal to the built ones |
 | `tests/` | pytest suites, `tests/cases/` (inputs written here), `tests/fixtures/`, `tests/faults/` |
-| `doc/` | datasheets and the design review |
+| `doc/` | the user guide of the tables (`gmid.rst`), datasheets and the design review |
