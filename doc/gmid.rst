@@ -182,7 +182,9 @@ Checks
 
 ``tests/test_lut.py`` compares the tables with direct ngspice runs and with
 hand calculations, and ``tests/test_lut_input.py`` tests the grid edges, the
-table key and bad input. Both read the tables that ``make lut`` builds.
+table key and bad input. Both read the tables that ``make lut`` builds. The
+results below are what ``pytest -s tests/test_lut.py`` printed on the tables
+of the build described above.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +222,8 @@ shows them without failing, and fails once they pass.
 
 * The kit sets the PMOS thermal-noise coefficient fnto to 1.85 (1.0 for the
   NMOS). In the 5 um PMOS table, gamma reaches 2.04 to 2.18 at L = 0.13 um in
-  strong inversion (gm/ID below 2.3) at every corner, above the bound of 2.
+  strong inversion (gm/ID of 1.6 to 1.9) at every corner, above the bound
+  of 2.
   The lookup returns the model's figure, so noise predictions for a PMOS
   carry the factor.
 * The kit's model gives a multi-finger device less overlap capacitance per um

@@ -148,7 +148,7 @@ def test_cold_fast_over_hot_slow_gm_id(device, width):
 
 
 def saturated_gamma(tab):
-    """gamma where the gm/ID lookup may go and VDS is 0.1 V past VGS - VTH (or 0.1 V)."""
+    """gamma, gm/ID and L where the gm/ID lookup may go and VDS is 0.1 V past VGS - VTH."""
     vgs = tab.axes["VGS"][None, None, None, :]
     vds = tab.axes["VDS"][None, None, :, None]
     ratio = tab.gm_id()
@@ -156,7 +156,8 @@ def saturated_gamma(tab):
     saturated = branch & (vds >= lut.GM_ID_MIN_VDS) \
         & (vds >= np.maximum(vgs - tab.data["VTH"], 0) + 0.1)
     gamma = tab.data["SID"] / (4 * tab.kt * tab.data["GM"])
-    return gamma[saturated]
+    length = np.broadcast_to(tab.axes["L"][:, None, None, None], gamma.shape)
+    return gamma[saturated], ratio[saturated], length[saturated]
 
 
 PMOS_GAMMA = pytest.mark.xfail(strict=True, reason="the kit sets the PMOS thermal-noise "
@@ -169,10 +170,15 @@ PMOS_GAMMA = pytest.mark.xfail(strict=True, reason="the kit sets the PMOS therma
     pytest.param("sg13_lv_pmos", 5.0, marks=PMOS_GAMMA), ("sg13_lv_pmos", 0.3),
 ])
 def test_gamma_over_the_saturated_grid(device, width):
+    outside = []
     for corner, temp in lut.CORNERS:
-        gamma = saturated_gamma(table(device, corner, temp, width))
-        print(f"{device} {width:g} um {corner} {temp} C: gamma {gamma.min():.3f} to {gamma.max():.3f}")
-        assert gamma.min() > 0.5 and gamma.max() < 2.0, f"{corner} {temp} C"
+        gamma, gm_id, length = saturated_gamma(table(device, corner, temp, width))
+        high = np.argmax(gamma)
+        print(f"{device} {width:g} um {corner} {temp} C: gamma {gamma.min():.3f} to "
+              f"{gamma[high]:.3f}, the largest at L = {length[high]:g} um, gm/ID = {gm_id[high]:.2f}")
+        if not (gamma.min() > 0.5 and gamma.max() < 2.0):
+            outside.append(f"{corner} {temp} C")
+    assert not outside
 
 
 @pytest.mark.parametrize("device", lut.DEVICES)
