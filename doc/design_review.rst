@@ -6,7 +6,7 @@ design work (cases R1 to R8 and m1 to m3) with what covers each of them. A
 second set of cases, read from the plan and the specification, was taken
 with the first layout of the flash comparator (cases C1 to C3), and the first
 schematic and extracted runs of the comparator added cases of their own (S1
-to S5). Each row says whether a test or run covers the case now, or which
+to S5). The checks of the gm/ID tables added G1 and G2. Each row says whether a test or run covers the case now, or which
 later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -212,3 +212,24 @@ stops a flow, and *minor* otherwise.
      - The decision bench prints the systematic offset, the decision time
        and the energy at every corner and tap in CI. The trial ran outside
        the repository with the same flow.
+   * - G1
+     - The kit's model gives a multi-finger device less gate overlap
+       capacitance per um than one finger of the same width. At gm/ID = 15
+       and L = 0.26 um, an NMOS of four 5 um fingers has 14 % less Cgg per
+       um than the one-finger table, while ID/W and gm agree within 0.01 %.
+     - minor
+     - None yet. The sizing must allow for it where a multi-finger device's
+       gate capacitance matters, such as on the summing nodes.
+     - test_lookup_cgg_of_a_four_finger_device in ``tests/test_lut.py``, a
+       strict expected failure listed in ``doc/gmid.rst``.
+   * - G2
+     - The kit sets the PMOS thermal-noise coefficient fnto to 1.85, so the
+       PMOS gamma is 1.03 to 2.18 over the saturated grid, against 0.56 to
+       1.31 for the NMOS. It exceeds 2 at L = 0.13 um in strong inversion.
+     - minor
+     - None needed. The lookup returns the model's gamma, so noise
+       predictions of PMOS devices carry the factor.
+     - test_gamma_over_the_saturated_grid and
+       test_gamma_at_the_weak_inversion_peak in ``tests/test_lut.py``. The
+       5 um PMOS case is a strict expected failure listed in
+       ``doc/gmid.rst``.
