@@ -26,7 +26,8 @@ def plot_tables(args):
     corners = [(corner, temp) for corner, temp in lut.CORNERS
                if args.corner in (None, corner) and args.temp in (None, temp)]
     if not corners:
-        lut.check_corner(args.corner, args.temp)
+        raise lut.LutError(f"no table is built for corner {args.corner or 'any'} at "
+                           f"{'any temperature' if args.temp is None else f'{args.temp} C'}")
     for path in plot.plot(root=args.tables, out=args.out, corners=corners):
         print(f"plot: {path}")
 

@@ -392,6 +392,7 @@ class Table:
                 raise LutError(f"table {path}: {name} does not fill the grid {shape}; "
                                "rebuild it with dahgm lut")
         self.data = arrays
+        self._gm_id = None
         self.kt = BOLTZMANN * (self.temp + 273.15)
         vds = self.axes["VDS"]
         self.vds_first = vds[vds >= GM_ID_MIN_VDS][0]
@@ -434,11 +435,8 @@ class Table:
         gm = self.data["GM"][il, iv, idd]
         where = (f"L = {self.axes['L'][il]:g} um, VSB = {self.axes['VSB'][iv]:g} V, "
                  f"VDS = {self.axes['VDS'][idd]:g} V")
-        ratio = np.where((current > 0) & (gm > 0), gm / np.where(current > 0, current, 1.0), 0.0)
-        peak = int(np.argmax(ratio))
-        end = peak
-        while end + 1 < len(vgs) and 0 < ratio[end + 1] < ratio[end]:
-            end += 1
+        ratio = self.gm_id()[il, iv, idd]
+        peak, end = self.branch(il, iv, idd)
         if not (ratio[end] <= gm_id <= ratio[peak]):
             raise LutError(f"GM_ID = {gm_id:g} lies outside the grid at {where}, "
                            f"{ratio[end]:.4g} to {ratio[peak]:.4g}")
@@ -495,10 +493,21 @@ class Table:
             "GMB_GM": lambda: point["GMB"] / point["GM"],
         }[output]()
 
+    def branch(self, il, iv, idd):
+        """First and last VGS index of the falling gm/ID curve above its peak."""
+        ratio = self.gm_id()[il, iv, idd]
+        peak = end = int(np.argmax(ratio))
+        while end + 1 < len(ratio) and 0 < ratio[end + 1] < ratio[end]:
+            end += 1
+        return peak, end
+
     def gm_id(self):
         """gm/ID over the whole grid, zero where ID or gm is not positive."""
-        current, gm = self.data["ID"], self.data["GM"]
-        return np.where((current > 0) & (gm > 0), gm / np.where(current > 0, current, 1.0), 0.0)
+        if self._gm_id is None:
+            current, gm = self.data["ID"], self.data["GM"]
+            self._gm_id = np.where((current > 0) & (gm > 0),
+                                   gm / np.where(current > 0, current, 1.0), 0.0)
+        return self._gm_id
 
 
 def open_table(device, corner, temp, finger_width=WIDTHS[0], root=ROOT):

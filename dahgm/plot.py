@@ -17,7 +17,7 @@ VSB = 0.0
 
 
 def curves(table, vds=VDS, vsb=VSB):
-    """Per length: gm/ID, ID/W, gm/Cgg and gm/gds from the peak of gm/ID upwards in VGS."""
+    """Per length: gm/ID, ID/W, gm/Cgg and gm/gds on the branch that the lookup uses."""
     idd = int(np.argmin(abs(table.axes["VDS"] - vds)))
     iv = int(np.argmin(abs(table.axes["VSB"] - vsb)))
     if abs(table.axes["VDS"][idd] - vds) > 1e-9 or abs(table.axes["VSB"][iv] - vsb) > 1e-9:
@@ -26,8 +26,8 @@ def curves(table, vds=VDS, vsb=VSB):
     result = []
     for il, length in enumerate(table.axes["L"]):
         gm_id = ratio[il, iv, idd]
-        start = int(np.argmax(gm_id))
-        keep = slice(start, None)
+        start, end = table.branch(il, iv, idd)
+        keep = slice(start, end + 1)
         pick = {name: table.data[name][il, iv, idd][keep] for name in ("ID", "GM", "CGG", "GDS")}
         result.append((length, gm_id[keep], pick["ID"], pick["GM"] / pick["CGG"],
                        pick["GM"] / pick["GDS"]))

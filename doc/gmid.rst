@@ -182,7 +182,8 @@ Checks
 
 ``tests/test_lut.py`` compares the tables with direct ngspice runs and with
 hand calculations, and ``tests/test_lut_input.py`` tests the grid edges, the
-table key and bad input. Both read the tables that ``make lut`` builds. The
+table key and bad input, and ``tests/test_plot.py`` the charts and the
+``dahgm lookup`` command. All three read the tables that ``make lut`` builds. The
 results below are what ``pytest -s tests/test_lut.py`` printed on the tables
 of the build described above.
 
