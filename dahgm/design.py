@@ -5,7 +5,8 @@ import tomllib
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
-FLASH_COMPARATOR = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail", "input",
+FLASH_COMPARATOR = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail",
+                    "input_p", "input_n", "reference_p", "reference_n",
                     "isolation", "latch_n", "latch_p", "reset_out", "reset_source", "source_cap",
                     "output_n", "output_p", "sign_n", "sign_p", "trim_switch"]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}

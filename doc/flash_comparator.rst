@@ -91,10 +91,10 @@ um. Units are parallel copies.
      - nmos
      - 0.3 / 0.8
      - starved tail
-   * - input
+   * - input_p, input_n, reference_p, reference_n
      - nmos
-     - 4 x 1.0 / 0.26
-     - each of vip, vin, vrp, vrn
+     - 4 x 1.0 / 0.26 each
+     - input devices of vip, vin, vrp and vrn
    * - isolation
      - nmos
      - 0.55 / 0.13
@@ -186,7 +186,11 @@ Layout
 the shared pieces of ``layout/common.py`` (device placement, guard rings,
 matched rows, common-centroid quads, vias and labels). The two input quads sit
 at the bottom, the signal pair below the reference pair, each in two rows of
-A B B A and B A A B with a dummy at both ends of every row. Above them are the
+A B B A and B A A B with a dummy at both ends of every row. Each input device
+is drawn with its own width, and a narrower unit keeps its gate edge in line
+with the rest of its row. The dummies of a quad take the width of its wider
+device. The four input devices must have the same length and the same number
+of units, or the script stops with an error. Above them are the
 six trim rows, the tail with the two reservoir capacitors, and the NMOS row of
 output, isolation and latch devices with the clock buffer and the sign
 inverter in the middle. A continuous p+ guard ring on vss surrounds all NMOS

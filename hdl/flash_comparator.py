@@ -46,10 +46,10 @@ def comparator(design):
 
     # tail and input pairs
     add("tail", "tail", m.cs, m.clki, m.vss, m.vss)
-    add("ip", "input", m.s1, m.vip, m.cs, m.vss)
-    add("rn", "input", m.s1, m.vrn, m.cs, m.vss)
-    add("in", "input", m.s2, m.vin, m.cs, m.vss)
-    add("rp", "input", m.s2, m.vrp, m.cs, m.vss)
+    add("ip", "input_p", m.s1, m.vip, m.cs, m.vss)
+    add("rn", "reference_n", m.s1, m.vrn, m.cs, m.vss)
+    add("in", "input_n", m.s2, m.vin, m.cs, m.vss)
+    add("rp", "reference_p", m.s2, m.vrp, m.cs, m.vss)
 
     # isolation, latch and reset
     add("iso1", "isolation", m.s1, m.clki, m.l1, m.vss)

@@ -305,16 +305,24 @@ def nwell_ring(cell, box, gap=0.20, width=RING_WIDTH):
 
 
 def matched_row(cell, kind, labels, w, l, pitch, x, y, ng=1, mirror=False):
-    device = device_cell(cell.layout(), kind, w, l, ng)
-    active, _, _, _ = device_geometry(device)
-    if pitch < active.width() + ACTIV_SPACE - 1e-9:
-        raise ValueError(f"pitch {pitch} is below {active.width() + ACTIV_SPACE:.3f} for {device.name}")
+    # take one width for the row or one per label, and the widest for the dummies
+    widths = dict(w) if isinstance(w, dict) else {label: w for label in labels}
+    widths["dummy"] = max(widths[label] for label in labels)
+    actives = {}
+    for label in ["dummy"] + list(labels):
+        device = device_cell(cell.layout(), kind, widths[label], l, ng)
+        active, _, _, _ = device_geometry(device)
+        if pitch < active.width() + ACTIV_SPACE - 1e-9:
+            raise ValueError(f"pitch {pitch} is below {active.width() + ACTIV_SPACE:.3f} for {device.name}")
+        actives[label] = active
 
-    # place dummy, units, dummy at a fixed pitch
+    # Place dummy, units, dummy at a fixed pitch. y is the lower edge of the
+    # widest active; a narrower unit keeps its gate edge on the row's line.
     units = {}
     order = []
     for i, label in enumerate(["dummy"] + list(labels) + ["dummy"]):
-        placed = place_device(cell, kind, w, l, x + i * snap(pitch), y, ng, mirror)
+        rise = 0.0 if mirror else actives["dummy"].height() - actives[label].height()
+        placed = place_device(cell, kind, widths[label], l, x + i * snap(pitch), y + rise, ng, mirror)
         order.append(placed)
         if label != "dummy":
             units.setdefault(label, []).append(placed)
@@ -322,7 +330,8 @@ def matched_row(cell, kind, labels, w, l, pitch, x, y, ng=1, mirror=False):
 
     # PCell pSD regions of neighbours can leave gaps narrower than pSD.b; fill them
     if kind == "pmos":
-        implant = shapes_region(device, "pSD").bbox()
+        dummy = device_cell(cell.layout(), kind, widths["dummy"], l, ng)
+        implant = shapes_region(dummy, "pSD").bbox()
         first = order[0].instance.dcplx_trans * to_um(implant)
         last = order[-1].instance.dcplx_trans * to_um(implant)
         rect(cell, "pSD", first + last)
@@ -330,10 +339,12 @@ def matched_row(cell, kind, labels, w, l, pitch, x, y, ng=1, mirror=False):
 
 
 def common_centroid_quad(cell, kind, w, l, pitch, x, y, ng=1, row_gap=0.40, names=("A", "B"), pattern=None):
-    device = device_cell(cell.layout(), kind, w, l, ng)
+    # take one width or one per name, and the row outline from the wider device
+    a, b = names
+    widths = dict(w) if isinstance(w, dict) else {a: w, b: w}
+    device = device_cell(cell.layout(), kind, max(widths[a], widths[b]), l, ng)
     active, _, _, metal = device_geometry(device)
     gate = next(box for box in metal if box.bottom >= active.top)
-    a, b = names
 
     # cross the rows: the upper row swaps the lower row's A and B
     lower = list(pattern) if pattern is not None else [a, b, b, a]
@@ -342,8 +353,8 @@ def common_centroid_quad(cell, kind, w, l, pitch, x, y, ng=1, row_gap=0.40, name
     # mirror the upper row so both gate bars face the middle channel
     rise = gate.top - active.bottom
     upper = snap(y + rise + row_gap + gate.top - active.top)
-    lower_row = matched_row(cell, kind, lower, w, l, pitch, x, y, ng)
-    upper_row = matched_row(cell, kind, swapped, w, l, pitch, x, upper, ng, mirror=True)
+    lower_row = matched_row(cell, kind, lower, widths, l, pitch, x, y, ng)
+    upper_row = matched_row(cell, kind, swapped, widths, l, pitch, x, upper, ng, mirror=True)
     return [lower_row, upper_row]
 
 

@@ -44,6 +44,11 @@ V2_H3 = {"Metal2": "y", "Metal3": "x"}
 H1_V3 = {"Metal1": "x", "Metal3": "y"}
 H1_H3 = {"Metal1": "x", "Metal3": "x"}
 
+# design entries of the input devices, and the quads with the device that
+# starts the lower row first
+INPUTS = {"ip": "input_p", "in": "input_n", "rp": "reference_p", "rn": "reference_n"}
+QUADS = [("ip", "in"), ("rn", "rp")]
+
 
 @dataclass
 class Size:
@@ -82,10 +87,20 @@ def load_design(path):
     for name, size in sizes.items():
         if size.ng != 1:
             raise SystemExit(f"{path}: device.{name} has {size.ng} fingers; this layout draws one finger")
-        if name != "input" and size.units != 1:
+        if name not in INPUTS.values() and size.units != 1:
             raise SystemExit(f"{path}: device.{name} has {size.units} units; only the inputs may have units")
-    if sizes["input"].units < 2 or sizes["input"].units % 2:
-        raise SystemExit(f"{path}: device.input needs an even number of units for the quads")
+
+    # Both quads share their pitch, columns and cs buses, so the four input
+    # devices must agree in length and unit count. Only w may differ.
+    first, *others = INPUTS.values()
+    for name in others:
+        for key, word in (("l", "length"), ("units", "unit count")):
+            mine, theirs = getattr(sizes[name], key), getattr(sizes[first], key)
+            if mine != theirs:
+                raise SystemExit(f"{path}: device.{name} has {key} = {mine:g} but device.{first} has {key} = "
+                                 f"{theirs:g}; the four input devices of the quads need one {word}")
+    if sizes[first].units < 2 or sizes[first].units % 2:
+        raise SystemExit(f"{path}: device.{first} and the other inputs need an even number of units for the quads")
     return sizes, bits
 
 
@@ -147,12 +162,9 @@ def quad_pattern(units, names):
     return [a if i % 4 in (0, 3) else b for i in range(units)]
 
 
-def build_quads(block):
-    size = block.sizes["input"]
-    shape = block.outline("input")
-    pitch = snap_up(shape.width + common.ACTIV_SPACE + 0.05)
-    span = (size.units + 1) * pitch + shape.width
-    x = snap(-span / 2)
+def quad_rows(block, names):
+    # take the row height from the wider device of the quad
+    shape = max((block.outline(INPUTS[name]) for name in names), key=lambda outline: outline.height)
 
     # Keep the two drain tracks of a row clear of the gate via stacks; in a
     # short unit the far track leaves the active, so the bus moves away.
@@ -160,24 +172,44 @@ def build_quads(block):
     near = snap(min(shape.height / 2 + TRACK / 2, gate - CLEAR))
     far = near - TRACK
     gap = snap_up(max(ROW_SPACE, 0.105 + ROW_SPACE - far, TRACK - BUS / 2 - far))
+    return shape, near, far, gap
+
+
+def build_quads(block):
+    sizes = {name: block.sizes[entry] for name, entry in INPUTS.items()}
+    units, length = sizes["ip"].units, sizes["ip"].l
+    widest = max(block.outline(entry).width for entry in INPUTS.values())
+    pitch = snap_up(widest + common.ACTIV_SPACE + 0.05)
+    span = (units + 1) * pitch + widest
+    x = snap(-span / 2)
+    plans = [quad_rows(block, names) for names in QUADS]
+    (signal_shape, _, _, signal_gap), (reference_shape, _, _, reference_gap) = plans
+
+    def quad(names, y):
+        widths = {name: sizes[name].w for name in names}
+        return common.common_centroid_quad(block.top, "nmos", widths, length, pitch, x, y, names=names,
+                                           pattern=quad_pattern(units, names))
 
     # stack the signal quad under the reference quad with one cs bus between
-    signal = common.common_centroid_quad(block.top, "nmos", size.w, size.l, pitch, x, 0.0, names=("ip", "in"),
-                                         pattern=quad_pattern(size.units, ("ip", "in")))
-    middle = max(2 * gap + BUS, 2 * shape.below + ROW_SPACE)
+    signal = quad(QUADS[0], 0.0)
+    middle = max(signal_gap + reference_gap + BUS, signal_shape.below + reference_shape.below + ROW_SPACE)
     y = snap_up(signal[1].order[0].active.top + middle)
-    reference = common.common_centroid_quad(block.top, "nmos", size.w, size.l, pitch, x, y, names=("rn", "rp"),
-                                            pattern=quad_pattern(size.units, ("rn", "rp")))
+    reference = quad(QUADS[1], y)
     rows = signal + reference
-    print(f"quads: 2 x {2 * size.units} units of {size.w}/{size.l} um at pitch {pitch}, {span:.2f} um wide")
+    widths = ", ".join(f"{name} {sizes[name].w:g}" for name in INPUTS)
+    print(f"quads: 2 x {2 * units} units of w {widths}, l {length} um at pitch {pitch}, {span:.2f} um wide")
 
     # draw the cs buses below, between and above the quads
     def bus(bottom):
         return block.rect("Metal1", x, bottom, x + span, bottom + BUS)
 
-    low = bus(rows[0].order[0].active.bottom - gap - BUS)
-    mid = bus(snap((rows[1].order[0].active.top + rows[2].order[0].active.bottom - BUS) / 2))
-    high = bus(rows[3].order[0].active.top + gap)
+    low = bus(rows[0].order[0].active.bottom - signal_gap - BUS)
+
+    # centre the middle bus, at least each quad's own gap from it
+    signal_top, reference_bottom = rows[1].order[0].active.top, rows[2].order[0].active.bottom
+    middle_bus = snap((signal_top + reference_bottom - BUS) / 2)
+    mid = bus(min(max(middle_bus, signal_top + signal_gap), reference_bottom - reference_gap - BUS))
+    high = bus(rows[3].order[0].active.top + reference_gap)
     buses = [low, mid, high]
 
     # extend every unit source to its bus
@@ -201,16 +233,24 @@ def build_quads(block):
     s_tracks = []
     for index, row in enumerate(rows):
         active = row.order[0].active
+        _, near, far, _ = plans[index // 2]
         if index % 2 == 0:
-            tracks = [active.bottom + near, active.bottom + far]
+            levels = [active.bottom + near, active.bottom + far]
         else:
-            tracks = [active.top - far, active.top - near]
-        first, second = ("ip", "in") if index < 2 else ("rn", "rp")
-        for name, y, s in ((first, tracks[0], 1), (second, tracks[1], -1)):
+            levels = [active.top - far, active.top - near]
+        first, second = QUADS[index // 2]
+        for name, y, s in ((first, levels[0], 1), (second, levels[1], -1)):
             xs = [unit.drains[0].center().x for unit in row.units[name]]
             for unit in row.units[name]:
                 drain = unit.drains[0]
-                block.rect("Metal1", drain.left, min(drain.bottom, y - 0.105), drain.right, max(drain.top, y + 0.105))
+                bottom, top = min(drain.bottom, y - 0.105), max(drain.top, y + 0.105)
+
+                # stretch a short strip away from the channel for the Metal1 area
+                if index % 2 == 0:
+                    bottom = min(bottom, top - STRIP)
+                else:
+                    top = max(top, bottom + STRIP)
+                block.rect("Metal1", drain.left, bottom, drain.right, top)
             for drain_x in xs:
                 block.via(drain_x, y, "Metal1", "Metal2", "x")
             block.hwire("Metal2", s * s_column, max(xs) if s == 1 else min(xs), y)
@@ -222,7 +262,7 @@ def build_quads(block):
     for lower, upper in ((rows[0], rows[1]), (rows[2], rows[3])):
         lower_y = lower.order[1].gate.center().y
         upper_y = upper.order[1].gate.center().y
-        a, b = ("ip", "in") if lower is rows[0] else ("rn", "rp")
+        a, b = QUADS[0] if lower is rows[0] else QUADS[1]
         for row, own_y, other_y, own in ((lower, lower_y, upper_y, a), (upper, upper_y, lower_y, b)):
             for name, units in row.units.items():
                 for unit in units:

@@ -12,8 +12,10 @@ ROOT = Path(__file__).parent.parent
 
 
 def test_flash_comparator_design_reads():
-    data = design.load(ROOT / "designs" / "flash_comparator.toml", ["tail", "input"])
-    assert data["device"]["input"] == {"kind": "nmos", "w": 1.0, "l": 0.26, "fingers": 1, "units": 4}
+    inputs = ["input_p", "input_n", "reference_p", "reference_n"]
+    data = design.load(ROOT / "designs" / "flash_comparator.toml", ["tail", *inputs])
+    for name in inputs:
+        assert data["device"][name] == {"kind": "nmos", "w": 1.0, "l": 0.26, "fingers": 1, "units": 4}
 
 
 def test_unknown_kit_names_it():
@@ -52,6 +54,14 @@ def test_flash_comparator_needs_its_trim_bits():
 def test_flash_comparator_names_a_missing_device():
     with pytest.raises(design.DesignError, match="device 'clock_in_n' is missing"):
         design.load_flash_comparator(CASES / "missing_clock.toml")
+
+
+def test_flash_comparator_needs_each_input_device(tmp_path):
+    case = tmp_path / "flash_comparator.toml"
+    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
+    case.write_text(text.replace("[device.reference_p]", "[device.reference]"))
+    with pytest.raises(design.DesignError, match="device 'reference_p' is missing"):
+        design.load_flash_comparator(case)
 
 
 def test_command_names_the_kit(capsys):

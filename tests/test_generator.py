@@ -1,5 +1,6 @@
 """Flash comparator generator"""
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -9,6 +10,30 @@ from dahgm import netcheck
 
 ROOT = Path(__file__).parent.parent
 HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+PYTHON_EXE = Path(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"))
+INPUTS = {"xip": "input_p", "xin": "input_n", "xrp": "reference_p", "xrn": "reference_n"}
+
+# Count the quad units of each width and the gate bar levels they sit on.
+QUAD_PROBE = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+metal = layout.layer(8, 0)
+active = layout.layer(1, 0)
+levels = set()
+for name in ("nmos_w1_l0p26_ng1", "nmos_w0p5_l0p26_ng1"):
+    cell = layout.cell(name)
+    placed = [i for i in top.each_inst() if i.cell_index == cell.cell_index()]
+    edge = cell.dbbox_per_layer(active)
+    for shape in cell.shapes(metal).each():
+        box = shape.dbox
+        if box.bottom >= edge.top:
+            levels.update(round((i.dcplx_trans * box).center().y, 3) for i in placed)
+    print(name, len(placed))
+print("gate levels", len(levels))
+"""
 
 
 def generate(out, design=None):
@@ -42,3 +67,55 @@ def test_generator_names_a_wrong_kit(tmp_path):
     assert result.returncode != 0
     assert "nokit" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def sized_design(tmp_path, entry, key, value):
+    # change one key of one device entry in a copy of the design file
+    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
+    head, separator, rest = text.partition(f"[device.{entry}]\n")
+    assert separator, entry
+    old = next(line for line in rest.splitlines() if line.startswith(f"{key} = "))
+    design = tmp_path / "flash_comparator.toml"
+    design.write_text(head + separator + rest.replace(old, f"{key} = {value}", 1))
+    return design
+
+
+def test_each_input_device_takes_its_own_width(tmp_path):
+    design = sized_design(tmp_path, "input_p", "w", 0.5)
+    out = tmp_path / "out.spice"
+    result = generate(out, design)
+    assert result.returncode == 0, result.stderr
+    widths = {name: size[0] for name, _model, *size in netcheck.check(out) if name in INPUTS}
+    assert widths == {"xip": pytest.approx(0.5), "xin": pytest.approx(1.0),
+                      "xrp": pytest.approx(1.0), "xrn": pytest.approx(1.0)}
+
+
+def draw(tmp_path, design):
+    if not PYTHON_EXE.exists():
+        pytest.fail(f"PYTHON_EXE={PYTHON_EXE} (Python with klayout) is missing")
+    gds = tmp_path / "flash_comparator.gds"
+    command = [str(PYTHON_EXE), str(ROOT / "layout" / "flash_comparator.py"), str(design), str(gds)]
+    return subprocess.run(command, capture_output=True, text=True), gds
+
+
+def test_layout_draws_each_input_width(tmp_path):
+    result, gds = draw(tmp_path, sized_design(tmp_path, "input_p", "w", 0.5))
+    assert result.returncode == 0, result.stderr
+    probe = subprocess.run([str(PYTHON_EXE), "-c", QUAD_PROBE, str(gds)], capture_output=True, text=True)
+    assert probe.returncode == 0, probe.stderr
+    print(probe.stdout)
+
+    # 12 full-width units and 8 dummies, 4 halved vip units, one gate level per row
+    assert probe.stdout.split("\n")[:3] == ["nmos_w1_l0p26_ng1 20", "nmos_w0p5_l0p26_ng1 4", "gate levels 4"]
+
+
+@pytest.mark.parametrize("entry, key, value, words", [
+    ("reference_n", "l", 0.3, "device.reference_n has l = 0.3 but device.input_p has l = 0.26"),
+    ("input_n", "units", 2, "device.input_n has units = 2 but device.input_p has units = 4"),
+])
+def test_layout_refuses_unmatched_quads(tmp_path, entry, key, value, words):
+    design = sized_design(tmp_path, entry, key, value)
+    result, gds = draw(tmp_path, design)
+    assert result.returncode != 0
+    assert str(design) in result.stderr and words in result.stderr
+    assert not gds.exists()

@@ -2,7 +2,7 @@
 block = "flash_comparator"
 kit = "ihp-sg13g2"
 
-[device.input]
+[device.input_p]
 kind = "nmos"
 w = 1.0
 l = 0.26
