@@ -52,6 +52,12 @@ def chart(table, path, note):
     figure.suptitle(f"{table.device}, {table.width:g} um finger, {table.corner}, {table.temp} C, "
                     f"VDS = {VDS:g} V, VSB = {VSB:g} V", fontsize=10)
     figure.tight_layout()
+    save(figure, path, "dahgm plot", note)
+
+
+def save(figure, path, software, note):
+    """Write a figure as a small palette PNG that names what made it."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
@@ -59,7 +65,7 @@ def chart(table, path, note):
 
     # store with a small palette to keep the committed charts small
     text = PngImagePlugin.PngInfo()
-    text.add_text("Software", "dahgm plot")
+    text.add_text("Software", software)
     text.add_text("Description", note)
     image = Image.open(buffer).convert("RGB").quantize(colors=64)
     image.save(path, pnginfo=text, optimize=True)
