@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from . import design, lut, netcheck
+from .report import ReportError
 
 
 def check_netlist(args):
@@ -41,6 +42,24 @@ def look_up(args):
             raise lut.LutError("a gm/ID lookup needs --gm-id and --vds; a switch lookup needs --vgs")
         value = table.look_up(args.output, GM_ID=args.gm_id, L=args.l, VDS=args.vds, VSB=args.vsb)
     print(f"{args.output} = {value:.6g}  ({table!r})")
+
+
+def report_block(args):
+    from . import predict, report
+
+    if args.block != "flash_comparator":
+        raise design.DesignError(f"no predictions for block '{args.block}'; the tool predicts "
+                                 "flash_comparator only")
+    data = design.load_flash_comparator(args.design)
+    predicted = predict.predictions(data, root=args.tables, stream=sys.stdout)
+    points = report.read_values(args.values, {row for row, _, _ in predicted})
+    listed = report.read_pending(args.pending, args.block)
+    lines, problems = report.compare(predicted, points, listed)
+    print(report.table(lines))
+    misses = sum(1 for line in lines if line[-1])
+    print(f"{len(lines)} points compared, {misses} beyond {report.LIMIT:.0%}")
+    if problems:
+        raise report.ReportError("\n".join(problems))
 
 
 def main(argv=None):
@@ -82,10 +101,18 @@ def main(argv=None):
     command.add_argument("--tables", default=str(lut.ROOT))
     command.set_defaults(run=look_up)
 
+    command = commands.add_parser("report", help="compare a block's predictions with its sign-off")
+    command.add_argument("block", help="flash_comparator")
+    command.add_argument("--design", default="designs/flash_comparator.toml")
+    command.add_argument("--values", default="build/signoff/flash_comparator/spec/values.csv")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--tables", default=str(lut.ROOT))
+    command.set_defaults(run=report_block)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (netcheck.NetlistError, design.DesignError, lut.LutError) as error:
+    except (netcheck.NetlistError, design.DesignError, lut.LutError, ReportError) as error:
         print(f"dahgm: {error}", file=sys.stderr)
         return 1
     return 0

@@ -41,6 +41,7 @@ BOLTZMANN = 1.380649e-23
 OUTPUTS = ("ID_W", "GM_W", "GM_CGG", "GM_GDS", "GAMMA", "VGS", "VTH", "GMB_GM",
            "CGG_W", "CGS_W", "CGD_W", "CDD_W", "CSS_W", "CJD_W", "CJS_W")
 SWITCH_OUTPUTS = ("GON_W", "CGG_W", "CJD_W", "CJS_W")
+BIAS_OUTPUTS = ("ID_W", "GM_W", "GDS_W", "CGG_W", "CGS_W", "CGD_W", "CJD_W", "CJS_W")
 
 
 class LutError(Exception):
@@ -419,6 +420,23 @@ class Table:
             for (il, iv, _), weight in self._corners(L=L, VDS=0.0, VSB=VSB, vds_low=0.0):
                 total += wg * weight * self.data[name][il, iv, 0, ig]
         return total
+
+    def look_up_bias(self, output, VGS, L, VDS, VSB=0.0):
+        """Look up an output at a bias point: VGS, VDS and VSB (V) and L (um).
+
+        ID is interpolated in its logarithm, every other quantity linearly,
+        between the grid points around the bias."""
+        if output not in BIAS_OUTPUTS:
+            raise LutError(f"unknown bias output '{output}'; choose from {', '.join(BIAS_OUTPUTS)}")
+        name = output[:-2]
+        total = 0.0
+        for ig, wg in _bracket(self.axes["VGS"], VGS, "VGS"):
+            for (il, iv, idd), weight in self._corners(L=L, VDS=VDS, VSB=VSB, vds_low=0.0):
+                value = self.data[name][il, iv, idd, ig]
+                if name == "ID":
+                    value = math.log(max(value, 1e-30))
+                total += wg * weight * value
+        return math.exp(total) if name == "ID" else total
 
     def _corners(self, L, VDS, VSB, vds_low):
         corners = []

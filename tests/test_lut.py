@@ -204,3 +204,37 @@ def test_overlap_is_in_the_gate_capacitance():
     print(f"Cgg of 5 um by 0.13 um at VGS = VDS = 0.6 V: {cgg * 1e15:.2f} fF")
     assert cgg == pytest.approx(8.1e-15, rel=0.03, abs=0)
     assert math.isclose(tab.width, 5.0)
+
+
+@pytest.mark.parametrize("width, length, vgs, vds, vsb", [
+    (0.3, 0.8, 1.19, 0.33, 0.0),
+    (5.0, 0.26, 0.45, 0.31, 0.15),
+])
+def test_bias_lookup_off_the_grid(tmp_path, width, length, vgs, vds, vsb):
+    looked = {name: lut.open_table("sg13_lv_nmos", "tt", 27, width).look_up_bias(
+        name, VGS=vgs, L=length, VDS=vds, VSB=vsb) * width for name in ("ID_W", "GM_W")}
+    values = ngspice(tmp_path, f"""* bias point
+.lib MODELS/cornerMOSlv.lib mos_tt
+vg g 0 {vgs}
+vd d 0 {vds}
+vb b 0 {-vsb}
+x1 d g 0 b sg13_lv_nmos w={width}u l={length}u ng=1
+.control
+set num_threads=1
+op
+let drain = @n.x1.nsg13_lv_nmos[ids]
+let gm = @n.x1.nsg13_lv_nmos[gm]
+print drain gm
+.endc
+.end
+""")
+    print(f"ID: lookup {looked['ID_W']:.5g}, direct {values['drain']:.5g}; "
+          f"gm: lookup {looked['GM_W']:.5g}, direct {values['gm']:.5g}")
+    assert values["drain"] == pytest.approx(looked["ID_W"], rel=0.03, abs=0)
+    assert values["gm"] == pytest.approx(looked["GM_W"], rel=0.03, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="at a fixed VGS a 4 um finger carries about 6 % less current "
+                   "per um than the 5 um table gives; the gm/ID lookups are not affected")
+def test_bias_lookup_of_a_4_um_finger(tmp_path):
+    test_bias_lookup_off_the_grid(tmp_path, 4.0, 0.26, 0.45, 0.31, 0.15)

@@ -87,11 +87,31 @@ def test_switch_lookup_just_inside_grid_is_finite(table, name, value):
     assert math.isfinite(table.look_up_switch("GON_W", **point))
 
 
+@pytest.mark.parametrize("name, value", [
+    ("VGS", -0.0001), ("VGS", 1.3201), ("VDS", -0.0001), ("VDS", 1.3201),
+    ("L", 0.1299), ("L", 3.0001), ("VSB", -0.0001), ("VSB", 1.2001),
+])
+def test_bias_lookup_just_outside_grid_fails(table, name, value):
+    point = {"VGS": 0.9, "L": 0.26, "VDS": 0.3, "VSB": 0.0, name: value}
+    with pytest.raises(lut.LutError, match=re.escape(f"{name} = {value:g} lies outside")):
+        table.look_up_bias("ID_W", **point)
+
+
+def test_bias_lookup_on_grid_points_returns_the_stored_value(table):
+    axes = table.axes
+    stored = table.data["ID"][2, 1, 5, 30]
+    looked = table.look_up_bias("ID_W", VGS=axes["VGS"][30], L=axes["L"][2], VDS=axes["VDS"][5],
+                                VSB=axes["VSB"][1])
+    assert looked == pytest.approx(stored, rel=1e-9)
+
+
 def test_unknown_output_fails(table):
     with pytest.raises(lut.LutError, match="unknown output 'GON_W'"):
         table.look_up("GON_W", 15, **CURVE)
     with pytest.raises(lut.LutError, match="unknown switch output 'ID_W'"):
         table.look_up_switch("ID_W", VGS=0.9, L=0.26)
+    with pytest.raises(lut.LutError, match="unknown bias output 'GM_CGG'"):
+        table.look_up_bias("GM_CGG", VGS=0.9, L=0.26, VDS=0.3)
 
 
 # ---- width split
