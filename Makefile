@@ -11,7 +11,7 @@ PYTHON = .venv/bin/python
 HDL_PYTHON = .venv-hdl21/bin/python
 BLOCKS = flash_comparator
 
-.PHONY: all venvs lut charts netlists layouts signoff test clean
+.PHONY: all venvs lut charts netlists layouts signoff report datasheet test clean
 
 all: lut signoff
 
@@ -53,6 +53,16 @@ build/gds/%.gds: layout/%.py layout/common.py designs/%.toml dahgm/design.py
 
 signoff: netlists layouts
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit $$?; done
+
+# compare the predictions with the last sign-off run of each block
+report: venvs lut
+	for block in $(BLOCKS); do $(PYTHON) -m dahgm.cli report $$block || exit $$?; done
+
+# redraw the datasheet figures from the last sign-off run (not run by CI)
+datasheet: venvs
+	$(PYTHON) benches/flash_comparator/plot_offset.py
+	$(PYTHON) benches/flash_comparator/trim_transfer.py
+	$(PYTHON) benches/flash_comparator/plot_kickback.py
 
 test: venvs lut
 	$(PYTHON) -m pytest -q
