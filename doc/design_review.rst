@@ -6,8 +6,10 @@ design work (cases R1 to R8 and m1 to m3) with what covers each of them. A
 second set of cases, read from the plan and the specification, was taken
 with the first layout of the flash comparator (cases C1 to C3), and the first
 schematic and extracted runs of the comparator added cases of their own (S1
-to S5). The checks of the gm/ID tables added G1 and G2. Each row says whether a test or run covers the case now, or which
-later part brings its test.
+to S5). The checks of the gm/ID tables added G1 to G3, and the offset, trim
+and kickback benches added S6, B1 and B2. Cases T1, K1, D1 and D5 of the
+second reading of the plan came with those benches. Each row says whether a
+test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
 stops a flow, and *minor* otherwise.
@@ -61,7 +63,11 @@ stops a flow, and *minor* otherwise.
        offset sigma, six magnitude bits and a nearest-code search. Case C2
        extends the range rule to both taps, and case S2 shows that the
        drawn trim cannot give a fine enough step.
-     - Comes with the trim and offset benches.
+     - The trim bench measures both directions at taps 0 and 31 at every
+       corner, and the offset bench the 40 samples at both taps, in CI
+       (``benches/flash_comparator/trim.sp`` and ``offset.sp``, tested in
+       ``tests/test_trim_bench.py`` and ``tests/test_offset_bench.py``). The
+       first cut meets the trim rows but fails the offset row (case T1).
    * - R5
      - The report looked for per-corner figures in report.json, which keeps
        only the worst value of each row.
@@ -69,7 +75,11 @@ stops a flow, and *minor* otherwise.
      - Read spec/values.csv by row and point, predict mismatch rows at tt as
        the pair of mean - 3 sigma and mean + 3 sigma, and fail on a
        prediction with no signed-off point.
-     - Comes with dahgm report: tests on committed values.csv cases.
+     - ``dahgm report`` reads spec/values.csv by row and point. In
+       ``tests/test_report.py``, committed values.csv cases check a point
+       missing, predictions 29.9 % and 30.1 % off above and below the figure,
+       the offset pair matched by sign, an unlisted miss and a listed point
+       that no longer misses.
    * - R6
      - The decision-time model left out the clock buffer, the charge sharing
        at the isolation devices and the output buffer, and missed by about
@@ -86,13 +96,18 @@ stops a flow, and *minor* otherwise.
      - At most 15 decisions per mismatch run and the cost per decision
        measured on the first extracted netlist. Case C3 removes the
        fall-back to fewer decisions.
-     - The cost per decision is measured and recorded in the datasheet.
+     - The offset bench makes exactly 15 decisions per run, one warm-up,
+       seven for the code and seven for the thresholds, and prints the count
+       (test_search_stays_within_15_decisions). CI prints the time of the
+       sign-off's spec and faults checks. The cost per decision is in the
+       datasheet.
    * - R8
      - Halving the vin or vrn device is trimmed out at tap 0 and does not act
        at tap 31, so the fault would go uncaught.
      - serious
      - The halved_input_device fault halves the vip device.
-     - Comes with the offset bench and its fault.
+     - The fault runs in CI. It cannot be caught while the first cut fails
+       the offset row without it, so it stands in signoff/pending.
    * - m1
      - The noise fit's error was 5.1 % at 1,000 decisions.
      - minor
@@ -145,6 +160,47 @@ stops a flow, and *minor* otherwise.
        netlist reduction shown to be equivalent.
      - Not built yet: the rule stands in the noise bench's pending row, and
        the cost per decision is in the datasheet.
+   * - T1
+     - Trim devices driven by the code and hung on the summing nodes act
+       mostly through their channel charge. In the first cut, code 1 moved the
+       threshold by 25 to 28 mV, and the transfer was not monotonic.
+     - serious
+     - None in the first cut. The trim must add whole numbers of identical
+       units to one side, each worth about 1 mV, with a range of at least the
+       systematic offset plus 3.2 raw sigma at each tap. This is the same case
+       as S2 below.
+     - The trim bench and the offset bench in CI, and the code-by-code
+       transfer of ``benches/flash_comparator/trim_transfer.py`` in the
+       datasheet. Both cover it, and the first cut fails the offset row.
+   * - K1
+     - The first cut kicks its inputs through 1 kOhm by far more than 5 mV,
+       with the same sign on all four pins about 0.25 ns after the rising
+       clock edge, when the summing nodes jump while the input devices are in
+       triode.
+     - serious
+     - None in the first cut. The input stage must keep the summing nodes
+       from moving fast while the input devices are in triode.
+     - The kickback bench in CI prints 21.8 mV at tt, 10.2 mV at ss and
+       38.4 mV at ff at tap 0, and 43.4 mV at ff, tap 31. The row stands in
+       signoff/pending.
+   * - D1
+     - A trim range sized from the random spread alone ignores the systematic
+       offset, so clipped samples fail the residual row.
+     - serious
+     - The range in each direction must cover the systematic offset as well
+       as 3.2 raw sigma, and the trim bench prints the zero-code threshold.
+     - The trim bench prints the systematic offset at every corner and tap in
+       CI (-4.5 to -20.0 mV for the first cut). The range rule itself is for
+       the second cut's trim.
+   * - D5
+     - A trim bench that measures only the end codes cannot decide whether the
+       transfer is monotonic.
+     - minor
+     - The whole transfer is measured code by code at tt at both taps for the
+       datasheet. The signed-off rows stay at the end codes.
+     - ``benches/flash_comparator/trim_transfer.py``, with its tests in
+       ``tests/test_trim_bench.py`` (planted steps back at codes 31 to 32 and
+       -31 to -32). It runs outside CI.
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the
@@ -212,6 +268,42 @@ stops a flow, and *minor* otherwise.
      - The decision bench prints the systematic offset, the decision time
        and the energy at every corner and tap in CI. The trial ran outside
        the repository with the same flow.
+   * - S6
+     - The first cut's threshold at a code depends on the codes tried before
+       it, because a trim node floats while its bit is off. For 8 mismatch
+       samples, the threshold at the code that the offset bench kept was
+       measured again by the decision bench's search, which starts each
+       transient from the operating point. Four agreed within the offset
+       bench's bracket or within 0.01 mV of it. Four did not: at tap 0,
+       sample 2 (code -2) gave -3.5 +- 1.5 mV against -0.34 mV and sample 4
+       (code 4) +3.5 +- 1.5 mV against -1.1 mV, and at tap 31, sample 3
+       (code 63) gave -0.26 +- 0.01 mV against +4.0 mV and sample 15 (code 0)
+       -0.24 +- 0.01 mV against -0.69 mV.
+       With the code held, the previous decision did not move the zero-code
+       threshold at tt, tap 0 (-4.663 mV after outp and after outn).
+     - serious
+     - None in the first cut. The second cut's trim must leave no node
+       floating when a bit is off, so that the threshold at a code does not
+       depend on the codes before it.
+     - The comparison ran outside the repository on the sign-off decks of the
+       first offset run. No test covers it yet.
+   * - B1
+     - ngspice can ignore a ``stop`` that a control loop sets and run the
+       transient to its end, so a continuous search goes on judging windows
+       in which nothing was changed. It happened once with a 20 ps step limit
+       on the first cut at tt, where the search then gave -80 mV.
+     - serious
+     - The offset and trim benches check after every pause that the
+       transient stopped at the time the search set, and print no figure
+       otherwise.
+     - test_transient_that_does_not_pause_gives_no_figure in
+       ``tests/test_offset_bench.py`` and ``tests/test_trim_bench.py``.
+   * - B2
+     - A 50 ps step limit reads the first cut's kick 14 % low at ff
+       (33.0 mV against 38.4 mV at 20 ps and at 5 ps).
+     - minor
+     - The kickback bench limits its step to 20 ps.
+     - Runs of the kickback bench outside the repository at ff, tap 0.
    * - G1
      - The kit's model gives a multi-finger device less gate overlap
        capacitance per um than one finger of the same width. At gm/ID = 15
@@ -233,3 +325,12 @@ stops a flow, and *minor* otherwise.
        test_gamma_at_the_weak_inversion_peak in ``tests/test_lut.py``. The
        5 um PMOS case is a strict expected failure listed in
        ``doc/gmid.rst``.
+   * - G3
+     - At a fixed bias a 4 um one-finger NMOS carries about 6 % less current
+       per um than the 5 um table gives (VGS = 0.45 V, VDS = 0.31 V,
+       VSB = 0.15 V, L = 0.26 um).
+     - minor
+     - None yet. Models that look up a device at a bias, such as the
+       comparator's predictions, carry the error.
+     - test_bias_lookup_of_a_4_um_finger in ``tests/test_lut.py``, a strict
+       expected failure listed in ``doc/gmid.rst``.

@@ -29,10 +29,11 @@ current device whose gate is driven by the sign (side 1) or its complement
 (side 2), and the current device ends on the common source node.
 
 .. note::
-   The sizes are a first cut. The trim does not yet give a usable step (design
-   review, case S2), and the integrated charge is well below what the noise row
-   needs (case S3). The sizing tool and the trim and offset benches will
-   replace these sizes.
+   The sizes are a first cut. Its trim gives no usable step (design review,
+   case S2), its inputs kick by up to 43 mV through 1 kOhm (case K1), and the
+   integrated charge is well below what the noise row needs (case S3). The
+   offset, trim and kickback benches below measure the first two, and the
+   second cut and the sizing tool will replace these sizes.
 
 Ports
 -----
@@ -179,6 +180,90 @@ Every transient limits its time step to 50 ps. In a 50 ns run of the
 schematic at tt with four decisions, this changed tdec by 0.2 % and the energy
 by 0.06 % against a 10 ps limit, at a quarter of the run time.
 
+Offset bench
+------------
+
+``benches/flash_comparator/offset.sp`` is the bench named ``offset``. signoff
+runs it on the extracted netlist once for each of 40 fixed-seed mismatch
+samples at tt, at taps 0 and 31, and judges the mean - 3 sigma and the mean +
+3 sigma of the printed ``residual_mv`` against +-1.5 mV. Each run is one
+continuous transient at 80 MHz with 10 fF on each output, and it makes exactly
+15 decisions: one warm-up decision at the zero code, seven that search the
+code and seven that measure thresholds. The code and the inputs change in the
+reset phase, 1.25 ns after each falling clock edge.
+
+The signed code c runs from -63 to 63 (trim_sign high and magnitude c for
+c > 0). A higher code adds current to side 1, so at the nominal threshold the
+decision goes from outn to outp as the code rises. The search is a bisection
+on the sign of that decision, and it ends with two neighbouring codes: the
+lowest code that gives outp, whose threshold lies below the nominal one, and
+the one below it. The remaining decisions bracket the distance of each
+neighbour's threshold from the nominal one. They start at 0.5 mV and grow by
+four times until the threshold is bracketed, then halve the bracket, and they
+alternate between the two neighbours until one bracket lies wholly below the
+other. The nearer neighbour is kept and takes every decision left.
+
+The bench prints the residual (the middle of the kept bracket, with its sign),
+``bracket_mv`` (half the bracket's width, so the true residual lies within it),
+``trim_code``, ``clipped`` and ``decisions``. When even the end code leaves the
+decision at the nominal threshold unchanged, the offset lies past the trim
+range, ``clipped`` is 1, and the residual at that end code is measured and
+printed like any other. A threshold that the seven decisions leave
+unbracketed and a clock period without a decision print no figure and say why, and so does a transient that did not
+pause where the search set it, since ngspice can ignore a ``stop`` and run
+on. Every measure is a maximum over a window, which cannot fail, so the bench
+has no ``may_fail``.
+
+Most decisions follow a code change, and the budget of 15 decisions leaves no
+room for a settling decision after each. In a run outside the repository, the
+first decision after a sign-bit change moved the first cut's threshold at code
++1 by 0.14 mV. On the first cut the path of the search matters more than that,
+because its trim nodes float when a bit is off (design review, case S6).
+
+Trim bench
+----------
+
+``benches/flash_comparator/trim.sp`` is the bench named ``trim``. It finds the
+threshold at the zero code and at the end codes +63 and -63, at every corner
+and at taps 0 and 31, and prints the systematic offset ``offset_mv`` (the
+zero-code threshold against the nominal one), ``up_mv`` = T(0) - T(+63) and
+``down_mv`` = T(-63) - T(0), where T(c) is the threshold at code c. Both rows
+need at least 20 mV. A trim that works in its designed sense gives both
+figures positive, and a swapped sign bit gives both negative. Each threshold
+is found by a bisection of 15 decisions over +-512 mV about the nominal
+threshold, which resolves 31.25 uV, in one continuous transient with one
+unjudged decision after each code change (48 clock periods per run). A
+threshold at the edge of the range, a decision that does not come, and a
+transient that did not pause where the search set it print no figure.
+
+``benches/flash_comparator/trim_transfer.py`` measures the whole transfer,
+code by code from -63 to 63, at tt at both taps, with the sign-off trim decks
+and the same search. It writes ``build/datasheet/trim_transfer.csv`` and the
+figure below, and lists every step where the threshold moves against the
+code. It is not part of CI, because one transfer costs about 46 core-minutes.
+
+Kickback bench
+--------------
+
+``benches/flash_comparator/kickback.sp`` is the bench named ``kickback``. It
+drives each of vip, vin, vrp and vrn through 1 kOhm from its ideal source,
+clocks the block at 80 MHz from an ideal source with 50 ps edges, loads each
+output with 10 fF and holds the trim at the zero code. It finds the
+comparator's own threshold by a bisection of 13 decisions, each a transient of
+two decisions from the operating point whose second one is judged, as the
+decision bench does. It then runs 1 mV above and 1 mV below that threshold,
+each from the operating point, and measures the peak deviation of every pin
+from its source over two whole clock periods after two warm-up periods.
+``kick_mv`` is the largest of the eight peaks, so every pin is judged alone
+and a common-mode kick counts in full. The per-pin peaks are printed beside it
+(``kick_vip_mv`` and so on). Every run limits its time step to 20 ps, because
+a 50 ps limit read the first cut's kick 14 % low at ff (33.0 mV against 38.4 mV
+at 20 ps and at 5 ps). No figure is printed when the threshold lies outside
++-80 mV, when the comparator does not decide as expected in a measured period,
+or when the clock shows no rising edge. A continuous transient was tried for
+this bench and dropped, because its threshold search at ss, tap 31 ended where
+the comparator still decided against the 1 mV overdrive.
+
 Layout
 ------
 
@@ -263,6 +348,165 @@ The extracted netlist carries 84 fF of wiring capacitance, of which 12.9 fF and
 12.5 fF are on the summing nodes, 18.3 fF on the common source node and
 10.7 fF on the internal clock.
 
+Offset, trim and kickback figures
+---------------------------------
+
+The figures below come from the sign-off run of CI on a clean clone of the
+commit that added these benches (RUN). The first cut's trim is the one that
+design review case T1 (S2 in the project's table) describes, so the offset and
+kickback rows fail and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - systematic offset (mV)
+     - up_mv
+     - down_mv
+     - kick_mv
+   * - tt, 0
+     - -4.64
+     - 241.1
+     - 237.6
+     - 21.8
+   * - tt, 31
+     - -13.30
+     - 199.6
+     - 165.5
+     - 25.2
+   * - ss, 0
+     - -4.48
+     - 166.5
+     - 161.1
+     - 10.2
+   * - ss, 31
+     - -20.02
+     - 150.0
+     - 132.0
+     - 12.1
+   * - ff, 0
+     - -4.92
+     - 295.1
+     - 294.0
+     - 38.4
+   * - ff, 31
+     - -9.02
+     - 251.2
+     - 191.1
+     - 43.4
+
+The trim rows are met with a wide margin, but the range is all the first cut's
+trim has. Its step is 25 to 28 mV at code 1, and the transfer moves back at
+many codes. The residual offset of the 40 samples is -41.2 mV (mean - 3
+sigma) to 17.8 mV (mean + 3 sigma) at tap 0 and -418 mV to 427 mV at tap 31,
+against +-1.5 mV. At tap 31, 19 of the 40 samples lie past an end code. Every
+pin kicks by more than the 5 mV limit at every corner, worst on vrp, about
+0.25 ns after the rising clock edge and of the same sign on all four pins
+(design review, case K1).
+
+.. figure:: flash_comparator/offset_histogram.png
+
+   Raw offset at the zero code and residual offset after the trim search, 40
+   samples at tt, taps 0 and 31 (``benches/flash_comparator/plot_offset.py``).
+   The raw offset of each sample is measured again on the same seed with the
+   trim bench's search at the zero code.
+
+.. figure:: flash_comparator/trim_transfer.png
+
+   Threshold against trim code at tt, taps 0 and 31
+   (``benches/flash_comparator/trim_transfer.py``).
+
+.. figure:: flash_comparator/kickback_tt.png
+
+   Deviation of each pin from its source at tt, tap 0, 1 mV above and below
+   the threshold (``benches/flash_comparator/plot_kickback.py``).
+
+``make datasheet`` redraws the three figures from the last sign-off run in
+``build/signoff/flash_comparator``.
+
+Planted faults
+--------------
+
+Two planted faults guard the offset and kickback rows. Each is a patch in
+``tests/faults/`` that signoff applies to a copy of the project, and each
+entry's build remakes the netlist and the layout and copies the netlist to
+``cells/``, because LVS reads the committed schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Must fail
+   * - halved_input_device
+     - halves the width of ``input_p`` (vip) in the design file, so both the
+       schematic and the layout carry four units of 0.5 um
+     - spec:offset_trimmed
+   * - shorted_isolation
+     - joins drain and source of both isolation devices (s1 with l1, s2 with
+       l2) in the generator and with a Metal1 strap in the layout
+     - spec:kickback
+
+Both patched copies are DRC and LVS clean. signoff counts a fault as caught
+only where its row passes without it, so neither can be caught while the
+first cut fails the offset and kickback rows, and both stand in
+``signoff/pending``. In the run named above, the halved device left 8 of the
+80 offset runs without a residual and put others past 1 V, and the shorted
+isolation raised the kick to 26.3 mV at tt and 56.4 mV at ff, tap 31, with ss,
+tap 0 no longer deciding.
+
+Predictions
+-----------
+
+``dahgm report flash_comparator`` (``make report``, run by CI after sign-off)
+predicts the offset, trim and kickback rows from the design file and the gm/ID
+tables, reads the signed-off points from
+``build/signoff/flash_comparator/spec/values.csv`` and prints prediction,
+figure and error for every point. A prediction more than 30 % from its figure
+is a miss and must stand in ``signoff/pending`` as
+``predict:flash_comparator:ROW/CORNER/TAP``. The report fails on an unlisted
+miss, on a listed point that no longer misses, on a prediction with no
+signed-off point, and on a missing or unreadable file. The offset row is
+predicted at tt only, as the pair mean - 3 sigma and mean + 3 sigma, and the
+pairs are matched by sign. Decision time, energy and noise have no model yet.
+
+The models are first-order analyses of the drawn first cut
+(``dahgm/predict.py``). Each reads its currents and capacitances from the
+tables at the bias point of its devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Model
+   * - trim_up, trim_down
+     - The summing nodes start from the level that the latch sources' charge
+       gives them when the isolation devices open. The tail, the input devices
+       and the conducting trim branches (each a trim device in series with its
+       switch) then share the tail current, and each side must remove its
+       charge down to the common source. The threshold at a code is the input
+       at which both sides take the same time.
+   * - offset_trimmed
+     - Pelgrom mismatch of the four input devices with the kit's coefficients
+       and the width and length spreads, a uniform trim step equal to the mean
+       of the steps to codes +1 and -1, and the mean square of what the trim
+       range leaves of a normal raw offset. The systematic offset is taken as
+       zero.
+   * - kickback
+     - The summing node's jump, over the internal clock's rise time and the
+       isolation device's charge-sharing time, coupled through the input
+       device's gate-to-drain capacitance at VDS = 0 into 1 kOhm and the gate's
+       own capacitance.
+
+In the run named above the kickback predictions fall within 19 % of the
+figures at every corner and tap. The trim predictions miss at 9 of 12 points
+and the offset pair misses at both taps. The trim model counts the trim
+devices' current and capacitance but not the channel charge through which the
+drawn trim acts (case T1), so its end-code figures swing from 33 mV to 429 mV.
+The offset model takes a uniform step and no systematic offset, and does not
+see that the end codes do not reach at tap 31. Every miss stands in
+``signoff/pending`` with both numbers.
+
 Cost per decision
 -----------------
 
@@ -270,7 +514,7 @@ Cost per decision
 tap 0 on the extracted netlist on one core and divides the CPU time by the 30
 decisions it simulates. CI runs it after sign-off. For the layout in this
 datasheet it printed 0.763, 0.886, 0.673, 0.467, 0.488 and 0.567 s per
-decision in six runs by hand, and 0.739, 0.588 and 0.444 s in three CI runs
+decision in six runs outside CI, and 0.739, 0.588 and 0.444 s in three CI runs
 of clean clones. CPU seconds on this virtual machine follow the host's load,
 so the cost is about 0.45 to 0.9 s per decision (0.476 s for the schematic in
 one run). This is two to four times the 0.2 s that the CI budget of the noise

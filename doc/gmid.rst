@@ -158,6 +158,17 @@ conductance per um at VDS = 0, and it also returns ``CGG_W``, ``CJD_W`` and
 
    nmos.look_up_switch("GON_W", VGS=1.2, L=0.13, VSB=0.78)    # 1.37e-03 S/um
 
+Where a model needs a device at a known bias rather than at a gm/ID, as the
+predictions of a clocked comparator do, use ``look_up_bias`` with VGS, L, VDS
+and VSB. It returns ``ID_W``, ``GM_W``, ``GDS_W`` and the capacitances per um.
+ID is interpolated in its logarithm and every other quantity linearly, between
+the grid points around the bias, and a bias outside the grid raises
+``LutError``. On the grid it returns the stored value.
+
+.. code-block:: python
+
+   nmos.look_up_bias("ID_W", VGS=0.45, L=0.26, VDS=0.31, VSB=0.15)
+
 The command ``dahgm lookup`` gives the same figures from the shell, for
 example ``dahgm lookup sg13_lv_nmos ID_W --l 0.26 --gm-id 15 --vds 0.6`` or
 ``dahgm lookup sg13_lv_nmos GON_W --l 0.13 --vgs 1.2 --vsb 0.78``.
@@ -218,7 +229,7 @@ inversion).
 Known misses
 ------------
 
-Two checks fail and stand in the tests as strict expected failures, so CI
+Three checks fail and stand in the tests as strict expected failures, so CI
 shows them without failing, and fails once they pass.
 
 * The kit sets the PMOS thermal-noise coefficient fnto to 1.85 (1.0 for the
@@ -232,3 +243,10 @@ shows them without failing, and fails once they pass.
   L = 0.26 um, four 5 um fingers of NMOS have 14 % less Cgg per um than the
   table. ID/W and gm agree within 0.01 %. Gate capacitances of multi-finger
   devices are therefore overestimated by the lookup.
+* At a fixed bias the current depends on the finger width more than the two
+  sweep widths capture. A 4 um one-finger NMOS at VGS = 0.45 V, VDS = 0.31 V,
+  VSB = 0.15 V and L = 0.26 um carries about 6 % less current per um than
+  ``look_up_bias`` gives from the 5 um table, while a 5 um device agrees
+  within 0.3 % (``test_bias_lookup_of_a_4_um_finger`` in
+  ``tests/test_lut.py``). Lookups at a gm/ID are not affected, because the
+  bias moves with the width.

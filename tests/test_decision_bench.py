@@ -1,10 +1,9 @@
 """Decision bench on a behavioural comparator"""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import bench_deck, run_deck
 
 ROOT = Path(__file__).parent.parent
 BENCH = ROOT / "benches" / "flash_comparator" / "decision.sp"
@@ -13,24 +12,11 @@ MODEL = Path(__file__).parent / "cases" / "decision" / "comparator.sp"
 
 def run_bench(tmp_path, tap=0, offset=0.0, delay_pos=1e-9, delay_neg=1e-9,
               current_pos=10e-6, current_neg=10e-6, stuck=0, model=MODEL):
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = "\n".join([
-        "* decision bench test",
+    deck = bench_deck("decision bench test", [
         f".param vdd=1.2 tap={tap} offset={offset} delay_pos={delay_pos} delay_neg={delay_neg}",
         f".param current_pos={current_pos} current_neg={current_neg} stuck={stuck}",
-        f".include {model}",
-        body,
-    ])
-    (tmp_path / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    print(result.stdout[-2000:])
-    figures = {}
-    for name in ("offset_mv", "tdec_ns", "energy_fj"):
-        match = re.search(rf"^{name} = (\S+)", result.stdout, re.M)
-        if match:
-            figures[name] = float(match.group(1))
-    return figures, result.stdout
+    ], model, BENCH)
+    return run_deck(tmp_path, deck, ("offset_mv", "tdec_ns", "energy_fj"))
 
 
 def test_threshold_and_delay_found(tmp_path):

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from decks import run_deck
 from PIL import Image
 
 ROOT = Path(__file__).parent.parent
@@ -34,17 +35,7 @@ def make_deck(tap=0, offset=0.0, currents=(5e-6, 4e-6, 3e-6, 2e-6), factor_pos=1
 
 
 def run_bench(tmp_path, **settings):
-    (tmp_path / "run.sp").write_text(make_deck(**settings))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    print(result.stdout[-1500:])
-    figures = {}
-    for name in NAMES:
-        found = re.findall(rf"^{name} = (\S+)", result.stdout, re.M)
-        assert len(found) <= 1, f"{name} printed {len(found)} times"
-        if found:
-            figures[name] = float(found[0])
-    return figures, result.stdout + result.stderr
+    return run_deck(tmp_path, make_deck(**settings), NAMES)
 
 
 def pulse_mv(current, width=1e-9, cpin=0.2e-12):

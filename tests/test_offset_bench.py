@@ -1,10 +1,10 @@
 """Offset bench on a behavioural comparator"""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import bench_deck, run_deck
 
 ROOT = Path(__file__).parent.parent
 BENCH = ROOT / "benches" / "flash_comparator" / "offset.sp"
@@ -13,24 +13,10 @@ FIGURES = ("residual_mv", "bracket_mv", "trim_code", "clipped", "decisions")
 
 
 def run_bench(tmp_path, offset, step=1e-3, tap=0, sense=1, stuck=0, model=MODEL, bench=BENCH):
-    body = bench.read_text().split("\n", 1)[1]
-    deck = "\n".join([
-        "* offset bench test",
+    deck = bench_deck("offset bench test", [
         f".param vdd=1.2 tap={tap} offset={offset} step={step} sense={sense} stuck={stuck}",
-        f".include {model}",
-        body,
-    ])
-    (tmp_path / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    print(result.stdout[-1500:])
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)", result.stdout, re.M)
-        assert len(found) <= 1, f"{name} printed {len(found)} times"
-        if found:
-            figures[name] = float(found[0])
-    return figures, result.stdout
+    ], model, bench)
+    return run_deck(tmp_path, deck, FIGURES)
 
 
 def assert_residual(figures, expected_mv):

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from decks import run_deck
 from PIL import Image
 
 ROOT = Path(__file__).parent.parent
@@ -34,18 +35,10 @@ def run_bench(tmp_path, model=MODEL, codes=None, bench=BENCH, **values):
     if codes is not None:
         body = trim_transfer.with_codes(body, codes)
     deck = "\n".join([header(**values), f".include {model}", body])
-    (tmp_path / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    print(result.stdout[-3000:])
-    figures = {}
-    for name in ("offset_mv", "up_mv", "down_mv"):
-        match = re.search(rf"^{name} = (\S+)", result.stdout, re.M)
-        if match:
-            figures[name] = float(match.group(1))
+    figures, output = run_deck(tmp_path, deck, ("offset_mv", "up_mv", "down_mv"))
     thresholds = {int(code): float(value) for code, value in
-                  re.findall(r"^trim: code (-?\d+) threshold (\S+) mV", result.stdout, re.M)}
-    return figures, thresholds, result.stdout
+                  re.findall(r"^trim: code (-?\d+) threshold (\S+) mV", output, re.M)}
+    return figures, thresholds, output
 
 
 def resolution(output):

@@ -10,7 +10,7 @@ extracted netlist at every corner.
 | Part | State |
 |---|---|
 | gm/ID tables (`dahgm lut`) | 28 tables at every corner of cornerMOSlv, built by `make`; see `doc/gmid.rst` |
-| flash comparator | first cut, sized by hand, drawn and extracted. CI runs signoff on it, which ends in SIGNOFF OPEN. |
+| flash comparator | first cut, sized by hand, drawn and extracted. Decision, offset, trim and kickback benches and two planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and compares the offset, trim and kickback predictions with the signed-off figures. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
@@ -23,13 +23,17 @@ Run them from the repository root.
 | `make test` | builds the gm/ID tables where they are missing or out of date, and runs the tests |
 | `make lut` | builds the gm/ID tables in `build/lut/` |
 | `make charts` | redraws the tt charts of `doc/gmid.rst` |
+| `make report` | compares each block's predictions with its last sign-off run (`dahgm report BLOCK`) |
+| `make datasheet` | redraws the flash comparator's offset, trim and kickback figures from its last sign-off run; this takes about 15 minutes on 8 cores and is not run by CI |
 
-In `.venv`, the command `dahgm` also gives `dahgm lut`, `dahgm lookup` and
-`dahgm plot` (see `doc/gmid.rst`).
+In `.venv`, the command `dahgm` also gives `dahgm lut`, `dahgm lookup`,
+`dahgm plot` (see `doc/gmid.rst`) and `dahgm report` (see
+`doc/flash_comparator.rst`).
 
 `.ci/run` installs what the project uses, creates both virtual environments,
 builds the tables with `make lut` and prints how long they took, runs
-`make test` and `make`, and prints `signoff/pending` at its end.
+`make test`, `make` and `make report`, and prints `signoff/pending` at its
+end.
 
 ## Tools the project needs
 
@@ -54,12 +58,12 @@ None is needed so far, and CI never switches paths by itself.
 
 | Folder | Contents |
 |---|---|
-| `dahgm/` | the Python package: gm/ID tables and their sweep deck, design files, netlist checks, charts, command line |
+| `dahgm/` | the Python package: gm/ID tables and their sweep deck, design files, netlist checks, predictions and their report, charts, command line |
 | `designs/` | one target file per block |
 | `hdl/` | Hdl21 generators |
 | `templates/` | Jinja2 netlists, used only where Hdl21 fails |
 | `layout/` | KLayout scripts per block and the shared pieces in `common.py` |
-| `benches/` | ngspice benches per block |
+| `benches/` | ngspice benches per block, and the scripts that draw their datasheet figures |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `cells/` | committed schematic views, generated and held equal to the built ones |
 | `tests/` | pytest suites, `tests/cases/` (inputs written here), `tests/fixtures/`, `tests/faults/` |
