@@ -7,7 +7,7 @@ second set of cases, read from the plan and the specification, was taken
 with the first layout of the flash comparator (cases C1 to C3), and the first
 schematic and extracted runs of the comparator added cases of their own (S1
 to S5). The checks of the gm/ID tables added G1 to G3, and the offset, trim
-and kickback benches added S6, B1 and B2. Cases T1, K1, D1 and D5 of the
+and kickback benches added S6, S7, B1 and B2. Cases T1, K1, D1 and D5 of the
 second reading of the plan came with those benches. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
@@ -171,7 +171,10 @@ stops a flow, and *minor* otherwise.
        as S2 below.
      - The trim bench and the offset bench in CI, and the code-by-code
        transfer of ``benches/flash_comparator/trim_transfer.py`` in the
-       datasheet. Both cover it, and the first cut fails the offset row.
+       datasheet, run on the CI sign-off of commit 07156a8: code 1 moves the
+       threshold by -23.0 mV at tap 0 and -24.5 mV at tap 31, and the
+       transfer moves back at 17 (tap 0) and 31 (tap 31) of 63 steps in each
+       direction. The first cut fails the offset row.
    * - K1
      - The first cut kicks its inputs through 1 kOhm by far more than 5 mV,
        with the same sign on all four pins about 0.25 ns after the rising
@@ -287,6 +290,20 @@ stops a flow, and *minor* otherwise.
        depend on the codes before it.
      - The comparison ran outside the repository on the sign-off decks of the
        first offset run. No test covers it yet.
+   * - S7
+     - The first cut's raw offset at the zero code has a sigma of 26.7 mV at
+       tap 0 and 137 mV at tap 31 over the 40 samples, against 7.7 mV and
+       10.9 mV from the mismatch of the four input devices. With about 2 fC
+       integrated per side (case S3), the latch and isolation devices'
+       mismatch dominates, so a trim range of 3.2 raw sigma would have to
+       reach about 85 mV at tap 0 and 440 mV at tap 31.
+     - serious
+     - None in the first cut. The second cut must integrate enough charge
+       that the input devices' mismatch dominates, and the offset model must
+       count the latch and isolation devices.
+     - ``benches/flash_comparator/plot_offset.py`` on the CI sign-off run of
+       commit 07156a8, which measured each sample's raw offset again. The
+       offset row in CI fails with these samples.
    * - B1
      - ngspice can ignore a ``stop`` that a control loop sets and run the
        transient to its end, so a continuous search goes on judging windows

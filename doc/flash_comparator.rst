@@ -209,9 +209,9 @@ The bench prints the residual (the middle of the kept bracket, with its sign),
 decision at the nominal threshold unchanged, the offset lies past the trim
 range, ``clipped`` is 1, and the residual at that end code is measured and
 printed like any other. A threshold that the seven decisions leave
-unbracketed and a clock period without a decision print no figure and say why, and so does a transient that did not
-pause where the search set it, since ngspice can ignore a ``stop`` and run
-on. Every measure is a maximum over a window, which cannot fail, so the bench
+unbracketed and a clock period without a decision print no figure and say
+why, and so does a transient that did not pause where the search set it,
+since ngspice can ignore a ``stop`` and run on (case B1). Every measure is a maximum over a window, which cannot fail, so the bench
 has no ``may_fail``.
 
 Most decisions follow a code change, and the budget of 15 decisions leaves no
@@ -234,7 +234,10 @@ is found by a bisection of 15 decisions over +-512 mV about the nominal
 threshold, which resolves 31.25 uV, in one continuous transient with one
 unjudged decision after each code change (48 clock periods per run). A
 threshold at the edge of the range, a decision that does not come, and a
-transient that did not pause where the search set it print no figure.
+transient that did not pause where the search set it print no figure. At tt,
+tap 0 its zero-code threshold (-4.64 mV) agrees with the decision bench's
+(-4.60 mV) within 0.05 mV, although one search runs continuously and the
+other starts each transient from the operating point.
 
 ``benches/flash_comparator/trim_transfer.py`` measures the whole transfer,
 code by code from -63 to 63, at tt at both taps, with the sign-off trim decks
@@ -352,7 +355,8 @@ Offset, trim and kickback figures
 ---------------------------------
 
 The figures below come from the sign-off run of CI on a clean clone of the
-commit that added these benches (RUN). The first cut's trim is the one that
+commit that added these benches (07156a8). The whole CI run took 779 s on 8
+cores, of which the spec check took 190 s and the faults check 220 s. The first cut's trim is the one that
 design review case T1 (S2 in the project's table) describes, so the offset and
 kickback rows fail and stand in ``signoff/pending``.
 
@@ -396,10 +400,21 @@ kickback rows fail and stand in ``signoff/pending``.
      - 43.4
 
 The trim rows are met with a wide margin, but the range is all the first cut's
-trim has. Its step is 25 to 28 mV at code 1, and the transfer moves back at
-many codes. The residual offset of the 40 samples is -41.2 mV (mean - 3
+trim has. The transfer at tt (``build/datasheet/trim_transfer.csv``, drawn
+below) steps by -23.0 mV from code 0 to code 1 and by 23.0 mV to code -1 at
+tap 0, and by -24.5 mV and 22.6 mV at tap 31. It moves back at 17 of the 63
+steps in each direction at tap 0 and at 31 at tap 31, by up to 113 mV (code 31
+to 32, tap 0). Its end codes give the same thresholds as the trim bench. The residual offset of the 40 samples is -41.2 mV (mean - 3
 sigma) to 17.8 mV (mean + 3 sigma) at tap 0 and -418 mV to 427 mV at tap 31,
-against +-1.5 mV. At tap 31, 19 of the 40 samples lie past an end code. Every
+against +-1.5 mV. At tap 31, 19 of the 40 samples lie past an end code. The
+raw offset at the zero code, measured again for each sample by
+``plot_offset.py``, has a sigma of 26.7 mV at tap 0 and 137 mV at tap 31
+(means -9.4 mV and 3.4 mV), far above the 7.7 mV and 10.9 mV that the
+mismatch of the four input devices gives. The first cut integrates so little
+charge (case S3) that the mismatch of the latch and isolation devices
+dominates, most of all at tap 31. Many residuals at tap 0 print as -20 mV,
+the middle of the bracket of 8 to 32 mV that seven decisions reach when both
+neighbouring codes lie far from the threshold. Every
 pin kicks by more than the 5 mV limit at every corner, worst on vrp, about
 0.25 ns after the rising clock edge and of the same sign on all four pins
 (design review, case K1).
@@ -422,7 +437,14 @@ pin kicks by more than the 5 mV limit at every corner, worst on vrp, about
    the threshold (``benches/flash_comparator/plot_kickback.py``).
 
 ``make datasheet`` redraws the three figures from the last sign-off run in
-``build/signoff/flash_comparator``.
+``build/signoff/flash_comparator``. The figures above were drawn from the CI
+run named above.
+
+In that run the offset row's 80 runs took about 137 s of wall time on 8 cores,
+shared with the other benches, and the halved_input_device fault's run of the
+same row took 209 s with 4 runs at a time, beside the shorted_isolation
+fault. At about 0.7 s of one core per clock period, the offset row costs about
+14 core-minutes, and its fault as much again.
 
 Planted faults
 --------------
@@ -503,8 +525,9 @@ figures at every corner and tap. The trim predictions miss at 9 of 12 points
 and the offset pair misses at both taps. The trim model counts the trim
 devices' current and capacitance but not the channel charge through which the
 drawn trim acts (case T1), so its end-code figures swing from 33 mV to 429 mV.
-The offset model takes a uniform step and no systematic offset, and does not
-see that the end codes do not reach at tap 31. Every miss stands in
+The offset model counts only the input devices' mismatch, takes a uniform
+step and no systematic offset, and does not see that the end codes do not
+reach at tap 31. Every miss stands in
 ``signoff/pending`` with both numbers.
 
 Cost per decision
@@ -514,8 +537,8 @@ Cost per decision
 tap 0 on the extracted netlist on one core and divides the CPU time by the 30
 decisions it simulates. CI runs it after sign-off. For the layout in this
 datasheet it printed 0.763, 0.886, 0.673, 0.467, 0.488 and 0.567 s per
-decision in six runs outside CI, and 0.739, 0.588 and 0.444 s in three CI runs
-of clean clones. CPU seconds on this virtual machine follow the host's load,
+decision in six runs outside CI, and 0.739, 0.588, 0.444 and 0.672 s in four CI
+runs of clean clones. CPU seconds on this virtual machine follow the host's load,
 so the cost is about 0.45 to 0.9 s per decision (0.476 s for the schematic in
 one run). This is two to four times the 0.2 s that the CI budget of the noise
 and offset benches assumes. The extracted netlist holds 89 devices, the 38
