@@ -446,6 +446,14 @@ same row took 209 s with 4 runs at a time, beside the shorted_isolation
 fault. At about 0.7 s of one core per clock period, the offset row costs about
 14 core-minutes, and its fault as much again.
 
+CI was also run once on a clean clone of 3d6c5df held to two cores
+(``taskset -c 0,1``). The whole run took 2136 s, of which the sign-off took
+1644 s (spec check 717 s, faults check 922 s) and 43.8 core-minutes. The
+architecture's plan gives the flash comparator's sign-off 60 core-minutes, of
+which the noise row takes 40, so everything else has 20. Without a noise
+bench the sign-off already takes 43.8, and the noise bench must be planned
+against what is left.
+
 Planted faults
 --------------
 
