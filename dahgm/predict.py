@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 from . import lut
-from .design import DesignError
+from .design import MODELS, DesignError
 
 CORNERS = {"tt": ("tt", 27, 1.2), "ss": ("ss", 125, 1.08), "ff": ("ff", -40, 1.32)}
 TAPS = (0, 31)
@@ -57,7 +57,7 @@ class Comparator:
 
     def table(self, name):
         size = self.size[name]
-        device = lut.design.MODELS[size["kind"]]
+        device = MODELS[size["kind"]]
         return self.tables[device, lut.width_for(size["w"])]
 
     def width(self, name):
@@ -65,9 +65,7 @@ class Comparator:
         return size["w"] * size["units"] * size["fingers"]
 
     def current(self, name, vgs, vds, vsb):
-        size = self.size[name]
-        return self.table(name).look_up_bias("ID_W", VGS=max(vgs, 0.0), L=size["l"],
-                                             VDS=vds, VSB=vsb) * self.width(name)
+        return self.bias(name, "ID_W", vgs, vds, vsb)
 
     def bias(self, name, output, vgs, vds, vsb):
         size = self.size[name]

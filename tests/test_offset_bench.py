@@ -30,6 +30,8 @@ def assert_residual(figures, expected_mv):
     (7.7e-3, 8, -0.3),
     (-7.3e-3, -7, -0.3),
     (-7.7e-3, -8, 0.3),
+    (62.6e-3, 63, -0.4),
+    (-62.6e-3, -63, 0.4),
 ])
 def test_nearer_code_and_its_residual(tmp_path, offset, code, residual):
     figures, _ = run_bench(tmp_path, offset)
@@ -49,17 +51,6 @@ def test_search_stays_within_15_decisions(tmp_path):
     figures, output = run_bench(tmp_path, 21.45e-3)
     assert figures["decisions"] <= 15
     assert len(re.findall(r"^peakp\s*=", output, re.M)) == figures["decisions"] - 1
-
-
-@pytest.mark.parametrize("offset, code, residual", [
-    (62.6e-3, 63, -0.4),
-    (-62.6e-3, -63, 0.4),
-])
-def test_offset_just_inside_the_trim_range(tmp_path, offset, code, residual):
-    figures, _ = run_bench(tmp_path, offset)
-    assert figures["trim_code"] == code
-    assert figures["clipped"] == 0
-    assert_residual(figures, residual)
 
 
 @pytest.mark.parametrize("offset, code, residual", [
