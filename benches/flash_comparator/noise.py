@@ -1,0 +1,636 @@
+"""Transient-noise bench of the flash comparator (a signoff command bench).
+
+For the corner and tap that signoff sets, the bench
+1. finds the comparator's own threshold at 80 MHz with the trim bench's search at code 0;
+2. runs two 80 MHz periods at that threshold and takes every device's terminal
+   voltages at mid-integration of the second decision, halfway between the end of
+   the charge sharing (the summing nodes' peak) and the start of regeneration (the
+   latch nodes parted by a tenth of VDD);
+3. runs the noise clock (the bench's 6.25 ns evaluation phase after a reset of
+   1.5 ns) without noise, and fails unless the summing, latch and output nodes at
+   the end of its reset agree with the 80 MHz run's;
+4. reads each device's channel noise density from an operating point at those
+   voltages (the kit's PSP sid, on the same extracted device lines);
+5. places across every device's channel a source of seeded white noise current,
+   sampled every 50 ps and zero outside the evaluation windows. Each source drives
+   its charge through a capacitor and copies the capacitor's current across the
+   channel, so the charge it has delivered is exact at every time step and the
+   noisy runs may step by up to 200 ps;
+6. runs a pilot, then at least 1,500 decisions at 1.5 sigma on either side of
+   the threshold, and prints sigma of a probit fit as vn_uv with its standard
+   error as vn_error_uv.
+
+Devices whose four terminals are one net (tied dummies) carry no current and
+no charge, and are left out of every deck. Decisions run in chunks of 100 (one
+ngspice run each, after one warm-up period) because the source lines grow with
+the run and ngspice reads them in a time that grows with their length.
+"""
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+from dahgm import probit  # noqa: E402
+
+TRIM = ROOT / "benches" / "flash_comparator" / "trim.sp"
+CELL = "flash_comparator"
+PORTS = "clk vip vin vrp vrn trim_sign trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vss".split()
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
+BOLTZMANN = 1.380649e-23
+
+HALF = 6.25e-9          # each phase of the decision bench's 80 MHz clock
+EDGE = 50e-12           # clock rise and fall
+SAMPLE = 50e-12         # noise sample interval
+STEP_LIMIT = 200e-12    # largest time step of the noisy runs
+CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its control voltage
+# The noisy runs integrate by Gear's second-order method: the trapezoidal rule lets the
+# sources' capacitor currents ring after a cut in the time step, which stalled the
+# schematic's clock buffer (time step too small) in a test run.
+METHOD = ".option method=gear"
+RESET = 1.5e-9          # reset phase of the noise clock
+# End of reset, noise clock against 80 MHz (V). The latch and output nodes are
+# reset actively. The summing nodes float through reset, so their common level
+# keeps some of the evaluation before it; their difference, which moves the
+# threshold, must agree closely.
+LATCH_NODES = ("l1", "l2", "o1", "o2", "outp", "outn")
+AGREE_LATCH = 5e-3
+AGREE_SUMMING = 15e-3
+AGREE_DIFFERENCE = 1e-3
+DECISIONS = 1500        # fitted decisions, never fewer for the signed-off figure
+PILOT = 200
+CHUNK = 100
+TARGET = 540e-6         # the design's predicted noise, where the pilot starts
+SLOW = 0.01             # at most this share of decisions without an output past VDD/2
+NEGLIGIBLE = 1e-4       # sources below this share of the largest density are left out
+
+
+class NoiseError(Exception):
+    pass
+
+
+def say(text):
+    print(f"noise: {text}", flush=True)
+
+
+class Clock:
+    """Clock low (reset) for `low`, then high (evaluation) for `high`; period k's edge
+    starts at k x period + low, and the inputs change at k x period + low / 2."""
+
+    def __init__(self, high, low):
+        self.high, self.low = high, low
+        self.period = high + low
+
+    def edge(self, k):
+        return k * self.period + self.low
+
+    def source(self, vdd):
+        return f"vclk clk 0 pulse(0 {vdd} {self.low:.6e} {EDGE:.0e} {EDGE:.0e} " \
+               f"{self.high - EDGE:.6e} {self.period:.6e})"
+
+    def describe(self):
+        return (f"{1e-6 / self.period:.1f} MHz ({self.high * 1e9:.2f} ns evaluation, "
+                f"{self.low * 1e9:.2f} ns reset)")
+
+
+BENCH_CLOCK = Clock(HALF, HALF)
+
+
+# ---------------------------------------------------------------- netlist
+
+def read_netlist(path):
+    """The netlist's text and its MOS devices as (name, d, g, s, b, model, parameters).
+
+    Continuation lines are joined first. Fails on a missing file, on a file
+    without the comparator's subcircuit, and on a device line that does not
+    read as name, four nets, model and parameters."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"the netlist {path} is missing")
+    text = path.read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    lines = joined.splitlines()
+    inside, found, seen = False, [], False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == CELL:
+            inside = seen = True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x"):
+            continue
+        models = [k for k, word in enumerate(words) if word in MODELS]
+        if not models:
+            continue
+        if models != [5] or any("=" not in word for word in words[6:]) \
+                or any("=" in word or "(" in word for word in words[1:5]):
+            raise NoiseError(f"{path}: garbled device line: {' '.join(words)[:80]}")
+        found.append((words[0], *words[1:5], words[5], " ".join(words[6:])))
+    if not seen:
+        raise NoiseError(f"{path} holds no subcircuit {CELL}")
+    if not found:
+        raise NoiseError(f"{path} holds no {' or '.join(MODELS)} device in {CELL}")
+    return joined, found
+
+
+def tied(device):
+    return len(set(device[1:5])) == 1
+
+
+def reduce_netlist(text, found):
+    """The netlist without the devices whose four terminals are one net."""
+    names = {device[0] for device in found if tied(device)}
+    kept = [line for line in text.splitlines() if not (line.split() and line.split()[0] in names)]
+    return "\n".join(kept) + "\n", [device for device in found if not tied(device)], len(names)
+
+
+# ---------------------------------------------------------------- decks
+
+def ngspice(folder, name, text):
+    """Run one deck in the bench's folder; return its output and the CPU seconds it took."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or FAILURE.search(output):
+        raise NoiseError(f"ngspice failed on {path} (see {name}.log)")
+    return output, (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
+
+
+def stimulus(vdd, tap, clock, overdrives):
+    """Supply, clock, zero trim and the inputs: overdrive k (V, against the nominal
+    threshold tap x 12.5 mV) holds from mid-reset of period k to mid-reset of period k + 1."""
+    nominal = tap * 12.5e-3
+    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", clock.source(vdd),
+             f"vrp vrp 0 {0.6 + tap * 6.25e-3}", f"vrn vrn 0 {0.6 - tap * 6.25e-3}",
+             "vts trim_sign 0 0"] + [f"vt{bit} trim{bit} 0 0" for bit in range(6)]
+    for name, sense in (("vip", 1), ("vin", -1)):
+        points = []
+        for k, overdrive in enumerate(overdrives):
+            value = 0.6 + sense * (nominal + overdrive) / 2
+            start = 0.0 if k == 0 else k * clock.period + clock.low / 2 + 1e-12
+            finish = (k + 1) * clock.period + clock.low / 2
+            points += [f"{start:.6e} {value:.9f}", f"{finish:.6e} {value:.9f}"]
+        lines.append(f"{name} {name} 0 pwl({' '.join(points)})")
+    lines += [f"xdut {' '.join(PORTS)} {CELL}", "cp outp 0 10f", "cn outn 0 10f"]
+    return "\n".join(lines)
+
+
+def find_threshold(folder, header, netlist):
+    """The threshold at code 0 against the nominal one (V), by the trim bench's search."""
+    body = TRIM.read_text().split("\n", 1)[1]
+    body, count = re.subn(r"(?m)^[ \t]*set codes = \(.*\)[ \t]*$", "set codes = ( 0 )", body)
+    if count != 1:
+        raise NoiseError(f"{TRIM} holds no single list of codes")
+    output, seconds = ngspice(folder, "threshold", f"* threshold search\n.include {header}\n"
+                                                  f".include {netlist}\n{body}")
+    found = re.findall(r"^offset_mv = (\S+)", output, re.M)
+    if len(found) != 1:
+        raise NoiseError("the threshold search printed no offset_mv")
+    return float(found[0]) * 1e-3, seconds
+
+
+def nets_of(found):
+    return sorted({net for device in found for net in device[1:5]} - {"vss"})
+
+
+def transient(folder, name, header, netlist, vdd, tap, clock, overdrives, nets):
+    """A noiseless run; returns time and the voltage of each net."""
+    probes = [f"v({net})" if net in PORTS else f"v(xdut.{net})" for net in nets]
+    stop = (len(overdrives) - 0.5) * clock.period + clock.low
+    text = (f"* {name}\n.include {header}\n.include {netlist}\n"
+            f"{stimulus(vdd, tap, clock, overdrives)}\n.control\nset num_threads=1\n"
+            f"tran 5p {stop:.6e} 0 10p\nwrdata {name}.txt {' '.join(probes)}\n.endc\n.end\n")
+    _, seconds = ngspice(folder, name, text)
+    data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    if data.shape[1] != 2 * len(nets):
+        raise NoiseError(f"{name}.txt holds {data.shape[1]} columns, not {2 * len(nets)}")
+    return data[:, 0], {net: data[:, 2 * k + 1] for k, net in enumerate(nets)}, seconds
+
+
+def integration_point(folder, header, netlist, vdd, tap, threshold, found):
+    """Mid-integration of the second 80 MHz decision at the threshold.
+
+    Returns the node voltages there and at the end of the reset before it, and the
+    times (after the clock edge) of the end of charge sharing and of regeneration."""
+    nets = nets_of(found)
+    for net in ("s1", "s2", "o1", "o2"):
+        if net not in nets:
+            raise NoiseError(f"the netlist has no net {net}, which the bench reads")
+    time_axis, wave, seconds = transient(folder, "point", header, netlist, vdd, tap, BENCH_CLOCK,
+                                         [threshold] * 2, nets)
+    edge = BENCH_CLOCK.edge(1)
+    after = time_axis >= edge
+    common = (wave["s1"] + wave["s2"]) / 2
+    window = after & (time_axis <= edge + 2e-9)
+    if not window.any():
+        raise NoiseError("the 80 MHz run stopped before the second clock edge")
+    shared = time_axis[window][np.argmax(common[window])]
+    parted = after & (time_axis > shared) & (np.abs(wave["o1"] - wave["o2"]) > 0.1 * vdd)
+    if not parted.any():
+        raise NoiseError("the latch nodes never part by a tenth of VDD in the second decision")
+    regenerate = time_axis[parted][0]
+    middle = (shared + regenerate) / 2
+    volts = at(time_axis, wave, middle)
+    volts["vss"] = 0.0
+    reset = at(time_axis, wave, edge)
+    return volts, reset, shared - edge, regenerate - edge, seconds
+
+
+def at(time_axis, wave, instant):
+    return {net: float(np.interp(instant, time_axis, values)) for net, values in wave.items()}
+
+
+NOISE_CLOCK = Clock(HALF, RESET)
+
+
+def reset_agreement(reference, folder, header, netlist, vdd, tap, threshold, found, clock):
+    """Compare the nodes at the end of the noise clock's third reset with those at the
+    end of the 80 MHz bench's second. Returns the lines to print, and the failures."""
+    nets = nets_of(found)
+    time_axis, wave, seconds = transient(folder, "reset", header, netlist, vdd, tap, clock,
+                                         [threshold] * 3, nets)
+    volts = at(time_axis, wave, clock.edge(2))
+    return compare_reset(volts, reference), seconds
+
+
+def compare_reset(volts, reference):
+    """(report, failures) of the end-of-reset voltages against the 80 MHz run's."""
+    for net in LATCH_NODES + ("s1", "s2"):
+        if net not in volts or net not in reference:
+            raise NoiseError(f"the end-of-reset comparison lacks the net {net}")
+    failures = []
+    latch = max(LATCH_NODES, key=lambda net: abs(volts[net] - reference[net]))
+    latch_difference = abs(volts[latch] - reference[latch])
+    if latch_difference > AGREE_LATCH:
+        failures.append(f"{latch} differs by {latch_difference * 1e3:.2f} mV")
+    summing = max(("s1", "s2"), key=lambda net: abs(volts[net] - reference[net]))
+    summing_difference = abs(volts[summing] - reference[summing])
+    if summing_difference > AGREE_SUMMING:
+        failures.append(f"{summing} differs by {summing_difference * 1e3:.2f} mV")
+    split = abs((volts["s1"] - volts["s2"]) - (reference["s1"] - reference["s2"]))
+    if split > AGREE_DIFFERENCE:
+        failures.append(f"s1 - s2 differs by {split * 1e3:.3f} mV")
+    report = (f"{latch} {latch_difference * 1e3:.2f} mV (at most {AGREE_LATCH * 1e3:.0f}), "
+              f"{summing} {summing_difference * 1e3:.2f} mV (at most {AGREE_SUMMING * 1e3:.0f}), "
+              f"s1 - s2 {split * 1e3:.3f} mV (at most {AGREE_DIFFERENCE * 1e3:.0f})")
+    return report, failures
+
+
+def densities(folder, header, found, volts):
+    """Channel noise density (A^2/Hz) and gm of each device at the given bias."""
+    lines = ["* channel noise at mid-integration", f".include {header}"]
+    for name, drain, gate, source, bulk, model, parameters in found:
+        for terminal, net in zip("dgsb", (drain, gate, source, bulk)):
+            lines.append(f"v{name}{terminal} {name}{terminal} 0 {volts[net]:.9f}")
+        lines.append(f"{name} {name}d {name}g {name}s {name}b {model} {parameters}")
+    lines += [".control", "set num_threads=1", "op"]
+    for name, *_, model, _ in found:
+        handle = f"@n.{name.lower()}.n{model}"
+        lines += [f"let sid_{name} = {handle}[sid]", f"let gm_{name} = {handle}[gm]",
+                  f"print sid_{name} gm_{name}"]
+    lines += [".endc", ".end", ""]
+    output, seconds = ngspice(folder, "density", "\n".join(lines))
+    printed = {key.lower(): float(value)
+               for key, value in re.findall(r"^((?:sid|gm)_\S+) = (\S+)", output, re.M)}
+    result = {}
+    for name, drain, gate, source, *_ in found:
+        key = name.lower()
+        if f"sid_{key}" not in printed or f"gm_{key}" not in printed:
+            raise NoiseError(f"the operating point printed no noise density or gm for {name}")
+        if not printed[f"sid_{key}"] >= 0:
+            raise NoiseError(f"{name} has a negative or undefined noise density")
+        result[name] = (drain, source, printed[f"sid_{key}"], printed[f"gm_{key}"])
+    return result, seconds
+
+
+# ---------------------------------------------------------------- sources
+
+def sample_sigma(density, sample=SAMPLE):
+    """Standard deviation of the held samples of white noise of this one-sided density.
+
+    Samples every `sample` seconds, joined by straight lines, integrate over a
+    window t much longer than `sample` to a variance of sigma^2 x sample x t,
+    which equals density x t / 2, the variance of white noise so integrated."""
+    return math.sqrt(density / (2 * sample))
+
+
+def windowed_charge(rng, density, starts, length, sample=SAMPLE):
+    """(time, charge) points of white noise current of this one-sided density.
+
+    In each window the current is drawn every `sample` seconds, starts and ends
+    at zero and runs straight between samples; the charge is its running
+    integral, so it stays constant between windows, where no current flows."""
+    sigma = sample_sigma(density, sample)
+    count = int(round(length / sample)) + 1
+    points, charge = [], 0.0
+    for start in starts:
+        current = rng.normal(0.0, sigma, count)
+        current[0] = current[-1] = 0.0
+        steps = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * sample)])
+        points += [(start + k * sample, charge + step) for k, step in enumerate(steps)]
+        charge += steps[-1]
+    return points
+
+
+def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
+    """Source lines for the noisy devices.
+
+    pwl: each source follows the seeded charge through a capacitor of CHARGE_CAP
+    from a behavioural voltage source (which sets no breakpoints), and a current-
+    controlled source drives the capacitor's current across the channel. The
+    charge delivered up to every time step is then exact whatever the step.
+    trnoise: ngspice's own white noise of the same density, gated to the same
+    windows; it does not repeat under a seed, and it steps at every sample."""
+    largest = max(entry[2] for entry in noise.values())
+    rng = np.random.default_rng(seed)
+    lines = []
+    for name, (drain, source, density, _) in sorted(noise.items()):
+        if density < NEGLIGIBLE * largest:
+            continue
+        if kind == "pwl":
+            points = windowed_charge(rng, density, starts, length)
+            body = ", ".join(f"{t:.6e}, {q / CHARGE_CAP:.7e}" for t, q in points)
+            lines += [f"bq_{name} q_{name} vss v = pwl(time, {body})",
+                      f"cq_{name} q_{name} m_{name} {CHARGE_CAP:.0e}",
+                      f"vq_{name} m_{name} vss 0",
+                      f"fq_{name} {drain} {source} vq_{name} 1"]
+        else:
+            lines.append(f"vnz_{name} nz_{name} vss trnoise({sample_sigma(density):.4e} {SAMPLE:.0e} 0 0)")
+            lines.append(f"bnoise_{name} {drain} {source} i = v(nz_{name}, vss) * v(window, vss)")
+    if kind != "pwl":
+        lines.append(f"vwindow window vss pulse(0 1 {starts[0]:.6e} 1p 1p {length:.6e} {clock.period:.6e})")
+    return lines
+
+
+def noisy_netlist(text, lines):
+    """The netlist with the source lines added at the end of the comparator's subcircuit."""
+    opening = re.search(rf"(?mi)^\.subckt\s+{CELL}\b", text)
+    closing = re.compile(r"(?mi)^\.ends\b.*$").search(text, opening.end()) if opening else None
+    if closing is None:
+        raise NoiseError(f"the netlist has no subcircuit {CELL} with its .ends line")
+    return text[:closing.start()] + "\n".join(lines) + "\n" + text[closing.start():]
+
+
+# ---------------------------------------------------------------- decisions
+
+def decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, noise, length, seed,
+           kind="pwl", step_limit=STEP_LIMIT):
+    """One chunk: a warm-up period, then one decision per level. Returns the ones and
+    the count of decisions with no output past VDD/2 in their evaluation phase."""
+    overdrives = [threshold] + [threshold + level for level in levels]
+    periods = len(overdrives)
+    starts = [clock.edge(k) for k in range(1, periods)]
+    cells = folder / f"{name}.spice"
+    cells.write_text(noisy_netlist(Path(netlist).read_text(),
+                                   noisy_sources(noise, starts, length, seed, kind, clock)))
+    text = (f"* {name}: noisy decisions\n.include {header}\n.include {cells.name}\n"
+            f"{stimulus(vdd, tap, clock, overdrives)}\n{METHOD}\n"
+            f".control\nset num_threads=1\nsave v(outp) v(outn)\n"
+            f"tran 10p {clock.edge(periods - 1) + clock.high:.6e} 0 {step_limit:.0e}\n"
+            f"wrdata {name}.txt v(outp) v(outn)\n.endc\n.end\n")
+    _, seconds = ngspice(folder, name, text)
+    data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    if data.shape[1] != 4:
+        raise NoiseError(f"{name}.txt holds {data.shape[1]} columns, not 4")
+    time_axis, positive, negative = data[:, 0], data[:, 1], data[:, 3]
+    ones, slow = [], 0
+    for k in range(1, periods):
+        window = (time_axis >= clock.edge(k)) & (time_axis <= clock.edge(k) + clock.high)
+        if not window.any():
+            raise NoiseError(f"{name} stopped before its decision {k}")
+        high_p, high_n = positive[window].max(), negative[window].max()
+        slow += max(high_p, high_n) < vdd / 2
+        ones.append(1 if high_p > high_n else 0)
+    return np.array(ones), slow, seconds
+
+
+class Runner:
+    """Runs noisy decisions of one corner and tap in chunks, and keeps their count and cost."""
+
+    def __init__(self, folder, header, netlist, vdd, tap, clock, noise, length, seed, kind, step_limit):
+        self.folder, self.header, self.netlist, self.step_limit = folder, header, netlist, step_limit
+        self.vdd, self.tap, self.clock = vdd, tap, clock
+        self.noise, self.length, self.seed, self.kind = noise, length, seed, kind
+        self.seconds, self.decisions, self.slow = 0.0, 0, 0
+
+    def run(self, stage, threshold, levels):
+        """One decision per level (V about `threshold`); returns the ones."""
+        ones = []
+        for chunk, first in enumerate(range(0, len(levels), CHUNK)):
+            chunk_seed = int(hashlib.sha256(f"{self.seed} {stage} {chunk}".encode()).hexdigest()[:8], 16)
+            got, slow, seconds = decide(self.folder, f"{stage}{chunk + 1:02d}", self.header, self.netlist,
+                                        self.vdd, self.tap, self.clock, threshold,
+                                        levels[first:first + CHUNK], self.noise, self.length, chunk_seed,
+                                        self.kind, self.step_limit)
+            ones.append(got)
+            self.slow += slow
+            self.seconds += seconds
+            self.decisions += len(got)
+        return np.concatenate(ones)
+
+
+def cycle(count, values):
+    return np.array([values[k % len(values)] for k in range(count)])
+
+
+def tally(levels, ones):
+    values = np.array(sorted(set(levels.tolist())))
+    counts = np.array([int(np.sum(levels == value)) for value in values])
+    hits = np.array([int(np.sum(ones[levels == value])) for value in values])
+    return values, hits, counts
+
+
+def misplaced(hits, counts):
+    """True where a level's fraction of ones lies outside 1 % to 99 %, which levels at
+    1.5 sigma (6.7 % and 93.3 %) reach by chance far less than once in a million runs."""
+    fraction = hits / counts
+    return bool(np.any((fraction < 0.01) | (fraction > 0.99)))
+
+
+def measure(runner, threshold, pilot, decisions, record):
+    """Pilot, then the fitted decisions at 1.5 sigma of the pilot's estimate.
+
+    The pilot takes 1 and 3 times the predicted noise on either side of the threshold,
+    widened four times up to twice where its decisions cannot be fitted. Where a level
+    of the fitted run lies outside 1 % to 99 % of ones, the pilot and that run are fitted
+    together and the run is made again at the new levels; the figure comes from the
+    last run alone. Returns the fit (centre, sigma, their errors), all about `threshold`."""
+    pilot_levels, pilot_ones = [], []
+    for attempt in range(3):
+        scale = TARGET * 4 ** attempt
+        levels = cycle(pilot, [scale, -scale, 3 * scale, -3 * scale])
+        ones = runner.run(f"pilot{attempt + 1}_", threshold, levels)
+        pilot_levels.append(levels)
+        pilot_ones.append(ones)
+        values, hits, counts = tally(levels, ones)
+        record("pilot", values, hits, counts)
+        try:
+            center, sigma, _, _ = probit.fit(values, hits, counts)
+            break
+        except probit.FitError as error:
+            if attempt == 2:
+                raise NoiseError(f"the pilot could not be fitted at up to 16 times the predicted noise: "
+                                 f"{error}") from None
+            say(f"pilot: {error}; widening its levels")
+    say(f"pilot: threshold {center * 1e6:+.0f} uV from the 80 MHz one, sigma {sigma * 1e6:.0f} uV")
+
+    for attempt in ("decisions", "decisions_again_"):
+        levels = cycle(decisions, [1.5 * sigma, -1.5 * sigma])
+        ones = runner.run(attempt, threshold + center, levels)
+        values, hits, counts = tally(levels + center, ones)
+        record(attempt.rstrip("_"), values, hits, counts)
+        if not misplaced(hits, counts):
+            return probit.fit(values, hits, counts)
+        if attempt != "decisions":
+            raise NoiseError("the fitted levels missed the threshold twice; see noise_decisions.csv")
+        every_level = np.concatenate(pilot_levels + [levels + center])
+        every_one = np.concatenate(pilot_ones + [ones])
+        center, sigma, _, _ = probit.fit(*tally(every_level, every_one))
+        say(f"a level of the fitted run lies outside 1 % to 99 % of ones; the pilot and that run "
+            f"together give a threshold of {center * 1e6:+.0f} uV and sigma {sigma * 1e6:.0f} uV, "
+            f"and the run is made again")
+
+
+# ---------------------------------------------------------------- main
+
+def environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        tap = int(os.environ["SIGNOFF_TAP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        seed = os.environ.get("SIGNOFF_SEED", "1")
+    except (KeyError, ValueError) as error:
+        raise NoiseError(f"the signoff environment lacks or garbles {error}") from None
+    if not folder.is_dir():
+        raise NoiseError(f"the run folder {folder} is missing")
+    if not Path(header).is_file():
+        raise NoiseError(f"the header {header} is missing")
+    return folder, header, netlist, vdd, temp, tap, corner, seed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Input-referred noise of the flash comparator from "
+                                     "seeded windowed noise sources at the mid-integration bias.")
+    parser.add_argument("--decisions", type=int, default=DECISIONS,
+                        help="fitted decisions; below 1,500, as with every option here, the "
+                        "figure prints as vn_study_uv, which signoff does not read")
+    parser.add_argument("--pilot", type=int, default=PILOT)
+    parser.add_argument("--sources", choices=("pwl", "trnoise"), default="pwl",
+                        help="trnoise: the one-off check of the sources, which does not repeat")
+    parser.add_argument("--full", action="store_true", help="keep the tied dummies in every deck")
+    parser.add_argument("--bench-clock", action="store_true",
+                        help="decide at the decision bench's 80 MHz instead of the noise clock")
+    parser.add_argument("--step-limit", type=float, default=STEP_LIMIT,
+                        help="largest time step of the noisy runs (s)")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+
+    try:
+        if args.decisions < 2 or args.pilot < 2:
+            raise NoiseError("the pilot and the fit need at least two decisions each")
+        folder, header, netlist, vdd, temp, tap, corner, seed = environment()
+        text, found = read_netlist(netlist)
+        if args.full:
+            dropped = 0
+        else:
+            text, found, dropped = reduce_netlist(text, found)
+        run_netlist = folder / "noise_cells.spice"
+        run_netlist.write_text(text)
+        say(f"{corner}, tap {tap}: {len(found)} devices, {dropped} tied dummies left out")
+        seed = int(hashlib.sha256(f"{seed} {corner} {tap}".encode()).hexdigest()[:8], 16)
+        spent = 0.0
+
+        threshold, seconds = find_threshold(folder, header, run_netlist)
+        spent += seconds
+        say(f"threshold at code 0: {threshold * 1e3:+.4f} mV from the nominal ({seconds:.1f} s)")
+
+        volts, reset, shared, regenerate, seconds = integration_point(
+            folder, header, run_netlist, vdd, tap, threshold, found)
+        spent += seconds
+        middle = (shared + regenerate) / 2
+        say(f"integration from {shared * 1e9:.3f} ns (summing nodes' peak) to {regenerate * 1e9:.3f} ns "
+            f"(latch nodes parted by VDD/10) after the clock edge; operating point at {middle * 1e9:.3f} ns")
+
+        clock = BENCH_CLOCK if args.bench_clock else NOISE_CLOCK
+        (report, failures), seconds = reset_agreement(reset, folder, header, run_netlist, vdd, tap,
+                                                      threshold, found, clock)
+        spent += seconds
+        say(f"noise clock {clock.describe()}; end of reset against 80 MHz: {report}")
+        if failures:
+            raise NoiseError(f"the noise clock does not reset the comparator as 80 MHz does: "
+                             f"{'; '.join(failures)}")
+
+        noise, seconds = densities(folder, header, found, volts)
+        spent += seconds
+        for name, (drain, source, density, gm) in sorted(noise.items(), key=lambda item: -item[1][2])[:6]:
+            gamma = density / (4 * BOLTZMANN * (temp + 273.15) * gm) if gm > 0 else float("nan")
+            say(f"{name} ({drain}, {source}): {density:.3e} A^2/Hz, gm {gm * 1e6:.2f} uS, "
+                f"gamma {gamma:.2f}")
+        length = math.ceil((regenerate + 0.2e-9) / SAMPLE - 1e-9) * SAMPLE
+        kept = sum(entry[2] >= NEGLIGIBLE * max(e[2] for e in noise.values()) for entry in noise.values())
+        say(f"{kept} {args.sources} sources of {len(noise)} devices, from each clock edge for "
+            f"{length * 1e9:.2f} ns, sampled every {SAMPLE * 1e12:.0f} ps, seed {seed}")
+
+        runner = Runner(folder, header, run_netlist, vdd, tap, clock, noise, length, seed, args.sources,
+                        args.step_limit)
+        rows = []
+
+        def record(stage, values, hits, counts):
+            for value, hit, count in zip(values, hits, counts):
+                rows.append(f"{stage},{value * 1e6:.3f},{hit},{count}")
+            say(f"{stage}: {', '.join(f'{h}/{c} at {v * 1e6:+.0f} uV' for v, h, c in zip(values, hits, counts))}"
+                f" ({runner.decisions} decisions so far, {runner.seconds:.0f} s)")
+
+        try:
+            center, sigma, _, error = measure(runner, threshold, args.pilot, args.decisions, record)
+        finally:
+            # levels in uV about the 80 MHz threshold at code 0
+            (folder / "noise_decisions.csv").write_text("stage,level_uv,ones,decisions\n" +
+                                                        "\n".join(rows) + "\n")
+        spent += runner.seconds
+        say(f"{runner.decisions} noisy decisions, {runner.slow} with no output past VDD/2; "
+            f"{runner.seconds / runner.decisions:.3f} s of one core per noisy decision")
+        if runner.slow > SLOW * runner.decisions:
+            raise NoiseError(f"{runner.slow} of {runner.decisions} decisions left both outputs below VDD/2; "
+                             f"the noise clock's evaluation phase is too short")
+    except (NoiseError, probit.FitError, OSError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+
+    say(f"{spent:.0f} s of one core in ngspice, {time.monotonic() - started:.0f} s of wall time")
+    # the figure that signoff reads comes only from the signed-off way of measuring
+    signed = (args.decisions >= DECISIONS and args.sources == "pwl" and not args.full
+              and not args.bench_clock and args.step_limit == STEP_LIMIT)
+    print(f"{'vn_uv' if signed else 'vn_study_uv'} = {sigma * 1e6:.2f}")
+    print(f"vn_error_uv = {error * 1e6:.2f}")
+    print(f"fitted_decisions = {args.decisions}")
+    print(f"noisy_decisions = {runner.decisions}")
+    print(f"noise_clock_mhz = {1e-6 / clock.period:.2f}")
+    print(f"noise_cost_s = {runner.seconds / runner.decisions:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

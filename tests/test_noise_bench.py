@@ -1,0 +1,287 @@
+"""Transient-noise bench of the flash comparator: sources, netlist handling and failures"""
+
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dahgm import lut
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "flash_comparator" / "noise.py"
+SCHEMATIC = ROOT / "cells" / "flash_comparator.spice"
+CASES = ROOT / "tests" / "cases" / "noise"
+
+spec = importlib.util.spec_from_file_location("noise_bench", BENCH)
+noise = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(noise)
+
+
+def header(folder, tap=0):
+    """A tt header as signoff writes one, with the kit's models."""
+    tech = lut.model_paths()[0]
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + lut.spiceinit(tech))
+    path = folder / "header.spice"
+    path.write_text(f"* tt tap={tap}\n.lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
+                    f".option seed=1\n.temp 27\n.param vdd=1.2\n.param tap={tap}\n")
+    return path
+
+
+def run_bench(folder, netlist, *args, env_changes=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = header(folder)
+    env = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(path),
+           "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+           "SIGNOFF_TAP": "0", "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": "1", "PDK": lut.KIT,
+           "SPICE_USERINIT_DIR": str(folder)}
+    env.update(env_changes or {})
+    env = {key: value for key, value in env.items() if value is not None}
+    result = subprocess.run([sys.executable, str(BENCH), *args], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=600)
+    print(result.stdout[-3000:], result.stderr[-2000:])
+    return result
+
+
+# ------------------------------------------------------------ sources
+
+def test_density_of_one_source_against_4_k_t_gamma_gm(tmp_path):
+    # an input device of the comparator in saturation, as at mid-integration
+    header(tmp_path)
+    device = ("X1", "d", "g", "s", "b", "sg13_lv_nmos", "w=1u l=0.26u ng=1 m=1")
+    volts = {"d": 0.45, "g": 0.6, "s": 0.1, "b": 0.0}
+    found, _ = noise.densities(tmp_path, str(tmp_path / "header.spice"), [device], volts)
+    drain, source, density, gm = found["X1"]
+    assert (drain, source) == ("d", "s")
+
+    # gamma from the gm/ID tables at this device's gm/ID, VDS and VSB
+    table = lut.Table(ROOT / "build" / "lut" / f"{lut.table_name('sg13_lv_nmos', 5.0, 'tt', 27)}.npz")
+    id_w = table.look_up_bias("ID_W", VGS=0.5, L=0.26, VDS=0.35, VSB=0.1)
+    gm_w = table.look_up_bias("GM_W", VGS=0.5, L=0.26, VDS=0.35, VSB=0.1)
+    gamma = table.look_up("GAMMA", GM_ID=gm_w / id_w, L=0.26, VDS=0.35, VSB=0.1)
+    hand = 4 * noise.BOLTZMANN * 300.15 * gamma * gm
+    print(density, gm, gamma, hand)
+    assert density == pytest.approx(hand, rel=0.2)
+    assert 0.5 < gamma < 1.5
+
+    # the source inserted for it carries that density
+    sigma = noise.sample_sigma(density)
+    assert 2 * sigma ** 2 * noise.SAMPLE == pytest.approx(density)
+
+
+def test_variance_of_a_windowed_source_over_its_window():
+    density, length = 4e-24, 2e-9
+    rng = np.random.default_rng(7)
+    starts = [k * 10e-9 for k in range(4000)]
+    points = noise.windowed_charge(rng, density, starts, length)
+    times = np.array([t for t, _ in points])
+    charge = np.array([q for _, q in points])
+    per_window = int(round(length / noise.SAMPLE)) + 1
+    assert len(points) == per_window * len(starts)
+    # the charge each window delivers, and none between windows
+    first, last = charge[::per_window], charge[per_window - 1::per_window]
+    delivered = last - first
+    assert np.allclose(first[1:], last[:-1])
+    assert times[per_window - 1] - times[0] == pytest.approx(length)
+    # white noise of one-sided density S integrated over t has variance S t / 2;
+    # the zero ends of each window take one sample interval off t
+    hand = density * (length - noise.SAMPLE) / 2
+    print(np.var(delivered), hand)
+    assert np.var(delivered) == pytest.approx(hand, rel=0.1)
+    assert abs(np.mean(delivered)) < 0.1 * math.sqrt(hand)
+
+
+def test_source_lines_repeat_under_a_seed_and_differ_across_seeds():
+    entries = {"X1": ("s1", "cs", 5e-24, 1e-5), "X2": ("s2", "cs", 4e-24, 1e-5)}
+    clock = noise.NOISE_CLOCK
+    starts = [clock.edge(k) for k in range(1, 4)]
+    first = noise.noisy_sources(entries, starts, 2e-9, 11)
+    assert first == noise.noisy_sources(entries, starts, 2e-9, 11)
+    assert first != noise.noisy_sources(entries, starts, 2e-9, 12)
+    assert len(first) == 8
+    assert any(line.startswith("fq_X1 s1 cs vq_X1 1") for line in first)
+
+
+def test_sources_below_the_negligible_share_are_left_out():
+    entries = {"X1": ("s1", "cs", 1e-23, 1e-5), "X2": ("o1", "l1", 0.99e-27, 1e-5),
+               "X3": ("o2", "l2", 1.01e-27, 1e-5)}
+    lines = noise.noisy_sources(entries, [1e-9], 1e-9, 3)
+    names = {line.split()[0] for line in lines}
+    assert "fq_X1" in names and "fq_X3" in names and "fq_X2" not in names
+
+
+# ------------------------------------------------------------ netlist
+
+def test_schematic_netlist_reads_with_its_continuation_lines():
+    text, found = noise.read_netlist(SCHEMATIC)
+    assert len(found) == 51
+    assert all(device[5] in noise.MODELS for device in found)
+    assert "\n+" not in text
+    names = {device[0] for device in found}
+    assert "xck1n" in names
+
+
+def test_tied_dummies_are_left_out_and_nothing_else():
+    path = CASES / "tied.spice"
+    joined, found = noise.read_netlist(path)
+    reduced, kept, dropped = noise.reduce_netlist(joined, found)
+    assert dropped == 2
+    assert [device[0] for device in kept] == ["X2", "X3", "X5"]
+    assert "X1 " not in reduced and "X4 " not in reduced and "X5 " in reduced
+
+
+def test_sources_go_into_the_comparator_subcircuit():
+    text = (".subckt other a\nR1 a 0 1k\n.ends\n.subckt flash_comparator a vss\n"
+            "X1 a a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n.subckt last b\nR2 b 0 1k\n.ends\n")
+    result = noise.noisy_netlist(text, ["fq_X1 a vss vq_X1 1"])
+    assert result.index("fq_X1") > result.index(".subckt flash_comparator")
+    assert result.index("fq_X1") < result.index(".subckt last")
+    with pytest.raises(noise.NoiseError, match="no subcircuit flash_comparator"):
+        noise.noisy_netlist(text.replace("flash_comparator", "other2"), ["x"])
+
+
+# ------------------------------------------------------------ reset comparison
+
+def volts(**changes):
+    base = {"l1": 1.2, "l2": 1.2, "o1": 1.2, "o2": 1.2, "outp": 0.0, "outn": 0.0, "s1": 0.02, "s2": 0.02}
+    base.update(changes)
+    return base
+
+
+@pytest.mark.parametrize("changes, failing", [
+    ({"o1": 1.2 - 4.99e-3}, None),
+    ({"o1": 1.2 - 5.01e-3}, "o1"),
+    ({"outn": 5.01e-3}, "outn"),
+    ({"s1": 0.02 + 14.99e-3, "s2": 0.02 + 14.99e-3}, None),
+    ({"s1": 0.02 + 15.01e-3, "s2": 0.02 + 15.01e-3}, "s1"),
+    ({"s2": 0.02 - 0.999e-3}, None),
+    ({"s2": 0.02 - 1.001e-3}, "s1 - s2"),
+])
+def test_reset_comparison_just_inside_and_past_each_limit(changes, failing):
+    report, failures = noise.compare_reset(volts(**changes), volts())
+    print(report, failures)
+    if failing is None:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and failures[0].startswith(failing)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    ({"l1": 1.2 - 2e-3, "o2": 1.2 - 3e-3}, None, "o2"),
+    ({"l1": 1.2 - 3e-3, "o2": 1.2 - 2e-3}, None, "l1"),
+    ({"s1": 0.02 + 6e-3, "s2": 0.02 + 5.5e-3}, None, "s1"),
+    ({"s1": 0.02 + 5.5e-3, "s2": 0.02 + 6e-3}, None, "s2"),
+])
+def test_reset_comparison_names_the_worst_node_in_either_order(first, second, worst):
+    report, failures = noise.compare_reset(volts(**first), volts())
+    assert failures == []
+    named = re.findall(r"(\S+) (\d+\.\d+) mV \(at most", report)
+    assert worst in [name for name, _ in named]
+
+
+def test_reset_comparison_without_a_latch_node_fails():
+    broken = volts()
+    del broken["o2"]
+    with pytest.raises(noise.NoiseError, match="o2"):
+        noise.compare_reset(broken, volts())
+
+
+@pytest.mark.parametrize("hits, counts, expected", [
+    ([8, 742], [750, 750], False),
+    ([7, 742], [750, 750], True),
+    ([8, 743], [750, 750], True),
+    ([743, 8], [750, 750], True),
+])
+def test_misplaced_levels_at_one_percent(hits, counts, expected):
+    assert noise.misplaced(np.array(hits), np.array(counts)) is expected
+
+
+# ------------------------------------------------------------ whole bench
+
+def test_rerun_of_one_noise_point_repeats_digit_for_digit(tmp_path):
+    # a short point (40 pilot and 60 fitted decisions) on the schematic at tt, tap 0, twice
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda name: run_bench(tmp_path / name, SCHEMATIC, "--pilot", "40",
+                                                    "--decisions", "60"), ("first", "second")))
+    for result in runs:
+        assert result.returncode == 0
+    figures = [re.findall(r"^(vn_\w+|noisy_decisions) = (\S+)$", result.stdout, re.M) for result in runs]
+    assert figures[0] == figures[1]
+    assert ("vn_uv" not in dict(figures[0])) and "vn_study_uv" in dict(figures[0])
+    assert float(dict(figures[0])["vn_study_uv"]) > 0
+    for name in ("noise_decisions.csv", "decisions01.txt"):
+        assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes()
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run_bench(tmp_path, tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert "absent.spice is missing" in result.stderr
+
+
+def test_garbled_device_line_fails(tmp_path):
+    netlist = CASES / "garbled.spice"
+    assert "X14\n+ s1 vip cs \n+ sg13_lv_nmos" in netlist.read_text()
+    result = run_bench(tmp_path, netlist)
+    assert result.returncode != 0
+    assert "garbled device line: X14 s1 vip cs sg13_lv_nmos" in result.stderr
+    assert not list(tmp_path.glob("*.log")), "no simulation may run on a garbled netlist"
+
+
+def test_ngspice_failure_fails(tmp_path):
+    # the device line reads, but its length is a parameter that nothing defines
+    netlist = CASES / "undefined_length.spice"
+    assert "l={missing_length}" in netlist.read_text()
+    result = run_bench(tmp_path, netlist)
+    assert result.returncode != 0
+    assert "ngspice failed" in result.stderr
+
+
+def test_missing_environment_fails(tmp_path):
+    result = run_bench(tmp_path, SCHEMATIC, env_changes={"SIGNOFF_TAP": None})
+    assert result.returncode != 0
+    assert "SIGNOFF_TAP" in result.stderr
+
+
+def test_netlist_without_the_comparator_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\nX1 a b 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    result = run_bench(tmp_path / "run", netlist)
+    assert result.returncode != 0
+    assert "holds no subcircuit flash_comparator" in result.stderr
+
+
+# ------------------------------------------------------------ study reruns
+
+STUDY = ROOT / "benches" / "flash_comparator" / "noise_study.py"
+study_spec = importlib.util.spec_from_file_location("noise_study", STUDY)
+study = importlib.util.module_from_spec(study_spec)
+study_spec.loader.exec_module(study)
+
+
+def test_study_reads_the_settings_of_a_signoff_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* ss tap=31\n.lib x mos_ss\n.option seed=1 \n.temp 125\n.param vdd=1.08\n.param tap=31\n")
+    assert study.settings(path) == {"corner": "ss", "temp": "125", "vdd": "1.08", "tap": "31", "seed": "1"}
+
+
+def test_study_fails_on_a_header_that_states_a_setting_twice(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt tap=0\n.option seed=1\n.temp 27\n.temp 125\n.param vdd=1.2\n.param tap=0\n")
+    with pytest.raises(study.StudyError, match="temp 2 times"):
+        study.settings(path)
+
+
+def test_study_fails_without_a_run_folder(tmp_path):
+    result = subprocess.run([sys.executable, str(STUDY), str(tmp_path / "nothing"), str(tmp_path / "out")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "header.spice is missing" in result.stderr
+    assert not (tmp_path / "out").exists()
