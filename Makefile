@@ -63,6 +63,7 @@ datasheet: venvs
 	$(PYTHON) benches/flash_comparator/plot_offset.py
 	$(PYTHON) benches/flash_comparator/trim_transfer.py
 	$(PYTHON) benches/flash_comparator/plot_kickback.py
+	$(PYTHON) benches/flash_comparator/plot_noise.py
 
 test: venvs lut
 	$(PYTHON) -m pytest -q

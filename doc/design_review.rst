@@ -8,7 +8,8 @@ with the first layout of the flash comparator (cases C1 to C3), and the first
 schematic and extracted runs of the comparator added cases of their own (S1
 to S5). The checks of the gm/ID tables added G1 to G3, and the offset, trim
 and kickback benches added S6, S7, B1 and B2. Cases T1, K1, D1 and D5 of the
-second reading of the plan came with those benches. Each row says whether a
+second reading of the plan came with those benches, and N1, D2, D4 and D6 came
+with the noise bench, which added B3 and B4. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -113,8 +114,10 @@ stops a flow, and *minor* otherwise.
      - minor
      - At least 1,500 decisions at about 1.5 sigma, and a design predicted
        at 540 uV or less.
-     - Comes with the noise bench: the fit on synthetic decisions of known
-       sigma.
+     - ``tests/test_probit.py``: at 1,500 decisions of known sigma the fit
+       lies within twice its stated error, and over 200 fixed seeds 58 % to
+       78 % of the fits lie within one stated error, which is 3 % to 5 % of
+       sigma. The 540 uV target comes with the sizing tool.
    * - m2
      - A fall-back from Hdl21 to Jinja2 could happen silently.
      - minor
@@ -135,12 +138,17 @@ stops a flow, and *minor* otherwise.
        8.6 uA averaged from 0.3 ns to 1.1 ns after the clock edge, so sources sized
        at the DC point would be far too small.
      - serious
-     - The noise bench sizes every trnoise source from a .noise run with the
-       internal nodes held at voltages taken from a transient in
-       mid-integration, at each corner and tap.
-     - Not built yet: the rule stands in the noise bench's pending row.
-       The operating points above came from single ngspice runs of the
-       schematic.
+     - The noise bench takes every device's terminal voltages from an 80 MHz
+       transient at mid-integration (halfway between the summing nodes' peak
+       and the latch nodes parting by a tenth of VDD), and reads each
+       device's noise density from an operating point at those voltages, at
+       every corner and tap.
+     - ``benches/flash_comparator/noise.py`` in CI at every corner and tap; it
+       prints the instant and the largest densities with each device's gm.
+       test_density_of_one_source_against_4_k_t_gamma_gm in
+       ``tests/test_noise_bench.py`` compares one density with 4 k T gamma gm,
+       gamma from the gm/ID tables. The operating points above came from
+       single ngspice runs of the schematic.
    * - C2
      - A range of 3.2 sigma at tap 31 can leave tap 0 short, where the plan
        expects half the step but 7.6 mV of raw sigma.
@@ -158,8 +166,11 @@ stops a flow, and *minor* otherwise.
      - The noise bench never takes fewer than 1,500 decisions per run. Time
        is recovered by a faster noise clock with a full reset, or by a
        netlist reduction shown to be equivalent.
-     - Not built yet: the rule stands in the noise bench's pending row, and
-       the cost per decision is in the datasheet.
+     - The noise bench fits 1,500 decisions after a pilot of 100 and prints
+       the counts (fitted_decisions, noisy_decisions). Given fewer, or any
+       study option, it prints its figure as vn_study_uv, which signoff does
+       not read. Its cost per decision and the noise clock are in the
+       datasheet.
    * - T1
      - Trim devices driven by the code and hung on the summing nodes act
        mostly through their channel charge. In the first cut, code 1 moved the
@@ -204,6 +215,52 @@ stops a flow, and *minor* otherwise.
      - ``benches/flash_comparator/trim_transfer.py``, with its tests in
        ``tests/test_trim_bench.py`` (planted steps back at codes 31 to 32 and
        -31 to -32). It runs outside CI.
+   * - N1
+     - A trnoise source does not repeat under a fixed seed in ngspice 45, so
+       a noise figure made with it cannot be rerun.
+     - serious
+     - The noise sources are drawn from a seeded generator in the bench and
+       written into the netlist; trnoise appears only in the one-off check
+       of their density.
+     - test_rerun_of_one_noise_point_repeats_digit_for_digit and
+       test_source_lines_repeat_under_a_seed_and_differ_across_seeds in
+       ``tests/test_noise_bench.py``. The trnoise check is in the datasheet.
+   * - D2
+     - Noise sources that set a breakpoint every sample interval make every
+       decision two to four times dearer, and a noise run at 80 MHz would
+       pass signoff's 30 minutes.
+     - serious
+     - Sources with their points only in the evaluation windows, held at
+       zero between them. A piecewise-linear current source still sets a
+       breakpoint at every point: on the first cut at ss, tap 31 a decision
+       cost 0.94 to 1.12 s of one core with 38 such sources, against 0.26 s
+       for behavioural sources, which set none. Each source now drives its
+       seeded charge through a capacitor and copies the capacitor's current
+       across the channel, so the charge delivered is exact at every time
+       step, and the noisy runs step by up to 200 ps. With a 129 MHz noise
+       clock that keeps the 80 MHz evaluation phase and tied dummies left
+       out, a noisy decision costs about 0.15 to 0.2 s of one core.
+     - The datasheet records the cost per decision and the wall time of every
+       noise run in CI, and a run with a 50 ps step limit at ff, tap 31 that
+       gives the same figure within the fit's error.
+       test_variance_of_a_windowed_source_over_its_window checks the charge
+       a window delivers against density x time / 2.
+   * - D4
+     - Sources kept at their integration density through reset would add
+       charge wander that the circuit does not have.
+     - serious
+     - The sources deliver charge only from each clock edge to 0.2 ns past
+       the slowest regeneration, rounded up to the 50 ps sample grid.
+     - test_variance_of_a_windowed_source_over_its_window checks that no
+       charge moves between windows. The noise bench prints the window.
+   * - D6
+     - The budget line of the flash comparator was tight at the plan's own
+       costs, and a later machine may have only 2 cores.
+     - minor
+     - The budget is in core-minutes on 2 cores, and CI prints the sign-off's
+       core-minutes beside its wall time.
+     - The datasheet records a CI run held to two cores with the noise
+       bench in it.
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the
@@ -321,6 +378,40 @@ stops a flow, and *minor* otherwise.
      - minor
      - The kickback bench limits its step to 20 ps.
      - Runs of the kickback bench outside the repository at ff, tap 0.
+   * - B3
+     - A noise clock with a shorter evaluation phase leaves the first cut's
+       summing nodes elsewhere at the end of reset: they float through
+       reset and keep discharging through the whole evaluation. With a 4 ns
+       evaluation they ended their reset 30 mV from the 80 MHz run at tt,
+       tap 0, while the reset length (1 to 4 ns) changed nothing.
+     - serious
+     - The noise clock keeps the 6.25 ns evaluation phase and shortens only
+       the reset, to 1.5 ns (129 MHz). The bench fails unless the latch and
+       output nodes end their reset within 5 mV of the 80 MHz run's, the
+       summing nodes within 15 mV and their difference within 1 mV. With a
+       1 ns reset the latch sources at ss ended 5.6 mV short.
+     - The noise bench at every corner and tap, and
+       test_reset_comparison_just_inside_and_past_each_limit in
+       ``tests/test_noise_bench.py``. The datasheet records a run at the
+       80 MHz clock at ss, tap 31, where the summing nodes differ most.
+   * - B4
+     - With the trapezoidal rule, the capacitor currents that drive the noise
+       sources ring after a cut in the time step. On the schematic, whose
+       clock buffer carries no wiring capacitance, a run stopped with a time
+       step too small on the buffer's output. With Gear's method one chunk
+       of about 10,000 decisions stopped the same way at ff, tap 31, on a
+       latch node, in the first CI run of the bench.
+     - minor
+     - The noisy runs integrate with Gear's method. A chunk that stops with a
+       time step too small is run again with the same sources by the
+       trapezoidal rule, then by Gear's method at a 50 ps step limit, and the
+       bench fails if all three stop. The same sources keep the noise
+       unchanged, so the rerun selects nothing.
+     - test_rerun_of_one_noise_point_repeats_digit_for_digit runs the
+       schematic's noise point, which stopped before, and
+       test_stalled_chunk_runs_again_by_the_trapezoidal_rule and
+       test_chunk_that_stalls_three_times_fails in
+       ``tests/test_noise_bench.py`` run the rule on a stand-in for ngspice.
    * - G1
      - The kit's model gives a multi-finger device less gate overlap
        capacitance per um than one finger of the same width. At gm/ID = 15

@@ -267,6 +267,76 @@ or when the clock shows no rising edge. A continuous transient was tried for
 this bench and dropped, because its threshold search at ss, tap 31 ended where
 the comparator still decided against the 1 mV overdrive.
 
+Noise bench
+-----------
+
+``benches/flash_comparator/noise.py`` is the bench named ``noise``, a command
+bench that signoff runs once for each corner and tap with the extracted
+netlist. It works in five steps, each printed as it runs.
+
+1. **Threshold.** The trim bench's search at code 0 gives the comparator's own
+   threshold at 80 MHz.
+2. **Operating point.** Two 80 MHz periods at that threshold. In the second
+   decision, integration starts when the summing nodes have taken the latch
+   sources' charge (their common level peaks within 2 ns of the clock edge)
+   and ends when the latch nodes o1 and o2 part by a tenth of VDD. The
+   instant halfway between is the noise operating point, because the input
+   devices then carry their integration current and the latch has not yet
+   taken over (design review, case C1). Every device's terminal voltages are
+   read there, and an operating point of each extracted device line alone at
+   those voltages gives its channel noise density (the kit's PSP ``sid``)
+   and its gm.
+3. **Noise clock.** Decisions run at 129 MHz: the 80 MHz bench's evaluation
+   phase of 6.25 ns after a reset of 1.5 ns. The evaluation phase is kept
+   because the first cut's summing nodes float through reset and keep
+   discharging through the whole evaluation, so a shorter one leaves them
+   elsewhere (case B3). A noiseless run at the noise clock must end its third
+   reset with the latch and output nodes (l1, l2, o1, o2, outp, outn) within
+   5 mV of the 80 MHz run's second, the summing nodes within 15 mV and their
+   difference within 1 mV; otherwise the bench fails.
+4. **Sources.** Every device with a density of at least 1e-4 of the largest
+   gets a source of white noise current across its channel, in a copy of the
+   netlist. The current is drawn from a seeded generator every 50 ps, with
+   variance density / (2 x 50 ps), starts and ends each window at zero, and
+   runs straight between samples. Each window opens at the clock edge and
+   lasts until 0.2 ns past the regeneration time of step 2, rounded up to
+   50 ps, so nothing is injected during reset (case D4). The source is a
+   behavioural voltage source that follows the running charge over 1 fF, a
+   1 fF capacitor, and a current-controlled source that copies the
+   capacitor's current across the channel. A behavioural source sets no
+   breakpoints, and the charge through a capacitor is exact at every time
+   step, so the noisy runs may step by up to 200 ps (case D2). They
+   integrate with Gear's method (case B4). Tied dummies, whose four
+   terminals are one net, are left out of every deck: 26 of the first cut's
+   89 extracted devices.
+5. **Decisions and fit.** A pilot of 100 decisions at 1 and 3 times the
+   predicted noise (540 uV, the design's target) on either side of the
+   threshold, widened four times up to twice where its fraction of ones
+   cannot be fitted, gives a first sigma and threshold. Then 1,500 decisions
+   alternate between 1.5 of that sigma above and below that threshold, and a
+   probit fit of their fraction of ones gives sigma, printed as ``vn_uv``, with
+   its standard error as ``vn_error_uv`` (``dahgm/probit.py``). Where a level
+   of those 1,500 lies outside 1 % to 99 % of ones, the pilot and they are
+   fitted together and the 1,500 are made again at the new levels. Decisions
+   run in chunks of 25, each one ngspice run after one warm-up period, with
+   its own seed derived from the corner, the tap and the chunk; every
+   source's points are searched at every time step, so a longer chunk costs
+   more per decision. A chunk that ngspice stops with a time step too small
+   is run again with the same sources by the trapezoidal rule, and then by
+   Gear's method at a 50 ps step limit, before the bench fails; the bench
+   prints how many were. A decision is the output that rises higher in its
+   evaluation phase; more than 1 % of decisions with neither output past
+   VDD/2 fail the run.
+
+The bench also prints the noise clock, the count of fitted and of all noisy
+decisions, and its cost per noisy decision in CPU seconds of ngspice. Its
+options (``--sources trnoise``, ``--full``, ``--bench-clock``,
+``--step-limit``, fewer decisions) serve the checks below; with any of them it
+prints its figure as ``vn_study_uv``, which signoff does not read.
+``benches/flash_comparator/noise_study.py`` reruns one sign-off noise point with
+such options. ``benches/flash_comparator/plot_noise.py`` draws the fraction of
+ones with its fit from a run's ``noise_decisions.csv``.
+
 Layout
 ------
 

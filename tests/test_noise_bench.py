@@ -216,7 +216,7 @@ def test_rerun_of_one_noise_point_repeats_digit_for_digit(tmp_path):
     assert figures[0] == figures[1]
     assert ("vn_uv" not in dict(figures[0])) and "vn_study_uv" in dict(figures[0])
     assert float(dict(figures[0])["vn_study_uv"]) > 0
-    for name in ("noise_decisions.csv", "decisions01.txt"):
+    for name in ("noise_decisions.csv", "decisions001.txt"):
         assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes()
 
 
@@ -285,3 +285,53 @@ def test_study_fails_without_a_run_folder(tmp_path):
     assert result.returncode == 1
     assert "header.spice is missing" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------ stalled chunks
+
+def fake_ngspice(stalls, decks):
+    """Stands in for ngspice: stalls the first `stalls` runs, then writes outputs that
+    decide one, zero, one, ... from the second period on."""
+    def run(folder, name, text):
+        decks.append(text)
+        if len(decks) <= stalls:
+            error = noise.StalledError(f"{name} stalled")
+            error.seconds = 1.0
+            raise error
+        clock = noise.NOISE_CLOCK
+        rows = []
+        for k in range(4):
+            for t in np.linspace(clock.edge(k), clock.edge(k) + clock.high, 5):
+                one = k % 2 == 1
+                rows.append(f"{t:.6e} {1.2 if one else 0.0} {t:.6e} {0.0 if one else 1.2}")
+        (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return "", 2.0
+    return run
+
+
+ENTRIES = {"X1": ("s1", "cs", 5e-24, 1e-5)}
+NETLIST = ".subckt flash_comparator s1 cs vss\nX1 s1 s1 cs vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+
+
+def test_stalled_chunk_runs_again_by_the_trapezoidal_rule(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(noise, "ngspice", fake_ngspice(1, decks))
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    ones, slow, seconds, stalls = noise.decide(tmp_path, "chunk", "header.spice", tmp_path / "cells.spice",
+                                               1.2, 0, noise.NOISE_CLOCK, 0.0, [1e-3, -1e-3, 1e-3],
+                                               ENTRIES, 2e-9, 3)
+    assert list(ones) == [1, 0, 1] and slow == 0
+    assert (stalls, seconds) == (1, 3.0)
+    assert ".option method=gear" in decks[0] and " 0 2e-10\n" in decks[0]
+    assert ".option method=trap" in decks[1] and " 0 2e-10\n" in decks[1]
+
+
+def test_chunk_that_stalls_three_times_fails(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(noise, "ngspice", fake_ngspice(3, decks))
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    with pytest.raises(noise.StalledError):
+        noise.decide(tmp_path, "chunk", "header.spice", tmp_path / "cells.spice", 1.2, 0,
+                     noise.NOISE_CLOCK, 0.0, [1e-3, -1e-3, 1e-3], ENTRIES, 2e-9, 3)
+    assert len(decks) == 3
+    assert ".option method=gear" in decks[2] and " 0 5e-11\n" in decks[2]

@@ -21,9 +21,9 @@ For the corner and tap that signoff sets, the bench
    error as vn_error_uv.
 
 Devices whose four terminals are one net (tied dummies) carry no current and
-no charge, and are left out of every deck. Decisions run in chunks of 100 (one
-ngspice run each, after one warm-up period) because the source lines grow with
-the run and ngspice reads them in a time that grows with their length.
+no charge, and are left out of every deck. Decisions run in chunks of 25 (one
+ngspice run each, after one warm-up period), because every source's points are
+searched at every time step, and the cost per decision grows with the chunk.
 """
 
 import argparse
@@ -48,6 +48,7 @@ CELL = "flash_comparator"
 PORTS = "clk vip vin vrp vrn trim_sign trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vss".split()
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
+STALLED = re.compile(r"timestep too small", re.I)
 BOLTZMANN = 1.380649e-23
 
 HALF = 6.25e-9          # each phase of the decision bench's 80 MHz clock
@@ -57,8 +58,11 @@ STEP_LIMIT = 200e-12    # largest time step of the noisy runs
 CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its control voltage
 # The noisy runs integrate by Gear's second-order method: the trapezoidal rule lets the
 # sources' capacitor currents ring after a cut in the time step, which stalled the
-# schematic's clock buffer (time step too small) in a test run.
-METHOD = ".option method=gear"
+# schematic's clock buffer (time step too small) in a test run. Gear's method stalled
+# once in about 10,000 decisions too (ff, tap 31), so a chunk that stalls is run again
+# with the same sources by the trapezoidal rule, and then by Gear's method at a 50 ps
+# step limit, before the bench fails.
+METHODS = ("gear", "trap", "gear")
 RESET = 1.5e-9          # reset phase of the noise clock
 # End of reset, noise clock against 80 MHz (V). The latch and output nodes are
 # reset actively. The summing nodes float through reset, so their common level
@@ -69,8 +73,8 @@ AGREE_LATCH = 5e-3
 AGREE_SUMMING = 15e-3
 AGREE_DIFFERENCE = 1e-3
 DECISIONS = 1500        # fitted decisions, never fewer for the signed-off figure
-PILOT = 200
-CHUNK = 100
+PILOT = 100
+CHUNK = 25
 TARGET = 540e-6         # the design's predicted noise, where the pilot starts
 SLOW = 0.01             # at most this share of decisions without an output past VDD/2
 NEGLIGIBLE = 1e-4       # sources below this share of the largest density are left out
@@ -78,6 +82,10 @@ NEGLIGIBLE = 1e-4       # sources below this share of the largest density are le
 
 class NoiseError(Exception):
     pass
+
+
+class StalledError(NoiseError):
+    """ngspice stopped a transient with a time step too small."""
 
 
 def say(text):
@@ -171,9 +179,14 @@ def ngspice(folder, name, text):
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
+    seconds = (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
+    if STALLED.search(output):
+        error = StalledError(f"ngspice stopped {path} with a time step too small (see {name}.log)")
+        error.seconds = seconds
+        raise error
     if result.returncode != 0 or FAILURE.search(output):
         raise NoiseError(f"ngspice failed on {path} (see {name}.log)")
-    return output, (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
+    return output, seconds
 
 
 def stimulus(vdd, tap, clock, overdrives):
@@ -403,12 +416,24 @@ def decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, no
     cells = folder / f"{name}.spice"
     cells.write_text(noisy_netlist(Path(netlist).read_text(),
                                    noisy_sources(noise, starts, length, seed, kind, clock)))
-    text = (f"* {name}: noisy decisions\n.include {header}\n.include {cells.name}\n"
-            f"{stimulus(vdd, tap, clock, overdrives)}\n{METHOD}\n"
-            f".control\nset num_threads=1\nsave v(outp) v(outn)\n"
-            f"tran 10p {clock.edge(periods - 1) + clock.high:.6e} 0 {step_limit:.0e}\n"
-            f"wrdata {name}.txt v(outp) v(outn)\n.endc\n.end\n")
-    _, seconds = ngspice(folder, name, text)
+    seconds, stalls = 0.0, 0
+    for attempt, method in enumerate(METHODS):
+        limit = step_limit if attempt < len(METHODS) - 1 else min(step_limit, SAMPLE)
+        text = (f"* {name}: noisy decisions\n.include {header}\n.include {cells.name}\n"
+                f"{stimulus(vdd, tap, clock, overdrives)}\n.option method={method}\n"
+                f".control\nset num_threads=1\nsave v(outp) v(outn)\n"
+                f"tran 10p {clock.edge(periods - 1) + clock.high:.6e} 0 {limit:.0e}\n"
+                f"wrdata {name}.txt v(outp) v(outn)\n.endc\n.end\n")
+        try:
+            _, spent = ngspice(folder, name, text)
+            seconds += spent
+            break
+        except StalledError as error:
+            if attempt == len(METHODS) - 1:
+                raise
+            stalls += 1
+            seconds += error.seconds
+            say(f"{error}; running it again with the same sources, method {METHODS[attempt + 1]}")
     data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
     if data.shape[1] != 4:
         raise NoiseError(f"{name}.txt holds {data.shape[1]} columns, not 4")
@@ -421,7 +446,7 @@ def decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, no
         high_p, high_n = positive[window].max(), negative[window].max()
         slow += max(high_p, high_n) < vdd / 2
         ones.append(1 if high_p > high_n else 0)
-    return np.array(ones), slow, seconds
+    return np.array(ones), slow, seconds, stalls
 
 
 class Runner:
@@ -431,19 +456,20 @@ class Runner:
         self.folder, self.header, self.netlist, self.step_limit = folder, header, netlist, step_limit
         self.vdd, self.tap, self.clock = vdd, tap, clock
         self.noise, self.length, self.seed, self.kind = noise, length, seed, kind
-        self.seconds, self.decisions, self.slow = 0.0, 0, 0
+        self.seconds, self.decisions, self.slow, self.stalls = 0.0, 0, 0, 0
 
     def run(self, stage, threshold, levels):
         """One decision per level (V about `threshold`); returns the ones."""
         ones = []
         for chunk, first in enumerate(range(0, len(levels), CHUNK)):
             chunk_seed = int(hashlib.sha256(f"{self.seed} {stage} {chunk}".encode()).hexdigest()[:8], 16)
-            got, slow, seconds = decide(self.folder, f"{stage}{chunk + 1:02d}", self.header, self.netlist,
+            got, slow, seconds, stalls = decide(self.folder, f"{stage}{chunk + 1:03d}", self.header, self.netlist,
                                         self.vdd, self.tap, self.clock, threshold,
                                         levels[first:first + CHUNK], self.noise, self.length, chunk_seed,
                                         self.kind, self.step_limit)
             ones.append(got)
             self.slow += slow
+            self.stalls += stalls
             self.seconds += seconds
             self.decisions += len(got)
         return np.concatenate(ones)
@@ -610,7 +636,8 @@ def main(argv=None):
             (folder / "noise_decisions.csv").write_text("stage,level_uv,ones,decisions\n" +
                                                         "\n".join(rows) + "\n")
         spent += runner.seconds
-        say(f"{runner.decisions} noisy decisions, {runner.slow} with no output past VDD/2; "
+        say(f"{runner.decisions} noisy decisions, {runner.slow} with no output past VDD/2, "
+            f"{runner.stalls} chunks run again after a stall; "
             f"{runner.seconds / runner.decisions:.3f} s of one core per noisy decision")
         if runner.slow > SLOW * runner.decisions:
             raise NoiseError(f"{runner.slow} of {runner.decisions} decisions left both outputs below VDD/2; "

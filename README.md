@@ -10,7 +10,7 @@ extracted netlist at every corner.
 | Part | State |
 |---|---|
 | gm/ID tables (`dahgm lut`) | 28 tables at every corner of cornerMOSlv, built by `make`; see `doc/gmid.rst` |
-| flash comparator | first cut, sized by hand, drawn and extracted. Decision, offset, trim and kickback benches and two planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and compares the offset, trim and kickback predictions with the signed-off figures. |
+| flash comparator | first cut, sized by hand, drawn and extracted. Decision, offset, trim, kickback and noise benches and two planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and compares the offset, trim and kickback predictions with the signed-off figures. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
@@ -24,7 +24,7 @@ Run them from the repository root.
 | `make lut` | builds the gm/ID tables in `build/lut/` |
 | `make charts` | redraws the tt charts of `doc/gmid.rst` |
 | `make report` | compares each block's predictions with its last sign-off run (`dahgm report BLOCK`) |
-| `make datasheet` | redraws the flash comparator's offset, trim and kickback figures from its last sign-off run; this takes about 15 minutes on 8 cores and is not run by CI |
+| `make datasheet` | redraws the flash comparator's offset, trim, kickback and noise figures from its last sign-off run; this takes about 15 minutes on 8 cores and is not run by CI |
 
 In `.venv`, the command `dahgm` also gives `dahgm lut`, `dahgm lookup`,
 `dahgm plot` (see `doc/gmid.rst`) and `dahgm report` (see
