@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 ITERATIONS = 50
+HALVINGS = 30
 
 
 class FitError(Exception):
@@ -51,7 +52,19 @@ def fit(levels, ones, counts):
         weight = counts * density ** 2 / (p * (1 - p))
         working = eta + (fraction - p) / density
         normal = design.T @ (weight[:, None] * design)
-        update = np.linalg.solve(normal, design.T @ (weight * working))
+        try:
+            update = np.linalg.solve(normal, design.T @ (weight * working))
+        except np.linalg.LinAlgError:
+            update = np.full(2, np.nan)
+        # halve the step while it lowers the likelihood (at most HALVINGS times)
+        before = _likelihood(design, coefficients, ones, counts)
+        for _ in range(HALVINGS):
+            if np.all(np.isfinite(update)) and _likelihood(design, update, ones, counts) >= before - 1e-9:
+                break
+            update = (update + coefficients) / 2 if np.all(np.isfinite(update)) else coefficients + 0.0
+        if not np.all(np.isfinite(update)):
+            raise FitError("the fit diverged: the levels split the decisions into all zeros and all "
+                           "ones, so they lie too far apart for the noise")
         step = np.max(np.abs(update - coefficients))
         coefficients = update
         if step < 1e-12 * max(1.0, np.max(np.abs(coefficients))):
@@ -62,7 +75,13 @@ def fit(levels, ones, counts):
     offset, slope = coefficients
     if slope <= 0:
         raise FitError("the fraction of ones falls with the input, so the decisions are inverted")
-    covariance = np.linalg.inv(normal)
+    try:
+        covariance = np.linalg.inv(normal)
+    except np.linalg.LinAlgError:
+        covariance = np.full((2, 2), np.nan)
+    if not np.all(np.isfinite(covariance)) or covariance[1, 1] <= 0:
+        raise FitError("the fit has no finite sigma: the levels split the decisions into all zeros "
+                       "below and all ones above, so they lie too far apart for the noise")
     threshold, sigma = -offset / slope, 1 / slope
     if not levels.min() <= threshold <= levels.max():
         raise FitError(f"the fitted threshold {threshold:.4g} lies outside the levels")
@@ -70,6 +89,12 @@ def fit(levels, ones, counts):
     threshold_error = math.sqrt(gradient @ covariance @ gradient)
     sigma_error = math.sqrt(covariance[1, 1]) / slope ** 2
     return threshold, sigma, threshold_error, sigma_error
+
+
+def _likelihood(design, coefficients, ones, counts):
+    """Log-likelihood of the decisions under the probit line."""
+    p = np.clip(normal_cdf(design @ coefficients), 1e-300, 1 - 1e-16)
+    return float(np.sum(ones * np.log(p) + (counts - ones) * np.log1p(-p)))
 
 
 def _inverse_cdf(p):

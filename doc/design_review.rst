@@ -9,7 +9,7 @@ schematic and extracted runs of the comparator added cases of their own (S1
 to S5). The checks of the gm/ID tables added G1 to G3, and the offset, trim
 and kickback benches added S6, S7, B1 and B2. Cases T1, K1, D1 and D5 of the
 second reading of the plan came with those benches, and N1, D2, D4 and D6 came
-with the noise bench, which added B3 and B4. Each row says whether a
+with the noise bench, which added B3, B4 and B5. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -237,9 +237,9 @@ stops a flow, and *minor* otherwise.
        for behavioural sources, which set none. Each source now drives its
        seeded charge through a capacitor and copies the capacitor's current
        across the channel, so the charge delivered is exact at every time
-       step, and the noisy runs step by up to 200 ps. With a 129 MHz noise
-       clock that keeps the 80 MHz evaluation phase and tied dummies left
-       out, a noisy decision costs about 0.15 to 0.2 s of one core.
+       step, and the noisy runs step by up to 200 ps (case B5). With a
+       129 MHz noise clock that keeps the 80 MHz evaluation phase and tied
+       dummies left out, a noisy decision costs about 0.3 s of one core.
      - The datasheet records the cost per decision and the wall time of every
        noise run in CI, and a run with a 50 ps step limit at ff, tap 31 that
        gives the same figure within the fit's error.
@@ -412,6 +412,17 @@ stops a flow, and *minor* otherwise.
        test_stalled_chunk_runs_again_by_the_trapezoidal_rule and
        test_chunk_that_stalls_three_times_fails in
        ``tests/test_noise_bench.py`` run the rule on a stand-in for ngspice.
+   * - B5
+     - With charge-driven noise sources the noisy runs may step past several
+       samples, and the circuit then sees each step's noise charge spread over
+       the step. At ff, tap 31, where integration lasts 0.79 ns, a 200 ps step
+       limit read 2420 +- 85 uV against 2096 +- 70 uV at 50 ps, with the same
+       seeds (2.9 times their combined error); at tt, tap 0 (1.6 ns) the
+       200 ps runs agreed with trnoise sources, which step at every sample.
+     - serious
+     - The step limit is the largest of 200, 100 and 50 ps that leaves six
+       steps in the integration: 200 ps at tt and ss, 100 ps at ff.
+     - @B5TEST@
    * - G1
      - The kit's model gives a multi-finger device less gate overlap
        capacitance per um than one finger of the same width. At gm/ID = 15

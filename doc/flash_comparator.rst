@@ -305,8 +305,10 @@ netlist. It works in five steps, each printed as it runs.
    1 fF capacitor, and a current-controlled source that copies the
    capacitor's current across the channel. A behavioural source sets no
    breakpoints, and the charge through a capacitor is exact at every time
-   step, so the noisy runs may step by up to 200 ps (case D2). They
-   integrate with Gear's method (case B4). Tied dummies, whose four
+   step, so the noisy runs may step by more than the sample interval (case
+   D2): by the largest of 200, 100 and 50 ps that leaves six steps between
+   the end of charge sharing and regeneration (200 ps at tt and ss, 100 ps
+   at ff; case B5). They integrate with Gear's method (case B4). Tied dummies, whose four
    terminals are one net, are left out of every deck: 26 of the first cut's
    89 extracted devices.
 5. **Decisions and fit.** A pilot of 100 decisions at 1 and 3 times the
@@ -517,12 +519,80 @@ fault. At about 0.7 s of one core per clock period, the offset row costs about
 14 core-minutes, and its fault as much again.
 
 CI was also run once on a clean clone of 3d6c5df held to two cores
-(``taskset -c 0,1``). The whole run took 2136 s, of which the sign-off took
-1644 s (spec check 717 s, faults check 922 s) and 43.8 core-minutes. The
-architecture's plan gives the flash comparator's sign-off 60 core-minutes, of
-which the noise row takes 40, so everything else has 20. Without a noise
-bench the sign-off already takes 43.8, and the noise bench must be planned
-against what is left.
+(``taskset -c 0,1``), before the noise bench. The whole run took 2136 s, of
+which the sign-off took 1644 s (spec check 717 s, faults check 922 s) and 43.8
+core-minutes. The architecture's plan gives the flash comparator's sign-off
+60 core-minutes, of which the noise row takes 40, so everything else has 20;
+without a noise bench the sign-off already took 43.8. The section on noise
+figures gives the two-core run with the noise bench.
+
+Noise figures
+-------------
+
+The figures below come from the sign-off of CI on a clean clone of @COMMIT@,
+held to two cores (``taskset -c 0,1``). The noise row fails at every corner and
+tap and stands in ``signoff/pending``: the first cut integrates about 2 fC per
+side where the row needs 10 to 14 fC (design review, case S3). The signed-off
+figure uses the seeded charge-driven sources of step 4, not trnoise. The
+operating point is the instant of step 2, after the clock edge.
+
+@TABLE@
+
+Each run made 1,500 fitted decisions after its pilot; "noisy" counts the pilot
+and any rerun of the fitted decisions as well. The cost is CPU seconds of
+ngspice per noisy decision; the wall time is the bench's, while signoff ran
+other benches on the second core. The end-of-reset columns give the largest
+difference from the 80 MHz run among the latch and output nodes and among the
+summing nodes; the summing nodes' difference from each other agreed within
+0.001 mV everywhere.
+
+Four checks of the method ran outside CI with
+``benches/flash_comparator/noise_study.py`` on the sign-off folders of the CI run
+of 55af57b, whose extracted netlists are those of the run above, with the bench
+as committed in @COMMIT@ and the same seeds. Each made 1,500 fitted decisions
+after a pilot of 100.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Corner, tap
+     - vn (uV), check
+     - vn (uV), sign-off
+     - difference against the two errors combined
+   * - trnoise sources of the same densities, gated to the same windows, with
+       a sample interval of 49.99 ps (a 50 ps grid put trnoise's breakpoints
+       on the clock edges, and the run stopped at its first edge)
+     - tt, 0
+     - @TRNOISE@
+     - @TT0@
+     - @TRNOISE_D@
+   * - all 89 extracted devices, the 26 tied dummies kept
+     - tt, 0
+     - 1191.45 +- 41.41
+     - @TT0@
+     - @FULL_D@
+   * - the decision bench's 80 MHz clock
+     - ss, 31
+     - 8201.27 +- 382.30
+     - @SS31@
+     - @CLOCK_D@
+   * - a 50 ps step limit
+     - ff, 31
+     - 2096.14 +- 69.79
+     - @FF31@
+     - @STEP_D@
+
+The 80 MHz run also shows how far the summing nodes wander by themselves: its
+third reset ended 9.84 mV from its second at ss, tap 31, close to the 9.82 mV
+by which the noise clock's reset differs from it there. The 15 mV allowed for
+the summing nodes is about that wander and half as much again.
+
+.. figure:: flash_comparator/noise_tt.png
+
+   Fraction of ones against the input level at tt, tap 0, with the probit fit
+   of the 1,500 fitted decisions and the pilot's four levels
+   (``benches/flash_comparator/plot_noise.py``, from the CI run named above).
 
 Planted faults
 --------------
@@ -618,9 +688,15 @@ datasheet it printed 0.763, 0.886, 0.673, 0.467, 0.488 and 0.567 s per
 decision in six runs outside CI, and 0.739, 0.588, 0.444 and 0.672 s in four CI
 runs of clean clones. CPU seconds on this virtual machine follow the host's load,
 so the cost is about 0.45 to 0.9 s per decision (0.476 s for the schematic in
-one run). This is two to four times the 0.2 s that the CI budget of the noise
-and offset benches assumes. The extracted netlist holds 89 devices, the 38
-dummies among them, against 51 in the schematic. The noise bench will still
-take at least 1,500 decisions per run. Time is to come from a faster noise
-clock with a full reset or a netlist reduction shown to be equivalent (design
-review, case C3).
+one run). The extracted netlist holds 89 devices, the 38 dummies among them,
+against 51 in the schematic.
+
+A noisy decision of the noise bench costs less than one of the decision bench,
+although it carries up to 38 noise sources: its clock period is 7.75 ns
+instead of 12.5 ns, it leaves out the 26 tied dummies, and it steps by up to
+200 ps instead of 50 ps. The noise figures above give its cost in each CI run.
+Before the sources were driven by charge, the same decisions at ss, tap 31,
+with piecewise-linear current sources (a breakpoint at every point) and a
+50 ps step limit, cost 0.94 to 1.12 s of one core each in runs outside the
+repository, and 0.26 s with behavioural current sources, which set no
+breakpoints but need steps of at most 50 ps.

@@ -335,3 +335,68 @@ def test_chunk_that_stalls_three_times_fails(tmp_path, monkeypatch):
                      noise.NOISE_CLOCK, 0.0, [1e-3, -1e-3, 1e-3], ENTRIES, 2e-9, 3)
     assert len(decks) == 3
     assert ".option method=gear" in decks[2] and " 0 5e-11\n" in decks[2]
+
+
+# ------------------------------------------------------------ pilot and fitted decisions
+
+class FakeRunner:
+    """Decides with a known threshold and sigma, drawn with a fixed seed; stages named
+    in `stuck` decide without noise, so every level gives all ones or all zeros."""
+
+    def __init__(self, center=300e-6, sigma=900e-6, stuck=()):
+        self.center, self.sigma, self.stuck = center, sigma, stuck
+        self.rng = np.random.default_rng(4)
+        self.stages = []
+
+    def run(self, stage, threshold, levels):
+        self.stages.append(stage)
+        if stage in self.stuck:
+            return (threshold + levels > self.center).astype(int)
+        chance = noise.probit.normal_cdf((threshold + levels - self.center) / self.sigma)
+        return (self.rng.random(len(levels)) < chance).astype(int)
+
+
+def test_fit_of_the_fitted_decisions_finds_the_known_sigma():
+    runner, stages = FakeRunner(), []
+    center, sigma, _, error = noise.measure(runner, 0.0, 100, 1500, lambda stage, *rest: stages.append(stage))
+    print(center, sigma, error)
+    assert runner.stages == ["pilot1_", "decisions"]
+    assert abs(sigma - 900e-6) <= 2 * error
+    assert abs(center - 300e-6) < 100e-6
+
+
+def test_fitted_decisions_that_miss_are_made_again():
+    runner, stages = FakeRunner(stuck=("decisions",)), []
+    center, sigma, _, error = noise.measure(runner, 0.0, 100, 1500, lambda stage, *rest: stages.append(stage))
+    assert runner.stages == ["pilot1_", "decisions", "decisions_again_"]
+    assert stages == ["pilot", "decisions", "decisions_again"]
+    assert abs(sigma - 900e-6) <= 2 * error
+
+
+def test_fitted_decisions_that_miss_twice_fail():
+    runner = FakeRunner(stuck=("decisions", "decisions_again_"))
+    with pytest.raises(noise.NoiseError, match="missed the threshold twice"):
+        noise.measure(runner, 0.0, 100, 1500, lambda *args: None)
+
+
+def test_pilot_widens_where_its_levels_lie_on_one_side():
+    # a threshold 5 mV away: the pilot at +-0.54 and +-1.62 mV sees only zeros, then widens
+    runner = FakeRunner(center=5e-3, sigma=2e-3)
+    center, sigma, _, error = noise.measure(runner, 0.0, 100, 1500, lambda *args: None)
+    assert runner.stages[:2] == ["pilot1_", "pilot2_"]
+    assert abs(sigma - 2e-3) <= 2 * error
+
+
+@pytest.mark.parametrize("integration, limit", [
+    (1.2e-9, 200e-12), (1.199e-9, 100e-12), (0.6e-9, 100e-12), (0.599e-9, 50e-12), (0.1e-9, 50e-12),
+])
+def test_step_limit_leaves_six_steps_in_the_integration(integration, limit):
+    assert noise.step_limit_for(integration) == limit
+
+
+def test_pilot_narrows_where_its_levels_split_the_decisions_cleanly():
+    # sigma of 100 uV: at +-0.54 and +-1.62 mV every level gives all ones or all zeros
+    runner = FakeRunner(center=0.0, sigma=100e-6)
+    center, sigma, _, error = noise.measure(runner, 0.0, 100, 1500, lambda *args: None)
+    assert runner.stages[:3] == ["pilot1_", "pilot2_", "decisions"]
+    assert abs(sigma - 100e-6) <= 2 * error

@@ -93,3 +93,8 @@ def test_inverted_decisions_fail():
 def test_garbled_input_fails(levels, ones, counts):
     with pytest.raises(probit.FitError):
         probit.fit(levels, ones, counts)
+
+
+def test_levels_that_split_the_decisions_cleanly_fail():
+    with pytest.raises(probit.FitError):
+        probit.fit([-1.6e-3, -0.5e-3, 0.5e-3, 1.6e-3], [0, 0, 5, 5], [5, 5, 5, 5])

@@ -54,7 +54,14 @@ BOLTZMANN = 1.380649e-23
 HALF = 6.25e-9          # each phase of the decision bench's 80 MHz clock
 EDGE = 50e-12           # clock rise and fall
 SAMPLE = 50e-12         # noise sample interval
-STEP_LIMIT = 200e-12    # largest time step of the noisy runs
+# trnoise sets a breakpoint at every sample; on a 50 ps grid they fall on the clock's
+# edges, and two breakpoints a rounding error apart stopped the check at its first edge
+TRNOISE_SAMPLE = 49.99e-12
+# Largest time step of the noisy runs: the largest of these that leaves at least
+# STEPS_PER_INTEGRATION steps between the end of charge sharing and regeneration.
+# At ff, tap 31 (0.79 ns of integration) a 200 ps limit read 15 % above a 50 ps one.
+STEP_LIMITS = (200e-12, 100e-12, 50e-12)
+STEPS_PER_INTEGRATION = 6
 CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its control voltage
 # The noisy runs integrate by Gear's second-order method: the trapezoidal rule lets the
 # sources' capacitor currents ring after a cut in the time step, which stalled the
@@ -365,6 +372,15 @@ def windowed_charge(rng, density, starts, length, sample=SAMPLE):
     return points
 
 
+def step_limit_for(integration):
+    """The largest step limit that leaves STEPS_PER_INTEGRATION steps in the integration,
+    and never less than the last of STEP_LIMITS."""
+    for limit in STEP_LIMITS:
+        if limit * STEPS_PER_INTEGRATION <= integration + 1e-15:
+            return limit
+    return STEP_LIMITS[-1]
+
+
 def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
     """Source lines for the noisy devices.
 
@@ -388,7 +404,8 @@ def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
                       f"vq_{name} m_{name} vss 0",
                       f"fq_{name} {drain} {source} vq_{name} 1"]
         else:
-            lines.append(f"vnz_{name} nz_{name} vss trnoise({sample_sigma(density):.4e} {SAMPLE:.0e} 0 0)")
+            lines.append(f"vnz_{name} nz_{name} vss trnoise({sample_sigma(density, TRNOISE_SAMPLE):.4e} "
+                         f"{TRNOISE_SAMPLE:.4e} 0 0)")
             lines.append(f"bnoise_{name} {drain} {source} i = v(nz_{name}, vss) * v(window, vss)")
     if kind != "pwl":
         lines.append(f"vwindow window vss pulse(0 1 {starts[0]:.6e} 1p 1p {length:.6e} {clock.period:.6e})")
@@ -407,7 +424,7 @@ def noisy_netlist(text, lines):
 # ---------------------------------------------------------------- decisions
 
 def decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, noise, length, seed,
-           kind="pwl", step_limit=STEP_LIMIT):
+           kind="pwl", step_limit=STEP_LIMITS[0]):
     """One chunk: a warm-up period, then one decision per level. Returns the ones and
     the count of decisions with no output past VDD/2 in their evaluation phase."""
     overdrives = [threshold] + [threshold + level for level in levels]
@@ -496,14 +513,17 @@ def misplaced(hits, counts):
 def measure(runner, threshold, pilot, decisions, record):
     """Pilot, then the fitted decisions at 1.5 sigma of the pilot's estimate.
 
-    The pilot takes 1 and 3 times the predicted noise on either side of the threshold,
-    widened four times up to twice where its decisions cannot be fitted. Where a level
-    of the fitted run lies outside 1 % to 99 % of ones, the pilot and that run are fitted
-    together and the run is made again at the new levels; the figure comes from the
-    last run alone. Returns the fit (centre, sigma, their errors), all about `threshold`."""
+    The pilot takes 1 and 3 times the predicted noise on either side of the threshold.
+    Where its decisions cannot be fitted, its levels are widened four times (all on one
+    side of the threshold) or narrowed four times (on both sides, but split too cleanly
+    for a fit), up to twice. Where a level
+    of the fitted run lies outside 1 % to 99 % of ones, or its decisions cannot be
+    fitted, the pilot and that run are fitted together and the run is made again at
+    the new levels; the figure comes from the last run alone. Returns the fit
+    (centre, sigma, their errors), all about `threshold`."""
     pilot_levels, pilot_ones = [], []
+    scale = TARGET
     for attempt in range(3):
-        scale = TARGET * 4 ** attempt
         levels = cycle(pilot, [scale, -scale, 3 * scale, -3 * scale])
         ones = runner.run(f"pilot{attempt + 1}_", threshold, levels)
         pilot_levels.append(levels)
@@ -515,9 +535,13 @@ def measure(runner, threshold, pilot, decisions, record):
             break
         except probit.FitError as error:
             if attempt == 2:
-                raise NoiseError(f"the pilot could not be fitted at up to 16 times the predicted noise: "
-                                 f"{error}") from None
-            say(f"pilot: {error}; widening its levels")
+                raise NoiseError(f"the pilot could not be fitted in three tries: {error}") from None
+            # levels all on one side lie too close: widen them; levels on both sides that
+            # still cannot be fitted split the decisions too cleanly: narrow them
+            fraction = hits / counts
+            split = bool(np.any(fraction < 0.5) and np.any(fraction > 0.5))
+            scale = scale / 4 if split else scale * 4
+            say(f"pilot: {error}; {'narrowing' if split else 'widening'} its levels four times")
     say(f"pilot: threshold {center * 1e6:+.0f} uV from the 80 MHz one, sigma {sigma * 1e6:.0f} uV")
 
     for attempt in ("decisions", "decisions_again_"):
@@ -526,13 +550,16 @@ def measure(runner, threshold, pilot, decisions, record):
         values, hits, counts = tally(levels + center, ones)
         record(attempt.rstrip("_"), values, hits, counts)
         if not misplaced(hits, counts):
-            return probit.fit(values, hits, counts)
+            try:
+                return probit.fit(values, hits, counts)
+            except probit.FitError as error:
+                say(f"the fitted decisions cannot be fitted: {error}")
         if attempt != "decisions":
             raise NoiseError("the fitted levels missed the threshold twice; see noise_decisions.csv")
         every_level = np.concatenate(pilot_levels + [levels + center])
         every_one = np.concatenate(pilot_ones + [ones])
         center, sigma, _, _ = probit.fit(*tally(every_level, every_one))
-        say(f"a level of the fitted run lies outside 1 % to 99 % of ones; the pilot and that run "
+        say(f"the levels of the fitted run missed the threshold; the pilot and that run "
             f"together give a threshold of {center * 1e6:+.0f} uV and sigma {sigma * 1e6:.0f} uV, "
             f"and the run is made again")
 
@@ -568,8 +595,9 @@ def main(argv=None):
     parser.add_argument("--full", action="store_true", help="keep the tied dummies in every deck")
     parser.add_argument("--bench-clock", action="store_true",
                         help="decide at the decision bench's 80 MHz instead of the noise clock")
-    parser.add_argument("--step-limit", type=float, default=STEP_LIMIT,
-                        help="largest time step of the noisy runs (s)")
+    parser.add_argument("--step-limit", type=float,
+                        help="largest time step of the noisy runs (s), in place of the one chosen "
+                        "from the integration time")
     args = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -617,10 +645,13 @@ def main(argv=None):
         length = math.ceil((regenerate + 0.2e-9) / SAMPLE - 1e-9) * SAMPLE
         kept = sum(entry[2] >= NEGLIGIBLE * max(e[2] for e in noise.values()) for entry in noise.values())
         say(f"{kept} {args.sources} sources of {len(noise)} devices, from each clock edge for "
-            f"{length * 1e9:.2f} ns, sampled every {SAMPLE * 1e12:.0f} ps, seed {seed}")
+            f"{length * 1e9:.2f} ns, sampled every "
+            f"{(SAMPLE if args.sources == 'pwl' else TRNOISE_SAMPLE) * 1e12:g} ps, seed {seed}")
 
+        step_limit = args.step_limit or step_limit_for(regenerate - shared)
+        say(f"step limit {step_limit * 1e12:.0f} ps for {(regenerate - shared) * 1e9:.3f} ns of integration")
         runner = Runner(folder, header, run_netlist, vdd, tap, clock, noise, length, seed, args.sources,
-                        args.step_limit)
+                        step_limit)
         rows = []
 
         def record(stage, values, hits, counts):
@@ -649,7 +680,7 @@ def main(argv=None):
     say(f"{spent:.0f} s of one core in ngspice, {time.monotonic() - started:.0f} s of wall time")
     # the figure that signoff reads comes only from the signed-off way of measuring
     signed = (args.decisions >= DECISIONS and args.sources == "pwl" and not args.full
-              and not args.bench_clock and args.step_limit == STEP_LIMIT)
+              and not args.bench_clock and args.step_limit is None)
     print(f"{'vn_uv' if signed else 'vn_study_uv'} = {sigma * 1e6:.2f}")
     print(f"vn_error_uv = {error * 1e6:.2f}")
     print(f"fitted_decisions = {args.decisions}")
