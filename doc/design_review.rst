@@ -232,17 +232,19 @@ stops a flow, and *minor* otherwise.
      - serious
      - Sources with their points only in the evaluation windows, held at
        zero between them. A piecewise-linear current source still sets a
-       breakpoint at every point: on the first cut at ss, tap 31 a decision
-       cost 0.94 to 1.12 s of one core with 38 such sources, against 0.26 s
-       for behavioural sources, which set none. Each source now drives its
+       breakpoint at every point: on the first cut at ss, tap 31, with 38
+       sources and a 50 ps step limit, a decision cost 1.12 s of one core with
+       such sources against 0.46 s with behavioural sources, which set none,
+       at 80 MHz (1.07 s and 0.26 s on a 7 ns clock; runs of 40 decisions
+       outside the repository). Each source now drives its
        seeded charge through a capacitor and copies the capacitor's current
        across the channel, so the charge delivered is exact at every time
        step, and the noisy runs step by up to 200 ps (case B5). With a
        129 MHz noise clock that keeps the 80 MHz evaluation phase and tied
-       dummies left out, a noisy decision costs about 0.3 s of one core.
+       dummies left out, a noisy decision costs 0.24 to 0.28 s of one core.
      - The datasheet records the cost per decision and the wall time of every
-       noise run in CI, and a run with a 50 ps step limit at ff, tap 31 that
-       gives the same figure within the fit's error.
+       noise run in the two-core CI run, and the checks of the step limit at
+       ff (case B5).
        test_variance_of_a_windowed_source_over_its_window checks the charge
        a window delivers against density x time / 2.
    * - D4
@@ -259,8 +261,10 @@ stops a flow, and *minor* otherwise.
      - minor
      - The budget is in core-minutes on 2 cores, and CI prints the sign-off's
        core-minutes beside its wall time.
-     - The datasheet records a CI run held to two cores with the noise
-       bench in it.
+     - Open. The CI run of dad7bd2 held to two cores (``taskset -c 0,1``)
+       took 3746 s, 2.4 minutes past the 60 minutes allowed, with 93.7
+       core-minutes in sign-off, of which the noise runs took 43.6. The
+       datasheet gives the breakdown.
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the
@@ -416,13 +420,19 @@ stops a flow, and *minor* otherwise.
      - With charge-driven noise sources the noisy runs may step past several
        samples, and the circuit then sees each step's noise charge spread over
        the step. At ff, tap 31, where integration lasts 0.79 ns, a 200 ps step
-       limit read 2420 +- 85 uV against 2096 +- 70 uV at 50 ps, with the same
-       seeds (2.9 times their combined error); at tt, tap 0 (1.6 ns) the
-       200 ps runs agreed with trnoise sources, which step at every sample.
+       limit read 2420 +- 85 uV against 2096 +- 70 uV at 50 ps (2.9 times
+       their combined error, each with its own seed); at tt, tap 0 (1.6 ns)
+       the 200 ps run agreed with trnoise sources, which step at every sample.
      - serious
      - The step limit is the largest of 200, 100 and 50 ps that leaves six
        steps in the integration: 200 ps at tt and ss, 100 ps at ff.
-     - @B5TEST@
+     - Runs outside CI with ``benches/flash_comparator/noise_study.py`` at
+       ff, taps 0 and 31, with 50 ps and 100 ps limits, in the datasheet, and
+       test_step_limit_leaves_six_steps_in_the_integration in
+       ``tests/test_noise_bench.py``. Open: the signed-off 100 ps run at ff,
+       tap 31 (2350.88 +- 79.59 uV) lies 2.4 combined errors above the 50 ps
+       check and 1.9 above another 100 ps run with its own seed, so the runs
+       there spread more than their fit errors say.
    * - G1
      - The kit's model gives a multi-finger device less gate overlap
        capacitance per um than one finger of the same width. At gm/ID = 15

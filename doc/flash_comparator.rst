@@ -529,14 +529,105 @@ figures gives the two-core run with the noise bench.
 Noise figures
 -------------
 
-The figures below come from the sign-off of CI on a clean clone of @COMMIT@,
+The figures below come from the sign-off of CI on a clean clone of dad7bd2,
 held to two cores (``taskset -c 0,1``). The noise row fails at every corner and
 tap and stands in ``signoff/pending``: the first cut integrates about 2 fC per
 side where the row needs 10 to 14 fC (design review, case S3). The signed-off
 figure uses the seeded charge-driven sources of step 4, not trnoise. The
 operating point is the instant of step 2, after the clock edge.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - vn (uV)
+     - fit error (uV)
+     - integration (ns after the edge)
+     - operating point (ns)
+     - step limit (ps)
+     - end of reset: latch / summing (mV)
+     - noisy decisions
+     - cost (s per decision)
+     - ngspice CPU (s)
+     - wall (s)
+   * - tt, 0
+     - 1118.38
+     - 37.42
+     - 0.595 to 2.195
+     - 1.395
+     - 200
+     - 0.00 / 6.73
+     - 1600
+     - 0.2408
+     - 402
+     - 416
+   * - tt, 31
+     - 4332.79
+     - 203.61
+     - 0.535 to 2.025
+     - 1.280
+     - 200
+     - 0.00 / 1.93
+     - 1600
+     - 0.2752
+     - 459
+     - 475
+   * - ss, 0
+     - 1907.06
+     - 69.13
+     - 0.965 to 3.525
+     - 2.245
+     - 200
+     - 0.02 / 2.40
+     - 1600
+     - 0.2685
+     - 450
+     - 473
+   * - ss, 31
+     - 8372.04
+     - 281.35
+     - 0.935 to 3.585
+     - 2.260
+     - 200
+     - 0.02 / 9.82
+     - 1700
+     - 0.2552
+     - 450
+     - 475
+   * - ff, 0
+     - 783.38
+     - 28.87
+     - 0.395 to 1.385
+     - 0.890
+     - 100
+     - 0.00 / 1.13
+     - 1600
+     - 0.2470
+     - 414
+     - 424
+   * - ff, 31
+     - 2350.88
+     - 79.59
+     - 0.365 to 1.155
+     - 0.760
+     - 100
+     - 0.00 / 0.48
+     - 1600
+     - 0.2641
+     - 438
+     - 447
+
+The whole CI run took 3746 s on two cores: environments 85 s, tables 280 s,
+tests 145 s, sign-off 3151 s (spec check 2174 s, faults check 971 s, 93.7
+core-minutes), report 62 s and cost 19 s. That is 2.4 minutes past the 60
+minutes that CI may take on a two-core machine, so the budget is not met and
+stands open (design review, case D6). The six noise runs took 2613 s of one
+core in ngspice (43.6 core-minutes, against the 40 that the architecture plans
+for them), and the rest of the sign-off about 50 core-minutes, against the 20
+planned: the offset row's 80 runs are made twice, once more under the
+halved_input_device fault, and the faults check rebuilds and checks both
+patched copies. The slowest noise run took 475 s of wall time (ss, tap 31 and
+tt, tap 31), and the bench's ``minutes`` is 20.
 
 Each run made 1,500 fitted decisions after its pilot; "noisy" counts the pilot
 and any rerun of the fitted decisions as well. The cost is CPU seconds of
@@ -546,11 +637,18 @@ difference from the 80 MHz run among the latch and output nodes and among the
 summing nodes; the summing nodes' difference from each other agreed within
 0.001 mV everywhere.
 
-Four checks of the method ran outside CI with
-``benches/flash_comparator/noise_study.py`` on the sign-off folders of the CI run
-of 55af57b, whose extracted netlists are those of the run above, with the bench
-as committed in @COMMIT@ and the same seeds. Each made 1,500 fitted decisions
-after a pilot of 100.
+The checks below ran outside CI with ``benches/flash_comparator/noise_study.py``
+on the sign-off folders of the CI run of 55af57b, whose extracted netlists are
+those of the run above. Each made 1,500 fitted decisions after a pilot of 100.
+Their noise is not the sign-off's: ``noise_study.py`` takes the seed from the
+header's ``.option seed`` where signoff passes a seed of its own, so each check
+is an independent draw, and its difference from the sign-off is judged against
+the two fit errors combined. They ran with the bench of 6e4d570 and the trnoise
+sample interval of dad7bd2; the rest of what dad7bd2 changed (the rule for the
+step limit, the narrowing pilot and the fit's step halving) does not act on
+them: each ran at tt or ss, where the rule gives the 200 ps they used, or with
+its step limit given, no pilot needed narrowing, and the committed fit gives
+the same figures from their decision files.
 
 .. list-table::
    :header-rows: 1
@@ -564,24 +662,45 @@ after a pilot of 100.
        a sample interval of 49.99 ps (a 50 ps grid put trnoise's breakpoints
        on the clock edges, and the run stopped at its first edge)
      - tt, 0
-     - @TRNOISE@
-     - @TT0@
-     - @TRNOISE_D@
+     - 1099.40 +- 41.38
+     - 1118.38 +- 37.42
+     - -0.34
    * - all 89 extracted devices, the 26 tied dummies kept
      - tt, 0
      - 1191.45 +- 41.41
-     - @TT0@
-     - @FULL_D@
+     - 1118.38 +- 37.42
+     - +1.31
    * - the decision bench's 80 MHz clock
      - ss, 31
      - 8201.27 +- 382.30
-     - @SS31@
-     - @CLOCK_D@
+     - 8372.04 +- 281.35
+     - -0.36
    * - a 50 ps step limit
      - ff, 31
      - 2096.14 +- 69.79
-     - @FF31@
-     - @STEP_D@
+     - 2350.88 +- 79.59
+     - -2.41
+   * - a 50 ps step limit
+     - ff, 0
+     - 817.32 +- 31.87
+     - 783.38 +- 28.87
+     - +0.79
+
+The difference is the check's figure less the sign-off's, divided by the root
+of the sum of the two squared errors. The trnoise sources, the full netlist
+and the 80 MHz clock agree within 1.3 combined errors. The step limit was first
+200 ps everywhere. At ff, tap 31, whose integration lasts 0.79 ns, that read
+2420.49 +- 85.48 uV in a CI run of 6e4d570 (stopped after its noise runs), 2.9 combined errors
+above the 50 ps check, and the bench now takes the largest of 200, 100 and
+50 ps that leaves six steps in the integration (case B5): 100 ps at both ff
+points and 200 ps elsewhere, so the tt and ss figures did not change. A 100 ps
+check at ff, tap 31 read 2149.93 +- 71.44 uV, 0.5 combined errors from the
+50 ps check, but the signed-off 100 ps run above reads 2350.88 +- 79.59 uV, 1.9
+combined errors above that check and 2.4 above the 50 ps one. The runs at ff,
+tap 31 spread more than their fit errors, and whether the step limit or chance
+makes the difference is not settled; the figure is four times the limit either
+way. At ff, tap 0 (0.99 ns of integration) the 200 ps run of that CI run read
+788.42 +- 28.56 uV, against 817.32 +- 31.87 uV at 50 ps.
 
 The 80 MHz run also shows how far the summing nodes wander by themselves: its
 third reset ended 9.84 mV from its second at ss, tap 31, close to the 9.82 mV
@@ -694,9 +813,11 @@ against 51 in the schematic.
 A noisy decision of the noise bench costs less than one of the decision bench,
 although it carries up to 38 noise sources: its clock period is 7.75 ns
 instead of 12.5 ns, it leaves out the 26 tied dummies, and it steps by up to
-200 ps instead of 50 ps. The noise figures above give its cost in each CI run.
-Before the sources were driven by charge, the same decisions at ss, tap 31,
-with piecewise-linear current sources (a breakpoint at every point) and a
-50 ps step limit, cost 0.94 to 1.12 s of one core each in runs outside the
-repository, and 0.26 s with behavioural current sources, which set no
-breakpoints but need steps of at most 50 ps.
+200 ps (100 ps at ff) instead of 50 ps. The noise figures above give its cost
+in the two-core CI run: 0.24 to 0.28 s of one core per noisy decision. Before
+the sources were driven by charge, runs of 40 decisions outside the repository
+at ss, tap 31 with 38 sources and a 50 ps step limit cost 1.12 s of one core
+per decision with piecewise-linear current sources (which set a breakpoint at
+every point) and 0.46 s with behavioural current sources (which set none but
+need steps of at most 50 ps) on the 80 MHz clock, and 1.07 s and 0.26 s on a
+7 ns clock.
