@@ -1,6 +1,7 @@
 """Probit fit of comparator decisions"""
 
 import math
+from statistics import NormalDist
 
 import numpy as np
 
@@ -43,7 +44,7 @@ def fit(levels, ones, counts):
     # start from a straight line through the clipped probits, then iterate reweighted least squares
     design = np.column_stack([np.ones_like(levels), levels])
     clipped = np.clip((ones + 0.5) / (counts + 1), 1e-6, 1 - 1e-6)
-    probit = np.array([_inverse_cdf(value) for value in clipped])
+    probit = np.array([NormalDist().inv_cdf(value) for value in clipped])
     coefficients = np.linalg.lstsq(design, probit, rcond=None)[0]
     for _ in range(ITERATIONS):
         eta = design @ coefficients
@@ -56,15 +57,15 @@ def fit(levels, ones, counts):
             update = np.linalg.solve(normal, design.T @ (weight * working))
         except np.linalg.LinAlgError:
             update = np.full(2, np.nan)
-        # halve the step while it lowers the likelihood (at most HALVINGS times)
-        before = _likelihood(design, coefficients, ones, counts)
-        for _ in range(HALVINGS):
-            if np.all(np.isfinite(update)) and _likelihood(design, update, ones, counts) >= before - 1e-9:
-                break
-            update = (update + coefficients) / 2 if np.all(np.isfinite(update)) else coefficients + 0.0
         if not np.all(np.isfinite(update)):
             raise FitError("the fit diverged: the levels split the decisions into all zeros and all "
                            "ones, so they lie too far apart for the noise")
+        # halve the step while it lowers the likelihood (at most HALVINGS times)
+        before = _likelihood(design, coefficients, ones, counts)
+        for _ in range(HALVINGS):
+            if _likelihood(design, update, ones, counts) >= before - 1e-9:
+                break
+            update = (update + coefficients) / 2
         step = np.max(np.abs(update - coefficients))
         coefficients = update
         if step < 1e-12 * max(1.0, np.max(np.abs(coefficients))):
@@ -95,15 +96,3 @@ def _likelihood(design, coefficients, ones, counts):
     """Log-likelihood of the decisions under the probit line."""
     p = np.clip(normal_cdf(design @ coefficients), 1e-300, 1 - 1e-16)
     return float(np.sum(ones * np.log(p) + (counts - ones) * np.log1p(-p)))
-
-
-def _inverse_cdf(p):
-    # bisect the normal CDF; the fit only needs a starting point
-    low, high = -10.0, 10.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        if 0.5 * math.erfc(-middle / math.sqrt(2)) < p:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2

@@ -226,22 +226,20 @@ def test_missing_netlist_fails(tmp_path):
     assert "absent.spice is missing" in result.stderr
 
 
-def test_garbled_device_line_fails(tmp_path):
-    netlist = CASES / "garbled.spice"
-    assert "X14\n+ s1 vip cs \n+ sg13_lv_nmos" in netlist.read_text()
-    result = run_bench(tmp_path, netlist)
-    assert result.returncode != 0
-    assert "garbled device line: X14 s1 vip cs sg13_lv_nmos" in result.stderr
-    assert not list(tmp_path.glob("*.log")), "no simulation may run on a garbled netlist"
-
-
-def test_ngspice_failure_fails(tmp_path):
+@pytest.mark.parametrize("case, marker, message", [
+    # a device line that does not read: the bench stops before any simulation
+    ("garbled.spice", "X14\n+ s1 vip cs \n+ sg13_lv_nmos", "garbled device line: X14 s1 vip cs sg13_lv_nmos"),
     # the device line reads, but its length is a parameter that nothing defines
-    netlist = CASES / "undefined_length.spice"
-    assert "l={missing_length}" in netlist.read_text()
+    ("undefined_length.spice", "l={missing_length}", "ngspice failed"),
+])
+def test_bad_netlist_fails(tmp_path, case, marker, message):
+    netlist = CASES / case
+    assert marker in netlist.read_text()
     result = run_bench(tmp_path, netlist)
     assert result.returncode != 0
-    assert "ngspice failed" in result.stderr
+    assert message in result.stderr
+    if case == "garbled.spice":
+        assert not list(tmp_path.glob("*.log")), "no simulation may run on a garbled netlist"
 
 
 def test_missing_environment_fails(tmp_path):

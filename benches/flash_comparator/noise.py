@@ -137,7 +137,7 @@ def read_netlist(path):
     joined = re.sub(r"\n\+", " ", text)
     lines = joined.splitlines()
     inside, found, seen = False, [], False
-    for number, line in enumerate(lines, 1):
+    for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -381,6 +381,12 @@ def step_limit_for(integration):
     return STEP_LIMITS[-1]
 
 
+def noisy(noise):
+    """The devices that get a source: a density of at least NEGLIGIBLE of the largest."""
+    largest = max(entry[2] for entry in noise.values())
+    return sorted(name for name, entry in noise.items() if entry[2] >= NEGLIGIBLE * largest)
+
+
 def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
     """Source lines for the noisy devices.
 
@@ -390,12 +396,10 @@ def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
     charge delivered up to every time step is then exact whatever the step.
     trnoise: ngspice's own white noise of the same density, gated to the same
     windows; it does not repeat under a seed, and it steps at every sample."""
-    largest = max(entry[2] for entry in noise.values())
     rng = np.random.default_rng(seed)
     lines = []
-    for name, (drain, source, density, _) in sorted(noise.items()):
-        if density < NEGLIGIBLE * largest:
-            continue
+    for name in noisy(noise):
+        drain, source, density, _ = noise[name]
         if kind == "pwl":
             points = windowed_charge(rng, density, starts, length)
             body = ", ".join(f"{t:.6e}, {q / CHARGE_CAP:.7e}" for t, q in points)
@@ -643,8 +647,7 @@ def main(argv=None):
             say(f"{name} ({drain}, {source}): {density:.3e} A^2/Hz, gm {gm * 1e6:.2f} uS, "
                 f"gamma {gamma:.2f}")
         length = math.ceil((regenerate + 0.2e-9) / SAMPLE - 1e-9) * SAMPLE
-        kept = sum(entry[2] >= NEGLIGIBLE * max(e[2] for e in noise.values()) for entry in noise.values())
-        say(f"{kept} {args.sources} sources of {len(noise)} devices, from each clock edge for "
+        say(f"{len(noisy(noise))} {args.sources} sources of {len(noise)} devices, from each clock edge for "
             f"{length * 1e9:.2f} ns, sampled every "
             f"{(SAMPLE if args.sources == 'pwl' else TRNOISE_SAMPLE) * 1e12:g} ps, seed {seed}")
 
