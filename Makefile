@@ -11,9 +11,9 @@ PYTHON = .venv/bin/python
 HDL_PYTHON = .venv-hdl21/bin/python
 BLOCKS = flash_comparator
 
-.PHONY: all venvs lut charts netlists layouts signoff report datasheet test clean
+.PHONY: all venvs lut charts netlists layouts rings signoff report datasheet test clean
 
-all: lut signoff
+all: lut rings signoff
 
 venvs: .venv/ready .venv-hdl21/ready
 
@@ -50,6 +50,10 @@ layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 
 build/gds/%.gds: layout/%.py layout/common.py designs/%.toml dahgm/design.py
 	$(PYTHON_EXE) layout/$*.py
+
+# check the guard rings of every block's layout
+rings: layouts
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/guard_rings.py build/gds/$$block.gds || exit $$?; done
 
 signoff: netlists layouts
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit $$?; done

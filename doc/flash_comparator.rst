@@ -359,7 +359,78 @@ the top. Every row of matched devices has a dummy at both ends, and side 1
 (s1, l1, o1, outp) is the mirror image of side 2 about the vertical axis. The
 latch outputs o1 and o2 swap tracks once in the gate channel, so that each
 sees the internal clock alike. All ports are labelled on metal in the top
-cell. signoff gives the block an area of 444 um2 (15.3 um by 28.2 um).
+cell. signoff gives the block an area of 456 um2 (16.26 um by 28.07 um, from
+``signoff run signoff/flash_comparator.toml --only drc,lvs,pex`` on the commit
+that added the guard-ring check, with DRC clean and LVS matched).
+
+Guard rings
+-----------
+
+Each ring is a band of diffusion 0.30 um wide, one contact wide, with Metal1
+over the whole band and 0.16 um contacts on its centre line at a pitch of
+exactly 0.36 um. A contact sits on every corner of the centre line, and the
+ring script grows each ring, sideways alike and upwards only, until every side
+of the centre line is a whole number of pitches. It grows upwards only because
+the n-well ring sits just above the p+ ring. The first cut placed the contacts
+of each side on their own, which left up to 0.52 um between the last contact of
+one side and the first of the next (the guard-ring check on the layout of
+4522e88). The rings of the flash comparator are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Net
+     - Outer size (um)
+     - Width (um)
+     - Contacts
+     - Encloses
+   * - p+ ring (diffusion under pSD)
+     - vss
+     - 15.06 x 22.98
+     - 0.30
+     - 208
+     - all 76 NMOS gates, dummies included
+   * - n-well ring (n+ diffusion in the n-well)
+     - vdd
+     - 15.78 x 4.26
+     - 0.30
+     - 108
+     - all 13 PMOS gates
+
+The figures are those that ``make rings`` printed on the commit that added this
+section.
+
+The kit's DRC passes an open ring, so the project checks the rings itself.
+``layout/guard_rings.py`` is a KLayout script that ``make rings`` runs with
+``$PYTHON_EXE`` on the GDS of every block, and ``make`` runs it before
+sign-off, so CI runs it too. It reads the top cell (or the cell named with
+``--top``) and takes the rings from the drawn layers. A p+ ring is diffusion
+under pSD outside the n-well, an n-well ring is diffusion inside the n-well
+without pSD, and poly across either cuts it. An NMOS gate is poly over
+diffusion outside the n-well, and a PMOS gate is poly over diffusion inside
+it. The check prints each ring it finds with its outer size, its contacts and
+its largest contact gap, and it fails when:
+
+- a ring's diffusion does not close. It prints the diffusion's outline and,
+  for a gap of up to 1 um, where the ring is open.
+- an NMOS gate lies outside every closed p+ ring, or a PMOS gate outside every
+  closed n-well ring.
+- a ring is narrower than 0.30 um anywhere.
+- two neighbouring contacts leave more than 0.20 um of the centre line
+  between them, which for 0.16 um contacts is a pitch of more than 0.36 um.
+  The centre line is taken 0.15 um outside the ring's inner edge.
+- the GDS is missing or cannot be read, or it has no single top cell and none
+  is named.
+
+``tests/test_guard_rings.py`` runs the check on small layouts that
+``tests/cases/guard_rings/make_cases.py`` writes (the GDS files are not
+committed): closed rings with their contact counts worked out by hand, an
+opening of one grid step, poly across the ring, a ring with its implant cut,
+an NMOS device outside the ring on each side in turn, a PMOS device outside
+its ring, a missing contact, a gap 5 nm past the limit, a ring 5 nm too
+narrow, unequal gaps in both orders, and missing, garbled, empty and
+ambiguous files.
 
 Figures
 -------
@@ -716,10 +787,12 @@ the summing nodes is about that wander and half as much again.
 Planted faults
 --------------
 
-Two planted faults guard the offset and kickback rows. Each is a patch in
-``tests/faults/`` that signoff applies to a copy of the project, and each
-entry's build remakes the netlist and the layout and copies the netlist to
-``cells/``, because LVS reads the committed schematic.
+Two planted faults guard the offset and kickback rows, and a third guards the
+guard rings. Each is a patch in ``tests/faults/`` that signoff applies to a
+copy of the project. The build of the first two remakes the netlist and the
+layout and copies the netlist to ``cells/``, because LVS reads the committed
+schematic. The third remakes the layout and runs ``make rings``, which must
+fail and print ``FAIL open p+ ring``.
 
 .. list-table::
    :header-rows: 1
@@ -735,8 +808,23 @@ entry's build remakes the netlist and the layout and copies the netlist to
      - joins drain and source of both isolation devices (s1 with l1, s2 with
        l2) in the generator and with a Metal1 strap in the layout
      - spec:kickback
+   * - cut_guard_ring
+     - opens the p+ ring's diffusion for 0.42 um a quarter of the way along
+       its bottom side and takes out the one contact there, leaving the
+       implant and the Metal1 whole
+     - the guard-ring check (``make rings``)
 
-Both patched copies are DRC and LVS clean. signoff counts a fault as caught
+The kit's DRC passes the cut ring. On a copy of the project with the
+cut_guard_ring patch applied, ``signoff run signoff/flash_comparator.toml
+--only drc,lvs`` found no violation and matched all 51 devices and 16 ports,
+because the ring still joins vss through its Metal1. The guard-ring check on
+the same copy printed ``FAIL open p+ ring: diffusion (-7.530, -0.950; 7.530,
+22.030) um does not close, open at (-3.990, -0.950; -3.570, -0.650) um`` and
+found none of the 76 NMOS gates inside a closed p+ ring. A run of signoff's
+faults check with only this fault configured counted it as caught, because
+``make rings`` exited with 2 and printed ``FAIL open p+ ring``.
+
+The first two patched copies are DRC and LVS clean. signoff counts a fault as caught
 only where its row passes without it, so neither can be caught while the
 first cut fails the offset and kickback rows, and both stand in
 ``signoff/pending``. In the run named above, the halved device left 8 of the

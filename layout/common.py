@@ -254,19 +254,26 @@ def bounding_box(items):
 
 
 def ring_contacts(cell, middle):
-    # place contacts on the centre line, corners belong to the horizontal sides
+    # place contacts on the centre line at the pitch, one on every corner
     def positions(start, stop):
-        count = int((stop - start) / CONT_PITCH + 1e-9) + 1
-        offset = snap((stop - start - (count - 1) * CONT_PITCH) / 2)
-        return [start + offset + i * CONT_PITCH for i in range(count)]
+        count = round((stop - start) / CONT_PITCH)
+        if abs(start + count * CONT_PITCH - stop) > GRID / 2:
+            raise ValueError(f"ring side of {stop - start:.3f} um is not a whole number of {CONT_PITCH} um pitches")
+        return [snap(start + i * CONT_PITCH) for i in range(count + 1)]
 
     half = CONT / 2
     for x in positions(middle.left, middle.right):
         for y in (middle.bottom, middle.top):
             rect(cell, "Cont", db.DBox(x - half, y - half, x + half, y + half))
-    for y in positions(middle.bottom + CONT_PITCH, middle.top - CONT_PITCH):
+    for y in positions(middle.bottom, middle.top)[1:-1]:
         for x in (middle.left, middle.right):
             rect(cell, "Cont", db.DBox(x - half, y - half, x + half, y + half))
+
+
+def pitch_up(length):
+    # round a length up to a whole number of contact pitches
+    count = int(length / CONT_PITCH - 1e-9) + 1
+    return max(count, 1) * CONT_PITCH
 
 
 def ring_polygon(outer, inner):
@@ -278,6 +285,15 @@ def ring_polygon(outer, inner):
 def tap_ring(cell, box, gap, width):
     layout = cell.layout()
     inner = snap_box(box.enlarged(gap, gap))
+
+    # Grow the ring until each side of its centre line is a whole number of
+    # contact pitches, so the contacts keep the pitch around the corners. It
+    # grows sideways alike and only upwards, because the n-well ring sits just
+    # above the p+ ring.
+    grow_x = snap(pitch_up(inner.width() + width) - inner.width() - width)
+    grow_y = snap(pitch_up(inner.height() + width) - inner.height() - width)
+    left = snap(grow_x / 2)
+    inner = db.DBox(inner.left - left, inner.bottom, inner.right + grow_x - left, inner.top + grow_y)
     outer = inner.enlarged(width, width)
     metal = ring_polygon(outer, inner)
     cell.shapes(layer(layout, "Activ")).insert(metal)

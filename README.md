@@ -10,7 +10,7 @@ extracted netlist at every corner.
 | Part | State |
 |---|---|
 | gm/ID tables (`dahgm lut`) | 28 tables at every corner of cornerMOSlv, built by `make`; see `doc/gmid.rst` |
-| flash comparator | first cut, sized by hand, drawn and extracted. Decision, offset, trim, kickback and noise benches and two planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and compares the offset, trim and kickback predictions with the signed-off figures. |
+| flash comparator | first cut, sized by hand, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and compares the offset, trim and kickback predictions with the signed-off figures. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
@@ -20,6 +20,7 @@ Run them from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | builds the gm/ID tables and every block (netlists, layouts), and signs each block off with `signoff run signoff/BLOCK.toml` |
+| `make rings` | checks the guard rings of every block's layout with `layout/guard_rings.py` (`make` runs it before sign-off) |
 | `make test` | builds the gm/ID tables where they are missing or out of date, and runs the tests |
 | `make lut` | builds the gm/ID tables in `build/lut/` |
 | `make charts` | redraws the tt charts of `doc/gmid.rst` |
@@ -62,7 +63,7 @@ None is needed so far, and CI never switches paths by itself.
 | `designs/` | one target file per block |
 | `hdl/` | Hdl21 generators |
 | `templates/` | Jinja2 netlists, used only where Hdl21 fails |
-| `layout/` | KLayout scripts per block and the shared pieces in `common.py` |
+| `layout/` | KLayout scripts per block, the shared pieces in `common.py` and the guard-ring check `guard_rings.py` |
 | `benches/` | ngspice benches per block, and the scripts that draw their datasheet figures |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `cells/` | committed schematic views, generated and held equal to the built ones |
