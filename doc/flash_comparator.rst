@@ -359,7 +359,7 @@ the top. Every row of matched devices has a dummy at both ends, and side 1
 (s1, l1, o1, outp) is the mirror image of side 2 about the vertical axis. The
 latch outputs o1 and o2 swap tracks once in the gate channel, so that each
 sees the internal clock alike. All ports are labelled on metal in the top
-cell. signoff gives the block an area of 456 um2 (16.26 um by 28.07 um, from
+cell. signoff gives the block an area of 444 um2 (15.99 um by 27.77 um, from
 ``signoff run signoff/flash_comparator.toml --only drc,lvs,pex`` on the commit
 that added the guard-ring check, with DRC clean and LVS matched).
 
@@ -367,14 +367,17 @@ Guard rings
 -----------
 
 Each ring is a band of diffusion 0.30 um wide, one contact wide, with Metal1
-over the whole band and 0.16 um contacts on its centre line at a pitch of
-exactly 0.36 um. A contact sits on every corner of the centre line, and the
-ring script grows each ring, sideways alike and upwards only, until every side
-of the centre line is a whole number of pitches. It grows upwards only because
-the n-well ring sits just above the p+ ring. The first cut placed the contacts
-of each side on their own, which left up to 0.52 um between the last contact of
-one side and the first of the next (the guard-ring check on the layout of
-4522e88). The rings of the flash comparator are:
+over the whole band and 0.16 um contacts on its centre line. A contact sits on
+every corner of the centre line, and each side is split into the whole number
+of pitches nearest 0.36 um, which keeps every pitch between 0.34 um (the
+contact spacing rule) and 0.38 um. A side too short to split so grows, the
+p+ ring downwards and the n-well ring upwards, and neither ring of the flash
+comparator needed to. The first cut placed the contacts of each side on their
+own, which left up to 0.52 um of the centre line without a contact at the
+corners (the guard-ring check on the layout of 4522e88). Only the contacts
+moved: ``signoff extract`` gave the same netlist, line for line, from this
+layout and from that of 4522e88.
+The rings of the flash comparator are:
 
 .. list-table::
    :header-rows: 1
@@ -384,18 +387,21 @@ one side and the first of the next (the guard-ring check on the layout of
      - Outer size (um)
      - Width (um)
      - Contacts
+     - Largest gap (um)
      - Encloses
    * - p+ ring (diffusion under pSD)
      - vss
-     - 15.06 x 22.98
+     - 14.99 x 22.965
      - 0.30
      - 208
+     - 0.200
      - all 76 NMOS gates, dummies included
    * - n-well ring (n+ diffusion in the n-well)
      - vdd
-     - 15.78 x 4.26
+     - 15.51 x 3.975
      - 0.30
-     - 108
+     - 104
+     - 0.210
      - all 13 PMOS gates
 
 The figures are those that ``make rings`` printed on the commit that added this
@@ -417,8 +423,8 @@ its largest contact gap, and it fails when:
 - an NMOS gate lies outside every closed p+ ring, or a PMOS gate outside every
   closed n-well ring.
 - a ring is narrower than 0.30 um anywhere.
-- two neighbouring contacts leave more than 0.20 um of the centre line
-  between them, which for 0.16 um contacts is a pitch of more than 0.36 um.
+- two neighbouring contacts leave more than 0.22 um of the centre line
+  between them, which for 0.16 um contacts is a pitch of more than 0.38 um.
   The centre line is taken 0.15 um outside the ring's inner edge.
 - the GDS is missing or cannot be read, or it has no single top cell and none
   is named.
@@ -428,9 +434,9 @@ its largest contact gap, and it fails when:
 committed): closed rings with their contact counts worked out by hand, an
 opening of one grid step, poly across the ring, a ring with its implant cut,
 an NMOS device outside the ring on each side in turn, a PMOS device outside
-its ring, a missing contact, a gap 5 nm past the limit, a ring 5 nm too
-narrow, unequal gaps in both orders, and missing, garbled, empty and
-ambiguous files.
+its ring, a missing contact, a gap at the limit and one 5 nm past it, a ring
+5 nm too narrow, unequal gaps in both orders, and missing, garbled, empty
+and ambiguous files.
 
 Figures
 -------
@@ -809,18 +815,20 @@ fail and print ``FAIL open p+ ring``.
        l2) in the generator and with a Metal1 strap in the layout
      - spec:kickback
    * - cut_guard_ring
-     - opens the p+ ring's diffusion for 0.42 um a quarter of the way along
-       its bottom side and takes out the one contact there, leaving the
-       implant and the Metal1 whole
+     - opens the p+ ring's diffusion a quarter of the way along its bottom
+       side, from 0.07 um past one contact to 0.07 um short of the next but
+       one, and takes out the contact between, leaving the implant and the
+       Metal1 whole
      - the guard-ring check (``make rings``)
 
 The kit's DRC passes the cut ring. On a copy of the project with the
 cut_guard_ring patch applied, ``signoff run signoff/flash_comparator.toml
 --only drc,lvs`` found no violation and matched all 51 devices and 16 ports,
 because the ring still joins vss through its Metal1. The guard-ring check on
-the same copy printed ``FAIL open p+ ring: diffusion (-7.530, -0.950; 7.530,
-22.030) um does not close, open at (-3.990, -0.950; -3.570, -0.650) um`` and
-found none of the 76 NMOS gates inside a closed p+ ring. A run of signoff's
+the same copy printed ``FAIL open p+ ring: diffusion (-7.495, -0.950; 7.495,
+22.015) um does not close, open at (-3.970, -0.950; -3.555, -0.650) um``, an
+opening of 0.415 um, and found none of the 76 NMOS gates inside a closed p+
+ring. A run of signoff's
 faults check with only this fault configured counted it as caught, because
 ``make rings`` exited with 2 and printed ``FAIL open p+ ring``.
 

@@ -1,5 +1,6 @@
 """SG13G2 layout helpers"""
 
+import math
 import os
 import shutil
 import sys
@@ -29,7 +30,12 @@ PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
 CONT = 0.16
+# Ring contacts sit near CONT_PITCH, at pitches from the 0.18 um spacing
+# rule of 0.16 um contacts (0.34 um) up to the pitch that the guard-ring
+# check holds (0.38 um).
 CONT_PITCH = 0.36
+CONT_MIN_PITCH = 0.34
+CONT_MAX_PITCH = 0.38
 CONT_POLY_ENCLOSURE = 0.07
 CONT_METAL_ENDCAP = 0.05
 ACTIV_SPACE = 0.21
@@ -254,12 +260,14 @@ def bounding_box(items):
 
 
 def ring_contacts(cell, middle):
-    # place contacts on the centre line at the pitch, one on every corner
+    # place contacts on the centre line, one on every corner
     def positions(start, stop):
-        count = round((stop - start) / CONT_PITCH)
-        if abs(start + count * CONT_PITCH - stop) > GRID / 2:
-            raise ValueError(f"ring side of {stop - start:.3f} um is not a whole number of {CONT_PITCH} um pitches")
-        return [snap(start + i * CONT_PITCH) for i in range(count + 1)]
+        steps = round((stop - start) / GRID)
+        count = contact_intervals(steps)
+        if count is None:
+            raise ValueError(f"ring side of {stop - start:.3f} um cannot take contacts at "
+                             f"{CONT_MIN_PITCH} to {CONT_MAX_PITCH} um")
+        return [snap(start + math.floor(i * steps / count + 0.5) * GRID) for i in range(count + 1)]
 
     half = CONT / 2
     for x in positions(middle.left, middle.right):
@@ -270,10 +278,23 @@ def ring_contacts(cell, middle):
             rect(cell, "Cont", db.DBox(x - half, y - half, x + half, y + half))
 
 
-def pitch_up(length):
-    # round a length up to a whole number of contact pitches
-    count = int(length / CONT_PITCH - 1e-9) + 1
-    return max(count, 1) * CONT_PITCH
+def contact_intervals(steps):
+    # Return the count of intervals nearest CONT_PITCH that split a side of
+    # this many grid steps into pitches from CONT_MIN_PITCH to CONT_MAX_PITCH,
+    # or None.
+    low, high = round(CONT_MIN_PITCH / GRID), round(CONT_MAX_PITCH / GRID)
+    fewest, most = max(1, -(-steps // high)), steps // low
+    if fewest > most:
+        return None
+    return min(max(round(steps * GRID / CONT_PITCH), fewest), most)
+
+
+def ring_length(length, step=GRID):
+    # lengthen a ring side, in steps, until contact_intervals can split it
+    steps = round(length / GRID)
+    while contact_intervals(steps) is None:
+        steps += round(step / GRID)
+    return steps * GRID
 
 
 def ring_polygon(outer, inner):
@@ -282,18 +303,18 @@ def ring_polygon(outer, inner):
     return polygon
 
 
-def tap_ring(cell, box, gap, width):
+def tap_ring(cell, box, gap, width, grow):
     layout = cell.layout()
     inner = snap_box(box.enlarged(gap, gap))
 
-    # Grow the ring until each side of its centre line is a whole number of
-    # contact pitches, so the contacts keep the pitch around the corners. It
-    # grows sideways alike and only upwards, because the n-well ring sits just
-    # above the p+ ring.
-    grow_x = snap(pitch_up(inner.width() + width) - inner.width() - width)
-    grow_y = snap(pitch_up(inner.height() + width) - inner.height() - width)
+    # Grow the ring, sideways alike and vertically on the side that grow
+    # names, until the contacts can keep their pitch along every side. Sides
+    # of 3.06 um or more always split, so only short sides grow.
+    grow_x = snap(ring_length(inner.width() + width, 2 * GRID) - inner.width() - width)
+    grow_y = snap(ring_length(inner.height() + width) - inner.height() - width)
     left = snap(grow_x / 2)
-    inner = db.DBox(inner.left - left, inner.bottom, inner.right + grow_x - left, inner.top + grow_y)
+    down, up = (grow_y, 0.0) if grow == "down" else (0.0, grow_y)
+    inner = db.DBox(inner.left - left, inner.bottom - down, inner.right + grow_x - left, inner.top + up)
     outer = inner.enlarged(width, width)
     metal = ring_polygon(outer, inner)
     cell.shapes(layer(layout, "Activ")).insert(metal)
@@ -302,8 +323,8 @@ def tap_ring(cell, box, gap, width):
     return inner, outer, metal
 
 
-def guard_ring(cell, box, gap=0.25, width=RING_WIDTH):
-    inner, outer, metal = tap_ring(cell, box, gap, width)
+def guard_ring(cell, box, gap=0.25, width=RING_WIDTH, grow="down"):
+    inner, outer, metal = tap_ring(cell, box, gap, width, grow)
 
     # dope the tap ring p+
     implant = ring_polygon(outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE),
@@ -312,8 +333,8 @@ def guard_ring(cell, box, gap=0.25, width=RING_WIDTH):
     return Ring(outer=implant.bbox(), inner=inner, metal=metal)
 
 
-def nwell_ring(cell, box, gap=0.20, width=RING_WIDTH):
-    inner, outer, metal = tap_ring(cell, box, gap, width)
+def nwell_ring(cell, box, gap=0.20, width=RING_WIDTH, grow="up"):
+    inner, outer, metal = tap_ring(cell, box, gap, width, grow)
 
     # cover devices and ring with one well
     well = rect(cell, "NWell", outer.enlarged(NWELL_TIE_ENCLOSURE, NWELL_TIE_ENCLOSURE))

@@ -10,10 +10,10 @@ import klayout.db as db
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0)}
 
 # A ring is one contact wide. Its 0.16 um contacts sit on the line half a ring
-# width outside its inner edge, at a pitch of at most 0.36 um.
+# width outside its inner edge, at a pitch of at most 0.38 um.
 RING_WIDTH = 0.30
 CONTACT = 0.16
-CONTACT_PITCH = 0.36
+CONTACT_PITCH = 0.38
 CONTACT_GAP = round(CONTACT_PITCH - CONTACT, 3)
 
 # half width of the band that stands in for the centre line

@@ -53,7 +53,7 @@ def test_closed_rings_pass_with_hand_counts(cases):
     ("nmos_outside_top", "FAIL 1 NMOS gate(s) not inside a closed p+ ring, at (3.400, 5.800; 3.600, 6.400) um"),
     ("pmos_outside", "FAIL 1 PMOS gate(s) not inside a closed n-well ring, at (8.900, 8.500; 9.100, 9.100) um"),
     ("nwell_missing_contact", "FAIL n-well ring 1: contact gap of 0.560 um"),
-    ("contact_gap_past_limit", "FAIL p+ ring 1: contact gap of 0.205 um"),
+    ("contact_gap_past_limit", "FAIL p+ ring 1: contact gap of 0.225 um"),
     ("ring_past_width", "FAIL p+ ring 1: narrower than 0.300 um"),
     ("poly_across_ring", "FAIL open p+ ring"),
     ("implant_cut", "FAIL open p+ ring"),
@@ -87,6 +87,12 @@ def test_unreadable_input_fails(cases, case, options, says):
     assert result.returncode == 2
     assert says in result.stdout
     assert result.stdout.splitlines()[-1] == "guard rings: FAIL"
+
+
+def test_contact_gap_at_the_limit_passes(cases):
+    result = run(cases / "contact_gap_at_limit.gds")
+    assert result.returncode == 0
+    assert "70 contacts, largest gap 0.220 um" in result.stdout
 
 
 def test_named_top_cell_is_checked(cases):

@@ -123,8 +123,10 @@ def main():
     layout, _ = block(n_drop=[(0.0, 9.0)])
     write(layout, "nwell_missing_contact")
 
-    # move one p+ contact by a grid step, so one gap is 0.205 um
-    layout, _ = block(p_shift=((2.16, 0.0), (0.005, 0.0)))
+    # move one p+ contact so that one gap is at the 0.22 um limit, then a grid step past it
+    layout, _ = block(p_shift=((2.16, 0.0), (0.02, 0.0)))
+    write(layout, "contact_gap_at_limit")
+    layout, _ = block(p_shift=((2.16, 0.0), (0.025, 0.0)))
     write(layout, "contact_gap_past_limit")
 
     # drop one contact on one side and two on the other, in both orders
