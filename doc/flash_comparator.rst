@@ -706,6 +706,19 @@ halved_input_device fault, and the faults check rebuilds and checks both
 patched copies. The slowest noise run took 475 s of wall time (ss, tap 31 and
 tt, tap 31), and the bench's ``minutes`` is 20.
 
+Once the guard-ring check and the cut_guard_ring fault had joined CI, a
+clean-clone ``.ci/run`` of dbea108 held to two cores (``taskset -c 0,1``,
+beside a CI run of the same commit on the other six cores) took 3413 s:
+environments 100 s, tables 364 s, tests 150 s, netlists 3 s, layouts 3 s,
+sign-off 2722 s (spec check 1960 s, faults check 758 s, 81.1 core-minutes),
+report 55 s and cost 16 s. That is within the 60 minutes, so
+``signoff/pending`` holds no ``ci:two_core_run`` row. The six-core run took
+1728 s (sign-off 1170 s, 86.5 core-minutes). The guard-ring check adds about
+a second to ``make`` and the cut_guard_ring fault about 5 s to the faults
+check, far less than the spread of sign-off times between runs on this
+machine, which is up to 30 %. The 333 s that the whole run gained against
+dad7bd2 therefore come from that spread, not from a change of what CI runs.
+
 Each run made 1,500 fitted decisions after its pilot; "noisy" counts the pilot
 and any rerun of the fitted decisions as well. The cost is CPU seconds of
 ngspice per noisy decision; the wall time is the bench's, while signoff ran
@@ -828,9 +841,9 @@ because the ring still joins vss through its Metal1. The guard-ring check on
 the same copy printed ``FAIL open p+ ring: diffusion (-7.495, -0.950; 7.495,
 22.015) um does not close, open at (-3.970, -0.950; -3.555, -0.650) um``, an
 opening of 0.415 um, and found none of the 76 NMOS gates inside a closed p+
-ring. A run of signoff's
-faults check with only this fault configured counted it as caught, because
-``make rings`` exited with 2 and printed ``FAIL open p+ ring``.
+ring. In the CI runs of dbea108 on six and on two cores, signoff's faults
+check counted the fault as caught, because ``make rings`` exited with 2 and
+printed ``FAIL open p+ ring``.
 
 The first two patched copies are DRC and LVS clean. signoff counts a fault as caught
 only where its row passes without it, so neither can be caught while the
