@@ -261,10 +261,13 @@ stops a flow, and *minor* otherwise.
      - minor
      - The budget is in core-minutes on 2 cores, and CI prints the sign-off's
        core-minutes beside its wall time.
-     - Open. The CI run of dad7bd2 held to two cores (``taskset -c 0,1``)
-       took 3746 s, 2.4 minutes past the 60 minutes allowed, with 93.7
-       core-minutes in sign-off, of which the noise runs took 43.6. The
-       datasheet gives the breakdown.
+     - The CI run of dad7bd2 held to two cores (``taskset -c 0,1``) took
+       3746 s, 2.4 minutes past the 60 minutes allowed, with 93.7
+       core-minutes in sign-off, of which the noise runs took 43.6. The run
+       of dbea108, with the same benches, took 3413 s (81.1 core-minutes in
+       sign-off), within the limit but with little to spare, since sign-off
+       times spread by up to 30 % between runs. The datasheet gives both
+       breakdowns.
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the
