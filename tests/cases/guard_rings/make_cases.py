@@ -43,9 +43,9 @@ def ring(cell, line, implant, width=WIDTH, drop=(), shift=None):
     for name in ("Activ", "Metal1"):
         cell.shapes(layout.layer(*LAYERS[name])).insert(polygon)
     if implant == "pSD":
-        implant = db.DPolygon(line.enlarged(width - WIDTH / 2 + 0.05, width - WIDTH / 2 + 0.05))
-        implant.insert_hole(line.enlarged(-WIDTH / 2 - 0.05, -WIDTH / 2 - 0.05))
-        cell.shapes(layout.layer(*LAYERS["pSD"])).insert(implant)
+        doping = db.DPolygon(line.enlarged(width - WIDTH / 2 + 0.05, width - WIDTH / 2 + 0.05))
+        doping.insert_hole(line.enlarged(-WIDTH / 2 - 0.05, -WIDTH / 2 - 0.05))
+        cell.shapes(layout.layer(*LAYERS["pSD"])).insert(doping)
     else:
         cell.shapes(layout.layer(*LAYERS["NWell"])).insert(line.enlarged(width / 2 + 0.24, width / 2 + 0.24))
 
