@@ -22,8 +22,14 @@ venvs: .venv/ready .venv-hdl21/ready
 	.venv/bin/pip install -q -e '.[test]'
 	touch $@
 
+# hdl21 7.0.0 declares Python 3.12 as its newest, so its venv may need another interpreter
+HDL21_PYTHON ?= python3
+
 .venv-hdl21/ready: requirements-hdl21.txt
-	python3 -m venv .venv-hdl21
+	@$(HDL21_PYTHON) -c 'import sys; sys.exit(sys.version_info >= (3, 13))' || { \
+		echo "HDL21_PYTHON=$(HDL21_PYTHON) is Python 3.13 or newer, and hdl21 7.0.0 installs on 3.12 or older;" \
+			"set HDL21_PYTHON to a Python 3.11 or 3.12"; exit 1; }
+	$(HDL21_PYTHON) -m venv .venv-hdl21
 	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
@@ -33,7 +39,7 @@ lut: venvs
 
 # redraw the committed tt charts of the user guide
 charts: lut
-	$(PYTHON) -m dahgm.cli plot --corner tt --temp 27 --out doc/gmid
+	$(PYTHON) -m dahgm.cli plot --corner tt --temp 27 --widths 5 0.3 --out doc/gmid
 
 netlists: $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 

@@ -29,7 +29,9 @@ def plot_tables(args):
     if not corners:
         raise lut.LutError(f"no table is built for corner {args.corner or 'any'} at "
                            f"{'any temperature' if args.temp is None else f'{args.temp} C'}")
-    for path in plot.plot(root=args.tables, out=args.out, corners=corners):
+    for width in args.widths:
+        lut.width_for(width)
+    for path in plot.plot(root=args.tables, out=args.out, corners=corners, widths=args.widths):
         print(f"plot: {path}")
 
 
@@ -84,6 +86,8 @@ def main(argv=None):
     command.add_argument("--out", default="build/plots")
     command.add_argument("--corner", help="one process corner (default: every corner)")
     command.add_argument("--temp", type=int, help="one temperature in C (default: every one)")
+    command.add_argument("--widths", type=float, nargs="+", default=list(lut.WIDTHS),
+                         help="finger widths in um (default: every swept width)")
     command.set_defaults(run=plot_tables)
 
     command = commands.add_parser("lookup", help="look up one figure in a table")
@@ -92,7 +96,7 @@ def main(argv=None):
                                         f"one of {', '.join(lut.SWITCH_OUTPUTS)}")
     command.add_argument("--corner", default="tt")
     command.add_argument("--temp", type=int, default=27)
-    command.add_argument("--finger-width", type=float, default=lut.WIDTHS[0], help="um")
+    command.add_argument("--finger-width", type=float, default=5.0, help="um, one of the swept widths")
     command.add_argument("--l", type=float, required=True, help="length in um")
     command.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
     command.add_argument("--vds", type=float, help="V")

@@ -5,11 +5,18 @@ import tomllib
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
-FLASH_COMPARATOR = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail",
-                    "input_p", "input_n", "reference_p", "reference_n",
-                    "isolation", "latch_n", "latch_p", "reset_out", "reset_source", "source_cap",
-                    "output_n", "output_p", "sign_n", "sign_p", "trim_switch"]
+FLASH_COMPARATOR = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail_clock_n",
+                    "tail_clock_p", "tail", "tail_stop", "tail_switch", "stop_n", "stop_p",
+                    "input_p", "input_n", "reference_p", "reference_n", "precharge",
+                    "isolation", "latch_n", "latch_p", "reset_out", "reset_source",
+                    "output_n", "output_p", "sign_n", "sign_p", "bias_source", "bias_cascode",
+                    "bias_mirror", "trim_unit", "trim_bit", "trim_eval", "trim_dump",
+                    "trim_steer", "trim_cascode"]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# Finger widths (um) that the gm/ID tables sweep and that every device is drawn
+# with: trim units, logic and latch devices, input devices and switches.
+FINGER_WIDTHS = (0.15, 0.3, 0.5, 1.0, 2.0, 5.0)
 
 
 class DesignError(Exception):
@@ -43,12 +50,25 @@ def _device(entry, where):
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise DesignError(f"{where}.{key} must be a whole number of at least 1, got {count!r}")
         counts[key] = count
+    width = _number(entry.get("w"), f"{where}.w")
+    if swept_width(width) is None:
+        swept = ", ".join(f"{value:g}" for value in FINGER_WIDTHS)
+        raise DesignError(f"{where}.w = {width:g} um is not a swept finger width; draw fingers of "
+                          f"{swept} um and set fingers")
     return {
         "kind": kind,
-        "w": _number(entry.get("w"), f"{where}.w"),
+        "w": width,
         "l": _number(entry.get("l"), f"{where}.l"),
         **counts,
     }
+
+
+def swept_width(width):
+    """The swept finger width equal to width (um), or None."""
+    for value in FINGER_WIDTHS:
+        if abs(width - value) <= 1e-9 * value:
+            return value
+    return None
 
 
 def load(path, devices=()):
@@ -83,4 +103,8 @@ def load_flash_comparator(path):
     bits = data.get("trim", {}).get("magnitude_bits") if isinstance(data.get("trim"), dict) else None
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise DesignError(f"{path}: trim.magnitude_bits must be a whole number of at least 1, got {bits!r}")
-    return load(path, FLASH_COMPARATOR + [f"trim{k}" for k in range(bits)])
+    trim = data["trim"]
+    stack = trim.get("bias_stack")
+    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+        raise DesignError(f"{path}: trim.bias_stack must be a whole number of at least 1, got {stack!r}")
+    return load(path, FLASH_COMPARATOR)

@@ -1,9 +1,11 @@
 """gm/ID tables"""
 
+import bisect
 import hashlib
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -20,7 +22,8 @@ from . import design
 
 KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-WIDTHS = (5.0, 0.3)
+
+WIDTHS = design.FINGER_WIDTHS
 CORNERS = (("tt", 27), ("ss", 27), ("ff", 27), ("sf", 27), ("fs", 27), ("ss", 125), ("ff", -40))
 SIGNOFF_CORNERS = {"tt": ("tt", 27), "ss": ("ss", 125), "ff": ("ff", -40)}
 MODEL_FILES = ("models/cornerMOSlv.lib", "models/sg13g2_moslv_mod.lib",
@@ -79,11 +82,14 @@ def table_name(device, width, corner, temp):
 
 
 def width_for(finger_width):
-    """Pick the sweep width for a device of this finger width (um)."""
-    if not finger_width > 0:
+    """The swept width of a device of this finger width (um); raise for any other width."""
+    if not (isinstance(finger_width, (int, float)) and finger_width > 0):
         raise LutError(f"finger width must be positive, got {finger_width!r} um")
-    split = math.sqrt(WIDTHS[0] * WIDTHS[1])
-    return WIDTHS[1] if finger_width < split else WIDTHS[0]
+    width = design.swept_width(finger_width)
+    if width is None:
+        swept = ", ".join(f"{value:g}" for value in WIDTHS)
+        raise LutError(f"finger width {finger_width:g} um is not swept; the tables hold {swept} um")
+    return width
 
 
 def check_corner(corner, temp):
@@ -127,25 +133,39 @@ def table_key(device, width, corner, temp, grid, models, deck_text):
     return hashlib.sha256(json.dumps(identity, sort_keys=True).encode()).hexdigest()
 
 
-def sweep_deck(template, device, width, length, vsb, corner, temp, grid, models_dir):
+def sweep_deck(template, device, width, corner, temp, grid, models_dir):
     sign = -1 if device.endswith("pmos") else 1
     return Template(template).substitute(
-        models=models_dir, corner=corner, temp=temp, model=device,
-        width=f"{width:g}", length=f"{length:g}", vb=f"{-sign * vsb:g}",
+        models=models_dir, corner=corner, temp=temp, model=device, width=f"{width:g}",
+        first_length=f"{grid.lengths[0]:g}",
+        lengths=" ".join(f"{length:g}" for length in grid.lengths),
+        bulks=" ".join(f"{-sign * vsb:g}" for vsb in grid.vsb),
         vgs_stop=f"{sign * grid.stop:g}", vgs_step=f"{sign * grid.vgs_step:g}",
         vds_stop=f"{sign * grid.stop:g}", vds_step=f"{sign * grid.vds_step:g}")
 
 
 def read_raw(path):
-    """Read an ngspice binary raw file of real vectors: (names, rows by points)."""
+    """Read every plot of an ngspice binary raw file of real vectors: [(names, rows by points)]."""
     path = Path(path)
     if not path.is_file():
         raise LutError(f"raw file {path} does not exist")
     data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
+    plots = []
+    start = 0
+    while start < len(data):
+        names, values, start = _read_plot(path, data, start, len(plots) + 1)
+        plots.append((names, values))
+    if not plots:
+        raise LutError(f"{path}: the file is empty")
+    return plots
+
+
+def _read_plot(path, data, start, number):
+    where = f"{path}, plot {number}"
+    marker = data.find(b"Binary:\n", start)
     if marker < 0:
-        raise LutError(f"{path}: no binary section; not an ngspice binary raw file")
-    header = data[:marker].decode(errors="replace").splitlines()
+        raise LutError(f"{where}: no binary section; not an ngspice binary raw file")
+    header = data[start:marker].decode(errors="replace").splitlines()
     fields = {}
     names = []
     in_variables = False
@@ -153,7 +173,7 @@ def read_raw(path):
         if in_variables:
             words = line.split()
             if len(words) < 2 or not words[0].isdigit():
-                raise LutError(f"{path}: garbled variable line {line!r}")
+                raise LutError(f"{where}: garbled variable line {line!r}")
             names.append(words[1].lower())
         elif line.startswith("Variables:"):
             in_variables = True
@@ -161,52 +181,61 @@ def read_raw(path):
             key, value = line.split(":", 1)
             fields[key.strip()] = value.strip()
     if fields.get("Flags", "").lower() != "real":
-        raise LutError(f"{path}: expected real vectors, found flags {fields.get('Flags')!r}")
+        raise LutError(f"{where}: expected real vectors, found flags {fields.get('Flags')!r}")
     try:
         count = int(fields["No. Variables"])
         points = int(fields["No. Points"])
     except (KeyError, ValueError):
-        raise LutError(f"{path}: the header lacks its variable or point count") from None
+        raise LutError(f"{where}: the header lacks its variable or point count") from None
     if count != len(names):
-        raise LutError(f"{path}: header names {count} variables but lists {len(names)}")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise LutError(f"{path}: {len(body)} bytes of data where {count} x {points} values "
+        raise LutError(f"{where}: header names {count} variables but lists {len(names)}")
+    body = marker + len(b"Binary:\n")
+    end = body + 8 * count * points
+    if end > len(data):
+        raise LutError(f"{where}: {len(data) - body} bytes of data where {count} x {points} values "
                        f"need {8 * count * points}; the file is cut off")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    return names, values
+    values = np.frombuffer(data[body:end], dtype="<f8").reshape(points, count)
+    return names, values, end
 
 
-def _vector(names, values, name, path):
+def _vector(names, values, name, where):
     if name not in names:
-        raise LutError(f"{path}: vector {name} is missing")
+        raise LutError(f"{where}: vector {name} is missing")
     return values[:, names.index(name)]
 
 
-def sweep_quantities(path, device, width, grid):
-    """Turn one sweep's raw file into the stored quantities, shaped (VDS, VGS)."""
-    names, values = read_raw(path)
+def sweep_quantities(names, values, device, width, length, vsb, grid, where):
+    """Turn one slice of a sweep into the stored quantities, shaped (VDS, VGS)."""
     sign = -1 if device.endswith("pmos") else 1
     vgs, vds = grid.vgs(), grid.vds()
     shape = (len(vds), len(vgs))
     if values.shape[0] != shape[0] * shape[1]:
-        raise LutError(f"{path}: {values.shape[0]} points where the grid has {shape[0] * shape[1]}")
-    gate = sign * _vector(names, values, "v(g)", path).reshape(shape)
-    drain = sign * _vector(names, values, "v(d)", path).reshape(shape)
+        raise LutError(f"{where}: {values.shape[0]} points where the grid has {shape[0] * shape[1]}")
+    gate = sign * _vector(names, values, "v(g)", where).reshape(shape)
+    drain = sign * _vector(names, values, "v(d)", where).reshape(shape)
     if np.abs(gate - vgs[None, :]).max() > 1e-6 or np.abs(drain - vds[:, None]).max() > 1e-6:
-        raise LutError(f"{path}: the swept voltages do not follow the grid")
+        raise LutError(f"{where}: the swept voltages do not follow the grid")
 
     def op(name):
         prefix = f"@n.x1.n{device}[{name}]"
         for vector in (prefix, f"i({prefix})", f"v({prefix})"):
             if vector in names:
                 return values[:, names.index(vector)].reshape(shape)
-        raise LutError(f"{path}: operating-point value {name} is missing")
+        raise LutError(f"{where}: operating-point value {name} is missing")
+
+    # check that the slice is the one the loop meant
+    found = {"L": op("l") * 1e6, "W": op("w") * 1e6,
+             "VSB": -sign * _vector(names, values, "v(b)", where)}
+    for name, value in (("L", length), ("W", width), ("VSB", vsb)):
+        if np.abs(found[name] - value).max() > 1e-9 * max(abs(value), 1.0):
+            raise LutError(f"{where}: the slice has {name} = {found[name].flat[0]:g} where the loop "
+                           f"set {value:g}; a loop step was skipped or repeated")
 
     raw = {name: op(name) for name in SAVED}
     for name, array in raw.items():
         if not np.all(np.isfinite(array)):
-            raise LutError(f"{path}: {name} holds a value that is not finite")
+            raise LutError(f"{where}: {name} holds a value that is not finite")
+
     # the model's operating-point capacitances leave out the overlaps
     return {
         "ID": raw["ids"] / width, "GM": raw["gm"] / width, "GDS": raw["gds"] / width,
@@ -224,8 +253,12 @@ def spiceinit(tech):
     return "".join(f"osdi '{tech / name}'\n" for name in MODEL_FILES if name.startswith("osdi/"))
 
 
+# log lines of a run that went wrong without a failing exit status
+LOG_FAULT = re.compile(r"error|abort|skipped", re.IGNORECASE)
+
+
 def run_sweep(folder, deck_text, init_text, device, width, grid):
-    """Run one sweep in its own folder; return its quantities or raise naming the log."""
+    """Run one table's sweep in its own folder; return its slices or raise naming the log."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -238,12 +271,29 @@ def run_sweep(folder, deck_text, init_text, device, width, grid):
                                 stdout=stream, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise LutError(f"ngspice failed with exit {status}; see {log}")
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        if LOG_FAULT.search(line):
+            raise LutError(f"line {number} of the log reads {line.strip()!r}; see {log}")
     try:
-        quantities = sweep_quantities(folder / "sweep.raw", device, width, grid)
+        slices = table_slices(folder / "sweep.raw", device, width, grid)
     except LutError as error:
         raise LutError(f"{error}; see {log}") from None
     shutil.rmtree(folder)
-    return quantities
+    return slices
+
+
+def table_slices(path, device, width, grid):
+    """Read one slice per length and VSB, in the loop's order, from a table's raw file."""
+    plots = read_raw(path)
+    expected = [(il, iv) for il in range(len(grid.lengths)) for iv in range(len(grid.vsb))]
+    if len(plots) != len(expected):
+        raise LutError(f"{path}: {len(plots)} slices where the grid has {len(expected)}")
+    slices = {}
+    for number, ((il, iv), (names, values)) in enumerate(zip(expected, plots), 1):
+        length, vsb = grid.lengths[il], grid.vsb[iv]
+        where = f"{path}, slice {number} (L = {length:g} um, VSB = {vsb:g} V)"
+        slices[il, iv] = sweep_quantities(names, values, device, width, length, vsb, grid, where)
+    return slices
 
 
 # ---- table files
@@ -256,10 +306,16 @@ def write_table(path, arrays, meta):
 
 
 def stored_key(path):
-    """The key of a table file that opens, or None where it is missing or does not open."""
+    """The key of a table file that opens and holds every array, or None.
+
+    Only the file's index and its meta record are read, so a check of every
+    table stays fast; a lookup reads and checks the arrays themselves."""
     try:
-        return Table(path).key
-    except LutError:
+        with np.load(path) as data:
+            if not set(QUANTITIES + AXES + ("meta",)) <= set(data.files):
+                return None
+            return json.loads(str(data["meta"])).get("key")
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, json.JSONDecodeError):
         return None
 
 
@@ -291,37 +347,25 @@ def build(root=ROOT, jobs=None, tables=None, grid=GRID, stream=None):
         else:
             stale.append((device, width, corner, temp, name, key))
 
-    runs = [(table, il, iv) for table in stale
-            for il in range(len(grid.lengths)) for iv in range(len(grid.vsb))]
-    results = {table[4]: {} for table in stale}
     written = []
-    done = 0
 
-    def sweep(table, il, iv):
+    def sweep(table):
         device, width, corner, temp, name, _ = table
-        length, vsb = grid.lengths[il], grid.vsb[iv]
-        deck_text = sweep_deck(template, device, width, length, vsb, corner, temp, grid,
-                               tech / "models")
-        folder = root / "runs" / name / f"l{length:g}-vsb{vsb:g}"
-        return run_sweep(folder, deck_text, init_text, device, width, grid)
+        deck_text = sweep_deck(template, device, width, corner, temp, grid, tech / "models")
+        return run_sweep(root / "runs" / name, deck_text, init_text, device, width, grid)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(sweep, *run): run for run in runs}
+        futures = {pool.submit(sweep, table): table for table in stale}
         for future in as_completed(futures):
-            table, il, iv = futures[future]
+            table = futures[future]
             error = future.exception()
             if error is not None:
                 for other in futures:
                     other.cancel()
-                raise LutError(f"{table[4]} L={grid.lengths[il]:g} VSB={grid.vsb[iv]:g}: "
-                               f"{error}") from None
-            done += 1
-            results[table[4]][(il, iv)] = future.result()
-            print(f"lut [{done}/{len(runs)}] {table[4]} L={grid.lengths[il]:g} "
-                  f"VSB={grid.vsb[iv]:g} done", file=stream, flush=True)
-            if len(results[table[4]]) == len(grid.lengths) * len(grid.vsb):
-                assemble(root, table, results.pop(table[4]), grid)
-                written.append(table[4])
+                raise LutError(f"{table[4]}: {error}") from None
+            assemble(root, table, future.result(), grid)
+            written.append(table[4])
+            print(f"lut [{len(written)}/{len(stale)}] {table[4]} written", file=stream, flush=True)
 
     # drop the emptied run folder
     try:
@@ -350,16 +394,21 @@ def assemble(root, table, results, grid):
 
 # ---- lookups
 
-def _bracket(axis, value, name, low=None):
-    """Indices and weights of the grid points around value; raise outside the grid."""
+def _bracket(axis, value, name, low=None, inverse=False):
+    """Indices and weights of the grid points around value; raise outside the grid.
+
+    With inverse, the weights are linear in 1/value, as for lengths."""
     first = axis[0] if low is None else low
-    if not np.isfinite(value) or value < first - 1e-9 or value > axis[-1] + 1e-9:
+    if not (first - 1e-9 <= value <= axis[-1] + 1e-9):
         raise LutError(f"{name} = {value:g} lies outside the grid, {first:g} to {axis[-1]:g}")
-    upper = int(np.searchsorted(axis, value - 1e-9))
+    upper = bisect.bisect_left(axis, value - 1e-9)
     if upper < len(axis) and abs(axis[upper] - value) <= 1e-9:
         return [(upper, 1.0)]
     lower = upper - 1
-    fraction = (value - axis[lower]) / (axis[upper] - axis[lower])
+    if inverse:
+        fraction = (1 / value - 1 / axis[lower]) / (1 / axis[upper] - 1 / axis[lower])
+    else:
+        fraction = (value - axis[lower]) / (axis[upper] - axis[lower])
     return [(lower, 1.0 - fraction), (upper, fraction)]
 
 
@@ -387,6 +436,8 @@ class Table:
         self.corner, self.temp = meta["corner"], meta["temp"]
         self.key = meta.get("key")
         self.axes = {name: arrays.pop(name) for name in AXES}
+        self.points = {name: axis.tolist() for name, axis in self.axes.items()}
+        self._at_length = {}
         shape = tuple(len(self.axes[name]) for name in AXES)
         for name, array in arrays.items():
             if array.shape != shape or not np.all(np.isfinite(array)):
@@ -415,34 +466,54 @@ class Table:
             raise LutError(f"unknown switch output '{output}'; choose from "
                            f"{', '.join(SWITCH_OUTPUTS)}")
         name = {"GON_W": "GDS", "CGG_W": "CGG", "CJD_W": "CJD", "CJS_W": "CJS"}[output]
+        grid = self.at_length(name, L, logarithm=False)
+        gates = _bracket(self.points["VGS"], VGS, "VGS")
+        bulks = _bracket(self.points["VSB"], VSB, "VSB")
         total = 0.0
-        for ig, wg in _bracket(self.axes["VGS"], VGS, "VGS"):
-            for (il, iv, _), weight in self._corners(L=L, VDS=0.0, VSB=VSB, vds_low=0.0):
-                total += wg * weight * self.data[name][il, iv, 0, ig]
+        for ig, wg in gates:
+            for iv, wv in bulks:
+                total += wg * wv * grid[iv][0][ig]
         return total
 
     def look_up_bias(self, output, VGS, L, VDS, VSB=0.0):
         """Look up an output at a bias point: VGS, VDS and VSB (V) and L (um).
 
-        ID is interpolated in its logarithm, every other quantity linearly,
-        between the grid points around the bias."""
+        ID and gds are interpolated in their logarithms, every other quantity
+        linearly, between the grid points around the bias."""
         if output not in BIAS_OUTPUTS:
             raise LutError(f"unknown bias output '{output}'; choose from {', '.join(BIAS_OUTPUTS)}")
         name = output[:-2]
+        logarithm = name in ("ID", "GDS")
+        grid = self.at_length(name, L, logarithm)
+        gates = _bracket(self.points["VGS"], VGS, "VGS")
+        bulks = _bracket(self.points["VSB"], VSB, "VSB")
+        drains = _bracket(self.points["VDS"], VDS, "VDS", low=0.0)
         total = 0.0
-        for ig, wg in _bracket(self.axes["VGS"], VGS, "VGS"):
-            for (il, iv, idd), weight in self._corners(L=L, VDS=VDS, VSB=VSB, vds_low=0.0):
-                value = self.data[name][il, iv, idd, ig]
-                if name == "ID":
-                    value = math.log(max(value, 1e-30))
-                total += wg * weight * value
-        return math.exp(total) if name == "ID" else total
+        for ig, wg in gates:
+            for iv, wv in bulks:
+                row = grid[iv]
+                for idd, wd in drains:
+                    total += wg * wv * wd * row[idd][ig]
+        return math.exp(total) if logarithm else total
+
+    def at_length(self, name, L, logarithm):
+        """One quantity over (VSB, VDS, VGS) at a length, blended in 1/L, as nested lists.
+
+        Lookups at one length come back here, so each blend is made once."""
+        key = name, L, logarithm
+        if key not in self._at_length:
+            values = self.data[name]
+            if logarithm:
+                values = np.log(np.maximum(values, 1e-30))
+            blend = sum(weight * values[il] for il, weight in _bracket(self.points["L"], L, "L", inverse=True))
+            self._at_length[key] = blend.tolist()
+        return self._at_length[key]
 
     def _corners(self, L, VDS, VSB, vds_low):
         corners = []
-        for il, wl in _bracket(self.axes["L"], L, "L"):
-            for iv, wv in _bracket(self.axes["VSB"], VSB, "VSB"):
-                for idd, wd in _bracket(self.axes["VDS"], VDS, "VDS", low=vds_low):
+        for il, wl in _bracket(self.points["L"], L, "L", inverse=True):
+            for iv, wv in _bracket(self.points["VSB"], VSB, "VSB"):
+                for idd, wd in _bracket(self.points["VDS"], VDS, "VDS", low=vds_low):
                     corners.append(((il, iv, idd), wl * wv * wd))
         return corners
 
@@ -528,7 +599,7 @@ class Table:
         return self._gm_id
 
 
-def open_table(device, corner, temp, finger_width=WIDTHS[0], root=ROOT):
+def open_table(device, corner, temp, finger_width, root=ROOT):
     """Open the table of a device at a corner for a device of this finger width (um)."""
     check_device(device)
     check_corner(corner, temp)

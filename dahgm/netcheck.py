@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from .design import FINGER_WIDTHS, swept_width
+
 WIDTH_UM = (0.15, 100.0)
 LENGTH_UM = (0.13, 100.0)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -41,7 +43,7 @@ def logical_lines(text):
 
 
 def mos_devices(path):
-    """Return (name, model, w_um, l_um) for every MOS instance of a netlist."""
+    """Return (name, model, w_um, l_um, fingers) for every MOS instance of a netlist."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist {path} does not exist")
@@ -77,19 +79,27 @@ def mos_devices(path):
             except ValueError:
                 raise NetlistError(f"{path}:{number}: {words[0]} has {key}={params[key]}, "
                                    "which is not a number") from None
-        devices.append((words[0], model.lower(), sizes[0], sizes[1]))
+        fingers = params.get("ng", "1").strip("'\"")
+        if not fingers.isdigit() or int(fingers) < 1:
+            raise NetlistError(f"{path}:{number}: {words[0]} has ng={params['ng']}, "
+                               "which is not a whole number of fingers")
+        devices.append((words[0], model.lower(), sizes[0], sizes[1], int(fingers)))
     if not devices:
         raise NetlistError(f"{path}: no sg13_lv MOS instance found")
     return devices
 
 
 def check(path):
-    """Fail on any MOS width or length outside the kit's drawable range."""
+    """Fail on any MOS size outside the kit's drawable range or finger outside the swept widths."""
     faults = []
     devices = mos_devices(path)
-    for name, _model, width, length in devices:
+    for name, _model, width, length, fingers in devices:
         if not WIDTH_UM[0] <= width <= WIDTH_UM[1]:
             faults.append(f"{name}: w = {width:.6g} um lies outside {WIDTH_UM[0]} to {WIDTH_UM[1]} um")
+        elif swept_width(width / fingers) is None:
+            swept = ", ".join(f"{value:g}" for value in FINGER_WIDTHS)
+            faults.append(f"{name}: fingers of {width / fingers:.6g} um (w = {width:.6g} um, ng = "
+                          f"{fingers}) are not one of the swept widths, {swept} um")
         if not LENGTH_UM[0] <= length <= LENGTH_UM[1]:
             faults.append(f"{name}: l = {length:.6g} um lies outside {LENGTH_UM[0]} to {LENGTH_UM[1]} um")
     if faults:

@@ -20,6 +20,12 @@ SAMPLES = 40
 NMOS_MISMATCH = {"vt": 3.9e-3, "beta": 5e-3, "dw": 4e-3, "dl": 2e-3}
 WIRING = ("summing_ff", "common_source_ff", "clock_ff")
 
+# devices of the first cut, the only topology that these models describe
+FIRST_CUT = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "tail",
+             "input_p", "input_n", "reference_p", "reference_n", "isolation", "latch_n",
+             "latch_p", "reset_out", "reset_source", "source_cap", "output_n", "output_p",
+             "sign_n", "sign_p", "trim_switch"] + [f"trim{k}" for k in range(6)]
+
 
 @dataclass
 class Point:
@@ -46,19 +52,23 @@ class Comparator:
             raise DesignError(f"the design file needs [wiring] with {', '.join(WIRING)} "
                               "(extracted wiring capacitance per node, fF)")
         self.wiring = {key: float(wiring[key]) * 1e-15 for key in WIRING}
+        self.process, self.temp, self.root = process, temp, root
         self.tables = {}
-        for device in lut.DEVICES:
-            for width in lut.WIDTHS:
-                self.tables[device, width] = lut.open_table(device, process, temp, width, root)
+        self.branches = {}
         self.latch, self.summing_node = self.latch_source(), self.summing()
         self.share = self.vdd * self.latch / (self.latch + self.summing_node)
 
     # ---- devices
 
     def table(self, name):
-        size = self.size[name]
-        device = MODELS[size["kind"]]
-        return self.tables[device, lut.width_for(size["w"])]
+        # open each device's table once, at its finger width
+        if name not in self.tables:
+            size = self.size[name]
+            device, width = MODELS[size["kind"]], lut.width_for(size["w"])
+            opened = next((table for table in self.tables.values()
+                           if (table.device, table.width) == (device, width)), None)
+            self.tables[name] = opened or lut.open_table(device, self.process, self.temp, width, self.root)
+        return self.tables[name]
 
     def width(self, name):
         size = self.size[name]
@@ -106,6 +116,14 @@ class Comparator:
 
     def trim_branch(self, bit, gate, common_source):
         """Current of one trim device in series with its switch into a summing node."""
+        # Bisections in point start alike at every input level, so the same
+        # branches come back many times; work each out once.
+        key = bit, gate, common_source
+        if key not in self.branches:
+            self.branches[key] = self.solve_branch(bit, gate, common_source)
+        return self.branches[key]
+
+    def solve_branch(self, bit, gate, common_source):
         drain = self.share
         if gate - common_source <= 0:
             return 0.0
@@ -279,8 +297,20 @@ def corner_predictions(design, corner, root):
     return result
 
 
+def modelled(design):
+    """Whether the models describe this design's topology (the first cut's)."""
+    return all(name in design["device"] for name in FIRST_CUT)
+
+
 def predictions(design, root=lut.ROOT, stream=None):
-    """Every predicted point of the offset, trim and kickback rows: {(row, corner, tap): value}."""
+    """Every predicted point of the offset, trim and kickback rows: {(row, corner, tap): value}.
+
+    A design of another topology has no model yet and gets no predictions."""
+    if not modelled(design):
+        if stream:
+            print(f"predict: no model of the {design.get('sizes', 'drawn')} topology yet; "
+                  "nothing to compare", file=stream, flush=True)
+        return {}
     result = {}
     with ProcessPoolExecutor(max_workers=min(len(CORNERS), os.cpu_count() or 1)) as pool:
         jobs = {corner: pool.submit(corner_predictions, design, corner, root) for corner in CORNERS}

@@ -9,8 +9,10 @@ schematic and extracted runs of the comparator added cases of their own (S1
 to S5). The checks of the gm/ID tables added G1 to G3, and the offset, trim
 and kickback benches added S6, S7, B1 and B2. Cases T1, K1, D1 and D5 of the
 second reading of the plan came with those benches, and N1, D2, D4 and D6 came
-with the noise bench, which added B3, B4 and B5. Each row says whether a
-test or run covers the case now, or which later part brings its test.
+with the noise bench, which added B3, B4 and B5. Cases W1 to W3, w1 and w2
+of the third reading came with the tables at swept finger widths. Each row
+says whether a test or run covers the case now, or which later part brings
+its test.
 
 Severity is *serious* for a case that fails a row of the specification or
 stops a flow, and *minor* otherwise.
@@ -462,7 +464,63 @@ stops a flow, and *minor* otherwise.
        per um than the 5 um table gives (VGS = 0.45 V, VDS = 0.31 V,
        VSB = 0.15 V, L = 0.26 um).
      - minor
-     - None yet. Models that look up a device at a bias, such as the
-       comparator's predictions, carry the error.
-     - test_bias_lookup_of_a_4_um_finger in ``tests/test_lut.py``, a strict
-       expected failure listed in ``doc/gmid.rst``.
+     - Every finger is drawn at a swept width (0.15, 0.3, 0.5, 1, 2 or
+       5 um), and a lookup, a design file or a netlist at another width
+       fails (case W2).
+     - test_bias_lookup_of_a_4_um_finger_in_the_5_um_table in
+       ``tests/test_lut.py`` stays a strict expected failure listed in
+       ``doc/gmid.rst``, and test_width_that_is_not_swept_fails in
+       ``tests/test_lut_input.py`` shows that a 4 um finger is refused.
+   * - W1
+     - A looped sweep with a misspelt ``alterparam`` repeated the previous
+       length's slice, and an aborted point left the previous data, both
+       with exit status 0.
+     - serious
+     - Each slice records its instance's length and width and its bulk
+       voltage, which the build checks against the grid. A log line with
+       ``error``, ``abort`` or ``skipped`` fails the table, and so does a
+       missing or short slice.
+     - test_skipped_alterparam_fails_the_table,
+       test_aborted_point_fails_the_table,
+       test_abort_line_in_the_log_fails_the_table and
+       test_missing_slice_fails_the_table in ``tests/test_lut_sweep.py``.
+   * - W2
+     - The first cut drew trim devices at 0.15 um and a clock device at
+       0.25 um, which the 0.3 um table served with 0.8 to 2.3 times the
+       wrong current per um.
+     - serious
+     - The tables sweep 0.15 um to 5 um, and every device of the flash
+       comparator is drawn at a swept width. The first cut's other widths
+       moved to the nearest swept width (0.25 to 0.3 um, 0.4 and 0.45 to
+       0.5 um, 0.55 and 0.7 to 0.5 um, 0.8 to 1 um, and the 1.5 um by
+       0.8 um reservoir to 2 um by 0.6 um).
+     - test_device_at_a_width_that_is_not_swept_fails in
+       ``tests/test_design.py`` and the unswept cases of
+       ``tests/test_netcheck.py``; the design file and the committed
+       schematic pass both checks in CI.
+   * - W3
+     - Interpolating across widths needs 10 to 12 widths for 5 %, past the
+       CI budget, and linear interpolation in L missed by 3.2 % at
+       L = 0.625 um.
+     - serious
+     - A short list of swept widths with no interpolation across widths,
+       and lengths interpolated in 1/L.
+     - test_lookup_at_a_swept_width_against_a_direct_run and
+       test_each_swept_width_against_a_direct_run in ``tests/test_lut.py``
+       (within 5 % at a bias and 3 % at a gm/ID), and
+       test_length_between_swept_lengths_takes_its_neighbours.
+   * - w1
+     - The plan's width sentence had its signs reversed.
+     - minor
+     - Fixed in the plan. ``doc/gmid.rst`` says that the 5 um table gave a
+       2 um finger up to 28 % more current than it carries and a 9 um finger
+       up to 14 % less.
+     - None needed.
+   * - w2
+     - "Equal within the raw file's precision" cannot pass, because a looped
+       run differs from separate runs in the last bits.
+     - minor
+     - The looped build must equal the per-run build within 1e-9 relative.
+     - test_batched_build_equals_per_run_build in
+       ``tests/test_lut_sweep.py``, and the comparison of the 5 um NMOS
+       table at tt with the build of 4522e88 in ``doc/gmid.rst``.

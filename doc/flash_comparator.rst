@@ -75,7 +75,13 @@ First-cut sizes
 ---------------
 
 The sizes are in ``designs/flash_comparator.toml``, with widths and lengths in
-um. Units are parallel copies.
+um. Every width is one finger at one of the widths that the gm/ID tables
+sweep (0.15, 0.3, 0.5, 1, 2 and 5 um), and units are parallel copies. The
+first cut was sized with other widths, and each moved to the nearest swept
+width (design review, case W2). On the schematic that moved the decision time
+at ss, tap 31 from 2.37 ns to 2.43 ns and the energy at ff, tap 31 from
+111 fJ to 112.6 fJ (``signoff sim signoff/flash_comparator.toml decision
+--schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +92,7 @@ um. Units are parallel copies.
      - Role
    * - clock_in, clock_out
      - inverters
-     - 0.25 / 0.45 and 0.4 / 0.8 (n / p), L 0.13
+     - 0.3 / 0.5 and 0.5 / 1.0 (n / p), L 0.13
      - clock buffer, clk to clkb to clki
    * - tail
      - nmos
@@ -98,23 +104,23 @@ um. Units are parallel copies.
      - input devices of vip, vin, vrp and vrn
    * - isolation
      - nmos
-     - 0.55 / 0.13
+     - 0.5 / 0.13
      - summing node to latch source
    * - latch_n, latch_p
      - nmos, pmos
-     - 0.7 / 0.13, 0.5 / 0.13
+     - 0.5 / 0.13, 0.5 / 0.13
      - cross-coupled pair
    * - reset_out, reset_source
      - pmos
-     - 0.5 / 0.13, 0.55 / 0.13
+     - 0.5 / 0.13, 0.5 / 0.13
      - reset of o1, o2 and l1, l2
    * - source_cap
      - nmos
-     - 1.5 / 0.8
+     - 2.0 / 0.6
      - charge reservoir on l1 and l2
    * - output_n, output_p
      - inverter
-     - 0.4 / 0.45, L 0.13
+     - 0.5 / 0.5, L 0.13
      - output buffer into 10 fF
    * - trim_switch
      - nmos
@@ -870,7 +876,13 @@ pairs are matched by sign. Decision time, energy and noise have no model yet.
 
 The models are first-order analyses of the drawn first cut
 (``dahgm/predict.py``). Each reads its currents and capacitances from the
-tables at the bias point of its devices.
+table of its device's finger width, at the device's bias point. The trim
+branches that the bisections of the threshold search meet again are worked
+out once, and each table blends its two neighbouring lengths once per length,
+so all the predictions of the three corners took 2.6 s of wall time held to
+two cores (3.0 s of processor time), where the report step of CI had taken 55
+to 73 s. The predictions were the same to the last digit before and after
+that change, on the same tables.
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ Building the tables
 -------------------
 
 Run ``make lut`` from the repository root, or ``dahgm lut`` in the ``.venv``
-environment. The command writes 28 tables to ``build/lut/``.
+environment. The command writes 84 tables to ``build/lut/``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ environment. The command writes 28 tables to ``build/lut/``.
    * - device
      - sg13_lv_nmos, sg13_lv_pmos
    * - finger width
-     - 5 um and 0.3 um, one finger
+     - 0.15, 0.3, 0.5, 1, 2 and 5 um, one finger
    * - corner
      - tt, ss, ff, sf and fs at 27 C, ss at 125 C, ff at -40 C
    * - L
@@ -39,13 +39,33 @@ width, corner and temperature, for example ``sg13_lv_nmos_w5-tt-27C.npz`` or
 ``sg13_lv_pmos_w0.3-ff-n40C.npz``.
 
 The sweep deck is ``dahgm/sweep.sp``. There is one ngspice run for each
-device, width, length and VSB, 1,960 runs in all. Each run sweeps VGS inside
-VDS with a DC analysis, uses one thread and has its own folder under
-``build/lut/runs/``, and the runs go side by side on every core that the
-process may use (``--jobs N`` sets another count). A line is printed as each
-run finishes. A run folder is removed once its results are read. When a run
-fails, the build stops, names the run's ``ngspice.log``, which is kept, and
-writes no table for that device, width and corner.
+device, finger width and corner, 84 runs in all, so the kit's library is read
+once per table. Its control block loops over the lengths and, inside them,
+over the VSB values. For each pair it sets the length with ``alterparam`` and
+``reset``, sets the bulk source with ``alter``, sweeps VGS inside VDS with a
+DC analysis and appends the slice to the run's raw file. Each run uses one
+thread and has its own folder under ``build/lut/runs/``, and the runs go side
+by side on every core that the process may use (``--jobs N`` sets another
+count). A line is printed as each table is written, and a run folder is
+removed once its results are read.
+
+A looped run can go wrong and still exit 0: ngspice skips an ``alterparam``
+with a misspelt name and repeats the previous slice, and an aborted analysis
+leaves a short or missing slice. The build therefore fails a table, names its
+``ngspice.log`` and keeps the folder, when:
+
+* ngspice exits with an error status,
+* a line of the log contains ``error``, ``abort`` or ``skipped``,
+* the raw file holds a different number of slices than the grid, or a slice
+  with a different number of points, or
+* a slice's instance length or width (read from the instance as
+  ``@n.x1.nsg13_lv_nmos[l]`` and ``[w]``) or its bulk voltage differs from
+  what the loop set at that step.
+
+The bulk is set with ``alter`` after the ``reset`` rather than through a
+parameter expression, because the expression ``{-1*vsb}`` gave bulk values
+that differed in their last bits from the literal ones, which moved the
+leakage points at VGS = 0 by up to 2.3e-8 relative.
 
 Every table is keyed by a hash of the kit's model files (``cornerMOSlv.lib``,
 ``sg13g2_moslv_mod.lib``, ``sg13g2_moslv_parm.lib`` and the PSP OSDI
@@ -54,11 +74,25 @@ tables whose key has changed or whose file is missing or unreadable, so a
 second ``make lut`` finishes in about a second.
 
 The tables step of ``.ci/run`` prints the build time. The budget is
-6 minutes on a 2-core machine. A whole build held to two cores of an 8-core
-machine (``taskset -c 0,1 dahgm lut --jobs 2``) took 322 s of wall time and
-637 s of processor time, about 0.33 s for each run, and gave tables equal to
-those of an 8-core build. About half of each run is ngspice reading the
-kit's model library.
+6 minutes on a 2-core machine. A whole build of the 84 tables on the 8 cores
+of this machine took 86 s of wall time and 650 s of processor time, about
+7.7 s for each table, and held to two of them (``taskset -c 0,1 dahgm lut``)
+368 s of wall time, 8 s past the budget. Both builds gave equal tables. The
+build with one run per length and VSB took 359 s for its 28 tables on two
+cores in the CI run of 61776ec.
+
+The looped build gives the same tables as one run per length and VSB. For the
+5 um NMOS table at tt, the looped build equalled the per-run build of
+4522e88 bit for bit in every slice but those at VSB = 1.2 V. There the
+per-run deck's netlist literal ``-1.2`` reads as -1.2000000000000002 V while
+``alter`` reads it as -1.2 V, and the leakage points at VGS = 0 and
+L = 0.13 um moved by up to 7.7e-8 relative (all points above a millionth of
+each quantity's largest value agree within 2e-10). With the bulk of that
+slice set to -1.2000000000000002 V as well, all 70 slices were equal bit for
+bit. ``test_batched_build_equals_per_run_build`` in
+``tests/test_lut_sweep.py`` holds a small table (two lengths, VSB of 0 and
+1.2 V) equal within 1e-9 relative to per-run decks that set the bulk the same
+way.
 
 Stored quantities
 -----------------
@@ -103,7 +137,7 @@ a pygmid user knows. gm/ID is in 1/V, lengths in um and voltages in V.
 
    from dahgm import lut
 
-   nmos = lut.open_table("sg13_lv_nmos", "tt", 27, finger_width=4.0)
+   nmos = lut.open_table("sg13_lv_nmos", "tt", 27, finger_width=5.0)
    nmos.look_up("ID_W", GM_ID=15, L=0.26, VDS=0.6, VSB=0.0)    # 5.06e-06 A/um
    nmos.look_up("GM_CGG", GM_ID=15, L=0.26, VDS=0.6)           # 3.47e+10 1/s
    nmos.look_up("GM_GDS", GM_ID=15, L=0.26, VDS=0.6)           # 21.2
@@ -112,9 +146,12 @@ a pygmid user knows. gm/ID is in 1/V, lengths in um and voltages in V.
 The figures in the comments were printed by these calls on tables from the
 build described above. For a worked example, take an input device that must
 give gm = 1 mS at gm/ID = 15 and L = 0.26 um. It carries ID = gm / (gm/ID)
-= 66.7 uA, so it needs W = 66.7 uA / 5.06 uA/um = 13.2 um, for example three
-fingers of 4.4 um. Its gate capacitance is about 13.2 um x 2.19 fF/um =
-28.9 fF (``CGG_W``), and its intrinsic gain is 21.
+= 66.7 uA, so it needs W = 66.7 uA / 5.06 uA/um = 13.2 um of 5 um fingers.
+Drawn as three fingers of 5 um (15 um) at the same gm/ID, it carries 75.9 uA
+and gives 1.14 mS. Its gate capacitance is about 15 um x 2.19 fF/um =
+32.8 fF (``CGG_W``), and its intrinsic gain is 21. The 1 um table gives
+4.70 uA/um at the same point, so fourteen fingers of 1 um (14 um) would serve
+as well.
 
 .. list-table::
    :header-rows: 1
@@ -140,14 +177,22 @@ A gm/ID lookup follows these rules:
   leakage also produces below the peak is never matched there.
 * Between two VGS points, ln ID is a cubic whose slopes at both ends are the
   exact gm/ID values, and the other quantities are interpolated linearly.
-  Across L, VDS and VSB the lookup is linear between grid points.
+  Across L the lookup is linear in 1/L, and across VDS and VSB it is linear
+  between grid points. Linear interpolation in L missed by 3.2 % at
+  L = 0.625 um, where 1/L keeps within 0.5 %.
 * A value outside the grid (of L, VDS, VSB, or of gm/ID on any curve that the
   interpolation needs) raises ``LutError`` with the quantity and the range.
   The lookup never extrapolates.
 
-A device whose finger width is below the geometric mean of the two sweep
-widths (1.22 um) is looked up in the 0.3 um table, and every other device in
-the 5 um table.
+A device is looked up in the table of its own finger width, which must be one
+of the swept widths. Any other width raises ``LutError`` with the width and
+the swept list, and so does a design file or a netlist that draws a finger of
+another width (``dahgm check-design`` and ``dahgm check-netlist``). The kit's
+model carries a width dependence that per-um scaling from another width does
+not follow: at a fixed bias the 5 um table gave a 2 um finger up to 28 % more
+current than it carries and a 9 um finger up to 14 % less. Drawing only swept
+widths removes that error, where a width axis fine enough for 5 % would have
+needed 10 to 12 widths.
 
 Switches sit at VDS near zero, where gm/ID means nothing. Use
 ``look_up_switch`` with VGS instead. Its ``GON_W`` is the channel
@@ -161,9 +206,16 @@ conductance per um at VDS = 0, and it also returns ``CGG_W``, ``CJD_W`` and
 Where a model needs a device at a known bias rather than at a gm/ID, as the
 predictions of a clocked comparator do, use ``look_up_bias`` with VGS, L, VDS
 and VSB. It returns ``ID_W``, ``GM_W``, ``GDS_W`` and the capacitances per um.
-ID is interpolated in its logarithm and every other quantity linearly, between
-the grid points around the bias, and a bias outside the grid raises
-``LutError``. On the grid it returns the stored value.
+ID and gds are interpolated in their logarithms and every other quantity
+linearly, between the grid points around the bias, and a bias outside the
+grid raises ``LutError``. On the grid it returns the stored value. gds was
+interpolated linearly before, and across the 60 mV VDS grid near saturation
+that missed a direct run by 10.2 % (PMOS, fs, 27 C, L = 0.916 um,
+VGS = 0.405 V, VDS = 0.573 V, VSB = 0.401 V), against 1.6 % now.
+
+The lookups of one table at one length blend the two neighbouring lengths
+once and keep the blend, so a model that calls ``look_up_bias`` many times,
+such as the comparator's predictions, costs about 10 us per call.
 
 .. code-block:: python
 
@@ -178,10 +230,11 @@ Charts
 
 ``dahgm plot`` draws ID/W, gm/Cgg and gm/gds against gm/ID, a line per
 length, at VDS = 0.6 V and VSB = 0, for every table into ``build/plots/``
-(``--corner`` and ``--temp`` choose one corner, ``--out`` another folder).
-The charts below are the tt set. They were generated by ``make charts``,
-which runs ``dahgm plot --corner tt --temp 27 --out doc/gmid``, and each PNG
-file says so in its text chunk.
+(``--corner`` and ``--temp`` choose one corner, ``--widths`` some finger
+widths, ``--out`` another folder). The charts below are the tt set at 5 um
+and 0.3 um. They were generated by ``make charts``, which runs
+``dahgm plot --corner tt --temp 27 --widths 5 0.3 --out doc/gmid``, and each
+PNG file says so in its text chunk.
 
 .. image:: gmid/sg13_lv_nmos_w5-tt-27C.png
 .. image:: gmid/sg13_lv_pmos_w5-tt-27C.png
@@ -192,19 +245,34 @@ Checks
 ------
 
 ``tests/test_lut.py`` compares the tables with direct ngspice runs and with
-hand calculations, and ``tests/test_lut_input.py`` tests the grid edges, the
-table key and bad input, and ``tests/test_plot.py`` the charts and the
-``dahgm lookup`` command. All three read the tables that ``make lut`` builds. The
-results below are what ``pytest -s tests/test_lut.py`` printed on the tables
-of the build described above.
+hand calculations, ``tests/test_lut_input.py`` tests the grid edges, the
+swept widths, the table key and bad input, ``tests/test_lut_sweep.py`` the
+looped build against per-run decks and against a skipped ``alterparam``, an
+aborted point, an abort line in the log and a missing slice, and
+``tests/test_plot.py`` the charts and the ``dahgm lookup`` command. All but
+the sweep tests read the tables that ``make lut`` builds. The results below
+are what ``pytest -s tests/test_lut.py`` printed on the tables of the build
+described above.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result in the test run
+   * - ID/W, gm, gds and Cgg at a bias, and ID/W at the direct run's gm/ID,
+       for each swept width and both devices at tt, L = 0.4 um,
+       VGS = 0.55 V, VDS = 0.45 V, VSB = 0.3 V (limits 5 % and 3 %)
+     - at the bias within 2.3 % (Cgg 1.2 to 2.2 % high, ID/W 1.5 to 1.7 %
+       low); at the gm/ID within 0.6 %
+   * - the same at the six points where the 5 um table missed a device of
+       another width (2.04, 8.56, 9.28, 1.92, 9.02 and 6.28 um), each taken
+       at the nearest swept width with the same bias, and at the point where
+       linear gds interpolation missed by 10.2 %
+     - at the bias within 3.9 % (the largest: Cgg 3.9 % high and gds 3.6 %
+       low for the PMOS at ff, -40 C); at the gm/ID within 0.9 %; the gds
+       point 1.6 % low
    * - ID/W, gm and Cgg at gm/ID = 15, L = 0.26 um, VDS = 0.6 V against a
-       4 um one-finger device biased at gm/ID = 15
+       4 um one-finger device biased at gm/ID = 15, from the 5 um table
      - within 2 % for both devices (NMOS ID/W 1.2 % low, Cgg within 0.1 %)
    * - latch NMOS at gm/ID = 10, L = 0.13 um, VDS = 0.3 V, VSB = 0.75 V
      - within 2 %
@@ -243,10 +311,11 @@ shows them without failing, and fails once they pass.
   L = 0.26 um, four 5 um fingers of NMOS have 14 % less Cgg per um than the
   table. ID/W and gm agree within 0.01 %. Gate capacitances of multi-finger
   devices are therefore overestimated by the lookup.
-* At a fixed bias the current depends on the finger width more than the two
-  sweep widths capture. A 4 um one-finger NMOS at VGS = 0.45 V, VDS = 0.31 V,
+* At a fixed bias the current depends on the finger width more than per-um
+  scaling follows. A 4 um one-finger NMOS at VGS = 0.45 V, VDS = 0.31 V,
   VSB = 0.15 V and L = 0.26 um carries about 6 % less current per um than
   ``look_up_bias`` gives from the 5 um table, while a 5 um device agrees
-  within 0.3 % (``test_bias_lookup_of_a_4_um_finger`` in
-  ``tests/test_lut.py``). Lookups at a gm/ID are not affected, because the
-  bias moves with the width.
+  within 0.3 % (``test_bias_lookup_of_a_4_um_finger_in_the_5_um_table`` in
+  ``tests/test_lut.py``). This is why every finger is drawn at a swept
+  width, and ``open_table`` refuses a 4 um finger. Lookups at a gm/ID are
+  not affected, because the bias moves with the width.

@@ -15,13 +15,14 @@ from dahgm.design import DesignError, load_flash_comparator  # noqa: E402
 
 def mos(size):
     # give every size with its prefix: ihp-hdl21 writes a bare number as metres
-    params = IhpMosParams(w=size["w"] * µ, l=size["l"] * µ, ng=size["fingers"], m=size["units"])
+    params = IhpMosParams(w=size["w"] * size["fingers"] * µ, l=size["l"] * µ, ng=size["fingers"], m=size["units"])
     return (LV_NMOS if size["kind"] == "nmos" else LV_PMOS)(params)
 
 
 def comparator(design):
     size = design["device"]
     bits = design["trim"]["magnitude_bits"]
+    stack = design["trim"]["bias_stack"]
 
     module = h.Module(name="flash_comparator")
     for name in ("clk", "vip", "vin", "vrp", "vrn", "trim_sign"):
@@ -31,25 +32,41 @@ def comparator(design):
         module.add(h.Output(name=name))
     for name in ("vdd", "vss"):
         module.add(h.Port(name=name))
-    for name in ("clkb", "clki", "cs", "s1", "s2", "l1", "l2", "o1", "o2", "sgb"):
+    for name in ("clkb", "clki", "clkt", "cs", "tl", "tg", "go", "nr", "s1", "s2", "l1", "l2",
+                 "o1", "o2", "sgb", "vb", "vc", "dac", "f", "e1", "e2", "e3"):
         module.add(h.Signal(name=name))
 
-    def add(name, device, d, g, s, b):
-        module.add(mos(size[device])(d=d, g=g, s=s, b=b), name=name)
+    def add(name, device, d, g, s, b, units=None):
+        entry = dict(size[device])
+        if units is not None:
+            entry["units"] = units
+        module.add(mos(entry)(d=d, g=g, s=s, b=b), name=name)
 
     m = module
-    # clock buffer
+    # clock buffer, and the slow driver of the tail switch
     add("ck1n", "clock_in_n", m.clkb, m.clk, m.vss, m.vss)
     add("ck1p", "clock_in_p", m.clkb, m.clk, m.vdd, m.vdd)
     add("ck2n", "clock_out_n", m.clki, m.clkb, m.vss, m.vss)
     add("ck2p", "clock_out_p", m.clki, m.clkb, m.vdd, m.vdd)
+    add("ckt_n", "tail_clock_n", m.clkt, m.clkb, m.vss, m.vss)
+    add("ckt_p", "tail_clock_p", m.clkt, m.clkb, m.vdd, m.vdd)
 
-    # tail and input pairs
-    add("tail", "tail", m.cs, m.clki, m.vss, m.vss)
+    # starved tail, switched at its source and stopped once a decision is out
+    add("tail", "tail", m.cs, m.vdd, m.tl, m.vss)
+    add("stp", "tail_stop", m.tl, m.go, m.tg, m.vss)
+    add("tsw", "tail_switch", m.tg, m.clkt, m.vss, m.vss)
+    add("nr1", "stop_p", m.nr, m.outp, m.vdd, m.vdd)
+    add("nr2", "stop_p", m.go, m.outn, m.nr, m.vdd)
+    add("nr3", "stop_n", m.go, m.outp, m.vss, m.vss)
+    add("nr4", "stop_n", m.go, m.outn, m.vss, m.vss)
+
+    # input pairs and the summing nodes' precharge
     add("ip", "input_p", m.s1, m.vip, m.cs, m.vss)
     add("rn", "reference_n", m.s1, m.vrn, m.cs, m.vss)
     add("in", "input_n", m.s2, m.vin, m.cs, m.vss)
     add("rp", "reference_p", m.s2, m.vrp, m.cs, m.vss)
+    add("pre1", "precharge", m.s1, m.clki, m.vdd, m.vdd)
+    add("pre2", "precharge", m.s2, m.clki, m.vdd, m.vdd)
 
     # isolation, latch and reset
     add("iso1", "isolation", m.s1, m.clki, m.l1, m.vss)
@@ -62,8 +79,6 @@ def comparator(design):
     add("ro2", "reset_out", m.o2, m.clki, m.vdd, m.vdd)
     add("rl1", "reset_source", m.l1, m.clki, m.vdd, m.vdd)
     add("rl2", "reset_source", m.l2, m.clki, m.vdd, m.vdd)
-    add("cl1", "source_cap", m.vss, m.l1, m.vss, m.vss)
-    add("cl2", "source_cap", m.vss, m.l2, m.vss, m.vss)
 
     # output buffers, outp high when vip - vin exceeds vrp - vrn
     add("ob1n", "output_n", m.outp, m.o1, m.vss, m.vss)
@@ -71,14 +86,29 @@ def comparator(design):
     add("ob2n", "output_n", m.outn, m.o2, m.vss, m.vss)
     add("ob2p", "output_p", m.outn, m.o2, m.vdd, m.vdd)
 
-    # trim: a code switch and a sign-steered current device per bit and side
+    # trim bias: PMOS devices in series into the cascode and mirror diodes
+    chain = [m.vdd] + [module.add(h.Signal(name=f"bp{k}")) for k in range(1, stack)] + [m.vc]
+    for k in range(stack):
+        add(f"bp{k}", "bias_source", chain[k + 1], m.vss, chain[k], m.vdd)
+    add("dc", "bias_cascode", m.vc, m.vc, m.vb, m.vss)
+    add("db", "bias_mirror", m.vb, m.vb, m.vss, m.vss)
+
+    # trim DAC: 2^k units per bit, switched at their sources by the static code
     add("sgn", "sign_n", m.sgb, m.trim_sign, m.vss, m.vss)
     add("sgp", "sign_p", m.sgb, m.trim_sign, m.vdd, m.vdd)
     for k in range(bits):
-        for side, summing, steer in (("a", m.s1, m.trim_sign), ("b", m.s2, m.sgb)):
-            node = module.add(h.Signal(name=f"x{side}{k}"))
-            add(f"s{side}{k}", "trim_switch", summing, trim[k], node, m.vss)
-            add(f"t{side}{k}", f"trim{k}", node, steer, m.cs, m.vss)
+        node = module.add(h.Signal(name=f"us{k}"))
+        add(f"u{k}", "trim_unit", m.dac, m.vb, node, m.vss, units=2 ** k)
+        add(f"b{k}", "trim_bit", node, trim[k], m.vss, m.vss)
+
+    # dump the DAC current to vdd in reset, steer it to one summing node in evaluation
+    add("ev", "trim_eval", m.dac, m.clki, m.f, m.vss)
+    add("dp", "trim_dump", m.dac, m.clkb, m.e3, m.vss)
+    add("ca3", "trim_cascode", m.vdd, m.vc, m.e3, m.vss)
+    add("st1", "trim_steer", m.f, m.trim_sign, m.e1, m.vss)
+    add("st2", "trim_steer", m.f, m.sgb, m.e2, m.vss)
+    add("ca1", "trim_cascode", m.s1, m.vc, m.e1, m.vss)
+    add("ca2", "trim_cascode", m.s2, m.vc, m.e2, m.vss)
     return module
 
 

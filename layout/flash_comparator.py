@@ -79,14 +79,13 @@ def load_design(path):
         raise SystemExit(f"layout/flash_comparator.py: {error}") from None
     bits = design["trim"]["magnitude_bits"]
     sizes = {}
-    for name in FLASH_COMPARATOR + [f"trim{k}" for k in range(bits)]:
+    for name in FLASH_COMPARATOR:
         entry = design["device"][name]
-        sizes[name] = Size(kind=entry["kind"], w=entry["w"], l=entry["l"], ng=entry["fingers"], units=entry["units"])
+        sizes[name] = Size(kind=entry["kind"], w=entry["w"] * entry["fingers"], l=entry["l"], ng=entry["fingers"],
+                           units=entry["units"])
 
     # refuse what this floorplan cannot draw
     for name, size in sizes.items():
-        if size.ng != 1:
-            raise SystemExit(f"{path}: device.{name} has {size.ng} fingers; this layout draws one finger")
         if name not in INPUTS.values() and size.units != 1:
             raise SystemExit(f"{path}: device.{name} has {size.units} units; only the inputs may have units")
 
@@ -317,71 +316,182 @@ def column_left(block, name, column):
     return snap(column - block.outline(name).width / 2)
 
 
-def build_trim(block, quads, plan):
-    cs_x = plan["cs_x"]
-    switch_shape = block.outline("trim_switch")
-    bits = block.bits
-
-    # right-align the current devices so every source sits on the cs column
-    current_left = {}
-    for k in range(bits):
-        shape = block.outline(f"trim{k}")
-        current_left[k] = snap(-cs_x - shape.width + shape.source)
-    switch_left = snap(min(current_left.values()) - XA_GAP - switch_shape.width)
-    dummy_left = snap(switch_left - XA_GAP - switch_shape.width)
-    s_column = min(snap(switch_left + switch_shape.width - switch_shape.drain - 0.40), quads["s_column"])
-    sign_column = snap(-cs_x - TRACK)
-
-    # stack one row per bit, the switch outside and the current device inside
-    y_join = snap(quads["buses"][-1].center().y + TRACK)
-    y = snap(y_join + TRACK)
+def trim_sizes(block):
+    # split the trim units into rows of at most eight fingers
+    unit = block.sizes["trim_unit"]
+    pieces = {0: [1], 1: [2], 2: [4], 3: [8], 4: [8, 8], 5: [8, 8, 8, 8]}
+    layout = [[(5, 0)], [(5, 1)], [(5, 2)], [(5, 3)], [(4, 0)], [(4, 1)], [(3, 0)], [(2, 0), (1, 0), (0, 0)]]
     rows = []
-    dummies = []
-    for k in range(bits):
-        shape = block.outline(f"trim{k}")
-        if k:
-            y = snap_up(y + max(switch_shape.below, shape.below))
-        switches = block.pair("trim_switch", switch_left, y, flip=True)
-        currents = block.pair(f"trim{k}", current_left[k], y, flip=True)
-        dummies.append(block.pair("trim_switch", dummy_left, y, flip=True))
-        rows.append((switches, currents))
-        y = y + max(switch_shape.height + switch_shape.above, shape.height + shape.above) + ROW_SPACE
+    for entries in layout:
+        rows.append([("dummy", "unit_dummy")])
+        for k, i in entries:
+            name = f"unit{k}_{i}"
+            ng = pieces[k][i]
+            block.sizes[name] = Size(kind="nmos", w=unit.w * ng, l=unit.l, ng=ng, units=1)
+            rows[-1].append((name, name))
+        rows[-1].append(("dummy", "unit_dummy"))
+    block.sizes["unit_dummy"] = Size(kind="nmos", w=unit.w, l=unit.l, ng=1, units=1)
+    for name in ("bias_low", "bias_high"):
+        size = block.sizes["bias_source"]
+        block.sizes[name] = Size(kind="pmos", w=size.w * 3, l=size.l, ng=3, units=1)
+    return rows
 
-    # wire each row on side 1 and mirror it for side 2
-    for (switch, _), (current, _) in rows:
-        if not current.gate.left + common.VIA / 2 <= sign_column <= current.gate.right - common.VIA / 2:
-            raise SystemExit(f"trim: sign column {sign_column} misses the gate of a {current.w}/{current.l} device")
-        for s in (1, -1):
-            # join switch source and current drain (xa, xb)
-            source, drain = switch.sources[0], current.drains[0]
-            bottom, top = max(source.bottom, drain.bottom), min(source.top, drain.top)
-            block.rect("Metal1", source.left, bottom, drain.right, top, s)
 
-            # Take the switch drain over the dummy to the s column; the via sits
-            # outside the drain strip to keep clear of the code gate stack.
-            drain = switch.drains[0]
-            x_via = drain.center().x - 0.19
-            block.rect("Metal1", x_via, drain.bottom, drain.right, drain.top, s)
-            block.via(x_via, drain.center().y, "Metal1", "Metal2", "x", s)
-            block.hwire("Metal2", s_column, x_via, drain.center().y, s)
+NETS = {
+    "ca3": ("e3", "vdd", "vc"), "dp": ("e3", "dac", "clkb"), "ev": ("f", "dac", "clki"),
+    "tail": ("tl", "cs", "vdd"), "stp": ("tg", "tl", "go"), "tsw": ("vss", "tg", "clkt"),
+    "ckt_n": ("vss", "clkt", "clkb"), "nr3": ("vss", "go", "outp"), "nr4": ("vss", "go", "outn"),
+    "ca1": ("e1", "s1", "vc"), "st1": ("e1", "f", "trim_sign"), "st2": ("e2", "f", "sgb"),
+    "ca2": ("e2", "s2", "vc"), "dc": ("vb", "vc", "vc"), "db": ("vss", "vb", "vb"),
+    "pre1": ("vdd", "s1", "clki"), "pre2": ("vdd", "s2", "clki"), "nr1": ("vdd", "nr", "outp"),
+    "nr2": ("nr", "go", "outn"), "ckt_p": ("vdd", "clkt", "clkb"), "dummy": ("vss", "vss", "vss"),
+}
+for _k in range(6):
+    NETS[f"b{_k}"] = ("vss", f"us{_k}", f"trim{_k}")
 
-            # pad the current source towards the axis for Metal1 area, drop it onto cs
-            source = current.sources[0]
-            block.rect("Metal1", source.left, source.bottom, source.right + PAD, source.top, s)
-            block.via(-cs_x, source.center().y, "Metal1", "Metal2", H1_V2, s)
 
-            # connect the gate to the sign column
-            block.via(sign_column, current.gate.center().y, "Metal1", "Metal2", H1_V2, s)
+def strip_nets(name, ng):
+    # name the net of every strip, left to right, and the gate net
+    if name == "bias_low":
+        return ["vdd", "bp1", "bp2", "bp3"], "vss"
+    if name == "bias_high":
+        return ["bp3", "bp4", "bp5", "vc"], "vss"
+    if name.startswith("unit"):
+        k = name[4]
+        return [f"us{k}" if i % 2 == 0 else "dac" for i in range(ng + 1)], "vb"
+    source, drain, gate = NETS[name]
+    return [source if i % 2 == 0 else drain for i in range(ng + 1)], gate
 
-            # lift the code gate to its Metal3 track
-            block.via(switch.gate.center().x, switch.gate.center().y, "Metal1", "Metal3", H1_H3, s)
 
-    top_row = [device for pair in rows[-1] for device in pair]
-    print(f"trim: {bits} bits per side, rows {rows[0][0][0].active.bottom:.2f} to {rows[-1][0][0].active.top:.2f} um")
-    return {"rows": rows, "dummies": dummies, "s_column": s_column, "sign_column": sign_column, "y_join": y_join,
-            "gate_y": max(device.gate.center().y for device in top_row),
-            "gate_top": max(device.gate.top for device in top_row),
-            "first_gate": min(device.gate.center().y for pair in rows[0] for device in pair)}
+def cell_extent(block, size_name, mirror):
+    # give the cell's reach below and above its active
+    size = block.sizes[size_name]
+    cell = common.device_cell(block.layout, size.kind, size.w, size.l, size.ng)
+    active, _, _, _ = common.device_geometry(cell)
+    box = cell.dbbox()
+    below, above = active.bottom - box.bottom, box.top - active.top
+    return (above, below) if mirror else (below, above)
+
+
+def stack_rows(block, rows, y):
+    # Place rows upwards, alternately gates up and gates down, with a channel
+    # of one Metal2 track per net between rows; S/D strips and gates face them.
+    count = len(rows)
+    faces = [{"low": [], "high": []} for _ in range(count + 1)]
+    for index, entries in enumerate(rows):
+        mirror = index % 2 == 1
+        sd, gate = (index + 1, index) if mirror else (index, index + 1)
+        for name, size_name in entries:
+            nets, gate_net = strip_nets(name, block.sizes[size_name].ng)
+            faces[sd]["high" if sd == index else "low"] += nets
+            faces[gate]["high" if gate == index else "low"].append(gate_net)
+    channels = []
+    placed = []
+    for index in range(count + 1):
+        low, high = faces[index]["low"], faces[index]["high"]
+        order = [net for net in dict.fromkeys(low) if net not in high]
+        order += [net for net in dict.fromkeys(low) if net in high]
+        order += [net for net in dict.fromkeys(high) if net not in low]
+        tracks = {net: snap(y + 0.35 + TRACK * i) for i, net in enumerate(order)}
+        channels.append({"tracks": tracks, "ends": {}})
+        y = snap(y + 0.35 + TRACK * max(len(order) - 1, 0) + 0.35)
+        if index == count:
+            break
+        entries = rows[index]
+        mirror = index % 2 == 1
+        below = max(cell_extent(block, size_name, mirror)[0] for _, size_name in entries)
+        above = max(cell_extent(block, size_name, mirror)[1] for _, size_name in entries)
+        row = place_row(block, entries, snap_up(y + below), mirror)
+        placed.append(row)
+        y = snap_up(max(device.active.top for _, device in row) + above)
+    return placed, channels, y
+
+
+def place_row(block, entries, y, mirror, gap=XA_GAP):
+    # centre the row on the axis
+    widths = [block.outline(size_name).width for _, size_name in entries]
+    x = snap(-(sum(widths) + gap * (len(entries) - 1)) / 2)
+    row = []
+    for (name, size_name), width in zip(entries, widths):
+        row.append((name, block.place(size_name, x, y, mirror=mirror)))
+        x = snap(x + width + gap)
+    return row
+
+
+def join_rows(block, placed, channels):
+    # drop every strip and gate onto its net's track
+    for index, row in enumerate(placed):
+        mirror = index % 2 == 1
+        sd, gate = (index + 1, index) if mirror else (index, index + 1)
+        for name, device in row:
+            nets, gate_net = strip_nets(name, device.ng)
+            strips = sorted(device.sources + device.drains, key=lambda box: box.left)
+            for net, strip in zip(nets, strips):
+                y = channels[sd]["tracks"][net]
+                x = strip.center().x
+                block.rect("Metal1", strip.left, min(strip.bottom, y - 0.145), strip.right, max(strip.top, y + 0.145))
+                block.via(x, y, "Metal1", "Metal2", V1_H2)
+                channels[sd]["ends"].setdefault(net, []).append(x)
+            x = device.gate.center().x
+            stub(block, device, x, channels[gate]["tracks"][gate_net])
+            channels[gate]["ends"].setdefault(gate_net, []).append(x)
+
+
+def draw_tracks(block, channels, columns, reach):
+    # run each track over its ends, the net's column and any reach given
+    for channel in channels:
+        for net, y in channel["tracks"].items():
+            xs = list(channel["ends"].get(net, []))
+            if net in columns:
+                xs.append(columns[net])
+                block.via(columns[net], y, "Metal2", "Metal3", H2_V3)
+            xs += reach.get(net, [])
+            left, right = min(xs), max(xs)
+            if right - left < 0.6:
+                middle = (left + right) / 2
+                left, right = middle - 0.3, middle + 0.3
+            block.hwire("Metal2", left, right, y)
+
+
+def build_trim(block, quads, plan):
+    rows = [
+        [("ca3", "trim_cascode"), ("dp", "trim_dump"), ("ev", "trim_eval"), ("tail", "tail"),
+         ("stp", "tail_stop"), ("tsw", "tail_switch"), ("ckt_n", "tail_clock_n"), ("nr3", "stop_n"),
+         ("nr4", "stop_n")],
+        [("b0", "trim_bit"), ("b1", "trim_bit"), ("b2", "trim_bit"), ("ca1", "trim_cascode"),
+         ("st1", "trim_steer"), ("st2", "trim_steer"), ("ca2", "trim_cascode"), ("b3", "trim_bit"),
+         ("b4", "trim_bit"), ("b5", "trim_bit")],
+    ]
+    rows += trim_sizes(block)
+    rows.append([("dc", "bias_cascode"), ("db", "bias_mirror")])
+    wells = [
+        [("pre1", "precharge"), ("bias_low", "bias_low"), ("pre2", "precharge")],
+        [("nr1", "stop_p"), ("bias_high", "bias_high"), ("nr2", "stop_p"), ("ckt_p", "tail_clock_p")],
+    ]
+
+    # stack the NMOS rows over the quads and the PMOS rows in their own well
+    placed, channels, y = stack_rows(block, rows, snap(quads["buses"][-1].top))
+    join_rows(block, placed, channels)
+    well_bottom = snap(y + 0.5)
+    well_placed, well_channels, y = stack_rows(block, wells, snap(well_bottom + 1.0))
+    join_rows(block, well_placed, well_channels)
+
+    # fill pSD across each PMOS row
+    for row in well_placed:
+        implant = db.DBox()
+        for _, device in row:
+            implant += device.instance.dcplx_trans * common.to_um(
+                common.shapes_region(device.instance.cell, "pSD").bbox())
+        common.rect(block.top, "pSD", implant)
+    box = common.bounding_box([device for row in well_placed for _, device in row])
+    box += db.DBox(box.left, well_bottom + 1.0, box.right, y)
+    well_ring = common.nwell_ring(block.top, box, gap=0.0)
+    nmos = [device for row in placed for _, device in row]
+    dummies = [device for row in placed for name, device in row if name == "dummy"]
+    print(f"trim: {len(nmos)} NMOS and {len(well_placed[0]) + len(well_placed[1])} PMOS devices, "
+          f"rows {placed[0][0][1].active.bottom:.2f} to {well_ring.outer.top:.2f} um")
+    return {"channels": channels, "well_channels": well_channels, "nmos": nmos, "dummies": dummies,
+            "well_ring": well_ring, "top": well_ring.metal.bbox().top, "placed": placed}
 
 
 def riser(block, low, high, low_floor, high_ceiling, s=1):
@@ -413,27 +523,14 @@ def build_core(block, trim, plan):
     columns = plan["columns"]
     core = {}
 
-    # stack the band levels between the trim and the core
-    core["join"] = snap(trim["gate_y"] + BAND)
-    core["sign"] = snap(core["join"] + BAND)
-    core["sgb"] = snap(core["sign"] + BAND)
-    core["vss"] = snap_up(trim["gate_top"] + ROW_SPACE)
-
-    # place the tail on the axis and a MOS capacitor under each l node
-    tail = block.outline("tail")
-    cap = block.outline("source_cap")
-    iso = block.outline("isolation")
-    y_low = snap_up(max(core["vss"] + VSS_BUS + ROW_SPACE, core["sgb"] + WIRE / 2 + 0.21 + 0.195 - tail.height / 2))
-    core["l_column"] = snap(columns[1] + iso.width / 2 - iso.source)
-    core["tail"] = block.place("tail", plan["tail_x"], y_low)
-    cap_left = snap(core["l_column"] - cap.width / 2)
-    core["caps"] = block.pair("source_cap", cap_left, y_low)
-    core["cap_dummies"] = block.pair("source_cap", cap_left - CORE_GAP - cap.width, y_low)
+    # stack the band tracks between the trim and the core
+    names = ["s1", "trim_sign", "clki", "outp", "vdd", "outn", "clkb", "sgb", "s2"]
+    core["band"] = {name: snap(trim["top"] + 0.45 + TRACK * i) for i, name in enumerate(names)}
+    core["vss"] = snap_up(core["band"]["s2"] + 0.35)
 
     # Fence the o pair with clki on both sides; o1 and o2 swap tracks at the
     # axis, so each side holds its own net on the lower track.
-    low_gate = max(device.gate.center().y for device in (core["tail"], core["caps"][0]))
-    core["clki_low"] = snap(low_gate + CLEAR)
+    core["clki_low"] = snap(core["vss"] + VSS_BUS + 0.45)
     core["own"] = core["clki_low"] + TRACK
     core["other"] = core["own"] + TRACK
     core["clki"] = core["other"] + TRACK
@@ -451,8 +548,8 @@ def build_core(block, trim, plan):
     core["clock_out_n"] = block.place("clock_out_n", column_left(block, "clock_out_n", columns[6]), y_up, mirror=True)
     outer = columns[0] - plan["pitch"]
     core["n_dummies"] = block.pair("output_n", column_left(block, "output_n", outer), y_up, flip=True, mirror=True)
-    core["dummies"] = [*core["cap_dummies"], *core["n_dummies"]]
-    core["nmos"] = [*core["dummies"], core["tail"], *core["caps"], *core["out_n"], *core["iso"], *core["latch_n"],
+    core["dummies"] = [*core["n_dummies"]]
+    core["nmos"] = [*core["dummies"], *core["out_n"], *core["iso"], *core["latch_n"],
                  core["sign_n"], core["clock_in_n"], core["clock_out_n"]]
     return core
 
@@ -504,7 +601,6 @@ def build_pmos(block, plan, core, ring):
 def route_sides(block, quads, trim, core, ring, well_ring, edge):
     out_n, iso, latch_n = core["out_n"][0], core["iso"][0], core["latch_n"][0]
     out_p, reset_l, latch_p, reset_o = core["out_p"][0], core["reset_l"][0], core["latch_p"][0], core["reset_o"][0]
-    cap = core["caps"][0]
     floor = core["gate_up"] + 0.55
     y_mid = core["mid"]
 
@@ -526,21 +622,14 @@ def route_sides(block, quads, trim, core, ring, well_ring, edge):
         block.via(x_l1, y_l1, "Metal1", "Metal2", "y", s)
         block.via(x_l1, y_reset, "Metal1", "Metal2", "y", s)
         block.vwire("Metal2", x_l1, y_l1, y_reset, s)
-        block.via(x_l1, y_mid, "Metal2", "Metal3", "y", s)
-        gate_stack(block, cap, x_l1, s)
-        block.vwire("Metal3", x_l1, cap.gate.center().y, y_mid, s)
 
-        # run s1 from the quad column through the trim to the isolation drain
-        x_quad, x_trim = quads["s_column"], trim["s_column"]
-        block.vwire("Metal3", x_quad, quads["s_low"], trim["y_join"], s)
-        block.via(x_quad, trim["y_join"], "Metal2", "Metal3", H2_V3, s)
-        block.hwire("Metal2", x_quad, x_trim, trim["y_join"], s)
-        block.vwire("Metal2", x_trim, trim["y_join"], core["sgb"], s)
-        block.via(x_trim, core["sgb"], "Metal2", "Metal3", V2_H3, s)
+        # run s1 from the quad column up to the band and over to the isolation drain
+        x_quad, y_band = quads["s_column"], core["band"]["s1"]
+        block.vwire("Metal3", x_quad, quads["s_low"], y_band, s)
         x_s1 = iso.drains[0].center().x
         y_s1 = iso.drains[0].bottom + 0.145
-        block.hwire("Metal3", x_trim, x_s1, core["sgb"], s)
-        block.vwire("Metal3", x_s1, core["sgb"], y_s1, s)
+        block.via(x_s1, y_band, "Metal2", "Metal3", H2_V3, s)
+        block.vwire("Metal3", x_s1, y_band, y_s1, s)
         block.via(x_s1, y_s1, "Metal1", "Metal3", "y", s)
 
         # join the o1 drains and run a spine between the gate channels
@@ -566,12 +655,10 @@ def route_sides(block, quads, trim, core, ring, well_ring, edge):
         stub(block, reset_o, reset_o.gate.center().x, core["p_clki"], s)
         stub(block, latch_p, latch_p.gate.center().x, other_p, s)
 
-        # tie sources to the rings and capacitor plates to the vss bus
+        # tie sources to the rings
         common.tie_to_ring(block.top, block_mirror(out_n.sources[0], s), ring, "top")
         for device in (out_p, reset_l, latch_p, reset_o):
             common.tie_to_ring(block.top, block_mirror(device.sources[0], s), well_ring, "bottom")
-        for strip in cap.sources + cap.drains:
-            block.rect("Metal1", strip.left, core["vss"] + 0.1, strip.right, strip.bottom, s)
 
     # run the channel tracks across both sides
     block.hwire("Metal2", core["iso"][0].gate.center().x, core["iso"][1].gate.center().x, core["clki"])
@@ -617,43 +704,24 @@ def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
     floor = core["gate_up"] + 0.55
     y_mid = core["mid"]
 
-    # carry cs up from the quads, through the trim columns, into the tail drain
-    block.vwire("Metal2", 0.0, core["quad_top"], trim["y_join"])
-    block.via(0.0, core["quad_top"], "Metal1", "Metal2", "x")
-    block.hwire("Metal2", -cs_x, cs_x, trim["y_join"])
-    block.hwire("Metal2", -cs_x, max(cs_x, plan["tail_drain"]), core["join"])
-    for s in (1, -1):
-        block.vwire("Metal2", -cs_x, trim["y_join"], core["join"], s)
-    drain = core["tail"].drains[0]
-    block.via(plan["tail_drain"], core["join"], "Metal2", "Metal3", "y")
-    block.vwire("Metal3", plan["tail_drain"], core["join"], drain.center().y)
-    block.via(plan["tail_drain"], drain.center().y, "Metal1", "Metal3", "y")
-    block.rect("Metal1", drain.left, drain.bottom, drain.right + PAD, drain.top)
-
-    # tie the tail source down to the vss bus and its gate up to clki
-    source = core["tail"].sources[0]
-    block.rect("Metal1", source.left, core["vss"] + 0.1, source.right, source.bottom)
-    stub(block, core["tail"], core["tail"].gate.center().x, core["clki_low"])
-
-    # route trim_sign from the side 1 trim gates to the sign inverter
+    # drop trim_sign from the sign inverter gates to the band
+    band = core["band"]
     sign_n, sign_p = core["sign_n"], core["sign_p"]
     x_sign = sign_n.gate.center().x
-    block.vwire("Metal2", trim["sign_column"], trim["first_gate"], core["sign"])
-    block.via(trim["sign_column"], core["sign"], "Metal2", "Metal3", V2_H3)
-    block.hwire("Metal3", core["edge"] + WIRE / 2, x_sign, core["sign"])
-    block.vwire("Metal3", x_sign, core["sign"], sign_p.gate.center().y)
+    block.via(x_sign, band["trim_sign"], "Metal2", "Metal3", H2_V3)
+    block.vwire("Metal3", x_sign, band["trim_sign"], sign_p.gate.center().y)
     gate_stack(block, sign_n, x_sign)
     gate_stack(block, sign_p, x_sign)
+    core["drops"] = {"trim_sign": x_sign}
 
-    # route sgb from the sign inverter to the side 2 trim gates
+    # route sgb from the sign inverter down to the band
     x_drop = columns[3]
     x_drain = riser(block, sign_n.drains[0], sign_p.drains[0], floor, sign_p.gate.center().y - 0.55)
     block.hwire("Metal2", x_drain, x_drop, y_mid)
     block.via(x_drop, y_mid, "Metal2", "Metal3", H2_V3)
-    block.vwire("Metal3", x_drop, core["sgb"], y_mid)
-    block.via(x_drop, core["sgb"], "Metal2", "Metal3", H2_V3)
-    block.hwire("Metal2", x_drop, -trim["sign_column"], core["sgb"])
-    block.vwire("Metal2", -trim["sign_column"], trim["first_gate"], core["sgb"])
+    block.vwire("Metal3", x_drop, band["sgb"], y_mid)
+    block.via(x_drop, band["sgb"], "Metal2", "Metal3", H2_V3)
+    core["drops"]["sgb"] = x_drop
 
     # run clk down one column through both gates of the first inverter
     clock_in_n, clock_in_p = core["clock_in_n"], core["clock_in_p"]
@@ -671,7 +739,9 @@ def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
     block.via(x_clkb, y_mid, "Metal2", "Metal3", H2_V3)
     gate_stack(block, clock_out_n, x_clkb)
     gate_stack(block, clock_out_p, x_clkb)
-    block.vwire("Metal3", x_clkb, clock_out_n.gate.center().y, clock_out_p.gate.center().y)
+    block.vwire("Metal3", x_clkb, band["clkb"], clock_out_p.gate.center().y)
+    block.via(x_clkb, band["clkb"], "Metal2", "Metal3", H2_V3)
+    core["drops"]["clkb"] = x_clkb
 
     # put clki onto a spine between both gate channels
     x_spine = core["clki_column"]
@@ -682,11 +752,78 @@ def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
         block.via(x_spine, y, "Metal2", "Metal3", H2_V3)
     block.vwire("Metal3", x_spine, core["clki"], core["p_clki"])
 
+    # drop clki to the band beside the spine
+    block.vwire("Metal3", x_spine, band["clki"], core["clki_low"])
+    block.via(x_spine, band["clki"], "Metal2", "Metal3", H2_V3)
+    core["drops"]["clki"] = x_spine
+
     # tie the centre sources to the rings
     for device in (sign_n, clock_in_n, clock_out_n):
         common.tie_to_ring(block.top, device.sources[0], ring, "top")
     for device in (sign_p, clock_in_p, clock_out_p):
         common.tie_to_ring(block.top, device.sources[0], well_ring, "bottom")
+
+
+def route_trim(block, quads, trim, core, ring, well_ring, half):
+    band = {"tracks": core["band"], "ends": {name: [x] for name, x in core["drops"].items()}}
+    channels = trim["channels"] + trim["well_channels"] + [band]
+    island = trim["well_ring"]
+
+    # fix the columns that meet other routes
+    x_out = snap(half - 0.35)
+    x_vdd = snap(x_out - TRACK)
+    fixed = {"s1": quads["s_column"], "s2": -quads["s_column"], "cs": snap(quads["s_column"] - TRACK),
+             "outp": -x_out, "outn": x_out, "vdd": x_vdd}
+    spans = {}
+    for channel in channels:
+        for net, y in channel["tracks"].items():
+            spans.setdefault(net, []).append(y)
+    spans["s1"] = spans["s2"] = [quads["s_low"], core["band"]["s1"]]
+    spans["cs"] = [quads["buses"][-1].center().y, trim["channels"][0]["tracks"]["cs"]]
+    spans["outp"] = spans["outn"] = [core["band"]["outp"], core["mid"]]
+    spans["vdd"].append(well_ring.inner.bottom - common.RING_WIDTH / 2)
+    taken = [(x, spans[net]) for net, x in fixed.items()]
+    taken += [(x, [core["band"][net], well_ring.inner.bottom]) for net, x in core["drops"].items()]
+
+    # give every other net that spans channels a free column
+    pool = sorted((snap(i * TRACK) for i in range(-int(half / TRACK) + 2, int(half / TRACK) - 1)), key=abs)
+    columns = dict(fixed)
+    for net, ys in spans.items():
+        if net in columns or len(ys) < 2 or net in ("vss",):
+            continue
+        low, high = min(ys), max(ys)
+        for x in pool:
+            if all(abs(x - other) > TRACK - 0.01 or max(ys2) < low - 0.4 or min(ys2) > high + 0.4
+                   for other, ys2 in taken):
+                columns[net] = x
+                taken.append((x, ys))
+                break
+        else:
+            raise SystemExit(f"trim: no free column for {net}")
+    for net, x in columns.items():
+        if net not in ("s1", "s2"):
+            block.vwire("Metal3", x, min(spans[net]), max(spans[net]))
+
+    # tie vss tracks to the guard ring, vdd tracks to the island ring, codes to the edge
+    reach = {f"trim{k}": [-half + WIRE / 2] for k in range(block.bits)}
+    reach["trim_sign"] = [-half + WIRE / 2]
+    x_ring = ring.inner.left - common.RING_WIDTH / 2
+    x_island = island.inner.left - common.RING_WIDTH / 2
+    for channel in trim["channels"]:
+        if "vss" in channel["tracks"]:
+            block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
+    for channel in trim["well_channels"]:
+        if "vdd" in channel["tracks"]:
+            block.via(x_island, channel["tracks"]["vdd"], "Metal1", "Metal2", "x")
+    draw_tracks(block, trim["channels"], columns, dict(reach, vss=[x_ring]))
+    draw_tracks(block, trim["well_channels"], columns, {"vdd": [x_island]})
+    draw_tracks(block, [band], columns, reach)
+
+    # join the output columns and the vdd column to the core
+    for net, x in (("outp", -x_out), ("outn", x_out)):
+        block.via(x, core["mid"], "Metal2", "Metal3", H2_V3)
+    block.via(x_vdd, well_ring.inner.bottom - common.RING_WIDTH / 2, "Metal1", "Metal3", "y")
+    print(f"trim: {len(columns)} columns")
 
 
 def build(sizes, bits):
@@ -700,11 +837,10 @@ def build(sizes, bits):
 
     # close the p+ guard ring around every NMOS device
     nmos = [device for row in quads["rows"] for device in row.order]
-    nmos += [device for row in trim["rows"] for pair in row for device in pair]
-    nmos += [device for pair in trim["dummies"] for device in pair]
+    nmos += trim["nmos"]
     nmos += core["nmos"]
-    reach = db.DBox(trim["s_column"] - 0.15, 0, -trim["s_column"] + 0.15, 0)
-    ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"]) + reach)
+    reach = db.DBox(quads["s_column"] - 0.60, 0, -quads["s_column"] + 0.60, 0)
+    ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"] + [trim["well_ring"].outer]) + reach)
     print(f"nmos: {len(nmos)} devices, guard ring {ring.outer.width():.2f} x {ring.outer.height():.2f} um")
     well_ring = build_pmos(block, plan, core, ring)
     well = well_ring.outer
@@ -720,20 +856,15 @@ def build(sizes, bits):
     # run the vss bus across the ring under the lower core row
     block.rect("Metal1", ring.inner.left - 0.15, core["vss"], ring.inner.right + 0.15, core["vss"] + VSS_BUS)
 
-    # join the top trim dummies to the vss bus
-    dummy = trim["dummies"][-1][0]
-    for s in (1, -1):
-        block.rect("Metal1", ring.inner.left, dummy.gate.top - 0.1, dummy.gate.right, core["vss"] + 0.1, s)
-
     # tie the row dummies to the ring
-    pairs = [row.dummies for row in quads["rows"]] + trim["dummies"]
-    pairs += [core["cap_dummies"], core["n_dummies"]]
+    pairs = [row.dummies for row in quads["rows"]] + [core["n_dummies"]]
     for left, right in pairs:
         common.tie_dummy(block.top, left, ring, "left")
         common.tie_dummy(block.top, right, ring, "right")
 
     route_sides(block, quads, trim, core, ring, well_ring, -half)
     route_centre(block, plan, trim, core, ring, well_ring, top_edge)
+    route_trim(block, quads, trim, core, ring, well_ring, half)
 
     # take the inputs down to the bottom edge
     pins = {}
@@ -742,14 +873,12 @@ def build(sizes, bits):
         block.vwire("Metal3", x, bottom + WIRE / 2, quads["channels"][name])
         pins[net] = ("Metal3", db.DBox(x - WIRE / 2, bottom, x + WIRE / 2, bottom + PIN))
 
-    # run the trim code tracks across the whole block
-    for k, ((switch, _), _) in enumerate(trim["rows"]):
-        y = switch.gate.center().y
-        block.hwire("Metal3", -half + WIRE / 2, half - WIRE / 2, y)
-        pins[f"trim{k}"] = ("Metal3", db.DBox(-half, y - WIRE / 2, -half + PIN, y + WIRE / 2))
-
     # label every port at the outer edge
-    pins["trim_sign"] = ("Metal3", db.DBox(-half, core["sign"] - WIRE / 2, -half + PIN, core["sign"] + WIRE / 2))
+    for k in range(bits):
+        y = trim["channels"][1]["tracks"][f"trim{k}"]
+        pins[f"trim{k}"] = ("Metal2", db.DBox(-half, y - WIRE / 2, -half + PIN, y + WIRE / 2))
+    y = core["band"]["trim_sign"]
+    pins["trim_sign"] = ("Metal2", db.DBox(-half, y - WIRE / 2, -half + PIN, y + WIRE / 2))
     pins["outp"] = ("Metal2", db.DBox(-half, core["mid"] - WIRE / 2, -half + PIN, core["mid"] + WIRE / 2))
     pins["outn"] = ("Metal2", db.DBox(half - PIN, core["mid"] - WIRE / 2, half, core["mid"] + WIRE / 2))
     x_clk = core["clock_in_n"].gate.center().x

@@ -42,8 +42,17 @@ def test_bad_design_file_fails(case, devices, words):
 
 def test_flash_comparator_reads_every_drawn_device():
     data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
-    assert data["device"]["trim5"]["kind"] == "nmos"
-    assert data["device"]["trim_switch"]["units"] == 1
+    assert data["device"]["trim_unit"]["kind"] == "nmos"
+    assert data["device"]["bias_mirror"]["fingers"] == 2
+    assert data["trim"]["bias_stack"] == 6
+
+
+def test_flash_comparator_needs_its_bias_stack(tmp_path):
+    case = tmp_path / "flash_comparator.toml"
+    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
+    case.write_text(text.replace("bias_stack = 6", "bias_stack = 0"))
+    with pytest.raises(design.DesignError, match="trim.bias_stack must be a whole number"):
+        design.load_flash_comparator(case)
 
 
 def test_flash_comparator_needs_its_trim_bits():
@@ -67,3 +76,23 @@ def test_flash_comparator_needs_each_input_device(tmp_path):
 def test_command_names_the_kit(capsys):
     assert main(["check-design", str(CASES / "nokit.toml")]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("width", [0.25, 0.7, 4.0])
+def test_device_at_a_width_that_is_not_swept_fails(tmp_path, width):
+    case = tmp_path / "flash_comparator.toml"
+    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
+    head, separator, rest = text.partition("[device.latch_n]\n")
+    case.write_text(head + separator + rest.replace("w = 0.5\n", f"w = {width}\n", 1))
+    with pytest.raises(design.DesignError, match=rf"device.latch_n.w = {width:g} um is not a swept "
+                                                 "finger width"):
+        design.load_flash_comparator(case)
+
+
+@pytest.mark.parametrize("width", design.FINGER_WIDTHS)
+def test_device_at_each_swept_width_reads(tmp_path, width):
+    case = tmp_path / "flash_comparator.toml"
+    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
+    head, separator, rest = text.partition("[device.latch_n]\n")
+    case.write_text(head + separator + rest.replace("w = 0.5\n", f"w = {width}\n", 1))
+    assert design.load_flash_comparator(case)["device"]["latch_n"]["w"] == width

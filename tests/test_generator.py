@@ -56,7 +56,7 @@ def built(tmp_path_factory):
 def test_generated_netlist_sizes_in_range(built):
     devices = netcheck.check(built)
     inputs = [size for name, _model, *size in devices if name in ("xip", "xin", "xrp", "xrn")]
-    assert inputs == [pytest.approx([1.0, 0.26])] * 4
+    assert inputs == [pytest.approx([1.0, 0.26, 1])] * 4
 
 
 def test_generator_names_a_wrong_kit(tmp_path):
@@ -88,6 +88,18 @@ def test_each_input_device_takes_its_own_width(tmp_path):
     widths = {name: size[0] for name, _model, *size in netcheck.check(out) if name in INPUTS}
     assert widths == {"xip": pytest.approx(0.5), "xin": pytest.approx(1.0),
                       "xrp": pytest.approx(1.0), "xrn": pytest.approx(1.0)}
+
+
+def test_fingers_multiply_the_finger_width(tmp_path):
+    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
+    head, separator, rest = text.partition("[device.latch_n]\n")
+    design = tmp_path / "flash_comparator.toml"
+    design.write_text(head + separator + "fingers = 2\n" + rest)
+    out = tmp_path / "out.spice"
+    result = generate(out, design)
+    assert result.returncode == 0, result.stderr
+    sizes = {name: size for name, _model, *size in netcheck.check(out)}
+    assert sizes["xln1"] == pytest.approx([1.0, 0.13, 2])
 
 
 def draw(tmp_path, design):

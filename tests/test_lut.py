@@ -210,8 +210,8 @@ def test_overlap_is_in_the_gate_capacitance():
     (0.3, 0.8, 1.19, 0.33, 0.0),
     (5.0, 0.26, 0.45, 0.31, 0.15),
 ])
-def test_bias_lookup_off_the_grid(tmp_path, width, length, vgs, vds, vsb):
-    looked = {name: lut.open_table("sg13_lv_nmos", "tt", 27, width).look_up_bias(
+def test_bias_lookup_off_the_grid(tmp_path, width, length, vgs, vds, vsb, table_width=None):
+    looked = {name: table("sg13_lv_nmos", width=table_width or width).look_up_bias(
         name, VGS=vgs, L=length, VDS=vds, VSB=vsb) * width for name in ("ID_W", "GM_W")}
     values = ngspice(tmp_path, f"""* bias point
 .lib MODELS/cornerMOSlv.lib mos_tt
@@ -235,6 +235,121 @@ print drain gm
 
 
 @pytest.mark.xfail(strict=True, reason="at a fixed VGS a 4 um finger carries about 6 % less current "
-                   "per um than the 5 um table gives; the gm/ID lookups are not affected")
-def test_bias_lookup_of_a_4_um_finger(tmp_path):
-    test_bias_lookup_off_the_grid(tmp_path, 4.0, 0.26, 0.45, 0.31, 0.15)
+                   "per um than the 5 um table gives, which is why fingers are drawn only at swept "
+                   "widths; the gm/ID lookups are not affected")
+def test_bias_lookup_of_a_4_um_finger_in_the_5_um_table(tmp_path):
+    test_bias_lookup_off_the_grid(tmp_path, 4.0, 0.26, 0.45, 0.31, 0.15, table_width=5.0)
+
+
+# ---- swept widths against direct runs
+
+def direct_bias(folder, device, corner, temp, width, length, vgs, vds, vsb):
+    """ID, gm, gds and Cgg per um of one finger at a bias, from an operating point and AC."""
+    sign = -1 if device.endswith("pmos") else 1
+    op = f"@n.x1.n{device}"
+    values = ngspice(folder, f"""* direct bias point
+.lib MODELS/cornerMOSlv.lib mos_{corner}
+.options temp={temp}
+vg g 0 dc {sign * vgs} ac 1
+vd d 0 dc {sign * vds}
+vb b 0 dc {-sign * vsb}
+x1 d g 0 b {device} w={width}u l={length}u ng=1
+.control
+set num_threads=1
+op
+let drain = abs({op}[ids])
+let gm = {op}[gm]
+let gds = {op}[gds]
+print drain gm gds
+ac lin 1 1e6 1e6
+let cgate = -imag(i(vg)) / (2 * pi * 1e6)
+print cgate
+.endc
+.end
+""")
+    return {"ID_W": values["drain"] / width, "GM_W": values["gm"] / width,
+            "GDS_W": values["gds"] / width, "CGG_W": values["cgate"] / width}
+
+
+# Points where the old tables missed (device, corner, temp, drawn width, L, VGS, VDS, VSB),
+# taken at the nearest swept width with the same bias.
+MISSED_POINTS = [
+    ("sg13_lv_nmos", "ss", 27, 2.04, 0.13, 0.634, 0.171, 0.051),
+    ("sg13_lv_nmos", "tt", 27, 8.56, 0.492, 0.491, 0.399, 0.547),
+    ("sg13_lv_nmos", "ff", -40, 9.28, 0.286, 0.583, 0.505, 0.287),
+    ("sg13_lv_nmos", "ss", 125, 1.92, 0.26, 0.765, 0.716, 0.255),
+    ("sg13_lv_pmos", "ff", -40, 9.02, 1.183, 0.56, 1.037, 0.515),
+    ("sg13_lv_pmos", "ff", 27, 6.28, 0.312, 1.019, 0.169, 0.358),
+    ("sg13_lv_pmos", "fs", 27, 5.0, 0.916, 0.405, 0.573, 0.401),
+]
+
+
+def nearest_swept(width):
+    return min(lut.WIDTHS, key=lambda swept: abs(math.log(width / swept)))
+
+
+@pytest.mark.parametrize("device, corner, temp, drawn, length, vgs, vds, vsb", MISSED_POINTS)
+def test_lookup_at_a_swept_width_against_a_direct_run(tmp_path, device, corner, temp, drawn,
+                                                      length, vgs, vds, vsb):
+    width = nearest_swept(drawn)
+    direct = direct_bias(tmp_path, device, corner, temp, width, length, vgs, vds, vsb)
+    tab = lut.open_table(device, corner, temp, width)
+    bias = dict(VGS=vgs, L=length, VDS=vds, VSB=vsb)
+    misses = []
+    for name in ("ID_W", "GM_W", "GDS_W", "CGG_W"):
+        looked = tab.look_up_bias(name, **bias)
+        error = looked / direct[name] - 1
+        print(f"{device} {corner} {temp} C, {width:g} um: {name} lookup {looked:.5g}, direct "
+              f"{direct[name]:.5g}, {error:+.2%}")
+        if abs(error) > 0.05:
+            misses.append(name)
+
+    # the current at the direct run's gm/ID
+    gm_id = direct["GM_W"] / direct["ID_W"]
+    looked = tab.look_up("ID_W", GM_ID=gm_id, L=length, VDS=vds, VSB=vsb)
+    error = looked / direct["ID_W"] - 1
+    print(f"ID at gm/ID = {gm_id:.3f}: lookup {looked:.5g}, direct {direct['ID_W']:.5g}, {error:+.2%}")
+    if abs(error) > 0.03:
+        misses.append("ID at gm/ID")
+    assert not misses
+
+
+def test_length_between_swept_lengths_takes_its_neighbours():
+    tab = table("sg13_lv_nmos")
+    lengths = list(tab.axes["L"])
+    below, above = 0.5 * (1 - 1e-3), 0.5 * (1 + 1e-3)
+    low = lut._bracket(tab.axes["L"], below, "L", inverse=True)
+    high = lut._bracket(tab.axes["L"], above, "L", inverse=True)
+    assert [index for index, _ in low] == [lengths.index(0.36), lengths.index(0.5)]
+    assert [index for index, _ in high] == [lengths.index(0.5), lengths.index(0.75)]
+
+    # the weight of 0.36 um at L = 0.4 um, by hand in 1/L
+    weights = dict(lut._bracket(tab.axes["L"], 0.4, "L", inverse=True))
+    assert weights[lengths.index(0.36)] == pytest.approx((1 / 0.5 - 1 / 0.4) / (1 / 0.5 - 1 / 0.36))
+
+    # a lookup just off 0.5 um lies between the neighbours' values, near 0.5 um's
+    bias = dict(VGS=0.7, VDS=0.6, VSB=0.0)
+    values = {length: tab.look_up_bias("ID_W", L=length, **bias) for length in (0.36, 0.5, 0.75)}
+    for length, other in ((below, 0.36), (above, 0.75)):
+        looked = tab.look_up_bias("ID_W", L=length, **bias)
+        assert min(values[0.5], values[other]) <= looked <= max(values[0.5], values[other])
+        assert looked == pytest.approx(values[0.5], rel=0.01)
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+@pytest.mark.parametrize("width", lut.WIDTHS)
+def test_each_swept_width_against_a_direct_run(tmp_path, device, width):
+    # a bias between grid points on every axis, in moderate inversion and saturation
+    length, vgs, vds, vsb = 0.4, 0.55, 0.45, 0.3
+    direct = direct_bias(tmp_path, device, "tt", 27, width, length, vgs, vds, vsb)
+    tab = lut.open_table(device, "tt", 27, width)
+    for name in ("ID_W", "GM_W", "GDS_W", "CGG_W"):
+        looked = tab.look_up_bias(name, VGS=vgs, L=length, VDS=vds, VSB=vsb)
+        print(f"{device} {width:g} um: {name} lookup {looked:.5g}, direct {direct[name]:.5g}, "
+              f"{looked / direct[name] - 1:+.2%}")
+        assert looked == pytest.approx(direct[name], rel=0.05, abs=0), name
+    gm_id = direct["GM_W"] / direct["ID_W"]
+    looked = tab.look_up("ID_W", GM_ID=gm_id, L=length, VDS=vds, VSB=vsb)
+    print(f"{device} {width:g} um: ID at gm/ID = {gm_id:.3f} lookup {looked:.5g}, "
+          f"{looked / direct['ID_W'] - 1:+.2%}")
+    assert looked == pytest.approx(direct["ID_W"], rel=0.03, abs=0)

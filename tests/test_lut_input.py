@@ -114,13 +114,25 @@ def test_unknown_output_fails(table):
         table.look_up_bias("GM_CGG", VGS=0.9, L=0.26, VDS=0.3)
 
 
-# ---- width split
+# ---- swept widths
 
-def test_width_split_picks_the_table():
-    split = math.sqrt(5.0 * 0.3)
-    assert lut.width_for(split * (1 - 1e-6)) == 0.3
-    assert lut.width_for(split) == 5.0
-    assert lut.width_for(split * (1 + 1e-6)) == 5.0
+@pytest.mark.parametrize("width", lut.WIDTHS)
+def test_each_swept_width_opens_its_table(width):
+    assert lut.width_for(width) == width
+    table = lut.open_table("sg13_lv_nmos", "tt", 27, width, root=TABLES)
+    assert table.width == width
+    assert table.path.name == f"sg13_lv_nmos_w{width:g}-tt-27C.npz"
+
+
+@pytest.mark.parametrize("width, words", [
+    (0.25, "finger width 0.25 um is not swept"),
+    (0.3 * (1 + 1e-6), "finger width 0.3 um is not swept"),
+    (4.0, "finger width 4 um is not swept"),
+    (10.0, "finger width 10 um is not swept"),
+])
+def test_width_that_is_not_swept_fails(width, words):
+    with pytest.raises(lut.LutError, match=words):
+        lut.open_table("sg13_lv_nmos", "tt", 27, width, root=TABLES)
 
 
 @pytest.mark.parametrize("width", [0.0, -0.5, float("nan")])
@@ -129,17 +141,11 @@ def test_width_that_is_not_positive_fails(width):
         lut.width_for(width)
 
 
-def test_narrow_finger_opens_narrow_table():
-    table = lut.open_table("sg13_lv_nmos", "tt", 27, finger_width=0.5, root=TABLES)
-    assert table.width == 0.3
-    assert table.path.name == "sg13_lv_nmos_w0.3-tt-27C.npz"
-
-
 # ---- bad names
 
 def test_unknown_corner_names_it():
     with pytest.raises(lut.LutError, match="corner 'nokit' is not a corner"):
-        lut.open_table("sg13_lv_nmos", "nokit", 27, root=TABLES)
+        lut.open_table("sg13_lv_nmos", "nokit", 27, 5.0, root=TABLES)
 
 
 def test_command_names_unknown_corner(capsys):
@@ -150,14 +156,14 @@ def test_command_names_unknown_corner(capsys):
 
 
 def test_corner_at_unbuilt_temperature_fails():
-    lut.open_table("sg13_lv_nmos", "ss", 27, root=TABLES)
+    lut.open_table("sg13_lv_nmos", "ss", 27, 5.0, root=TABLES)
     with pytest.raises(lut.LutError, match="no table is built for corner ss at 0 C"):
-        lut.open_table("sg13_lv_nmos", "ss", 0, root=TABLES)
+        lut.open_table("sg13_lv_nmos", "ss", 0, 5.0, root=TABLES)
 
 
 def test_device_not_swept_fails():
     with pytest.raises(lut.LutError, match="device 'sg13_hv_nmos' is not swept"):
-        lut.open_table("sg13_hv_nmos", "tt", 27, root=TABLES)
+        lut.open_table("sg13_hv_nmos", "tt", 27, 5.0, root=TABLES)
 
 
 # ---- bad table files
@@ -198,7 +204,7 @@ def test_renamed_table_file_fails(tmp_path):
     # copy the PMOS table under the NMOS name
     shutil.copy(TABLES / "sg13_lv_pmos_w5-tt-27C.npz", tmp_path / "sg13_lv_nmos_w5-tt-27C.npz")
     with pytest.raises(lut.LutError, match="sg13_lv_pmos, 5 um, tt at 27 C, not what its name says"):
-        lut.open_table("sg13_lv_nmos", "tt", 27, root=tmp_path)
+        lut.open_table("sg13_lv_nmos", "tt", 27, 5.0, root=tmp_path)
 
 
 # ---- raw reader
@@ -219,9 +225,23 @@ def raw_file(path, variables=RAW_VARIABLES, points=3, cut=0):
 
 
 def test_raw_file_reads_back(tmp_path):
-    names, values = lut.read_raw(raw_file(tmp_path / "sweep.raw"))
+    [(names, values)] = lut.read_raw(raw_file(tmp_path / "sweep.raw"))
     assert names == ["v(g)", "v(d)"]
     assert np.array_equal(values, RAW_VALUES)
+
+
+def test_raw_file_of_two_plots_reads_back(tmp_path):
+    first = raw_file(tmp_path / "first.raw").read_bytes()
+    path = tmp_path / "sweep.raw"
+    path.write_bytes(first + first)
+    plots = lut.read_raw(path)
+    assert len(plots) == 2
+    assert all(np.array_equal(values, RAW_VALUES) for _, values in plots)
+
+    # cut the second plot short
+    path.write_bytes(first + first[:-4])
+    with pytest.raises(lut.LutError, match="plot 2: .* cut off"):
+        lut.read_raw(path)
 
 
 @pytest.mark.parametrize("options, words", [

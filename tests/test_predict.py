@@ -9,11 +9,13 @@ import pytest
 from dahgm import design, lut, predict
 
 ROOT = Path(__file__).parent.parent
+# the first cut, the topology that the models describe
+FIRST_CUT = ROOT / "tests" / "cases" / "designs" / "first_cut.toml"
 
 
 @pytest.fixture(scope="module")
 def model():
-    data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
+    data = design.load(FIRST_CUT, predict.FIRST_CUT)
     return predict.Comparator(data, "tt", ROOT / "build" / "lut")
 
 
@@ -58,28 +60,37 @@ def test_kickback_by_hand(model):
     table = lut.open_table("sg13_lv_nmos", "tt", 27, 1.0)
     coupling = table.look_up_bias("CGD_W", VGS=0.6, L=0.26, VDS=0.0) * 4.0
     gate = table.look_up_switch("CGG_W", VGS=0.6, L=0.26) * 4.0
-    pull_up = lut.open_table("sg13_lv_pmos", "tt", 27, 0.8).look_up_switch("GON_W", VGS=1.2, L=0.13) * 0.8
-    nmos = lut.open_table("sg13_lv_nmos", "tt", 27, 0.3)
+    pull_up = lut.open_table("sg13_lv_pmos", "tt", 27, 1.0).look_up_switch("GON_W", VGS=1.2, L=0.13) * 1.0
+    narrow = lut.open_table("sg13_lv_nmos", "tt", 27, 0.3)
+    nmos = lut.open_table("sg13_lv_nmos", "tt", 27, 0.5)
     pmos = lut.open_table("sg13_lv_pmos", "tt", 27, 0.5)
-    clock = (10.7e-15 + nmos.look_up_switch("CGG_W", VGS=1.2, L=0.8) * 0.3
-             + 2 * nmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.55
+    clock = (10.7e-15 + narrow.look_up_switch("CGG_W", VGS=1.2, L=0.8) * 0.3
+             + 2 * nmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.5
              + 2 * pmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.5
-             + 2 * pmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.55)
+             + 2 * pmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.5)
     series = model.latch * model.summing_node / (model.latch + model.summing_node)
-    isolation = nmos.look_up_switch("GON_W", VGS=1.2 - model.share, L=0.13, VSB=model.share) * 0.55
+    isolation = nmos.look_up_switch("GON_W", VGS=1.2 - model.share, L=0.13, VSB=model.share) * 0.5
     jump = 2.2 * clock / pull_up + series / isolation
     kick = coupling * model.share / jump * 1e3 * (1 - math.exp(-jump / (1e3 * gate)))
     assert model.kickback(0) == pytest.approx(1e3 * kick, rel=0.01)
 
 
 def test_missing_wiring_fails():
-    data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
+    data = design.load(FIRST_CUT, predict.FIRST_CUT)
     del data["wiring"]["clock_ff"]
     with pytest.raises(design.DesignError, match=r"needs \[wiring\]"):
         predict.Comparator(data, "tt", ROOT / "build" / "lut")
 
 
 def test_unknown_corner_fails():
-    data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
+    data = design.load(FIRST_CUT, predict.FIRST_CUT)
     with pytest.raises(design.DesignError, match="corner 'fs' is not a sign-off corner"):
         predict.Comparator(data, "fs", ROOT / "build" / "lut")
+
+
+def test_second_cut_has_no_model_yet(capsys):
+    data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
+    assert not predict.modelled(data)
+    import sys
+    assert predict.predictions(data, stream=sys.stdout) == {}
+    assert "no model of the second cut topology yet" in capsys.readouterr().out

@@ -4,6 +4,7 @@ kit = "ihp-sg13g2"
 
 [trim]
 magnitude_bits = 6
+bias_stack = 6
 
 [device.tail]
 kind = "nmos"

@@ -9,7 +9,7 @@ extracted netlist at every corner.
 
 | Part | State |
 |---|---|
-| gm/ID tables (`dahgm lut`) | 28 tables at every corner of cornerMOSlv, built by `make`; see `doc/gmid.rst` |
+| gm/ID tables (`dahgm lut`) | 84 tables at six finger widths and every corner of cornerMOSlv, one ngspice run each, built by `make`; see `doc/gmid.rst` |
 | flash comparator | first cut, sized by hand, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and compares the offset, trim and kickback predictions with the signed-off figures. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
@@ -44,9 +44,13 @@ end.
 - ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`
   (set `PDK=ihp-sg13g2`, as the Makefile does).
 - `$PYTHON_EXE`, a Python with the klayout module, for the layout scripts.
-- Python 3.11 for the two virtual environments: `.venv` for the `dahgm`
-  package and its tests, `.venv-hdl21` for the Hdl21 generators (hdl21 and
-  ihp-hdl21 pinned in `requirements-hdl21.txt`).
+- Python for the two virtual environments: `.venv` for the `dahgm` package
+  and its tests (Python 3.11 to 3.13, which `python3` gives), and
+  `.venv-hdl21` for the Hdl21 generators (hdl21 and ihp-hdl21 pinned in
+  `requirements-hdl21.txt`). hdl21 7.0.0 declares Python 3.12 as its newest,
+  so `.venv-hdl21` needs Python 3.11 or 3.12. `make` takes that interpreter
+  from `HDL21_PYTHON` (default `python3`) and stops with a message when it is
+  3.13 or newer, as Debian 13's `/usr/bin/python3` is.
 
 ## Netlist path
 
