@@ -198,7 +198,12 @@ stops a flow, and *minor* otherwise.
        from moving fast while the input devices are in triode.
      - The kickback bench in CI prints 21.8 mV at tt, 10.2 mV at ss and
        38.4 mV at ff at tap 0, and 43.4 mV at ff, tap 31. The row stands in
-       signoff/pending.
+       signoff/pending. The second cut precharges the summing nodes and stops
+       the tail after each decision. On its schematic the largest kick is
+       14.9 mV at ff, tap 31 (trial ``second_cut`` of
+       ``benches/flash_comparator/trials.py``), still above 5 mV. The kick now
+       comes at the edges of reset, when the winning side's input device is in
+       triode and the summing nodes move.
    * - D1
      - A trim range sized from the random spread alone ignores the systematic
        offset, so clipped samples fail the residual row.
@@ -249,6 +254,20 @@ stops a flow, and *minor* otherwise.
        ff (case B5).
        test_variance_of_a_windowed_source_over_its_window checks the charge
        a window delivers against density x time / 2.
+   * - D3
+     - A trim of identical units hung on the summing nodes adds 12 to 30 fF to
+       each of them, which brings back the slow decision of case S5.
+     - serious
+     - The second cut's trim is a current DAC away from the summing nodes. Its
+       units are switched at their sources by the static code, its output is
+       dumped to VDD in reset and steered through one cascode per side in
+       evaluation, so each summing node sees one cascode drain at every code.
+       The design file states a limit of 25 fF on each summing node.
+     - Not yet covered. The second cut's layout is not DRC and LVS clean, so
+       no extraction of its summing nodes exists. On the schematic the trim
+       bench gives 48 to 56 mV of range at tt, 32 to 55 mV at ss and 64 to
+       67 mV at ff (``signoff sim signoff/flash_comparator.toml trim
+       --schematic`` on branch issue-11-second-cut).
    * - D4
      - Sources kept at their integration density through reset would add
        charge wander that the circuit does not have.

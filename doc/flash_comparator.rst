@@ -29,11 +29,12 @@ current device whose gate is driven by the sign (side 1) or its complement
 (side 2), and the current device ends on the common source node.
 
 .. note::
-   The sizes are a first cut. Its trim gives no usable step (design review,
-   case S2), its inputs kick by up to 43 mV through 1 kOhm (case K1), and the
-   integrated charge is well below what the noise row needs (case S3). The
-   offset, trim and kickback benches below measure the first two, and the
-   second cut and the sizing tool will replace these sizes.
+   The description above is of the first cut, whose figures fill the rest of
+   this datasheet. Its trim gives no usable step (design review, case S2), its
+   inputs kick by up to 43 mV through 1 kOhm (case K1), and the integrated
+   charge is well below what the noise row needs (case S3). The second cut
+   (section Second cut) replaces the input stage, the tail and the trim. Its
+   schematic is drawn and its layout is not yet clean.
 
 Ports
 -----
@@ -70,6 +71,100 @@ Operating point
 The supply is 1.2 V (1.08 V at ss and 1.32 V at ff), the clock runs at 80 MHz
 with 50 % duty, the inputs sit about a common mode of 0.6 V, and each output
 drives 10 fF. The limits are those of ``signoff/flash_comparator.limits.toml``.
+
+Second cut
+----------
+
+The second cut changes the input stage, the tail and the trim. Its schematic is
+in ``cells/flash_comparator.spice``, generated from the sizes in
+``designs/flash_comparator.toml``. Its layout is not yet DRC and LVS clean, so
+every figure in this section is from the schematic, and the benches have not
+run on an extraction of the second cut.
+
+Weak PMOS devices (0.15 um by 0.5 um) precharge the summing nodes to VDD during
+reset, so the input devices start each evaluation in saturation and the
+isolation devices open onto nodes at the same level instead of onto nodes near
+0 V (case K1). The isolation devices then conduct only once a summing node has
+fallen by about one threshold.
+
+The tail is an NMOS of 0.5 um by 0.5 um with its gate at VDD, switched at its
+source by two series switches: one driven by a slow inverter from the clock,
+so that the tail turns on over about 0.2 ns, and one driven by a NOR of the two
+outputs, which stops the tail once a decision is out. Without the stop, the
+summing nodes and the common source node ran down to 0 V in every evaluation
+with the input devices in triode.
+
+The trim is a current DAC of 63 identical units (0.3 um by 0.75 um), 2^k units
+for magnitude bit k, each switched at its source by its bit. The unit gates sit
+on a bias made inside the block (six PMOS devices of 0.15 um by 3 um in series,
+gates at vss, into a cascode diode and a mirror diode). The DAC output is
+dumped to VDD through a cascode during reset and steered during evaluation,
+through one cascode per side (1 um by 0.26 um, gate at the bias cascode level),
+to the summing node that the sign bit selects. The unit sources and the DAC
+output therefore do not swing from cycle to cycle, and each summing node sees
+the same cascode drain whatever the code.
+
+Second-cut sizing
+~~~~~~~~~~~~~~~~~
+
+The tail current and the input devices' gm/ID were worked with the gm/ID
+tables (``dahgm.lut.Table.look_up_bias`` and ``look_up`` at the swept widths
+0.5 um and 1 um). At tap 31 one device per side conducts and carries half the
+tail current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail current (VGS = VDD, VDS 0.3 V)
+     - ID/W of a conducting input device
+     - gm/ID
+     - Charge per side for 540 uV
+   * - tt, 27 C
+     - 70.9 uA
+     - 8.86 uA/um
+     - 12.0
+     - 15.1 fC
+   * - ss, 125 C
+     - 37.9 uA
+     - 4.74 uA/um
+     - 12.0
+     - 20.3 fC
+   * - ff, -40 C
+     - 110.6 uA
+     - 13.83 uA/um
+     - 11.8
+     - 11.8 fC
+
+The charge follows from 16 k T gamma / ((gm/ID) Q_int) with the tables' gamma
+(0.78 to 0.81). The second cut therefore integrates at a gm/ID of about 12 at
+ss, tap 31, short of the 15 that the noise row needs, and the trial
+``wide_inputs`` below, which reaches about 15, costs 145 fJ at ff on the
+schematic.
+
+Design trials
+~~~~~~~~~~~~~
+
+``benches/flash_comparator/trials.py`` writes the second cut's schematic with
+some sizes changed (``trials.json``) and runs three clock periods at each
+corner and tap with every input through 1 kOhm and 1 mV above the nominal
+threshold. It prints the decision time at ss, the energy per period at ff and
+the largest pin deviation. Each line below is one trial of the run
+``.venv/bin/python benches/flash_comparator/trials.py --jobs 2`` on this
+branch's ``trials.json``. The trial ``second_cut`` is the drawn design.
+
+TRIALS_TABLE
+
+The trim cascodes were first 0.3 um wide with a bias cascode diode of 0.3 um by
+1 um (trial ``narrow_cascode``). Its netlist (``trials.py --netlist``) run
+through ``signoff sim signoff/flash_comparator.toml trim --schematic`` gave
+only 38 to 42 mV of range at tt, because the DAC output node sat too low for
+the units, so the cascodes were widened and the diode lengthened.
+
+Second-cut schematic figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+SCHEMATIC_FIGURES
 
 First-cut sizes
 ---------------

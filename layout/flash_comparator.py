@@ -43,6 +43,7 @@ H2_V3 = {"Metal2": "x", "Metal3": "y"}
 V2_H3 = {"Metal2": "y", "Metal3": "x"}
 H1_V3 = {"Metal1": "x", "Metal3": "y"}
 H1_H3 = {"Metal1": "x", "Metal3": "x"}
+V1_H3 = {"Metal1": "y", "Metal3": "x"}
 
 # design entries of the input devices, and the quads with the device that
 # starts the lower row first
@@ -429,12 +430,24 @@ def join_rows(block, placed, channels):
             for net, strip in zip(nets, strips):
                 y = channels[sd]["tracks"][net]
                 x = strip.center().x
-                block.rect("Metal1", strip.left, min(strip.bottom, y - 0.145), strip.right, max(strip.top, y + 0.145))
-                block.via(x, y, "Metal1", "Metal2", V1_H2)
-                channels[sd]["ends"].setdefault(net, []).append(x)
+                ends = channels[sd]["ends"].setdefault(net, [])
+
+                # Lay the pad along the track; strips of both rows can reach
+                # neighbouring tracks at one x, and upright pads leave 0.16 um.
+                block.rect("Metal1", strip.left, min(strip.bottom, y - 0.105), strip.right, max(strip.top, y + 0.105))
+                if free(ends, x):
+                    block.via(x, y, "Metal1", "Metal2", "x")
+                ends.append(x)
             x = device.gate.center().x
-            stub(block, device, x, channels[gate]["tracks"][gate_net])
-            channels[gate]["ends"].setdefault(gate_net, []).append(x)
+            ends = channels[gate]["ends"].setdefault(gate_net, [])
+            stub(block, device, x, channels[gate]["tracks"][gate_net], via=free(ends, x))
+            ends.append(x)
+
+
+def free(ends, x):
+    # Facing rows may land two ends on one spot of a track. The second end
+    # uses the first one's via, as overlapping vias make one of a wrong size.
+    return all(abs(x - end) >= STUB for end in ends)
 
 
 def draw_tracks(block, channels, columns, reach):
@@ -512,11 +525,12 @@ def gate_stack(block, device, x, s=1):
     return block.via(x, device.gate.center().y, "Metal1", "Metal3", H1_V3, s)
 
 
-def stub(block, device, x, track, s=1):
+def stub(block, device, x, track, s=1, via=True):
     # run a Metal1 stub from the gate bar to a Metal2 track
     y = device.gate.center().y
     block.rect("Metal1", x - STUB / 2, min(y, track), x + STUB / 2, max(y, track), s)
-    block.via(x, track, "Metal1", "Metal2", V1_H2, s)
+    if via:
+        block.via(x, track, "Metal1", "Metal2", V1_H2, s)
 
 
 def build_core(block, trim, plan):
@@ -623,14 +637,14 @@ def route_sides(block, quads, trim, core, ring, well_ring, edge):
         block.via(x_l1, y_reset, "Metal1", "Metal2", "y", s)
         block.vwire("Metal2", x_l1, y_l1, y_reset, s)
 
-        # run s1 from the quad column up to the band and over to the isolation drain
-        x_quad, y_band = quads["s_column"], core["band"]["s1"]
-        block.vwire("Metal3", x_quad, quads["s_low"], y_band, s)
+        # Run s1 up the quad column, past its channel and band tracks, and over
+        # to the isolation drain; the drain sits too close for a second column.
+        x_quad = quads["s_column"]
         x_s1 = iso.drains[0].center().x
         y_s1 = iso.drains[0].bottom + 0.145
-        block.via(x_s1, y_band, "Metal2", "Metal3", H2_V3, s)
-        block.vwire("Metal3", x_s1, y_band, y_s1, s)
-        block.via(x_s1, y_s1, "Metal1", "Metal3", "y", s)
+        block.vwire("Metal3", x_quad, quads["s_low"], y_s1, s)
+        block.hwire("Metal3", x_quad, x_s1, y_s1, s)
+        block.via(x_s1, y_s1, "Metal1", "Metal3", V1_H3, s)
 
         # join the o1 drains and run a spine between the gate channels
         x_o1 = riser(block, latch_n.drains[0], latch_p.drains[0], floor, latch_p.gate.center().y - 0.55, s)
@@ -780,12 +794,16 @@ def route_trim(block, quads, trim, core, ring, well_ring, half):
             spans.setdefault(net, []).append(y)
     spans["s1"] = spans["s2"] = [quads["s_low"], core["band"]["s1"]]
     spans["cs"] = [quads["buses"][-1].center().y, trim["channels"][0]["tracks"]["cs"]]
-    spans["outp"] = spans["outn"] = [core["band"]["outp"], core["mid"]]
-    spans["vdd"].append(well_ring.inner.bottom - common.RING_WIDTH / 2)
+    y_tie = snap(well_ring.inner.bottom + 0.50)
+    for net in ("outp", "outn"):
+        spans[net].append(core["mid"])
+    spans["vdd"].append(y_tie)
     taken = [(x, spans[net]) for net, x in fixed.items()]
     taken += [(x, [core["band"][net], well_ring.inner.bottom]) for net, x in core["drops"].items()]
 
-    # give every other net that spans channels a free column
+    # Give every other net that spans channels a free column. Column ends on
+    # neighbouring band tracks come too close corner to corner, so a column
+    # keeps one track clear of another.
     pool = sorted((snap(i * TRACK) for i in range(-int(half / TRACK) + 2, int(half / TRACK) - 1)), key=abs)
     columns = dict(fixed)
     for net, ys in spans.items():
@@ -793,7 +811,7 @@ def route_trim(block, quads, trim, core, ring, well_ring, half):
             continue
         low, high = min(ys), max(ys)
         for x in pool:
-            if all(abs(x - other) > TRACK - 0.01 or max(ys2) < low - 0.4 or min(ys2) > high + 0.4
+            if all(abs(x - other) > TRACK - 0.01 or max(ys2) < low - 0.5 or min(ys2) > high + 0.5
                    for other, ys2 in taken):
                 columns[net] = x
                 taken.append((x, ys))
@@ -815,14 +833,20 @@ def route_trim(block, quads, trim, core, ring, well_ring, half):
     for channel in trim["well_channels"]:
         if "vdd" in channel["tracks"]:
             block.via(x_island, channel["tracks"]["vdd"], "Metal1", "Metal2", "x")
+        if "vss" in channel["tracks"]:
+            block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
     draw_tracks(block, trim["channels"], columns, dict(reach, vss=[x_ring]))
-    draw_tracks(block, trim["well_channels"], columns, {"vdd": [x_island]})
+    draw_tracks(block, trim["well_channels"], columns, {"vdd": [x_island], "vss": [x_ring]})
     draw_tracks(block, [band], columns, reach)
 
     # join the output columns and the vdd column to the core
     for net, x in (("outp", -x_out), ("outn", x_out)):
         block.via(x, core["mid"], "Metal2", "Metal3", H2_V3)
-    block.via(x_vdd, well_ring.inner.bottom - common.RING_WIDTH / 2, "Metal1", "Metal3", "y")
+
+    # The vdd column ends beside the well ring, above the outn wire, so a
+    # Metal1 strap reaches over to the ring's side.
+    block.via(x_vdd, y_tie, "Metal1", "Metal3", H1_V3)
+    block.hwire("Metal1", well_ring.inner.right, x_vdd, y_tie)
     print(f"trim: {len(columns)} columns")
 
 

@@ -1,30 +1,4 @@
-"""Transient-noise bench of the flash comparator (a signoff command bench).
-
-For the corner and tap that signoff sets, the bench
-1. finds the comparator's own threshold at 80 MHz with the trim bench's search at code 0;
-2. runs two 80 MHz periods at that threshold and takes every device's terminal
-   voltages at mid-integration of the second decision, halfway between the end of
-   the charge sharing (the summing nodes' peak) and the start of regeneration (the
-   latch nodes parted by a tenth of VDD);
-3. runs the noise clock (the bench's 6.25 ns evaluation phase after a reset of
-   1.5 ns) without noise, and fails unless the summing, latch and output nodes at
-   the end of its reset agree with the 80 MHz run's;
-4. reads each device's channel noise density from an operating point at those
-   voltages (the kit's PSP sid, on the same extracted device lines);
-5. places across every device's channel a source of seeded white noise current,
-   sampled every 50 ps and zero outside the evaluation windows. Each source drives
-   its charge through a capacitor and copies the capacitor's current across the
-   channel, so the charge it has delivered is exact at every time step and the
-   noisy runs may step by up to 200 ps;
-6. runs a pilot, then at least 1,500 decisions at 1.5 sigma on either side of
-   the threshold, and prints sigma of a probit fit as vn_uv with its standard
-   error as vn_error_uv.
-
-Devices whose four terminals are one net (tied dummies) carry no current and
-no charge, and are left out of every deck. Decisions run in chunks of 25 (one
-ngspice run each, after one warm-up period), because every source's points are
-searched at every time step, and the cost per decision grows with the chunk.
-"""
+"""Transient-noise bench of the flash comparator"""
 
 import argparse
 import hashlib
@@ -70,7 +44,10 @@ CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its cont
 # with the same sources by the trapezoidal rule, and then by Gear's method at a 50 ps
 # step limit, before the bench fails.
 METHODS = ("gear", "trap", "gear")
-RESET = 1.5e-9          # reset phase of the noise clock
+# Reset phase of the noise clock. The second cut precharges its summing nodes
+# slowly to keep the kickback down, and at ss they take about 4 ns to settle, so
+# the noise clock keeps the full 6.25 ns reset of 80 MHz.
+RESET = 6.25e-9
 # End of reset, noise clock against 80 MHz (V). The latch and output nodes are
 # reset actively. The summing nodes float through reset, so their common level
 # keeps some of the evaluation before it; their difference, which moves the
