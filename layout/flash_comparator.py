@@ -25,6 +25,8 @@ BAND = 0.50
 # A gate via stack carries a 0.39 um Metal2 pad; tracks keep this far from its centre.
 CLEAR = 0.51
 STUB = 0.20
+# centre distance of two Via1 cuts at their minimum space
+VIA_PITCH = 0.41
 # a 0.16 um strip meets the 0.09 um2 Metal1 minimum area at this length
 STRIP = 0.60
 PAD = 0.30
@@ -223,7 +225,7 @@ def build_quads(block):
                     block.rect("Metal1", source.left, source.top, source.right, target.bottom)
 
     # assign side columns from the quads outwards: signal input, reference input, s, cs
-    slots = [snap(x - 0.30 - TRACK * i) for i in range(4)]
+    slots = [snap(x - 0.30 - TRACK * i) for i in range(8)]
     exits = {"ip": slots[0], "in": -slots[0], "rn": slots[1], "rp": -slots[1]}
     s_column, cs_column = slots[2], slots[3]
 
@@ -292,7 +294,7 @@ def build_quads(block):
     for s in (1, -1):
         block.vwire("Metal3", cs_column, low.center().y, high.center().y, s)
     return {"rows": rows, "buses": buses, "x": x, "span": span, "exits": exits, "channels": channels,
-            "s_column": s_column, "s_low": min(s_tracks)}
+            "s_column": s_column, "s_low": min(s_tracks), "slots": slots, "rail": slots[7]}
 
 
 def plan_core(block):
@@ -317,25 +319,37 @@ def column_left(block, name, column):
     return snap(column - block.outline(name).width / 2)
 
 
-def trim_sizes(block):
-    # split the trim units into rows of at most eight fingers
+def side_rows(block):
+    # Split the trim units into pieces of at most four fingers, bit 5 left.
+    # Only rows of one pattern may face each other across a channel, as the
+    # strips of another pattern would cross on their way to the tracks.
     unit = block.sizes["trim_unit"]
-    pieces = {0: [1], 1: [2], 2: [4], 3: [8], 4: [8, 8], 5: [8, 8, 8, 8]}
-    layout = [[(5, 0)], [(5, 1)], [(5, 2)], [(5, 3)], [(4, 0)], [(4, 1)], [(3, 0)], [(2, 0), (1, 0), (0, 0)]]
-    rows = []
-    for entries in layout:
-        rows.append([("dummy", "unit_dummy")])
-        for k, i in entries:
-            name = f"unit{k}_{i}"
-            ng = pieces[k][i]
-            block.sizes[name] = Size(kind="nmos", w=unit.w * ng, l=unit.l, ng=ng, units=1)
-            rows[-1].append((name, name))
-        rows[-1].append(("dummy", "unit_dummy"))
+    pieces = {0: [1], 1: [2], 2: [4], 3: [4, 4], 4: [4, 4, 4, 4], 5: [4] * 8}
+    left = [[(5, i)] for i in range(8)] + [[(1, 0), (0, 0)]]
+    right = [[(4, i)] for i in range(4)] + [[(3, 0)], [(3, 1)], [(2, 0)]]
+    sides = []
+    for layout in (left, right):
+        rows = []
+        for entries in layout:
+            rows.append([("dummy", "unit_dummy")])
+            for k, i in entries:
+                name = f"unit{k}_{i}"
+                ng = pieces[k][i]
+                block.sizes[name] = Size(kind="nmos", w=unit.w * ng, l=unit.l, ng=ng, units=1)
+                rows[-1].append((name, name))
+            rows[-1].append(("dummy", "unit_dummy"))
+        sides.append(rows)
     block.sizes["unit_dummy"] = Size(kind="nmos", w=unit.w, l=unit.l, ng=1, units=1)
-    for name in ("bias_low", "bias_high"):
-        size = block.sizes["bias_source"]
-        block.sizes[name] = Size(kind="pmos", w=size.w * 3, l=size.l, ng=3, units=1)
-    return rows
+
+    # put the bit switches and bias diodes in a first row of their own
+    sides[0].insert(0, [("b0", "trim_bit"), ("b1", "trim_bit"), ("b5", "trim_bit"), ("db", "bias_mirror")])
+    sides[1].insert(0, [("b2", "trim_bit"), ("b3", "trim_bit"), ("b4", "trim_bit"), ("dc", "bias_cascode")])
+
+    # fold the bias stack into three rows of two fingers
+    size = block.sizes["bias_source"]
+    block.sizes["bias_pair"] = Size(kind="pmos", w=size.w * 2, l=size.l, ng=2, units=1)
+    wells = [[(f"bias{i}", "bias_pair")] for i in range(3)]
+    return sides, wells
 
 
 NETS = {
@@ -353,10 +367,10 @@ for _k in range(6):
 
 def strip_nets(name, ng):
     # name the net of every strip, left to right, and the gate net
-    if name == "bias_low":
-        return ["vdd", "bp1", "bp2", "bp3"], "vss"
-    if name == "bias_high":
-        return ["bp3", "bp4", "bp5", "vc"], "vss"
+    if name.startswith("bias"):
+        chain = ["vdd", "bp1", "bp2", "bp3", "bp4", "bp5", "vc"]
+        i = 2 * int(name[4])
+        return chain[i:i + 3], "vss"
     if name.startswith("unit"):
         k = name[4]
         return [f"us{k}" if i % 2 == 0 else "dac" for i in range(ng + 1)], "vb"
@@ -374,7 +388,7 @@ def cell_extent(block, size_name, mirror):
     return (above, below) if mirror else (below, above)
 
 
-def stack_rows(block, rows, y):
+def stack_rows(block, rows, y, centre=0.0):
     # Place rows upwards, alternately gates up and gates down, with a channel
     # of one Metal2 track per net between rows; S/D strips and gates face them.
     count = len(rows)
@@ -402,16 +416,16 @@ def stack_rows(block, rows, y):
         mirror = index % 2 == 1
         below = max(cell_extent(block, size_name, mirror)[0] for _, size_name in entries)
         above = max(cell_extent(block, size_name, mirror)[1] for _, size_name in entries)
-        row = place_row(block, entries, snap_up(y + below), mirror)
+        row = place_row(block, entries, snap_up(y + below), mirror, centre)
         placed.append(row)
         y = snap_up(max(device.active.top for _, device in row) + above)
     return placed, channels, y
 
 
-def place_row(block, entries, y, mirror, gap=XA_GAP):
-    # centre the row on the axis
+def place_row(block, entries, y, mirror, centre=0.0, gap=XA_GAP):
+    # centre the row on the given line
     widths = [block.outline(size_name).width for _, size_name in entries]
-    x = snap(-(sum(widths) + gap * (len(entries) - 1)) / 2)
+    x = snap(centre - (sum(widths) + gap * (len(entries) - 1)) / 2)
     row = []
     for (name, size_name), width in zip(entries, widths):
         row.append((name, block.place(size_name, x, y, mirror=mirror)))
@@ -435,19 +449,25 @@ def join_rows(block, placed, channels):
                 # Lay the pad along the track; strips of both rows can reach
                 # neighbouring tracks at one x, and upright pads leave 0.16 um.
                 block.rect("Metal1", strip.left, min(strip.bottom, y - 0.105), strip.right, max(strip.top, y + 0.105))
-                if free(ends, x):
-                    block.via(x, y, "Metal1", "Metal2", "x")
+                share(block, ends, x, y)
                 ends.append(x)
             x = device.gate.center().x
+            y = channels[gate]["tracks"][gate_net]
             ends = channels[gate]["ends"].setdefault(gate_net, [])
-            stub(block, device, x, channels[gate]["tracks"][gate_net], via=free(ends, x))
+            stub(block, device, x, y, via=False)
+            share(block, ends, x, y, V1_H2)
             ends.append(x)
 
 
-def free(ends, x):
-    # Facing rows may land two ends on one spot of a track. The second end
-    # uses the first one's via, as overlapping vias make one of a wrong size.
-    return all(abs(x - end) >= STUB for end in ends)
+def share(block, ends, x, y, axis="x"):
+    # Facing rows may land two ends closer than two vias allow. The second
+    # end then joins the first on Metal1 along the track instead.
+    near = [end for end in ends if abs(x - end) < VIA_PITCH]
+    if not near:
+        block.via(x, y, "Metal1", "Metal2", axis)
+        return
+    end = min(near, key=lambda end: abs(x - end))
+    block.rect("Metal1", min(x, end) - 0.08, y - 0.145, max(x, end) + 0.08, y + 0.145)
 
 
 def draw_tracks(block, channels, columns, reach):
@@ -471,40 +491,64 @@ def build_trim(block, quads, plan):
         [("ca3", "trim_cascode"), ("dp", "trim_dump"), ("ev", "trim_eval"), ("tail", "tail"),
          ("stp", "tail_stop"), ("tsw", "tail_switch"), ("ckt_n", "tail_clock_n"), ("nr3", "stop_n"),
          ("nr4", "stop_n")],
-        [("b0", "trim_bit"), ("b1", "trim_bit"), ("b2", "trim_bit"), ("ca1", "trim_cascode"),
-         ("st1", "trim_steer"), ("st2", "trim_steer"), ("ca2", "trim_cascode"), ("b3", "trim_bit"),
-         ("b4", "trim_bit"), ("b5", "trim_bit")],
+        [("ca1", "trim_cascode"), ("st1", "trim_steer"), ("st2", "trim_steer"), ("ca2", "trim_cascode")],
     ]
-    rows += trim_sizes(block)
-    rows.append([("dc", "bias_cascode"), ("db", "bias_mirror")])
-    wells = [
-        [("pre1", "precharge"), ("bias_low", "bias_low"), ("pre2", "precharge")],
-        [("nr1", "stop_p"), ("bias_high", "bias_high"), ("nr2", "stop_p"), ("ckt_p", "tail_clock_p")],
-    ]
+    wells = [[("pre1", "precharge"), ("nr1", "stop_p"), ("nr2", "stop_p"), ("ckt_p", "tail_clock_p"),
+              ("pre2", "precharge")]]
 
-    # stack the NMOS rows over the quads and the PMOS rows in their own well
+    # stack the NMOS rows over the quads and the PMOS row in its own well
     placed, channels, y = stack_rows(block, rows, snap(quads["buses"][-1].top))
     join_rows(block, placed, channels)
-    well_bottom = snap(y + 0.5)
-    well_placed, well_channels, y = stack_rows(block, wells, snap(well_bottom + 1.0))
-    join_rows(block, well_placed, well_channels)
+    island = well_stack(block, wells, snap(y + 0.5), 0.0)
+    nmos = [device for row in placed for _, device in row]
+    print(f"trim: {len(nmos)} NMOS and {len(wells[0])} PMOS devices in the centre, "
+          f"rows {placed[0][0][1].active.bottom:.2f} to {island['ring'].outer.top:.2f} um")
+    return {"channels": channels, "well_channels": island["channels"], "nmos": nmos,
+            "well_ring": island["ring"], "top": island["ring"].metal.bbox().top, "placed": placed}
+
+
+def well_stack(block, wells, well_bottom, centre):
+    # stack PMOS rows and close an n-well ring around them
+    placed, channels, y = stack_rows(block, wells, snap(well_bottom + 1.0), centre)
+    join_rows(block, placed, channels)
 
     # fill pSD across each PMOS row
-    for row in well_placed:
+    for row in placed:
         implant = db.DBox()
         for _, device in row:
             implant += device.instance.dcplx_trans * common.to_um(
                 common.shapes_region(device.instance.cell, "pSD").bbox())
         common.rect(block.top, "pSD", implant)
-    box = common.bounding_box([device for row in well_placed for _, device in row])
+    box = common.bounding_box([device for row in placed for _, device in row])
     box += db.DBox(box.left, well_bottom + 1.0, box.right, y)
-    well_ring = common.nwell_ring(block.top, box, gap=0.0)
-    nmos = [device for row in placed for _, device in row]
-    dummies = [device for row in placed for name, device in row if name == "dummy"]
-    print(f"trim: {len(nmos)} NMOS and {len(well_placed[0]) + len(well_placed[1])} PMOS devices, "
-          f"rows {placed[0][0][1].active.bottom:.2f} to {well_ring.outer.top:.2f} um")
-    return {"channels": channels, "well_channels": well_channels, "nmos": nmos, "dummies": dummies,
-            "well_ring": well_ring, "top": well_ring.metal.bbox().top, "placed": placed}
+    ring = common.nwell_ring(block.top, box, gap=0.0)
+    return {"channels": channels, "ring": ring, "placed": placed}
+
+
+def build_sides(block, quads):
+    sides, wells = side_rows(block)
+
+    # run the floor tracks under the quads for the nets that cross the block
+    low = quads["buses"][0]
+    floor = {net: snap(low.bottom - 1.00 - TRACK * i) for i, net in enumerate(("vb", "vc", "dac"))}
+    start = snap(max(floor.values()) + 0.10)
+
+    # place a column of rows beside each quad, clear of the rails
+    width = max(sum(block.outline(size_name).width for _, size_name in row) + XA_GAP * (len(row) - 1)
+                for rows in sides for row in rows)
+    centre = snap(quads["rail"] - 0.70 - width / 2)
+    result = []
+    for rows, s in zip(sides, (1, -1)):
+        placed, channels, y = stack_rows(block, rows, start, s * centre)
+        join_rows(block, placed, channels)
+        side = {"channels": channels, "nmos": [device for row in placed for _, device in row], "s": s,
+                "left": s * centre - width / 2, "right": s * centre + width / 2, "top": y}
+        if s == 1:
+            island = well_stack(block, wells, snap(y + 0.5), centre)
+            side.update(well_channels=island["channels"], well_ring=island["ring"], top=island["ring"].outer.top)
+        result.append(side)
+    print(f"sides: {width:.2f} um wide at {centre:.2f} um, tops {result[0]['top']:.2f} and {result[1]['top']:.2f} um")
+    return {"sides": result, "floor": floor, "bottom": start}
 
 
 def riser(block, low, high, low_floor, high_ceiling, s=1):
@@ -778,33 +822,10 @@ def route_centre(block, plan, trim, core, ring, well_ring, top_edge):
         common.tie_to_ring(block.top, device.sources[0], well_ring, "bottom")
 
 
-def route_trim(block, quads, trim, core, ring, well_ring, half):
-    band = {"tracks": core["band"], "ends": {name: [x] for name, x in core["drops"].items()}}
-    channels = trim["channels"] + trim["well_channels"] + [band]
-    island = trim["well_ring"]
-
-    # fix the columns that meet other routes
-    x_out = snap(half - 0.35)
-    x_vdd = snap(x_out - TRACK)
-    fixed = {"s1": quads["s_column"], "s2": -quads["s_column"], "cs": snap(quads["s_column"] - TRACK),
-             "outp": -x_out, "outn": x_out, "vdd": x_vdd}
-    spans = {}
-    for channel in channels:
-        for net, y in channel["tracks"].items():
-            spans.setdefault(net, []).append(y)
-    spans["s1"] = spans["s2"] = [quads["s_low"], core["band"]["s1"]]
-    spans["cs"] = [quads["buses"][-1].center().y, trim["channels"][0]["tracks"]["cs"]]
-    y_tie = snap(well_ring.inner.bottom + 0.50)
-    for net in ("outp", "outn"):
-        spans[net].append(core["mid"])
-    spans["vdd"].append(y_tie)
-    taken = [(x, spans[net]) for net, x in fixed.items()]
-    taken += [(x, [core["band"][net], well_ring.inner.bottom]) for net, x in core["drops"].items()]
-
+def assign_columns(spans, fixed, pool, taken):
     # Give every other net that spans channels a free column. Column ends on
     # neighbouring band tracks come too close corner to corner, so a column
     # keeps one track clear of another.
-    pool = sorted((snap(i * TRACK) for i in range(-int(half / TRACK) + 2, int(half / TRACK) - 1)), key=abs)
     columns = dict(fixed)
     for net, ys in spans.items():
         if net in columns or len(ys) < 2 or net in ("vss",):
@@ -818,36 +839,122 @@ def route_trim(block, quads, trim, core, ring, well_ring, half):
                 break
         else:
             raise SystemExit(f"trim: no free column for {net}")
+    return columns
+
+
+def channel_spans(channels):
+    spans = {}
+    for channel in channels:
+        for net, y in channel["tracks"].items():
+            spans.setdefault(net, []).append(y)
+    return spans
+
+
+def route_trim(block, quads, trim, sides, core, ring, well_ring, half):
+    band = {"tracks": core["band"], "ends": {name: [x] for name, x in core["drops"].items()}}
+    channels = trim["channels"] + trim["well_channels"] + [band]
+    island = trim["well_ring"]
+    slots, floor = quads["slots"], sides["floor"]
+
+    # fix the columns that meet other routes
+    fixed = {"s1": quads["s_column"], "s2": -quads["s_column"], "cs": slots[3], "dac": slots[4], "vc": -slots[4],
+             "outp": slots[5], "outn": -slots[5], "vdd": -slots[6]}
+    spans = channel_spans(channels)
+    spans["s1"] = spans["s2"] = [quads["s_low"], core["band"]["s1"]]
+    spans["cs"] = [quads["buses"][-1].center().y, trim["channels"][0]["tracks"]["cs"]]
+    y_tie = snap(well_ring.inner.bottom + 0.50)
+    for net in ("outp", "outn"):
+        spans[net].append(core["mid"])
+    for net in ("dac", "vc"):
+        spans[net].append(floor[net])
+    spans["vdd"].append(y_tie)
+    taken = [(x, spans[net]) for net, x in fixed.items()]
+    taken += [(x, [core["band"][net], well_ring.inner.bottom]) for net, x in core["drops"].items()]
+    limit = -quads["x"] - TRACK
+    pool = sorted((snap(i * TRACK) for i in range(-int(limit / TRACK), int(limit / TRACK) + 1)), key=abs)
+    columns = assign_columns(spans, fixed, pool, taken)
     for net, x in columns.items():
         if net not in ("s1", "s2"):
             block.vwire("Metal3", x, min(spans[net]), max(spans[net]))
 
-    # tie vss tracks to the guard ring, vdd tracks to the island ring, codes to the edge
-    reach = {f"trim{k}": [-half + WIRE / 2] for k in range(block.bits)}
-    reach["trim_sign"] = [-half + WIRE / 2]
-    x_ring = ring.inner.left - common.RING_WIDTH / 2
+    # tie vss tracks to the rail, vdd tracks to the island ring
+    x_rail = quads["rail"]
     x_island = island.inner.left - common.RING_WIDTH / 2
-    for channel in trim["channels"]:
+    for channel in trim["channels"] + trim["well_channels"]:
         if "vss" in channel["tracks"]:
-            block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
-    for channel in trim["well_channels"]:
-        if "vdd" in channel["tracks"]:
+            block.via(x_rail, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
+        if channel in trim["well_channels"] and "vdd" in channel["tracks"]:
             block.via(x_island, channel["tracks"]["vdd"], "Metal1", "Metal2", "x")
-        if "vss" in channel["tracks"]:
-            block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
-    draw_tracks(block, trim["channels"], columns, dict(reach, vss=[x_ring]))
-    draw_tracks(block, trim["well_channels"], columns, {"vdd": [x_island], "vss": [x_ring]})
-    draw_tracks(block, [band], columns, reach)
+    draw_tracks(block, trim["channels"], columns, {"vss": [x_rail]})
+    draw_tracks(block, trim["well_channels"], columns, {"vdd": [x_island], "vss": [x_rail]})
+    draw_tracks(block, [band], columns, {})
 
     # join the output columns and the vdd column to the core
-    for net, x in (("outp", -x_out), ("outn", x_out)):
-        block.via(x, core["mid"], "Metal2", "Metal3", H2_V3)
+    for net in ("outp", "outn"):
+        block.via(columns[net], core["mid"], "Metal2", "Metal3", H2_V3)
 
     # The vdd column ends beside the well ring, above the outn wire, so a
     # Metal1 strap reaches over to the ring's side.
+    x_vdd = columns["vdd"]
     block.via(x_vdd, y_tie, "Metal1", "Metal3", H1_V3)
     block.hwire("Metal1", well_ring.inner.right, x_vdd, y_tie)
-    print(f"trim: {len(columns)} columns")
+    print(f"trim: {len(columns)} columns in the centre")
+    return columns
+
+
+def route_units(block, quads, sides, centre, ring, well_ring, half):
+    floor = sides["floor"]
+    y_tie = snap(well_ring.inner.bottom + 0.50)
+    reach = {}
+    ends = {net: [x] for net, x in centre.items() if net in floor}
+    for net, (x,) in ends.items():
+        block.via(x, floor[net], "Metal2", "Metal3", H2_V3)
+    for side in sides["sides"]:
+        s = side["s"]
+        channels = side["channels"] + side.get("well_channels", [])
+
+        # take columns inside the side, the floor nets down to the floor
+        spans = channel_spans(channels)
+        for net in floor:
+            if net in spans:
+                spans[net].append(floor[net])
+        if "well_ring" in side:
+            spans["vdd"].append(y_tie)
+        pool = [snap(side["right"] - 0.20 - TRACK * i) for i in range(int((side["right"] - side["left"]) / TRACK))]
+        columns = assign_columns(spans, {}, pool, [])
+        for net, x in columns.items():
+            block.vwire("Metal3", x, min(spans[net]), max(spans[net]))
+            if net in floor:
+                ends.setdefault(net, []).append(x)
+                block.via(x, floor[net], "Metal2", "Metal3", H2_V3)
+
+        # tie vss tracks to the ring, vdd tracks to the island ring, codes to the edge
+        x_ring = s * (ring.inner.left - common.RING_WIDTH / 2)
+        edge = s * (-half + WIRE / 2)
+        for channel in side["channels"]:
+            if "vss" in channel["tracks"]:
+                block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
+        reach = {f"trim{k}": [edge] for k in range(block.bits)}
+        draw_tracks(block, side["channels"], columns, dict(reach, vss=[x_ring]))
+        if "well_ring" in side:
+            island = side["well_ring"]
+            x_island = island.inner.left - common.RING_WIDTH / 2
+            for channel in side["well_channels"]:
+                if "vdd" in channel["tracks"]:
+                    block.via(x_island, channel["tracks"]["vdd"], "Metal1", "Metal2", "x")
+                if "vss" in channel["tracks"]:
+                    block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
+            draw_tracks(block, side["well_channels"], columns, {"vdd": [x_island], "vss": [x_ring]})
+
+            # strap the island's vdd column to the core well ring
+            x_vdd = columns["vdd"]
+            block.via(x_vdd, y_tie, "Metal1", "Metal3", H1_V3)
+            block.hwire("Metal1", x_vdd, well_ring.inner.left, y_tie)
+        print(f"side {s}: {len(columns)} columns")
+
+    # run the floor tracks across the block
+    for net, y in floor.items():
+        block.hwire("Metal2", min(ends[net]), max(ends[net]), y)
 
 
 def build(sizes, bits):
@@ -855,6 +962,7 @@ def build(sizes, bits):
     quads = build_quads(block)
     plan = plan_core(block)
     trim = build_trim(block, quads, plan)
+    sides = build_sides(block, quads)
     core = build_core(block, trim, plan)
     core["clki_column"] = snap(plan["columns"][6] + plan["pitch"] / 2)
     core["quad_top"] = quads["buses"][-1].center().y
@@ -863,8 +971,12 @@ def build(sizes, bits):
     nmos = [device for row in quads["rows"] for device in row.order]
     nmos += trim["nmos"]
     nmos += core["nmos"]
-    reach = db.DBox(quads["s_column"] - 0.60, 0, -quads["s_column"] + 0.60, 0)
-    ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"] + [trim["well_ring"].outer]) + reach)
+    island = sides["sides"][0]["well_ring"].outer
+    outer = [trim["well_ring"].outer, island, db.DBox(-island.right, island.bottom, -island.left, island.top)]
+    for side in sides["sides"]:
+        nmos += side["nmos"]
+    floor = db.DBox(quads["x"], sides["bottom"], -quads["x"], sides["bottom"])
+    ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"] + outer + [floor]))
     print(f"nmos: {len(nmos)} devices, guard ring {ring.outer.width():.2f} x {ring.outer.height():.2f} um")
     well_ring = build_pmos(block, plan, core, ring)
     well = well_ring.outer
@@ -877,18 +989,25 @@ def build(sizes, bits):
     core["edge"] = -half
     core["mid"] = snap((ring.metal.bbox().top + well_ring.inner.bottom - common.RING_WIDTH) / 2)
 
-    # run the vss bus across the ring under the lower core row
-    block.rect("Metal1", ring.inner.left - 0.15, core["vss"], ring.inner.right + 0.15, core["vss"] + VSS_BUS)
+    # run a vss rail down each side of the centre
+    rails = []
+    for x in (quads["rail"], -quads["rail"]):
+        box = block.rect("Metal1", x - 0.15, ring.inner.bottom - 0.15, x + 0.15, ring.inner.top + 0.15)
+        rails.append(common.Ring(outer=box, inner=box, metal=db.DPolygon(box)))
 
-    # tie the row dummies to the ring
+    # run the vss bus across the centre under the lower core row
+    block.rect("Metal1", quads["rail"], core["vss"], -quads["rail"], core["vss"] + VSS_BUS)
+
+    # tie the row dummies to the rails
     pairs = [row.dummies for row in quads["rows"]] + [core["n_dummies"]]
     for left, right in pairs:
-        common.tie_dummy(block.top, left, ring, "left")
-        common.tie_dummy(block.top, right, ring, "right")
+        common.tie_dummy(block.top, left, rails[0], "left")
+        common.tie_dummy(block.top, right, rails[1], "right")
 
     route_sides(block, quads, trim, core, ring, well_ring, -half)
     route_centre(block, plan, trim, core, ring, well_ring, top_edge)
-    route_trim(block, quads, trim, core, ring, well_ring, half)
+    columns = route_trim(block, quads, trim, sides, core, ring, well_ring, half)
+    route_units(block, quads, sides, columns, ring, well_ring, half)
 
     # take the inputs down to the bottom edge
     pins = {}
@@ -898,11 +1017,16 @@ def build(sizes, bits):
         pins[net] = ("Metal3", db.DBox(x - WIRE / 2, bottom, x + WIRE / 2, bottom + PIN))
 
     # label every port at the outer edge
-    for k in range(bits):
-        y = trim["channels"][1]["tracks"][f"trim{k}"]
-        pins[f"trim{k}"] = ("Metal2", db.DBox(-half, y - WIRE / 2, -half + PIN, y + WIRE / 2))
+    for side in sides["sides"]:
+        for channel in side["channels"]:
+            for k in range(bits):
+                if f"trim{k}" in channel["tracks"]:
+                    y = channel["tracks"][f"trim{k}"]
+                    x = -side["s"] * half
+                    pins[f"trim{k}"] = ("Metal2", db.DBox(x, y - WIRE / 2, x + side["s"] * PIN, y + WIRE / 2))
     y = core["band"]["trim_sign"]
-    pins["trim_sign"] = ("Metal2", db.DBox(-half, y - WIRE / 2, -half + PIN, y + WIRE / 2))
+    x = core["drops"]["trim_sign"]
+    pins["trim_sign"] = ("Metal2", db.DBox(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2))
     pins["outp"] = ("Metal2", db.DBox(-half, core["mid"] - WIRE / 2, -half + PIN, core["mid"] + WIRE / 2))
     pins["outn"] = ("Metal2", db.DBox(half - PIN, core["mid"] - WIRE / 2, half, core["mid"] + WIRE / 2))
     x_clk = core["clock_in_n"].gate.center().x

@@ -121,7 +121,7 @@ def test_sources_below_the_negligible_share_are_left_out():
 
 def test_schematic_netlist_reads_with_its_continuation_lines():
     text, found = noise.read_netlist(SCHEMATIC)
-    assert len(found) == 51
+    assert len(found) == 62
     assert all(device[5] in noise.MODELS for device in found)
     assert "\n+" not in text
     names = {device[0] for device in found}
@@ -206,10 +206,10 @@ def test_misplaced_levels_at_one_percent(hits, counts, expected):
 # ------------------------------------------------------------ whole bench
 
 def test_rerun_of_one_noise_point_repeats_digit_for_digit(tmp_path):
-    # a short point (20 pilot and 40 fitted decisions) on the schematic at tt, tap 0, twice
+    # a short point (100 pilot and 100 fitted decisions) on the schematic at tt, tap 0, twice
     with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda name: run_bench(tmp_path / name, SCHEMATIC, "--pilot", "20",
-                                                    "--decisions", "40"), ("first", "second")))
+        runs = list(pool.map(lambda name: run_bench(tmp_path / name, SCHEMATIC, "--pilot", "100",
+                                                    "--decisions", "100"), ("first", "second")))
     for result in runs:
         assert result.returncode == 0
     figures = [re.findall(r"^(vn_\w+|noisy_decisions) = (\S+)$", result.stdout, re.M) for result in runs]

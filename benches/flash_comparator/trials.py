@@ -23,7 +23,7 @@ SIZES = {
     "ckt_n": (0.3, 0.13, 1), "ckt_p": (0.15, 0.26, 1),
     "tail": (0.5, 0.5, 1), "stop": (1.0, 0.13, 1), "switch": (0.5, 0.13, 1),
     "nor_p": (0.3, 0.13, 1), "nor_n": (0.3, 0.13, 1),
-    "input": (1.0, 0.26, 4), "precharge": (0.15, 0.5, 1), "cap": None,
+    "input": (1.0, 0.26, 1), "precharge": (0.15, 0.5, 1), "cap": None,
     "isolation": (0.5, 0.13, 1), "latch_n": (0.5, 0.13, 1), "latch_p": (0.5, 0.13, 1),
     "reset_out": (0.5, 0.13, 1), "reset_source": (0.5, 0.13, 1),
     "output_n": (0.5, 0.13, 1), "output_p": (0.5, 0.13, 1), "sign_n": (0.3, 0.13, 1), "sign_p": (0.3, 0.13, 1),
@@ -68,7 +68,7 @@ def netlist(changes):
     # input pairs, precharge and an optional MOS capacitor on each summing node
     for name, drain, gate in (("ip", "s1", "vip"), ("rn", "s1", "vrn"), ("in", "s2", "vin"),
                               ("rp", "s2", "vrp")):
-        mos(name, drain, gate, "cs", "vss", "input")
+        mos(name, drain, gate, "cs", "vss", "input", units=4)
     mos("pre1", "s1", "clki", "vdd", "vdd", "precharge")
     mos("pre2", "s2", "clki", "vdd", "vdd", "precharge")
     if size["cap"]:

@@ -10,7 +10,7 @@ extracted netlist at every corner.
 | Part | State |
 |---|---|
 | gm/ID tables (`dahgm lut`) | 84 tables at six finger widths and every corner of cornerMOSlv, one ngspice run each, built by `make`; see `doc/gmid.rst` |
-| flash comparator | first cut, sized by hand, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and compares the offset, trim and kickback predictions with the signed-off figures. |
+| flash comparator | second cut, sized by hand with the gm/ID tables and schematic trials, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN. The predictions model only the first cut, so `dahgm report` has nothing to compare until the sizing tool brings models of the second cut. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
