@@ -67,6 +67,8 @@ signoff: netlists layouts
 # compare the predictions with the last sign-off run of each block
 report: venvs lut
 	for block in $(BLOCKS); do $(PYTHON) -m dahgm.cli report $$block || exit $$?; done
+	signoff extract signoff/flash_comparator.toml
+	$(PYTHON) -m dahgm.cli nodecap
 
 # redraw the datasheet figures from the last sign-off run (not run by CI)
 datasheet: venvs

@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from . import design, lut, netcheck
+from .nodecap import NodeCapError
 from .report import ReportError
 
 
@@ -64,6 +65,29 @@ def report_block(args):
         raise report.ReportError("\n".join(problems))
 
 
+def node_capacitance(args):
+    from . import nodecap
+
+    data = design.load(args.design)
+    limit = data.get("limits", {}).get("summing_node_ff") if isinstance(data.get("limits"), dict) else None
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or limit <= 0:
+        raise design.DesignError(f"{args.design}: limits.summing_node_ff must be a positive number "
+                                 f"of fF, got {limit!r}")
+    nets = ["s1", "s2", "cs", "clki", "o1", "o2"]
+    wired = nodecap.wiring(args.extracted, nets)
+    devices = nodecap.devices(args.schematic, nets, corner=args.corner, kit=data["kit"])
+    totals = {net: wired[net] + devices[net] for net in nets}
+    print(f"{'net':6s} {'wiring':>8s} {'devices':>8s} {'total':>8s}  (fF, {args.corner}, end of reset)")
+    for net in nets:
+        print(f"{net:6s} {wired[net] * 1e15:8.2f} {devices[net] * 1e15:8.2f} {totals[net] * 1e15:8.2f}")
+    net, total = nodecap.worst({name: totals[name] for name in ("s1", "s2")})
+    verdict = "within" if total <= limit * 1e-15 else "over"
+    print(f"summing node {net}: {total * 1e15:.2f} fF, {verdict} the design file's limit of {limit:g} fF")
+    if verdict == "over":
+        raise nodecap.NodeCapError(f"summing node {net} carries {total * 1e15:.2f} fF, more than "
+                                   f"limits.summing_node_ff = {limit:g} fF")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dahgm", description="gm/ID sizing for the dahgm blocks")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -113,10 +137,18 @@ def main(argv=None):
     command.add_argument("--tables", default=str(lut.ROOT))
     command.set_defaults(run=report_block)
 
+    command = commands.add_parser("nodecap", help="capacitance of the flash comparator's summing "
+                                  "and clock nodes, wiring from the extraction and devices from the kit")
+    command.add_argument("--design", default="designs/flash_comparator.toml")
+    command.add_argument("--extracted", default="build/extracted/flash_comparator.spice")
+    command.add_argument("--schematic", default="cells/flash_comparator.spice")
+    command.add_argument("--corner", default="tt")
+    command.set_defaults(run=node_capacitance)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (netcheck.NetlistError, design.DesignError, lut.LutError, ReportError) as error:
+    except (netcheck.NetlistError, design.DesignError, lut.LutError, ReportError, NodeCapError) as error:
         print(f"dahgm: {error}", file=sys.stderr)
         return 1
     return 0

@@ -37,6 +37,7 @@ ROW_SPACE = 0.18
 CORE_GAP = 0.22
 NWELL_SPACE = 0.25
 PIN = 0.40
+BAR = 0.16
 
 # orient the outer via pads where a horizontal wire meets a vertical one
 H1_V2 = {"Metal1": "x", "Metal2": "y"}
@@ -298,12 +299,13 @@ def build_quads(block):
 
 
 def plan_core(block):
-    names = ["output_n", "isolation", "latch_n", "sign_n", "clock_in_n", "clock_out_n",
-             "output_p", "reset_source", "latch_p", "reset_out", "sign_p", "clock_in_p", "clock_out_p"]
+    names = ["output_n", "isolation", "sign_n", "clock_in_n", "clock_out_n", "output_p", "reset_source", "latch_p", "reset_out", "sign_p", "clock_in_p", "clock_out_p"]
     widest = max(block.outline(name).width for name in names)
 
     # Column 5 (first clock inverter) sits on the axis; columns 0 to 3 are side 1
     # (output, isolation/reset, latch, output reset) and 7 to 10 mirror them.
+    # The latch NMOS is left out of the pitch, as it spreads into the empty
+    # NMOS column 3.
     pitch = max(snap_up(widest + CORE_GAP), 0.92)
     columns = [snap((i - 5) * pitch) for i in range(11)]
 
@@ -356,13 +358,16 @@ NETS = {
     "ca3": ("e3", "vdd", "vc"), "dp": ("e3", "dac", "clkb"), "ev": ("f", "dac", "clki"),
     "tail": ("tl", "cs", "vdd"), "stp": ("tg", "tl", "go"), "tsw": ("vss", "tg", "clkt"),
     "ckt_n": ("vss", "clkt", "clkb"), "nr3": ("vss", "go", "outp"), "nr4": ("vss", "go", "outn"),
-    "ca1": ("e1", "s1", "vc"), "st1": ("e1", "f", "trim_sign"), "st2": ("e2", "f", "sgb"),
-    "ca2": ("e2", "s2", "vc"), "dc": ("vb", "vc", "vc"), "db": ("vss", "vb", "vb"),
-    "pre1": ("vdd", "s1", "clki"), "pre2": ("vdd", "s2", "clki"), "nr1": ("vdd", "nr", "outp"),
+    "ca1": ("e1", "s1", "vc"), "st1": ("e1", "f", "trim_sign"), "st2": ("f", "e2", "sgb"),
+    "ca2": ("s2", "e2", "vc"), "dc": ("vb", "vc", "vc"), "db": ("vss", "vb", "vb"),
+    "pre1": ("vdd", "s1", "clki"), "pre2": ("s2", "vdd", "clki"), "nr1": ("vdd", "nr", "outp"),
     "nr2": ("nr", "go", "outn"), "ckt_p": ("vdd", "clkt", "clkb"), "dummy": ("vss", "vss", "vss"),
 }
 for _k in range(6):
     NETS[f"b{_k}"] = ("vss", f"us{_k}", f"trim{_k}")
+
+# side 2 nets that share their side 1 partner's track in a channel
+PARTNERS = {"s2": "s1", "e2": "e1"}
 
 
 def strip_nets(name, ng):
@@ -407,7 +412,12 @@ def stack_rows(block, rows, y, centre=0.0):
         order = [net for net in dict.fromkeys(low) if net not in high]
         order += [net for net in dict.fromkeys(low) if net in high]
         order += [net for net in dict.fromkeys(high) if net not in low]
+
+        # mirror the pairs onto one track each
+        paired = [net for net in order if PARTNERS.get(net) in order]
+        order = [net for net in order if net not in paired]
         tracks = {net: snap(y + 0.35 + TRACK * i) for i, net in enumerate(order)}
+        tracks.update({net: tracks[PARTNERS[net]] for net in paired})
         channels.append({"tracks": tracks, "ends": {}})
         y = snap(y + 0.35 + TRACK * max(len(order) - 1, 0) + 0.35)
         if index == count:
@@ -582,9 +592,9 @@ def build_core(block, trim, plan):
     core = {}
 
     # stack the band tracks between the trim and the core
-    names = ["s1", "trim_sign", "clki", "outp", "vdd", "outn", "clkb", "sgb", "s2"]
+    names = ["trim_sign", "clki", "outp", "vdd", "outn", "clkb", "sgb"]
     core["band"] = {name: snap(trim["top"] + 0.45 + TRACK * i) for i, name in enumerate(names)}
-    core["vss"] = snap_up(core["band"]["s2"] + 0.35)
+    core["vss"] = snap_up(max(core["band"].values()) + 0.35)
 
     # Fence the o pair with clki on both sides; o1 and o2 swap tracks at the
     # axis, so each side holds its own net on the lower track.
@@ -600,7 +610,22 @@ def build_core(block, trim, plan):
     core["gate_up"] = y_up - drop
     core["out_n"] = block.pair("output_n", column_left(block, "output_n", columns[0]), y_up, flip=True, mirror=True)
     core["iso"] = block.pair("isolation", column_left(block, "isolation", columns[1]), y_up, flip=True, mirror=True)
-    core["latch_n"] = block.pair("latch_n", column_left(block, "latch_n", columns[2]), y_up, mirror=True)
+
+    # put the latch drain under the latch PMOS drain
+    latch_p = block.outline("latch_p")
+    x_latch = snap(column_left(block, "latch_p", columns[2]) + latch_p.drain - block.outline("latch_n").width / 2)
+    core["latch_n"] = block.pair("latch_n", x_latch, y_up, mirror=True)
+    iso, latch_n = core["iso"][0], core["latch_n"][0]
+    if latch_n.active.left < iso.active.right + CORE_GAP - 1e-9:
+        raise SystemExit("core: the latch NMOS overlaps the isolation device")
+
+    # Bridge the latch sources to the isolation source over the latch drain,
+    # clear of the drain's top as the o1 riser stretches it.
+    drain = latch_n.drains[0]
+    stretched = max(drain.top, drain.bottom + STRIP, core["gate_up"] + 0.55 + 0.145)
+    bottom = snap_up(max(iso.sources[0].top, latch_n.sources[0].top, stretched) + common.METAL1_SPACE)
+    core["l1_bar"] = db.DBox(iso.sources[0].left, bottom, latch_n.sources[-1].right, bottom + BAR)
+
     core["sign_n"] = block.place("sign_n", column_left(block, "sign_n", columns[4]), y_up, mirror=True)
     core["clock_in_n"] = block.place("clock_in_n", column_left(block, "clock_in_n", columns[5]), y_up, mirror=True)
     core["clock_out_n"] = block.place("clock_out_n", column_left(block, "clock_out_n", columns[6]), y_up, mirror=True)
@@ -673,15 +698,18 @@ def route_sides(block, quads, trim, core, ring, well_ring, edge):
 
         # join l1: isolation and latch sources, reset drain, capacitor gate
         strip_top = min(iso.sources[0].top, latch_n.sources[0].top)
-        block.rect("Metal1", iso.sources[0].left, strip_top - 0.26, latch_n.sources[0].right, strip_top, s)
+        bar = core["l1_bar"]
+        block.rect("Metal1", bar.left, bar.bottom, bar.right, bar.top, s)
+        for strip in (iso.sources[0], *latch_n.sources):
+            block.rect("Metal1", strip.left, strip.top - 0.05, strip.right, bar.top, s)
         x_l1 = iso.sources[0].center().x
-        y_l1 = strip_top - 0.13
+        y_l1 = strip_top - 0.145
         y_reset = reset_l.drains[0].bottom + 0.145
         block.via(x_l1, y_l1, "Metal1", "Metal2", "y", s)
         block.via(x_l1, y_reset, "Metal1", "Metal2", "y", s)
         block.vwire("Metal2", x_l1, y_l1, y_reset, s)
 
-        # Run s1 up the quad column, past its channel and band tracks, and over
+        # Run s1 up the quad column, past its channels and the band, and over
         # to the isolation drain; the drain sits too close for a second column.
         x_quad = quads["s_column"]
         x_s1 = iso.drains[0].center().x
@@ -858,9 +886,9 @@ def route_trim(block, quads, trim, sides, core, ring, well_ring, half):
 
     # fix the columns that meet other routes
     fixed = {"s1": quads["s_column"], "s2": -quads["s_column"], "cs": slots[3], "dac": slots[4], "vc": -slots[4],
-             "outp": slots[5], "outn": -slots[5], "vdd": -slots[6]}
+             "outp": slots[5], "outn": -slots[5], "vdd": -slots[7]}
     spans = channel_spans(channels)
-    spans["s1"] = spans["s2"] = [quads["s_low"], core["band"]["s1"]]
+    spans["s1"] = spans["s2"] = [quads["s_low"], core["vss"]]
     spans["cs"] = [quads["buses"][-1].center().y, trim["channels"][0]["tracks"]["cs"]]
     y_tie = snap(well_ring.inner.bottom + 0.50)
     for net in ("outp", "outn"):
@@ -897,7 +925,7 @@ def route_trim(block, quads, trim, sides, core, ring, well_ring, half):
     # Metal1 strap reaches over to the ring's side.
     x_vdd = columns["vdd"]
     block.via(x_vdd, y_tie, "Metal1", "Metal3", H1_V3)
-    block.hwire("Metal1", well_ring.inner.right, x_vdd, y_tie)
+    block.hwire("Metal1", well_ring.inner.right, x_vdd, y_tie, width=PAD)
     print(f"trim: {len(columns)} columns in the centre")
     return columns
 
@@ -971,12 +999,13 @@ def build(sizes, bits):
     nmos = [device for row in quads["rows"] for device in row.order]
     nmos += trim["nmos"]
     nmos += core["nmos"]
+    bars = [core["l1_bar"], block_mirror(core["l1_bar"], -1)]
     island = sides["sides"][0]["well_ring"].outer
     outer = [trim["well_ring"].outer, island, db.DBox(-island.right, island.bottom, -island.left, island.top)]
     for side in sides["sides"]:
         nmos += side["nmos"]
     floor = db.DBox(quads["x"], sides["bottom"], -quads["x"], sides["bottom"])
-    ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"] + outer + [floor]))
+    ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"] + outer + bars + [floor]))
     print(f"nmos: {len(nmos)} devices, guard ring {ring.outer.width():.2f} x {ring.outer.height():.2f} um")
     well_ring = build_pmos(block, plan, core, ring)
     well = well_ring.outer

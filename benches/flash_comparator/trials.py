@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -21,13 +22,13 @@ PERIOD = 12.5e-9
 SIZES = {
     "ck1n": (0.3, 0.13, 1), "ck1p": (0.5, 0.13, 1), "ck2n": (0.5, 0.13, 1), "ck2p": (1.0, 0.13, 1),
     "ckt_n": (0.3, 0.13, 1), "ckt_p": (0.15, 0.26, 1),
-    "tail": (0.5, 0.5, 1), "stop": (1.0, 0.13, 1), "switch": (0.5, 0.13, 1),
+    "tail": (0.5, 0.5, 3), "stop": (1.0, 0.13, 2), "switch": (0.5, 0.13, 2),
     "nor_p": (0.3, 0.13, 1), "nor_n": (0.3, 0.13, 1),
-    "input": (1.0, 0.26, 1), "precharge": (0.15, 0.5, 1), "cap": None,
-    "isolation": (0.5, 0.13, 1), "latch_n": (0.5, 0.13, 1), "latch_p": (0.5, 0.13, 1),
+    "input": (1.0, 0.26, 1), "precharge": (0.15, 0.5, 3), "cap": None,
+    "isolation": (0.5, 0.13, 1), "latch_n": (0.5, 0.13, 2), "latch_p": (0.5, 0.13, 1),
     "reset_out": (0.5, 0.13, 1), "reset_source": (0.5, 0.13, 1),
     "output_n": (0.5, 0.13, 1), "output_p": (0.5, 0.13, 1), "sign_n": (0.3, 0.13, 1), "sign_p": (0.3, 0.13, 1),
-    "bias_source": (0.15, 3.0, 1), "bias_cascode": (0.15, 3.0, 1), "bias_mirror": (0.3, 2.0, 2),
+    "bias_source": (0.15, 3.0, 1), "bias_cascode": (0.15, 3.0, 1), "bias_mirror": (0.3, 2.0, 1),
     "unit": (0.3, 0.75, 1), "bit": (0.15, 0.13, 1), "eval": (0.3, 0.13, 1), "steer": (0.15, 0.13, 1),
     "cascode": (1.0, 0.26, 1),
 }
@@ -109,6 +110,19 @@ def netlist(changes):
     return "\n".join(lines) + "\n"
 
 
+def scaled(text, rules):
+    """A netlist with the widths of some devices multiplied, found by their drain, gate and source."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            for pattern, factor in rules:
+                if re.fullmatch(pattern, " ".join(words[1:4])):
+                    line = re.sub(r"\bw=([\d.]+)u", lambda match: f"w={float(match.group(1)) * factor:g}u", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def deck(corner, tap, cell):
     """Three clock periods with each input through 1 kOhm, 1 mV above the threshold."""
     model, temp, vdd = CORNERS[corner]
@@ -124,7 +138,7 @@ def deck(corner, tap, cell):
     lines += ["xdut clk vip vin vrp vrn trim_sign trim5 trim4 trim3 trim2 trim1 trim0 outp outn "
               "vdd vss flash_comparator", "cp outp 0 10f", "cn outn 0 10f", ".control",
               "set num_threads=1", "tran 5p 37.5n 0 20p",
-              "wrdata out.txt v(vip) v(vin) v(vrp) v(vrn) v(outp) i(vdd)", ".endc", ".end"]
+              "wrdata out.txt v(vip) v(vin) v(vrp) v(vrn) v(outp) v(outn) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n", sources, vdd
 
 
@@ -141,13 +155,13 @@ def run(job):
         raise RuntimeError(f"trial at {corner}, tap {tap} failed; see {folder}")
     data = np.loadtxt(folder / "out.txt")
     time = data[:, 0]
-    wave = {name: data[:, 2 * k + 1] for k, name in enumerate(("vip", "vin", "vrp", "vrn", "outp", "i"))}
+    wave = {name: data[:, 2 * k + 1] for k, name in enumerate(("vip", "vin", "vrp", "vrn", "outp", "outn", "i"))}
 
-    # judge the second and third periods
+    # judge the second and third periods; an offset may send the decision to outn
     later = time >= PERIOD
     kick = max(np.abs(wave[pin][later] - value).max() for pin, value in sources.items())
     edge = 2.5 * PERIOD
-    high = (time > edge) & (wave["outp"] > vdd / 2)
+    high = (time > edge) & ((wave["outp"] > vdd / 2) | (wave["outn"] > vdd / 2))
     tdec = time[high][0] - edge - 25e-12 if high.any() else float("nan")
     period = (time >= 1.25 * PERIOD) & (time <= 2.25 * PERIOD)
     charge = np.trapezoid(-wave["i"][period], time[period])
@@ -159,11 +173,19 @@ def main(argv=None):
                                      "time, energy and kickback on the schematic, 1 mV above the nominal threshold.")
     parser.add_argument("names", nargs="*", help="trials of trials.json (default: all)")
     parser.add_argument("--netlist", help="only write the named trial's netlist to this file")
+    parser.add_argument("--cell", help="run the named trials' measurement on this netlist instead, "
+                        "such as an extraction")
+    parser.add_argument("--scale", action="append", default=[], metavar="NETS=FACTOR",
+                        help="with --cell, multiply the width of devices whose drain, gate and "
+                        "source match NETS (a regular expression), such as 'cs vdd tl=3'")
     parser.add_argument("--scratch", default="build/trials")
     parser.add_argument("--jobs", type=int, default=6)
     args = parser.parse_args(argv)
     trials = json.loads(TRIALS.read_text())
     names = args.names or list(trials)
+    if args.cell:
+        names = names[:1] if args.names else ["extracted"]
+        trials = {names[0]: {"about": f"{args.cell} {' '.join(args.scale)}".strip(), "change": {}}}
     for name in names:
         if name not in trials:
             raise SystemExit(f"trials: no trial '{name}' in {TRIALS.name}")
@@ -177,7 +199,16 @@ def main(argv=None):
         folder = ROOT / args.scratch / name
         folder.mkdir(parents=True, exist_ok=True)
         cell = folder / "flash_comparator.spice"
-        cell.write_text(netlist(trials[name]["change"]))
+        if args.cell:
+            rules = []
+            for rule in args.scale:
+                nets, separator, factor = rule.rpartition("=")
+                if not separator or not nets:
+                    raise SystemExit(f"trials: cannot read the scale '{rule}'; write NETS=FACTOR")
+                rules.append((nets, float(factor)))
+            cell.write_text(scaled(Path(args.cell).read_text(), rules))
+        else:
+            cell.write_text(netlist(trials[name]["change"]))
         jobs = [(corner, tap, str(cell), str(folder / f"{corner}_{tap}")) for corner in CORNERS
                 for tap in TAPS]
         with ProcessPoolExecutor(args.jobs) as pool:
