@@ -187,7 +187,23 @@ stops a flow, and *minor* otherwise.
        datasheet, run on the CI sign-off of commit 07156a8: code 1 moves the
        threshold by -23.0 mV at tap 0 and -24.5 mV at tap 31, and the
        transfer moves back at 17 (tap 0) and 31 (tap 31) of 63 steps in each
-       direction. The first cut fails the offset row.
+       direction. The first cut fails the offset row. The second cut's DAC of
+       63 identical units meets the offset row in the sign-off run of commit
+       d09c737 (3 sigma of 40 samples -0.23 to 0.26 mV at tap 31, -0.11 to
+       0.13 mV at tap 0), and its transfer is in the datasheet (case T2).
+   * - T2
+     - The second cut's trim DAC has one output node, about 38 fF with its
+       wiring, that the sign bit steers to one side. That side's summing node
+       takes its charge once it falls below the cascode's source late in the
+       evaluation, so the threshold moves when the sign changes and the
+       transfer steps back between codes 0 and 1.
+     - serious
+     - None yet. A DAC per side, or a matched dummy node on the side that the
+       sign does not select, would keep both summing nodes loaded alike.
+     - Found on the extraction of commit d09c737 by the trim deck at codes -4
+       to 4 (codes 0 and 1 at 1.08 and 3.77 mV at tt, tap 0), and shown by
+       the transfer in the datasheet. The offset row still passes in that
+       sign-off run.
    * - K1
      - The first cut kicks its inputs through 1 kOhm by far more than 5 mV,
        with the same sign on all four pins about 0.25 ns after the rising
@@ -199,11 +215,11 @@ stops a flow, and *minor* otherwise.
      - The kickback bench in CI prints 21.8 mV at tt, 10.2 mV at ss and
        38.4 mV at ff at tap 0, and 43.4 mV at ff, tap 31. The row stands in
        signoff/pending. The second cut precharges the summing nodes and stops
-       the tail after each decision. On its schematic the largest kick is
-       14.9 mV at ff, tap 31 (trial ``second_cut`` of
-       ``benches/flash_comparator/trials.py``), still above 5 mV. The kick now
-       comes at the edges of reset, when the winning side's input device is in
-       triode and the summing nodes move.
+       the tail after each decision. Extracted, its first sizing kicked
+       10.0 mV and the drawn design 17.7 mV at ff, tap 31 (sign-off runs of
+       commits 8eb6c67 and d09c737), still above 5 mV. The kick now comes
+       when the tail turns on and when the summing nodes fall below the common
+       source node before the latch regenerates, and it grows with the tail.
    * - D1
      - A trim range sized from the random spread alone ignores the systematic
        offset, so clipped samples fail the residual row.
@@ -211,8 +227,10 @@ stops a flow, and *minor* otherwise.
      - The range in each direction must cover the systematic offset as well
        as 3.2 raw sigma, and the trim bench prints the zero-code threshold.
      - The trim bench prints the systematic offset at every corner and tap in
-       CI (-4.5 to -20.0 mV for the first cut). The range rule itself is for
-       the second cut's trim.
+       CI (-4.5 to -20.0 mV for the first cut). The second cut's range is 34
+       to 117 mV in each direction against a zero-code offset of 1.1 to
+       3.0 mV, and no sample of the offset run of commit d09c737 was
+       clipped, because the residual row is met.
    * - D5
      - A trim bench that measures only the end codes cannot decide whether the
        transfer is monotonic.
@@ -221,7 +239,8 @@ stops a flow, and *minor* otherwise.
        datasheet. The signed-off rows stay at the end codes.
      - ``benches/flash_comparator/trim_transfer.py``, with its tests in
        ``tests/test_trim_bench.py`` (planted steps back at codes 31 to 32 and
-       -31 to -32). It runs outside CI.
+       -31 to -32). It runs outside CI. Its run on the second cut is in the
+       datasheet, section Trim transfer (case T2).
    * - N1
      - A trnoise source does not repeat under a fixed seed in ngspice 45, so
        a noise figure made with it cannot be rerun.
@@ -263,11 +282,12 @@ stops a flow, and *minor* otherwise.
        dumped to VDD in reset and steered through one cascode per side in
        evaluation, so each summing node sees one cascode drain at every code.
        The design file states a limit of 25 fF on each summing node.
-     - Not yet covered. The second cut's layout is not DRC and LVS clean, so
-       no extraction of its summing nodes exists. On the schematic the trim
-       bench gives 48 to 56 mV of range at tt, 32 to 55 mV at ss and 64 to
-       67 mV at ff (``signoff sim signoff/flash_comparator.toml trim
-       --schematic`` on branch issue-11-second-cut).
+     - ``dahgm nodecap``, run by ``make report`` in CI after ``signoff
+       extract``, fails when a summing node carries more than the design
+       file's limit (tests in ``tests/test_nodecap.py``, with the device part
+       checked against an AC run). On the extraction of commit d09c737, s1
+       carries 24.50 fF (15.10 fF of wiring and 9.40 fF of devices) and s2
+       24.05 fF.
    * - D4
      - Sources kept at their integration density through reset would add
        charge wander that the circuit does not have.

@@ -75,34 +75,44 @@ drives 10 fF. The limits are those of ``signoff/flash_comparator.limits.toml``.
 Second cut
 ----------
 
-The second cut changes the input stage, the tail and the trim. Its schematic is
-in ``cells/flash_comparator.spice``, generated from the sizes in
-``designs/flash_comparator.toml``. Its layout is not yet DRC and LVS clean, so
-every figure in this section is from the schematic, and the benches have not
-run on an extraction of the second cut.
+The second cut keeps the first cut's StrongARM latch, input quads, isolation
+devices, clock buffer and output buffers, and changes the input stage, the tail
+and the trim. Its schematic is ``cells/flash_comparator.spice``, generated from
+``designs/flash_comparator.toml``, and its layout is DRC and LVS clean. It
+meets the offset and trim rows at every corner, tap and sample, and misses the
+decision-time, energy, noise and kickback rows (section Second-cut design
+record).
 
-Weak PMOS devices (0.15 um by 0.5 um) precharge the summing nodes to VDD during
-reset, so the input devices start each evaluation in saturation and the
-isolation devices open onto nodes at the same level instead of onto nodes near
-0 V (case K1). The isolation devices then conduct only once a summing node has
-fallen by about one threshold.
+Weak PMOS devices (three fingers of 0.15 um by 0.5 um) precharge the summing
+nodes to VDD during reset, so the input devices start each evaluation in
+saturation and the isolation devices open onto nodes at the same level instead
+of onto nodes near 0 V (case K1). The precharge is kept weak because its
+current sets how fast the summing nodes rise while the winning side's input
+device is still in triode. It must still settle within the reset phase at ss:
+with one finger, the difference s1 - s2 at the end of reset at ss, tap 0
+depended on the previous decision by 6.4 mV on the extracted layout, and with
+three fingers by 0.6 mV.
 
-The tail is an NMOS of 0.5 um by 0.5 um with its gate at VDD, switched at its
-source by two series switches: one driven by a slow inverter from the clock,
-so that the tail turns on over about 0.2 ns, and one driven by a NOR of the two
-outputs, which stops the tail once a decision is out. Without the stop, the
-summing nodes and the common source node ran down to 0 V in every evaluation
-with the input devices in triode.
+The tail is an NMOS of three fingers of 0.5 um by 0.5 um with its gate at VDD,
+switched at its source by two series switches. One is driven by a slow
+inverter from the clock, so that the tail turns on over about 0.2 ns. The
+other is driven by a NOR of the two outputs and stops the tail once a decision
+is out. Without the stop, the summing nodes and the common source node ran down
+to 0 V in every evaluation with the input devices in triode.
 
 The trim is a current DAC of 63 identical units (0.3 um by 0.75 um), 2^k units
 for magnitude bit k, each switched at its source by its bit. The unit gates sit
 on a bias made inside the block (six PMOS devices of 0.15 um by 3 um in series,
-gates at vss, into a cascode diode and a mirror diode). The DAC output is
-dumped to VDD through a cascode during reset and steered during evaluation,
-through one cascode per side (1 um by 0.26 um, gate at the bias cascode level),
-to the summing node that the sign bit selects. The unit sources and the DAC
-output therefore do not swing from cycle to cycle, and each summing node sees
-the same cascode drain whatever the code.
+gates at vss, into a cascode diode and a one-finger mirror diode). The DAC
+output is dumped to VDD through a cascode during reset and steered during
+evaluation, through one cascode per side (1 um by 0.26 um), to the summing node
+that the sign bit selects. The unit sources and the DAC output do not swing
+from cycle to cycle, and each summing node sees one cascode drain whatever the
+code. The DAC output node does carry its wiring (about 38 fF) to the side
+that the sign selects, and that side takes its charge once its summing node
+falls below the cascode's source. This moves the threshold when the sign
+changes, so the transfer steps back between codes 0 and 1 (section Trim
+transfer).
 
 Second-cut sizing
 ~~~~~~~~~~~~~~~~~
@@ -110,37 +120,45 @@ Second-cut sizing
 The tail current and the input devices' gm/ID were worked with the gm/ID
 tables (``dahgm.lut.Table.look_up_bias`` and ``look_up`` at the swept widths
 0.5 um and 1 um). At tap 31 one device per side conducts and carries half the
-tail current.
+tail current. The first sizing had a tail of one finger, the drawn design has
+three.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Tail fingers
      - Tail current (VGS = VDD, VDS 0.3 V)
      - ID/W of a conducting input device
      - gm/ID
      - Charge per side for 540 uV
    * - tt, 27 C
-     - 70.9 uA
-     - 8.86 uA/um
-     - 12.0
-     - 15.1 fC
+     - 1 / 3
+     - 70.9 / 212.7 uA
+     - 8.86 / 26.59 uA/um
+     - 12.0 / 7.8
+     - 15.1 / 23.9 fC
    * - ss, 125 C
-     - 37.9 uA
-     - 4.74 uA/um
-     - 12.0
-     - 20.3 fC
+     - 1 / 3
+     - 37.9 / 113.8 uA
+     - 4.74 / 14.23 uA/um
+     - 12.0 / 8.1
+     - 20.3 / 31.0 fC
    * - ff, -40 C
-     - 110.6 uA
-     - 13.83 uA/um
-     - 11.8
-     - 11.8 fC
+     - 1 / 3
+     - 110.6 / 331.9 uA
+     - 13.83 / 41.48 uA/um
+     - 11.8 / 7.4
+     - 11.8 / 19.3 fC
 
 The charge follows from 16 k T gamma / ((gm/ID) Q_int) with the tables' gamma
-(0.78 to 0.81). The second cut therefore integrates at a gm/ID of about 12 at
-ss, tap 31, short of the 15 that the noise row needs, and the trial
-``wide_inputs`` below, which reaches about 15, costs 145 fJ at ff on the
-schematic.
+(0.78 to 0.84). Neither sizing reaches the gm/ID of 15 that the noise row
+needs at ss, tap 31. The first sizing decided too slowly at ss on the extracted
+layout (4.88 ns at tap 0, and near the threshold no decision within the
+evaluation phase, so the trim and noise benches gave no figure there), and the
+drawn design trades gm/ID for speed. The trial ``wide_inputs`` below, with
+input devices of 8 um, reaches a gm/ID of about 15 with the first sizing's
+tail.
 
 Design trials
 ~~~~~~~~~~~~~
@@ -149,22 +167,194 @@ Design trials
 some sizes changed (``trials.json``) and runs three clock periods at each
 corner and tap with every input through 1 kOhm and 1 mV above the nominal
 threshold. It prints the decision time at ss, the energy per period at ff and
-the largest pin deviation. Each line below is one trial of the run
-``.venv/bin/python benches/flash_comparator/trials.py --jobs 2`` on this
-branch's ``trials.json``. The trial ``second_cut`` is the drawn design.
+the largest pin deviation. With ``--cell`` and ``--scale`` it runs the same
+measurement on an extracted netlist with some device widths multiplied and the
+wiring left as extracted. Each trial below is one line of the run
+``.venv/bin/python benches/flash_comparator/trials.py --jobs 1`` on
+``trials.json`` as committed. The trial ``second_cut`` is the drawn design.
 
-TRIALS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Change
+     - Decision time at ss
+     - Energy at ff
+     - Largest kick
+   * - ``second_cut``
+     - The second cut as drawn
+     - 1.69 ns
+     - 160.0 fJ
+     - 25.1 mV (ff, tap 31)
+   * - ``first_sizing``
+     - The second cut's first sizing: tail, stop, switch and latch NMOS of one finger, precharge of one finger, mirror diode of two fingers
+     - 2.40 ns
+     - 131.5 fJ
+     - 14.8 mV (ff, tap 31)
+   * - ``wide_inputs``
+     - Input devices of 8 um (four units of 2 um) for a higher gm/ID
+     - 2.04 ns
+     - 194.4 fJ
+     - 30.4 mV (ff, tap 31)
+   * - ``strong_tail``
+     - Tail of 1 um by 1 um
+     - 2.26 ns
+     - 155.5 fJ
+     - 22.9 mV (ff, tap 31)
+   * - ``slow_tail``
+     - Tail of 0.5 um by 1 um, three fingers
+     - 2.02 ns
+     - 162.7 fJ
+     - 21.5 mV (ff, tap 31)
+   * - ``long_latch``
+     - Isolation and latch devices at L 0.26 um, where the kit's threshold is lower
+     - 1.79 ns
+     - 167.9 fJ
+     - 25.2 mV (ff, tap 31)
+   * - ``wide_latch``
+     - Isolation of 2 um and latch NMOS of 1 um at the minimum length
+     - 1.79 ns
+     - 187.0 fJ
+     - 24.7 mV (ff, tap 31)
+   * - ``strong_precharge``
+     - Precharge PMOS at the minimum length, three fingers
+     - 1.69 ns
+     - 152.8 fJ
+     - 70.6 mV (ff, tap 31)
+   * - ``summing_cap``
+     - A 1 um by 1 um MOS capacitor on each summing node
+     - 2.07 ns
+     - 195.4 fJ
+     - 22.4 mV (ff, tap 31)
+   * - ``narrow_cascode``
+     - Trim cascodes of 0.3 um and a bias cascode diode of 0.3 um by 1 um
+     - 1.72 ns
+     - 157.5 fJ
+     - 26.4 mV (ff, tap 31)
+   * - ``slow_tail_driver``
+     - Tail switch driver PMOS of 0.15 um by 2 um, for a slower tail turn-on
+     - 3.33 ns
+     - 164.3 fJ
+     - 24.8 mV (ff, tap 31)
+
+On the extraction of the first sizing's compact layout (``signoff extract`` at
+commit 8eb6c67), ``trials.py --cell`` showed that the tail stack limited the
+decision at ss. As extracted it gave 4.41 ns at ss, 257.6 fJ at ff and a kick
+of 10.0 mV at ff, tap 31. With the tail, stop and switch twice as wide
+(``--scale 'cs vdd tl=2' --scale 'tl go tg=2' --scale 'tg clkt vss=2'``) it gave
+3.28 ns, 281.1 fJ and 16.7 mV, and with the tail three times as wide and the
+latch NMOS twice as wide (``--scale 'cs vdd tl=3' --scale 'tl go tg=2' --scale
+'tg clkt vss=2' --scale 'o[12] o[12] l[12]=2'``) 2.87 ns, 282.7 fJ and
+18.2 mV. The drawn design takes the last of these, and its own layout then
+added wiring that brought the decision at ss back to 3.57 ns.
 
 The trim cascodes were first 0.3 um wide with a bias cascode diode of 0.3 um by
 1 um (trial ``narrow_cascode``). Its netlist (``trials.py --netlist``) run
 through ``signoff sim signoff/flash_comparator.toml trim --schematic`` gave
 only 38 to 42 mV of range at tt, because the DAC output node sat too low for
-the units, so the cascodes were widened and the diode lengthened.
+the units, so the cascodes were widened and the diode lengthened. With the
+drawn tail of three fingers, a mirror diode of two fingers left 18.5 mV of
+upward range at ss, tap 0 on the extracted layout (``signoff sim
+signoff/flash_comparator.toml trim --corner ss``), and one finger gives 34 mV.
 
-Second-cut schematic figures
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Second-cut design record
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-SCHEMATIC_FIGURES
+The table gives, for each row, the first cut's worst figure, the second cut's
+figure on its schematic and after extraction, and what changed it. Figures
+without another source come from the sign-off run of commit d09c737 (``make
+all`` on eight cores). The schematic figures of the decision, energy and
+kickback rows come from the trial ``second_cut`` above, and those of the trim
+rows from ``signoff sim signoff/flash_comparator.toml trim --schematic`` on the
+first sizing. The second cut's noise was not run on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - First cut
+     - Second cut, schematic
+     - Second cut, extracted
+     - What changed it
+   * - decision_time (3 ns)
+     - 4.18 ns, ss, tap 31
+     - 1.69 ns, ss
+     - 3.57 ns, ss, tap 0
+     - A tail stack three and two fingers wide and a latch NMOS of two fingers.
+       The first sizing took 4.88 ns (commit 8eb6c67).
+   * - energy (150 fJ)
+     - 166.5 fJ, ff, tap 31
+     - 160.0 fJ, ff
+     - 311.6 fJ, ff, tap 31
+     - Precharged summing nodes that swing about 1.2 V on each side, the wider
+       tail, and about 90 fF of wiring on the switching nets. The first sizing
+       took 266.9 fJ (commit 8eb6c67).
+   * - noise (600 uV)
+     - 8372 uV, ss, tap 31
+     - not run
+     - 2090 uV, ss, tap 31 (826 uV at ss, tap 0 and 736 uV at tt, tap 0;
+       the other three runs ran past 30 minutes)
+     - More charge on the summing nodes (about 24 fF each, devices and
+       wiring, over a swing of about 1 V), but a gm/ID of about 8 with the
+       drawn tail. The first sizing gave 429 to 862 uV at tt and ff and
+       1424 uV at ss, tap 31 (commit 8eb6c67).
+   * - offset_trimmed (+-1.5 mV)
+     - -418 to 427 mV, tap 31
+     - not run
+     - -0.23 to 0.26 mV, tap 31 (-0.11 to 0.13 mV at tap 0)
+     - A current DAC of identical units away from the summing nodes, with a
+       step of 1.0 to 1.8 mV at tt.
+   * - kickback (5 mV)
+     - 43.4 mV, ff, tap 31
+     - 25.1 mV, ff, tap 31
+     - 17.7 mV, ff, tap 31
+     - Precharged summing nodes and a tail stopped after the decision. The
+       first sizing kicked 10.0 mV (commit 8eb6c67); the wider tail stack
+       raised it.
+   * - trim_up, trim_down (20 mV)
+     - 150 to 295 mV, with a 25 mV step
+     - 32 to 64 mV
+     - 34.1 to 116.97 mV
+     - The DAC's range, with a one-finger mirror diode for the wider tail.
+
+Three sign-off runs were made of the second cut. The first (commit e459a81)
+had the DAC and bias stacked between the quads and the core, 17 um by 80 um,
+and took 345 fJ at ff and 5.32 ns at ss, tap 31, did not decide at ss, tap 0
+near the threshold, and its noise runs did not finish in 30 minutes. The second
+(commit 8eb6c67) put the DAC and bias beside the quads, 34 um by 46 um. The
+third (commit d09c737) is the drawn design, 34 um by 44 um.
+
+The extracted wiring of the nodes that the first layout made slow is given by
+``dahgm nodecap`` (the sum of every extracted capacitor on the net, and the
+drain, gate and source capacitances of the schematic's devices on it at the end
+of reset at tt), which ``make report`` runs after ``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First cut, wiring
+     - Second cut, wiring
+     - Second cut, devices
+     - Second cut, total
+   * - s1, s2
+     - 12.9, 12.5 fF
+     - 15.10, 14.65 fF
+     - 9.40, 9.40 fF
+     - 24.50, 24.05 fF
+   * - cs
+     - 18.3 fF
+     - 18.15 fF
+     - 18.45 fF
+     - 36.61 fF
+   * - clki
+     - 10.7 fF
+     - 18.92 fF
+     - 11.19 fF
+     - 30.11 fF
+
+The design file limits each summing node to 25 fF in total, and s1 carries
+24.50 fF (``dahgm nodecap`` on the extraction of commit d09c737).
 
 First-cut sizes
 ---------------
@@ -387,10 +577,12 @@ netlist. It works in five steps, each printed as it runs.
    read there, and an operating point of each extracted device line alone at
    those voltages gives its channel noise density (the kit's PSP ``sid``)
    and its gm.
-3. **Noise clock.** Decisions run at 129 MHz: the 80 MHz bench's evaluation
-   phase of 6.25 ns after a reset of 1.5 ns. The evaluation phase is kept
-   because the first cut's summing nodes float through reset and keep
-   discharging through the whole evaluation, so a shorter one leaves them
+3. **Noise clock.** Decisions run at 93.0 MHz: the 80 MHz bench's evaluation
+   phase of 6.25 ns after a reset of 4.5 ns. The first cut ran at 129 MHz with
+   a reset of 1.5 ns. The second cut precharges its summing nodes through weak
+   devices, and on its extraction at ss a reset of 3 ns left them 40 to 59 mV
+   short of the 80 MHz level, while 4.5 ns passes the check below at ss. The
+   evaluation phase is kept because a shorter one leaves the summing nodes
    elsewhere (case B3). A noiseless run at the noise clock must end its third
    reset with the latch and output nodes (l1, l2, o1, o2, outp, outn) within
    5 mV of the 80 MHz run's second, the summing nodes within 15 mV and their
@@ -412,7 +604,8 @@ netlist. It works in five steps, each printed as it runs.
    at ff; case B5). They integrate with Gear's method (case B4). Tied dummies, whose four
    terminals are one net, are left out of every deck: 26 of the first cut's
    89 extracted devices.
-5. **Decisions and fit.** A pilot of 100 decisions at 1 and 3 times the
+5. **Decisions and fit.** A pilot of 200 decisions (100 for the first cut's
+   runs below) at 1 and 3 times the
    predicted noise (540 uV, the design's target) on either side of the
    threshold, widened four times up to twice where its fraction of ones
    cannot be fitted, gives a first sigma and threshold. Then 1,500 decisions
@@ -446,23 +639,28 @@ Layout
 ``layout/flash_comparator.py`` draws the block from the same design file, with
 the shared pieces of ``layout/common.py`` (device placement, guard rings,
 matched rows, common-centroid quads, vias and labels). The two input quads sit
-at the bottom, the signal pair below the reference pair, each in two rows of
-A B B A and B A A B with a dummy at both ends of every row. Each input device
-is drawn with its own width, and a narrower unit keeps its gate edge in line
-with the rest of its row. The dummies of a quad take the width of its wider
-device. The four input devices must have the same length and the same number
-of units, or the script stops with an error. Above them are the
-six trim rows, the tail with the two reservoir capacitors, and the NMOS row of
-output, isolation and latch devices with the clock buffer and the sign
-inverter in the middle. A continuous p+ guard ring on vss surrounds all NMOS
-devices, and the PMOS row sits in an n-well ring with n+ contacts on vdd at
-the top. Every row of matched devices has a dummy at both ends, and side 1
-(s1, l1, o1, outp) is the mirror image of side 2 about the vertical axis. The
-latch outputs o1 and o2 swap tracks once in the gate channel, so that each
-sees the internal clock alike. All ports are labelled on metal in the top
-cell. signoff gives the block an area of 444 um2 (15.99 um by 27.77 um, from
-``signoff run signoff/flash_comparator.toml --only drc,lvs,pex`` on the commit
-that added the guard-ring check, with DRC clean and LVS matched).
+at the bottom centre, the signal pair below the reference pair, each in two
+rows of A B B A and B A A B with a dummy at both ends of every row. Each input
+device is drawn with its own width, and a narrower unit keeps its gate edge in
+line with the rest of its row. The four input devices must have the same length
+and the same number of units, or the script stops with an error.
+
+The trim DAC's units sit beside the quads in two columns of four-finger rows,
+each row with a dummy at both ends, with their bit switches on the same side,
+the mirror and cascode diodes, and the bias PMOS stack in its own n-well ring on
+the left. Above the quads are the row of the tail, stop and tail switch (on the
+common source node) with the DAC's dump and evaluation switches, the NOR's NMOS
+and the tail-switch inverter, then a mirrored row with the trim cascodes and
+steering switches, a PMOS row with the precharge devices, the NOR's PMOS and
+the tail-switch inverter's PMOS, and the core row of output, isolation and latch
+NMOS with the clock buffer and the sign inverter in the middle. The latch and
+reset PMOS row sits in an n-well ring at the top. A continuous p+ guard ring on
+vss surrounds all NMOS devices. Side 1 (s1, l1, o1, outp and their trim
+cascode and steering switch) is the mirror image of side 2 about the vertical
+axis. All ports are labelled on metal in the top cell. signoff gives the block
+an area of 1501 um2 (33.89 um by 44.30 um) in the sign-off run of commit
+d09c737, with DRC clean and LVS matched. The first cut was 15.99 um by
+27.77 um, without the DAC, its bias and the precharge and stop devices.
 
 Guard rings
 -----------
@@ -946,13 +1144,15 @@ ring. In the CI runs of dbea108 on six and on two cores, signoff's faults
 check counted the fault as caught, because ``make rings`` exited with 2 and
 printed ``FAIL open p+ ring``.
 
-The first two patched copies are DRC and LVS clean. signoff counts a fault as caught
-only where its row passes without it, so neither can be caught while the
-first cut fails the offset and kickback rows, and both stand in
-``signoff/pending``. In the run named above, the halved device left 8 of the
-80 offset runs without a residual and put others past 1 V, and the shorted
-isolation raised the kick to 26.3 mV at tt and 56.4 mV at ff, tap 31, with ss,
-tap 0 no longer deciding.
+The first two patched copies are DRC and LVS clean. signoff counts a fault as
+caught only where its row passes without it. The second cut meets the offset
+row, and in the sign-off run of commit 8eb6c67 the halved vip device turned it
+from pass to fail, so halved_input_device is caught and no longer stands in
+``signoff/pending``. The second cut misses the kickback row, so
+shorted_isolation cannot be caught and stays listed there. The patches were
+redrawn against the second cut's generators, and on a copy with
+shorted_isolation applied LVS matches, with l1 and l2 merged into s1 and s2 in
+both views.
 
 Predictions
 -----------

@@ -43,7 +43,7 @@ def test_bad_design_file_fails(case, devices, words):
 def test_flash_comparator_reads_every_drawn_device():
     data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
     assert data["device"]["trim_unit"]["kind"] == "nmos"
-    assert data["device"]["bias_mirror"]["fingers"] == 2
+    assert data["device"]["tail"]["fingers"] == 3
     assert data["trim"]["bias_stack"] == 6
 
 

@@ -92,13 +92,14 @@ def test_each_input_device_takes_its_own_width(tmp_path):
 
 def test_fingers_multiply_the_finger_width(tmp_path):
     text = (ROOT / "designs" / "flash_comparator.toml").read_text()
-    head, separator, rest = text.partition("[device.latch_n]\n")
+    head, separator, rest = text.partition("[device.output_n]\n")
     design = tmp_path / "flash_comparator.toml"
     design.write_text(head + separator + "fingers = 2\n" + rest)
     out = tmp_path / "out.spice"
     result = generate(out, design)
     assert result.returncode == 0, result.stderr
     sizes = {name: size for name, _model, *size in netcheck.check(out)}
+    assert sizes["xob1n"] == pytest.approx([1.0, 0.13, 2])
     assert sizes["xln1"] == pytest.approx([1.0, 0.13, 2])
 
 

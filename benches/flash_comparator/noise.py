@@ -45,19 +45,21 @@ CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its cont
 # step limit, before the bench fails.
 METHODS = ("gear", "trap", "gear")
 # Reset phase of the noise clock. The second cut precharges its summing nodes
-# slowly to keep the kickback down, and at ss they take about 4 ns to settle, so
-# the noise clock keeps the full 6.25 ns reset of 80 MHz.
-RESET = 6.25e-9
+# slowly to keep the kickback down; on its extraction at ss a 3 ns reset left them
+# 40 to 59 mV short of the 80 MHz level, and 4.5 ns passes the check below.
+RESET = 4.5e-9
 # End of reset, noise clock against 80 MHz (V). The latch and output nodes are
-# reset actively. The summing nodes float through reset, so their common level
-# keeps some of the evaluation before it; their difference, which moves the
-# threshold, must agree closely.
+# reset actively. The summing nodes are precharged through weak devices, so their
+# level can keep some of the evaluation before it; their difference, which moves
+# the threshold, must agree closely.
 LATCH_NODES = ("l1", "l2", "o1", "o2", "outp", "outn")
 AGREE_LATCH = 5e-3
 AGREE_SUMMING = 15e-3
 AGREE_DIFFERENCE = 1e-3
 DECISIONS = 1500        # fitted decisions, never fewer for the signed-off figure
-PILOT = 100
+# A pilot of 100 put the fitted levels of the second cut off its threshold in some
+# runs, and the repeated fit then ran past signoff's 30 minutes.
+PILOT = 200
 CHUNK = 25
 TARGET = 540e-6         # the design's predicted noise, where the pilot starts
 SLOW = 0.01             # at most this share of decisions without an output past VDD/2

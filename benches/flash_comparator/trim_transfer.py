@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 CODES = list(range(-63, 64))
 TAPS = (0, 31)
 CORNER = "tt"
-PARTS = 4
+PARTS = 8
 JOBS = 3
 SCRIPT = "benches/flash_comparator/trim_transfer.py"
 CODE_LIST = re.compile(r"^[ \t]*set codes = \(.*\)[ \t]*$", re.M)
