@@ -204,6 +204,19 @@ stops a flow, and *minor* otherwise.
        to 4 (codes 0 and 1 at 1.08 and 3.77 mV at tt, tap 0), and shown by
        the transfer in the datasheet. The offset row still passes in that
        sign-off run.
+   * - T3
+     - The trim DAC's units are switched at their sources, so a code change
+       pulls the shared unit gate node through the units' gate capacitance,
+       and the weak bias (about 0.3 uA) takes about 200 ns to restore it.
+       Every bench that changes the code inside one transient (trim, offset
+       and the transfer) measures the DAC while it settles.
+     - serious
+     - None yet. Switching the units at their drains keeps their gates and
+       sources still when the code changes.
+     - Found on the extraction of commit d09c737: a code step from 0 to 49
+       took vb from 0.243 V to 0.123 V, back to 0.275 V after about 200 ns.
+       The transfer in the datasheet steps back at every run start and at
+       codes 16, 32 and 48. The offset row still passes in that sign-off run.
    * - K1
      - The first cut kicks its inputs through 1 kOhm by far more than 5 mV,
        with the same sign on all four pins about 0.25 ns after the rising
@@ -240,7 +253,8 @@ stops a flow, and *minor* otherwise.
      - ``benches/flash_comparator/trim_transfer.py``, with its tests in
        ``tests/test_trim_bench.py`` (planted steps back at codes 31 to 32 and
        -31 to -32). It runs outside CI. Its run on the second cut is in the
-       datasheet, section Trim transfer (case T2).
+       datasheet, section Trim transfer: not monotonic, because of cases T2
+       and T3.
    * - N1
      - A trnoise source does not repeat under a fixed seed in ngspice 45, so
        a noise figure made with it cannot be rerun.

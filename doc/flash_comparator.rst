@@ -356,6 +356,37 @@ of reset at tt), which ``make report`` runs after ``signoff extract``.
 The design file limits each summing node to 25 fF in total, and s1 carries
 24.50 fF (``dahgm nodecap`` on the extraction of commit d09c737).
 
+Trim transfer
+~~~~~~~~~~~~~
+
+``benches/flash_comparator/trim_transfer.py`` measured every code at tt, taps 0
+and 31, on the trim decks of the sign-off run of commit d09c737, in eight runs
+per tap of 15 or 16 codes each (``--jobs 6``). The figure below is drawn from
+``build/datasheet/trim_transfer_second_cut.csv``. It is not monotonic, and it
+does not show the DAC's settled transfer.
+
+.. figure:: flash_comparator/trim_transfer_second_cut.png
+
+   Threshold against trim code of the second cut at tt, taps 0 and 31
+   (``benches/flash_comparator/trim_transfer.py``, generated from the trim
+   decks of the sign-off run of commit d09c737).
+
+Two effects shape it. Between codes 0 and 1 the threshold rises by 2.72 mV at
+tap 0 and 3.34 mV at tap 31 instead of falling by one step, because the sign
+bit moves the DAC's output node from side 2 to side 1 (design review, case
+T2). The larger steps back come where a run starts (codes -63, -47, -31, -15,
+17, 33 and 49) and where many bits change at once (codes 16, 32 and 48), and
+they come from the bias rather than from the units. A bit that turns on pulls
+its units' sources from about 0.4 V to 0 V, and through their gate capacitance
+the shared unit gate node vb falls. On the extraction, a step from code 0 to
+code 49 took vb from 0.243 V to 0.123 V, and it recovered to 0.275 V only about
+200 ns later, while the trim deck judges each code's threshold within about
+200 ns of the change. From code 1 to code 15 at tap 0 the threshold falls by
+0 to 2.25 mV per code, 1.56 mV on average.
+The end codes of the trim bench (0, 63 and -63 in one transient) and the offset
+bench's search are measured with the bias moving in the same way (design
+review, case T3).
+
 First-cut sizes
 ---------------
 
