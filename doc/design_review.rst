@@ -322,7 +322,11 @@ stops a flow, and *minor* otherwise.
        of dbea108, with the same benches, took 3413 s (81.1 core-minutes in
        sign-off), within the limit but with little to spare, since sign-off
        times spread by up to 30 % between runs. The datasheet gives both
-       breakdowns.
+       breakdowns. The second cut's noise bench costs 0.76 to 0.89 s per
+       decision on its extraction, and the clean-clone run of 0d85706 held to
+       two cores was stopped after 65 minutes, still in sign-off (environments
+       123 s, tables 364 s, tests 264 s), so ``signoff/pending`` holds a
+       ``ci:two_core_run`` row.
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the
