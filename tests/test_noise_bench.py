@@ -206,10 +206,12 @@ def test_misplaced_levels_at_one_percent(hits, counts, expected):
 # ------------------------------------------------------------ whole bench
 
 def test_rerun_of_one_noise_point_repeats_digit_for_digit(tmp_path):
-    # a short point (20 pilot and 40 fitted decisions) on the schematic at tt, tap 0, twice
+    # a short point (20 pilot and 40 fitted decisions) on the schematic at tt, tap 0, twice:
+    # with the bench's chunks side by side, and again one chunk at a time
     with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda name: run_bench(tmp_path / name, SCHEMATIC, "--pilot", "20",
-                                                    "--decisions", "40"), ("first", "second")))
+        runs = list(pool.map(lambda args: run_bench(tmp_path / args[0], SCHEMATIC, "--pilot", "20",
+                                                    "--decisions", "40", *args[1:]),
+                             (("first",), ("second", "--workers", "1"))))
     assert runs[0].returncode == runs[1].returncode
     figures = [re.findall(r"^(vn_\w+|noisy_decisions) = (\S+)$", result.stdout, re.M) for result in runs]
     assert figures[0] == figures[1]
@@ -337,6 +339,31 @@ def test_chunk_that_stalls_three_times_fails(tmp_path, monkeypatch):
                      noise.NOISE_CLOCK, 0.0, [1e-3, -1e-3, 1e-3], ENTRIES, 2e-9, 3)
     assert len(decks) == 3
     assert ".option method=gear" in decks[2] and " 0 5e-11\n" in decks[2]
+
+
+def test_chunks_side_by_side_keep_their_order(tmp_path, monkeypatch):
+    # each chunk decides its own chunk number; later chunks finish first
+    import time
+
+    def fake_decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, *rest):
+        chunk = int(name[-3:])
+        time.sleep(0.02 * (5 - chunk))
+        return np.full(len(levels), chunk), 1, 2.0, 0
+
+    monkeypatch.setattr(noise, "decide", fake_decide)
+    got = {}
+    for workers in (1, 3):
+        runner = noise.Runner(tmp_path, "h", "n", 1.2, 0, noise.NOISE_CLOCK, ENTRIES, 2e-9, 7, "pwl",
+                              1e-10, workers)
+        got[workers] = runner.run("s", 0.0, np.zeros(4 * noise.CHUNK + 3))
+        assert (runner.decisions, runner.slow, runner.seconds) == (4 * noise.CHUNK + 3, 5, 10.0)
+    assert list(got[1]) == list(got[3])
+    assert list(got[3][::noise.CHUNK]) == [1, 2, 3, 4, 5]
+
+
+def test_no_worker_fails(tmp_path):
+    result = run_bench(tmp_path, SCHEMATIC, "--workers", "0")
+    assert result.returncode == 1 and "--workers 0" in result.stderr
 
 
 # ------------------------------------------------------------ pilot and fitted decisions

@@ -5,10 +5,10 @@ import hashlib
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -61,6 +61,9 @@ DECISIONS = 1500        # fitted decisions, never fewer for the signed-off figur
 # runs, and the repeated fit then ran past signoff's 30 minutes.
 PILOT = 200
 CHUNK = 25
+# chunks of one stage run side by side, each an ngspice run of one thread; every chunk
+# has its own seed and deck, so the count changes only the wall time
+WORKERS = 3
 TARGET = 540e-6         # the design's predicted noise, where the pilot starts
 SLOW = 0.01             # at most this share of decisions without an output past VDD/2
 NEGLIGIBLE = 1e-4       # sources below this share of the largest density are left out
@@ -160,17 +163,20 @@ def ngspice(folder, name, text):
     """Run one deck in the bench's folder; return its output and the CPU seconds it took."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    seconds = (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
+    log = folder / f"{name}.log"
+    # the child's own rusage, since chunks run side by side
+    with open(log, "w") as sink:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    seconds = usage.ru_utime + usage.ru_stime
     if STALLED.search(output):
         error = StalledError(f"ngspice stopped {path} with a time step too small (see {name}.log)")
         error.seconds = seconds
         raise error
-    if result.returncode != 0 or FAILURE.search(output):
+    if child.returncode != 0 or FAILURE.search(output):
         raise NoiseError(f"ngspice failed on {path} (see {name}.log)")
     return output, seconds
 
@@ -452,21 +458,29 @@ def decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, no
 class Runner:
     """Runs noisy decisions of one corner and tap in chunks, and keeps their count and cost."""
 
-    def __init__(self, folder, header, netlist, vdd, tap, clock, noise, length, seed, kind, step_limit):
+    def __init__(self, folder, header, netlist, vdd, tap, clock, noise, length, seed, kind, step_limit,
+                 workers=WORKERS):
         self.folder, self.header, self.netlist, self.step_limit = folder, header, netlist, step_limit
+        self.workers = workers
         self.vdd, self.tap, self.clock = vdd, tap, clock
         self.noise, self.length, self.seed, self.kind = noise, length, seed, kind
         self.seconds, self.decisions, self.slow, self.stalls = 0.0, 0, 0, 0
 
     def run(self, stage, threshold, levels):
         """One decision per level (V about `threshold`); returns the ones."""
-        ones = []
-        for chunk, first in enumerate(range(0, len(levels), CHUNK)):
+        def one_chunk(chunk):
+            first = chunk * CHUNK
             chunk_seed = int(hashlib.sha256(f"{self.seed} {stage} {chunk}".encode()).hexdigest()[:8], 16)
-            got, slow, seconds, stalls = decide(self.folder, f"{stage}{chunk + 1:03d}", self.header, self.netlist,
-                                        self.vdd, self.tap, self.clock, threshold,
-                                        levels[first:first + CHUNK], self.noise, self.length, chunk_seed,
-                                        self.kind, self.step_limit)
+            return decide(self.folder, f"{stage}{chunk + 1:03d}", self.header, self.netlist,
+                          self.vdd, self.tap, self.clock, threshold,
+                          levels[first:first + CHUNK], self.noise, self.length, chunk_seed,
+                          self.kind, self.step_limit)
+
+        chunks = range(math.ceil(len(levels) / CHUNK))
+        with ThreadPoolExecutor(self.workers) as pool:
+            results = list(pool.map(one_chunk, chunks))
+        ones = []
+        for got, slow, seconds, stalls in results:
             ones.append(got)
             self.slow += slow
             self.stalls += stalls
@@ -578,6 +592,8 @@ def main(argv=None):
     parser.add_argument("--full", action="store_true", help="keep the tied dummies in every deck")
     parser.add_argument("--bench-clock", action="store_true",
                         help="decide at the decision bench's 80 MHz instead of the noise clock")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help="chunks run side by side; the figure does not depend on it")
     parser.add_argument("--step-limit", type=float,
                         help="largest time step of the noisy runs (s), in place of the one chosen "
                         "from the integration time")
@@ -587,6 +603,8 @@ def main(argv=None):
     try:
         if args.decisions < 2 or args.pilot < 2:
             raise NoiseError("the pilot and the fit need at least two decisions each")
+        if args.workers < 1:
+            raise NoiseError(f"--workers {args.workers}: at least one chunk must run at a time")
         folder, header, netlist, vdd, temp, tap, corner, seed = environment()
         text, found = read_netlist(netlist)
         if args.full:
@@ -633,7 +651,7 @@ def main(argv=None):
         step_limit = args.step_limit or step_limit_for(regenerate - shared)
         say(f"step limit {step_limit * 1e12:.0f} ps for {(regenerate - shared) * 1e9:.3f} ns of integration")
         runner = Runner(folder, header, run_netlist, vdd, tap, clock, noise, length, seed, args.sources,
-                        step_limit)
+                        step_limit, args.workers)
         rows = []
 
         def record(stage, values, hits, counts):
