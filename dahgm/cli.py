@@ -6,6 +6,7 @@ import sys
 from . import design, lut, netcheck
 from .nodecap import NodeCapError
 from .report import ReportError
+from .size import SizeError
 
 
 def check_netlist(args):
@@ -63,6 +64,18 @@ def report_block(args):
     print(f"{len(lines)} points compared, {misses} beyond {report.LIMIT:.0%}")
     if problems:
         raise report.ReportError("\n".join(problems))
+
+
+def size_block(args):
+    from . import size
+
+    if args.block != "flash_comparator":
+        raise design.DesignError(f"no sizing for block '{args.block}'; the tool sizes "
+                                 "flash_comparator only")
+    data = design.load_flash_comparator(args.design)
+    choices, result = size.size(data, args.design, root=args.tables, stream=sys.stdout, jobs=args.jobs)
+    size.write(args.out, choices, result)
+    print(f"size: {size.describe(choices.values())}; wrote {args.out}")
 
 
 def node_capacitance(args):
@@ -137,6 +150,14 @@ def main(argv=None):
     command.add_argument("--tables", default=str(lut.ROOT))
     command.set_defaults(run=report_block)
 
+    command = commands.add_parser("size", help="size a block from the targets in its design file")
+    command.add_argument("block", help="flash_comparator")
+    command.add_argument("--design", default="designs/flash_comparator.toml")
+    command.add_argument("--tables", default=str(lut.ROOT))
+    command.add_argument("--out", default="build/flash_comparator/sizing.json")
+    command.add_argument("--jobs", type=int, help="candidates judged side by side (default: every core)")
+    command.set_defaults(run=size_block)
+
     command = commands.add_parser("nodecap", help="capacitance of the flash comparator's summing "
                                   "and clock nodes, wiring from the extraction and devices from the kit")
     command.add_argument("--design", default="designs/flash_comparator.toml")
@@ -148,7 +169,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (netcheck.NetlistError, design.DesignError, lut.LutError, ReportError, NodeCapError) as error:
+    except (netcheck.NetlistError, design.DesignError, lut.LutError, ReportError, NodeCapError,
+            SizeError) as error:
         print(f"dahgm: {error}", file=sys.stderr)
         return 1
     return 0

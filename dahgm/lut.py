@@ -488,6 +488,8 @@ class Table:
         gates = _bracket(self.points["VGS"], VGS, "VGS")
         bulks = _bracket(self.points["VSB"], VSB, "VSB")
         drains = _bracket(self.points["VDS"], VDS, "VDS", low=0.0)
+        if name == "ID" and len(drains) == 2 and drains[0][0] == 0:
+            return self._triode_current(grid, gates, bulks, VDS, L)
         total = 0.0
         for ig, wg in gates:
             for iv, wv in bulks:
@@ -495,6 +497,23 @@ class Table:
                 for idd, wd in drains:
                     total += wg * wv * wd * row[idd][ig]
         return math.exp(total) if logarithm else total
+
+    def _triode_current(self, grid, gates, bulks, vds, L):
+        """ID below the first VDS step above zero, where ID is 0 at VDS = 0 and its logarithm
+        cannot be interpolated: a cubic in VDS through 0 and the first step's ID, with the
+        stored gds at both ends as its slopes, then blended in ln ID over VGS and VSB."""
+        conductance = self.at_length("GDS", L, True)
+        step = self.points["VDS"][1]
+        t = vds / step
+        total = 0.0
+        for ig, wg in gates:
+            for iv, wv in bulks:
+                end = math.exp(grid[iv][1][ig])
+                slope0, slope1 = math.exp(conductance[iv][0][ig]), math.exp(conductance[iv][1][ig])
+                value = ((t ** 3 - 2 * t ** 2 + t) * step * slope0 + (-2 * t ** 3 + 3 * t ** 2) * end
+                         + (t ** 3 - t ** 2) * step * slope1)
+                total += wg * wv * math.log(max(value, 1e-30))
+        return math.exp(total)
 
     def at_length(self, name, L, logarithm):
         """One quantity over (VSB, VDS, VGS) at a length, blended in 1/L, as nested lists.

@@ -5,19 +5,14 @@ import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
-from . import lut
-from .design import MODELS, DesignError
+from . import lut, second_cut
+from .design import FLASH_COMPARATOR as SECOND_CUT
+from .design import DesignError
+from .second_cut import (COMMON_MODE, CORNERS, SOURCE_RESISTANCE, TAP_STEP, TAPS, bisect,
+                         clipped_variance, pelgrom_variance)
 
-CORNERS = {"tt": ("tt", 27, 1.2), "ss": ("ss", 125, 1.08), "ff": ("ff", -40, 1.32)}
-TAPS = (0, 31)
-COMMON_MODE = 0.6
-TAP_STEP = 6.25e-3
-SOURCE_RESISTANCE = 1e3
 SAMPLES = 40
 
-# the kit's mismatch coefficients (sg13g2_moslv_mismatch.lib): threshold in V um,
-# current factor in um, and absolute width and length spreads in um
-NMOS_MISMATCH = {"vt": 3.9e-3, "beta": 5e-3, "dw": 4e-3, "dl": 2e-3}
 WIRING = ("summing_ff", "common_source_ff", "clock_ff")
 
 # devices of the first cut, the only topology that these models describe
@@ -36,56 +31,20 @@ class Point:
     signal_gm: tuple
 
 
-class Comparator:
+class Comparator(second_cut.Devices):
     """First-order model of the drawn first cut at one corner."""
 
     def __init__(self, design, corner, root=lut.ROOT):
-        if corner not in CORNERS:
-            raise DesignError(f"corner '{corner}' is not a sign-off corner; choose from "
-                              f"{', '.join(CORNERS)}")
-        process, temp, vdd = CORNERS[corner]
-        self.corner, self.vdd = corner, vdd
-        self.size = design["device"]
+        super().__init__(design, corner, root)
         self.bits = design["trim"]["magnitude_bits"]
         wiring = design.get("wiring")
         if not isinstance(wiring, dict) or any(key not in wiring for key in WIRING):
             raise DesignError(f"the design file needs [wiring] with {', '.join(WIRING)} "
                               "(extracted wiring capacitance per node, fF)")
         self.wiring = {key: float(wiring[key]) * 1e-15 for key in WIRING}
-        self.process, self.temp, self.root = process, temp, root
-        self.tables = {}
         self.branches = {}
         self.latch, self.summing_node = self.latch_source(), self.summing()
         self.share = self.vdd * self.latch / (self.latch + self.summing_node)
-
-    # ---- devices
-
-    def table(self, name):
-        # open each device's table once, at its finger width
-        if name not in self.tables:
-            size = self.size[name]
-            device, width = MODELS[size["kind"]], lut.width_for(size["w"])
-            opened = next((table for table in self.tables.values()
-                           if (table.device, table.width) == (device, width)), None)
-            self.tables[name] = opened or lut.open_table(device, self.process, self.temp, width, self.root)
-        return self.tables[name]
-
-    def width(self, name):
-        size = self.size[name]
-        return size["w"] * size["units"] * size["fingers"]
-
-    def current(self, name, vgs, vds, vsb):
-        return self.bias(name, "ID_W", vgs, vds, vsb)
-
-    def bias(self, name, output, vgs, vds, vsb):
-        size = self.size[name]
-        return self.table(name).look_up_bias(output, VGS=max(vgs, 0.0), L=size["l"],
-                                             VDS=vds, VSB=vsb) * self.width(name)
-
-    def switch(self, name, output, vgs, vsb=0.0):
-        size = self.size[name]
-        return self.table(name).look_up_switch(output, VGS=max(vgs, 0.0), L=size["l"],
-                                               VSB=vsb) * self.width(name)
 
     # ---- node capacitances
 
@@ -200,13 +159,7 @@ class Comparator:
         low, high = -0.5, 0.5
         if excess(low) > 0 or excess(high) < 0:
             return math.copysign(math.inf, -excess(0.0))
-        for _ in range(18):
-            middle = (low + high) / 2
-            if excess(middle) > 0:
-                high = middle
-            else:
-                low = middle
-        return (low + high) / 2
+        return bisect(excess, low, high, 18)
 
     def charge(self, capacitance, common_source):
         """Charge that one side removes: from the shared level down to the common source.
@@ -231,16 +184,11 @@ class Comparator:
         gain = sum(point.signal_gm) / 2
         variance = 0.0
         for name in ("input_p", "input_n", "reference_p", "reference_n"):
-            size = self.size[name]
-            area = size["w"] * size["l"] * size["units"]
             vgs = gates[name] - point.common_source
             vds = self.share - point.common_source
             gm = self.bias(name, "GM_W", vgs, vds, point.common_source)
             current = self.current(name, vgs, vds, point.common_source)
-            factor = (NMOS_MISMATCH["beta"] ** 2 / area
-                      + (NMOS_MISMATCH["dw"] / size["w"]) ** 2 / size["units"]
-                      + (NMOS_MISMATCH["dl"] / size["l"]) ** 2 / size["units"])
-            variance += (gm * NMOS_MISMATCH["vt"]) ** 2 / area + current ** 2 * factor
+            variance += pelgrom_variance(gm, current, self.size[name])
         return math.sqrt(variance) / gain
 
     def residual(self, tap):
@@ -274,16 +222,6 @@ class Comparator:
         return 1e3 * worst
 
 
-def clipped_variance(sigma, reach):
-    """Mean square of what a normal offset of this sigma leaves past one end of the range."""
-    if reach <= 0:
-        return sigma ** 2 / 2
-    z = reach / sigma
-    tail = 0.5 * math.erfc(z / math.sqrt(2))
-    density = math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
-    return sigma ** 2 * ((1 + z * z) * tail - z * density)
-
-
 def corner_predictions(design, corner, root):
     """Predicted points of one corner."""
     model = Comparator(design, corner, root)
@@ -298,24 +236,30 @@ def corner_predictions(design, corner, root):
 
 
 def modelled(design):
-    """Whether the models describe this design's topology (the first cut's)."""
-    return all(name in design["device"] for name in FIRST_CUT)
+    """Which model describes this design's topology: 'first cut', 'second cut' or None."""
+    if all(name in design["device"] for name in FIRST_CUT):
+        return "first cut"
+    if all(name in design["device"] for name in SECOND_CUT):
+        return "second cut"
+    return None
 
 
 def predictions(design, root=lut.ROOT, stream=None):
-    """Every predicted point of the offset, trim and kickback rows: {(row, corner, tap): value}.
-
-    A design of another topology has no model yet and gets no predictions."""
-    if not modelled(design):
+    """Every predicted point: {(row, corner, tap): value}. The first cut's models predict
+    the offset, trim and kickback rows, the second cut's every row. A design of another
+    topology has no model and gets no predictions."""
+    topology = modelled(design)
+    if topology is None:
         if stream:
-            print(f"predict: no model of the {design.get('sizes', 'drawn')} topology yet; "
+            print(f"predict: no model of the {design.get('sizes', 'drawn')} topology; "
                   "nothing to compare", file=stream, flush=True)
         return {}
+    work = corner_predictions if topology == "first cut" else second_cut.corner_predictions
     result = {}
     with ProcessPoolExecutor(max_workers=min(len(CORNERS), os.cpu_count() or 1)) as pool:
-        jobs = {corner: pool.submit(corner_predictions, design, corner, root) for corner in CORNERS}
+        jobs = {corner: pool.submit(work, design, corner, root) for corner in CORNERS}
         for corner, job in jobs.items():
             result.update(job.result())
             if stream:
-                print(f"predict: {corner} done", file=stream, flush=True)
+                print(f"predict: {corner} done ({topology} models)", file=stream, flush=True)
     return result

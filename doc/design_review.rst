@@ -6,7 +6,7 @@ design work (cases R1 to R8 and m1 to m3) with what covers each of them. A
 second set of cases, read from the plan and the specification, was taken
 with the first layout of the flash comparator (cases C1 to C3), and the first
 schematic and extracted runs of the comparator added cases of their own (S1
-to S5). The checks of the gm/ID tables added G1 to G3, and the offset, trim
+to S5). The checks of the gm/ID tables added G1 to G3 (and the second cut's models G4), and the offset, trim
 and kickback benches added S6, S7, B1 and B2. Cases T1, K1, D1 and D5 of the
 second reading of the plan came with those benches, and N1, D2, D4 and D6 came
 with the noise bench, which added B3, B4 and B5. Cases W1 to W3, w1 and w2
@@ -56,8 +56,15 @@ stops a flow, and *minor* otherwise.
      - Four-device model 16 k T gamma / ((gm/ID) Q_int), noise and energy
        sized together, input devices at gm/ID of 15 or more through a
        starved tail, and dahgm size fails when both cannot be met.
-     - Comes with the sizing tool: the model against a hand calculation,
-       and the noise and energy predictions against sign-off.
+     - The second cut's noise model (``dahgm/second_cut.py``) counts all four
+       input devices, and test_noise_against_the_four_device_formula in
+       ``tests/test_second_cut.py`` checks it against the formula worked by
+       hand. ``dahgm size`` sizes noise and energy together and fails when no
+       candidate meets both, which it does for the drawn topology (datasheet,
+       section Second-cut sizing run). Against the sign-off of cbe25ac the
+       noise model is still 35 to 64 % optimistic at tt and at ss, tap 31,
+       and those points stand in ``signoff/pending``; the energy model holds
+       within 6 %.
    * - R4
      - Trim devices sharing the input gates lost one direction at tap 31,
        and a 20 mV range left the residual row failing for most seed sets.
@@ -90,8 +97,14 @@ stops a flow, and *minor* otherwise.
      - serious
      - The model follows the drawn phases, and the energy model adds the
        crowbar charge of slow edges.
-     - Comes with the sizing tool. The decision bench that the predictions
-       are compared with runs in CI now.
+     - The second cut's decision-time model follows the drawn phases (clock
+       buffer, tail driver, integration, latch-source fall, regeneration and
+       output buffer), and test_integration_time_within_the_decision_time in
+       ``tests/test_second_cut.py`` checks its integration phase by hand. CI's
+       ``make report`` compares it with the decision bench: against the
+       sign-off of cbe25ac it is 14 to 26 % short at tt and ff and 30 and
+       36 % short at ss, where the two points stand in ``signoff/pending``. The crowbar charge of slow edges
+       is not in the energy model, which holds within 6 % without it.
    * - R7
      - About 11,000 decisions at 0.5 s each would take the CI run past its
        60 minutes.
@@ -322,11 +335,12 @@ stops a flow, and *minor* otherwise.
        of dbea108, with the same benches, took 3413 s (81.1 core-minutes in
        sign-off), within the limit but with little to spare, since sign-off
        times spread by up to 30 % between runs. The datasheet gives both
-       breakdowns. The second cut's noise bench costs 0.76 to 0.89 s per
-       decision on its extraction, and the clean-clone run of 0d85706 held to
-       two cores was stopped after 65 minutes, still in sign-off (environments
-       123 s, tables 364 s, tests 264 s), so ``signoff/pending`` holds a
-       ``ci:two_core_run`` row.
+       breakdowns. The clean-clone run of 0d85706 (the second cut) held to
+       two cores was stopped after 65 minutes, still in sign-off
+       (environments 123 s, tables 364 s, tests 264 s), so
+       ``signoff/pending`` holds a ``ci:two_core_run`` row. Since cbe25ac the
+       noise bench runs three chunks side by side, and on six cores its
+       slowest run took 815 s (0.39 to 0.51 s of one core per decision).
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the
@@ -495,6 +509,19 @@ stops a flow, and *minor* otherwise.
        tap 31 (2350.88 +- 79.59 uV) lies 2.4 combined errors above the 50 ps
        check and 1.9 above another 100 ps run with its own seed, so the runs
        there spread more than their fit errors say.
+   * - G4
+     - Below the first VDS step of the tables (60 mV), the bias lookup
+       interpolated ln ID towards the zero current at VDS = 0, and gave a
+       0.5 um NMOS switch at VGS = 1.1 V and VDS = 20 mV 4e-22 A/um where it
+       carries 2.2e-5 A/um. The second cut's tail stack, whose switches sit in
+       triode, came out 29 % short against an operating point.
+     - serious
+     - Below the first step the lookup follows a cubic in VDS through zero
+       and the first step's ID, with the stored gds at both ends as slopes.
+     - test_current_below_the_first_vds_step_against_a_direct_run in
+       ``tests/test_lut.py`` (three devices within 5 %, found within 0.2 %)
+       and test_tail_stack_and_trim_bias_against_an_operating_point in
+       ``tests/test_second_cut.py``.
    * - G1
      - The kit's model gives a multi-finger device less gate overlap
        capacitance per um than one finger of the same width. At gm/ID = 15

@@ -33,8 +33,9 @@ current device whose gate is driven by the sign (side 1) or its complement
    this datasheet. Its trim gives no usable step (design review, case S2), its
    inputs kick by up to 43 mV through 1 kOhm (case K1), and the integrated
    charge is well below what the noise row needs (case S3). The second cut
-   (section Second cut) replaces the input stage, the tail and the trim. Its
-   schematic is drawn and its layout is not yet clean.
+   (section Second cut) replaces the input stage, the tail and the trim, and
+   it is the drawn design: its schematic and layout are in the repository,
+   and its layout is DRC and LVS clean.
 
 Ports
 -----
@@ -292,12 +293,14 @@ first sizing. The second cut's noise was not run on its schematic.
    * - noise (600 uV)
      - 8372 uV, ss, tap 31
      - not run
-     - 2090 uV, ss, tap 31 (826 uV at ss, tap 0 and 736 uV at tt, tap 0;
-       the other three runs ran past 30 minutes)
+     - 2080 uV, ss, tap 31 (CI of cbe25ac; section Second-cut noise
+       figures)
      - More charge on the summing nodes (about 24 fF each, devices and
-       wiring, over a swing of about 1 V), but a gm/ID of about 8 with the
-       drawn tail. The first sizing gave 429 to 862 uV at tt and ff and
-       1424 uV at ss, tap 31 (commit 8eb6c67).
+       wiring, over a swing of about 1 V), but the conducting input devices
+       integrate at a gm/ID of about 10 at tap 31 (section Second-cut models).
+       The first sizing gave 429 to 862 uV at tt and ff and 1424 uV at ss,
+       tap 31 (commit 8eb6c67). The sign-off of d09c737 gave 2090 uV at ss,
+       tap 31, and its ff runs ran past signoff's 30 minutes.
    * - offset_trimmed (+-1.5 mV)
      - -418 to 427 mV, tap 31
      - not run
@@ -356,6 +359,74 @@ of reset at tt), which ``make report`` runs after ``signoff extract``.
 The design file limits each summing node to 25 fF in total, and s1 carries
 24.50 fF (``dahgm nodecap`` on the extraction of commit d09c737).
 
+Second-cut noise figures
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The six noise runs of the sign-off of CI on a clean clone of cbe25ac (eight
+cores, of which CI was held to six), each 200 pilot and 1,500 fitted decisions
+on the 93 MHz noise clock with the tied dummies left out, three chunks of 25
+decisions side by side. Integration is from the summing nodes' peak to the
+latch nodes parting by VDD/10, after the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - vn (uV)
+     - fit error (uV)
+     - integration (ns)
+     - step limit (ps)
+     - cost (s per decision)
+     - wall (s)
+   * - tt, 0
+     - 789.5
+     - 27.5
+     - 0.435 to 1.805
+     - 200
+     - 0.391
+     - 687
+   * - tt, 31
+     - 1222.2
+     - 44.8
+     - 0.435 to 1.675
+     - 200
+     - 0.394
+     - 701
+   * - ss, 0
+     - 848.3
+     - 29.4
+     - 0.725 to 3.405
+     - 200
+     - 0.409
+     - 724
+   * - ss, 31
+     - 2079.9
+     - 71.4
+     - 0.735 to 3.215
+     - 200
+     - 0.405
+     - 721
+   * - ff, 0
+     - 426.9
+     - 14.2
+     - 0.285 to 1.275
+     - 100
+     - 0.508
+     - 815
+   * - ff, 31
+     - 673.0
+     - 22.6
+     - 0.285 to 1.145
+     - 100
+     - 0.503
+     - 811
+
+The noise row is met at ff, tap 0 only. At tt, tap 31 one chunk stalled and
+ran again by the trapezoidal rule. The slowest run took 815 s of wall time
+beside the other benches of the sign-off, within the 15 minutes that the plan
+sets for it. In the sign-off of d09c737, before the chunks ran side by side,
+the ff runs ran past signoff's 30 minutes.
+
 Trim transfer
 ~~~~~~~~~~~~~
 
@@ -386,6 +457,281 @@ code 49 took vb from 0.243 V to 0.123 V, and it recovered to 0.275 V only about
 The end codes of the trim bench (0, 63 and -63 in one transient) and the offset
 bench's search are measured with the bias moving in the same way (design
 review, case T3).
+
+Second-cut models
+~~~~~~~~~~~~~~~~~
+
+``dahgm/second_cut.py`` predicts every row of the specification for the drawn
+second cut at each corner and tap from the design file, the gm/ID tables and
+the wiring capacitance of the extraction, stated per node in the design file
+(section ``[wiring]``, the sums of the extracted capacitors on each net of the
+layout of d09c737). ``dahgm report flash_comparator`` uses these models for a
+design with the second cut's devices and the first cut's models (section
+Predictions) for a design with the first cut's. Each node's device
+capacitance is the sum of the looked-up junction, gate and gate-drain
+capacitances of the devices on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Model
+   * - integration point
+     - The summing nodes integrate from VDD down to VDD less the isolation
+       device's threshold, where the latch takes over, and the model works at
+       the middle of that swing. The tail, its stop and its switch are solved
+       in series with their gates at VDD; the common source level is where
+       they carry what the four input devices carry. The signal gain
+       d(I1 - I2)/d(vip - vin) counts the common source node's movement.
+   * - decision_time
+     - The two clock inverters and the tail driver's weak PMOS, each C VDD / 2
+       over its saturation current; the summing nodes' fall over the swing at
+       the side current; the fall of summing and latch-source nodes by the
+       latch NMOS threshold; regeneration with tau = C_o / (gm_n + gm_p) from
+       the imbalance that 1 mV leaves; the output inverter into its 10 fF and
+       the NOR gate.
+   * - energy
+     - C VDD^2 of the clock nets, one output and the stop node; C VDD^2 of the
+       summing nodes, the latch sources and one latch output, which the tail
+       runs down before the stop acts; the common source and tail nodes from
+       their reset level; and the trim bias current over the period.
+   * - noise
+     - The white current noise 4 k T gamma gm of the four input devices,
+       integrated over the integration time T = C_s dV / I_side, against the
+       signal charge: vn^2 = sum S / (2 G^2 T). With four equal devices this
+       is 16 k T gamma / ((gm/ID) Q_int). The latch's share is not counted.
+   * - kickback
+     - R C dV/dt into 1 kOhm: the summing node's fall through the input
+       device's gate-drain capacitance and the common source node's fall (its
+       drop over the tail driver's edge, or the tail current over its
+       capacitance where that is slower) through its gate-source
+       capacitance.
+   * - trim_up, trim_down
+     - The DAC's whole current, 63 units on the mirror's bias with their drain
+       on the DAC node below the cascode, against the signal gain; the same in
+       both directions.
+   * - offset_trimmed
+     - The residual of a nearest-code search, spread evenly over the local
+       step, whose mean square grows with the units that change between
+       neighbouring codes and their Pelgrom mismatch, and what the range leaves
+       of a normal raw offset (Pelgrom and width and length spreads of the
+       input devices).
+
+``tests/test_second_cut.py`` checks the noise model against the four-device
+formula worked by hand, the kickback model against R C dV/dt for given node
+rates, the energy model against C V^2 for given capacitances, the integration
+phase of the decision time against C dV / I, the trim range and the residual
+of an even step against hand values, and the tail stack and the trim bias
+current against an operating point of ngspice at tt (within 5 %).
+
+That check found a fault of the tables' bias lookup: below the first VDS step
+of 60 mV it interpolated ln ID towards the zero current at VDS = 0, and gave
+a switch in triode at 20 mV some 10^-17 of its current. The lookup now follows
+a cubic in VDS through both ends with the stored gds as its slopes, within
+0.2 % of direct runs of a switch, a device in weak inversion and a long PMOS
+(``tests/test_lut.py``, test_current_below_the_first_vds_step_against_a_direct_run).
+The first cut's model tests pass after the change.
+
+The table compares the models with the sign-off of CI on a clean clone of
+cbe25ac (``dahgm report flash_comparator --values`` on its ``values.csv``,
+with the design file of this section's commit, whose devices are those of
+cbe25ac). 26 of 38 points lie within 30 %. The 12 misses stand in
+``signoff/pending`` with both numbers. The energy model holds within 6 % at
+every point. The noise model counts the input devices alone and falls short
+by 35 to 64 % at tt and at ss, tap 31: the bench's figure grows from tap 0 to
+tap 31 by 1.5 times at tt and 2.5 times at ss, the model's by 1.2 times. The
+offset model expects about half a trim step, about 1.1 mV at 3 sigma, where
+the bench finds 0.11 to 0.26 mV (design review, case T3). The trim model gives
+both directions the same range, while the bench finds 34 mV up and 78 mV down
+at ss, tap 0 (cases T2 and T3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner, tap
+     - Predicted
+     - Signed off
+     - Error
+   * - decision_time, ff, 0
+     - 1.22 ns
+     - 1.42 ns
+     - 14%
+   * - decision_time, ff, 31
+     - 1.11 ns
+     - 1.28 ns
+     - 14%
+   * - decision_time, ss, 0
+     - 2.5 ns
+     - 3.57 ns
+     - 30% (listed)
+   * - decision_time, ss, 31
+     - 2.27 ns
+     - 3.56 ns
+     - 36% (listed)
+   * - decision_time, tt, 0
+     - 1.66 ns
+     - 2.13 ns
+     - 22%
+   * - decision_time, tt, 31
+     - 1.49 ns
+     - 2 ns
+     - 26%
+   * - energy, ff, 0
+     - 288 fJ
+     - 302 fJ
+     - 5%
+   * - energy, ff, 31
+     - 295 fJ
+     - 312 fJ
+     - 5%
+   * - energy, ss, 0
+     - 197 fJ
+     - 197 fJ
+     - 0%
+   * - energy, ss, 31
+     - 204 fJ
+     - 205 fJ
+     - 1%
+   * - energy, tt, 0
+     - 238 fJ
+     - 247 fJ
+     - 3%
+   * - energy, tt, 31
+     - 245 fJ
+     - 256 fJ
+     - 4%
+   * - kickback, ff, 0
+     - 8.25 mV
+     - 12.1 mV
+     - 32% (listed)
+   * - kickback, ff, 31
+     - 11.7 mV
+     - 17.7 mV
+     - 34% (listed)
+   * - kickback, ss, 0
+     - 3.68 mV
+     - 4.47 mV
+     - 18%
+   * - kickback, ss, 31
+     - 4.73 mV
+     - 6.1 mV
+     - 22%
+   * - kickback, tt, 0
+     - 5.84 mV
+     - 7.14 mV
+     - 18%
+   * - kickback, tt, 31
+     - 8.02 mV
+     - 10.6 mV
+     - 24%
+   * - noise, ff, 0
+     - 462 uV
+     - 427 uV
+     - 8%
+   * - noise, ff, 31
+     - 567 uV
+     - 673 uV
+     - 16%
+   * - noise, ss, 0
+     - 617 uV
+     - 848 uV
+     - 27%
+   * - noise, ss, 31
+     - 739 uV
+     - 2080 uV
+     - 64% (listed)
+   * - noise, tt, 0
+     - 516 uV
+     - 790 uV
+     - 35% (listed)
+   * - noise, tt, 31
+     - 629 uV
+     - 1222 uV
+     - 49% (listed)
+   * - offset_trimmed, tt, 0
+     - (-1.12, 1.12) mV
+     - (-0.107, 0.128) mV
+     - 948% (listed)
+   * - offset_trimmed, tt, 31
+     - (-1.16, 1.16) mV
+     - (-0.233, 0.264) mV
+     - 398% (listed)
+   * - trim_down, ff, 0
+     - 98.1 mV
+     - 95.2 mV
+     - 3%
+   * - trim_down, ff, 31
+     - 103 mV
+     - 117 mV
+     - 12%
+   * - trim_down, ss, 0
+     - 63 mV
+     - 77.9 mV
+     - 19%
+   * - trim_down, ss, 31
+     - 66.5 mV
+     - 107 mV
+     - 38% (listed)
+   * - trim_down, tt, 0
+     - 77.2 mV
+     - 88.8 mV
+     - 13%
+   * - trim_down, tt, 31
+     - 80 mV
+     - 114 mV
+     - 30%
+   * - trim_up, ff, 0
+     - 98.1 mV
+     - 89.8 mV
+     - 9%
+   * - trim_up, ff, 31
+     - 103 mV
+     - 99 mV
+     - 4%
+   * - trim_up, ss, 0
+     - 63 mV
+     - 34.1 mV
+     - 85% (listed)
+   * - trim_up, ss, 31
+     - 66.5 mV
+     - 50.6 mV
+     - 31% (listed)
+   * - trim_up, tt, 0
+     - 77.2 mV
+     - 65.1 mV
+     - 18%
+   * - trim_up, tt, 31
+     - 80 mV
+     - 66 mV
+     - 21%
+
+The energy model at ff, tap 31 divides the 295 fJ that it predicts as
+follows: clock nets 94 fJ (clkb 23, clki 54, clkt 17), summing nodes 83 fJ,
+the output with its 10 fF load 32 fJ, the latch outputs and sources 31 fJ, the
+common source and tail nodes 26 fJ, the stop node 21 fJ and the trim bias
+8 fJ. The clock nets and the summing nodes alone take more than the 150 fJ of
+the row.
+
+Second-cut sizing run
+~~~~~~~~~~~~~~~~~~~~~
+
+``dahgm size flash_comparator`` reads the section ``[targets]`` of the design
+file (each row's limit and the figure that the sizing holds its prediction to:
+2.7 ns, 135 fJ, 540 uV, 4.5 mV and a trim range of at least 30 mV) and the
+section ``[choices]``, and judges every combination of the choices with the
+second-cut models: the worst decision time at ss, energy at ff, noise, kickback
+and trim range over the corners and taps. It keeps the candidate of least
+energy among those that meet every target, and otherwise fails with the
+candidate whose relative misses sum least. Its run on the design file of this
+section's commit (``dahgm size flash_comparator --jobs 2``, held to two cores,
+16 s) judged 24 candidates: the tail of 1 to 4 fingers of 0.5 um and 0.5 or
+1 um long, and input fingers of 0.5, 1 or 2 um. None meets every target. The
+predicted energy lies between 279 and 328 fJ for every candidate, since the
+choices do not reach the clock nets and the summing nodes. The best point
+(one tail finger 0.5 um long, input fingers of 0.5 um) predicts 3.36 ns at ss,
+tap 0, 279 fJ at ff, tap 31, 781 uV at ss, tap 31, 4.51 mV of kick at ff,
+tap 31 and 129 mV of trim range. With input fingers of 2 um the predicted
+noise falls to 454 to 597 uV, and the kick rises to 10.8 to 21.7 mV.
 
 First-cut sizes
 ---------------
@@ -1198,7 +1544,9 @@ is a miss and must stand in ``signoff/pending`` as
 miss, on a listed point that no longer misses, on a prediction with no
 signed-off point, and on a missing or unreadable file. The offset row is
 predicted at tt only, as the pair mean - 3 sigma and mean + 3 sigma, and the
-pairs are matched by sign. Decision time, energy and noise have no model yet.
+pairs are matched by sign. The first cut's models, described here, predict
+the offset, trim and kickback rows of the first cut; the second cut's are in
+section Second-cut models.
 
 The models are first-order analyses of the drawn first cut
 (``dahgm/predict.py``). Each reads its currents and capacitances from the

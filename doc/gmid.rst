@@ -211,7 +211,13 @@ linearly, between the grid points around the bias, and a bias outside the
 grid raises ``LutError``. On the grid it returns the stored value. gds was
 interpolated linearly before, and across the 60 mV VDS grid near saturation
 that missed a direct run by 10.2 % (PMOS, fs, 27 C, L = 0.916 um,
-VGS = 0.405 V, VDS = 0.573 V, VSB = 0.401 V), against 1.6 % now.
+VGS = 0.405 V, VDS = 0.573 V, VSB = 0.401 V), against 1.6 % now. Below the
+first VDS step above zero (60 mV), where ID falls to zero and its logarithm
+cannot be interpolated, ID follows a cubic in VDS through zero and the first
+step's ID with the stored gds at both ends as its slopes, and then ln ID is
+blended over VGS and VSB. Before, a switch in triode at 20 mV came out some
+10^-17 of its current (design review, case G4); now three such points lie
+within 0.2 % of direct runs (``tests/test_lut.py``).
 
 The lookups of one table at one length blend the two neighbouring lengths
 once and keep the blend, so a model that calls ``look_up_bias`` many times,

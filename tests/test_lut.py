@@ -353,3 +353,21 @@ def test_each_swept_width_against_a_direct_run(tmp_path, device, width):
     print(f"{device} {width:g} um: ID at gm/ID = {gm_id:.3f} lookup {looked:.5g}, "
           f"{looked / direct['ID_W'] - 1:+.2%}")
     assert looked == pytest.approx(direct["ID_W"], rel=0.03, abs=0)
+
+
+# ---- below the first VDS step
+
+@pytest.mark.parametrize("device, corner, temp, width, length, vgs, vds, vsb", [
+    ("sg13_lv_nmos", "tt", 27, 0.5, 0.13, 1.1, 0.02, 0.05),     # a tail switch in triode
+    ("sg13_lv_nmos", "ss", 125, 1.0, 0.26, 0.35, 0.03, 0.2),    # weak inversion
+    ("sg13_lv_pmos", "ff", -40, 0.15, 3.0, 0.8, 0.045, 0.3),    # a long bias device
+])
+def test_current_below_the_first_vds_step_against_a_direct_run(tmp_path, device, corner, temp, width,
+                                                               length, vgs, vds, vsb):
+    # ID is zero at VDS = 0, so its logarithm cannot be interpolated there; the lookup
+    # follows a cubic through both ends with the stored gds as slopes
+    direct = direct_bias(tmp_path, device, corner, temp, width, length, vgs, vds, vsb)
+    looked = lut.open_table(device, corner, temp, width).look_up_bias("ID_W", VGS=vgs, L=length, VDS=vds,
+                                                                      VSB=vsb)
+    print(f"{device} {corner}: ID lookup {looked:.5g}, direct {direct['ID_W']:.5g}")
+    assert looked == pytest.approx(direct["ID_W"], rel=0.05)

@@ -86,11 +86,3 @@ def test_unknown_corner_fails():
     data = design.load(FIRST_CUT, predict.FIRST_CUT)
     with pytest.raises(design.DesignError, match="corner 'fs' is not a sign-off corner"):
         predict.Comparator(data, "fs", ROOT / "build" / "lut")
-
-
-def test_second_cut_has_no_model_yet(capsys):
-    data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
-    assert not predict.modelled(data)
-    import sys
-    assert predict.predictions(data, stream=sys.stdout) == {}
-    assert "no model of the second cut topology yet" in capsys.readouterr().out

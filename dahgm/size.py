@@ -1,0 +1,153 @@
+"""Flash comparator sizing from its targets"""
+
+import copy
+import itertools
+import json
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import lut, second_cut
+from .design import DesignError, swept_width
+
+# rows that the sizing holds, with where each is judged: (corner, tap) points
+TARGETS = {
+    "decision_time_ns": ("max", (("ss", 0), ("ss", 31))),
+    "energy_fj": ("max", (("ff", 0), ("ff", 31))),
+    "noise_uv": ("max", (("ss", 31), ("ss", 0), ("tt", 0), ("tt", 31), ("ff", 0), ("ff", 31))),
+    "kickback_mv": ("max", tuple((corner, tap) for corner in second_cut.CORNERS for tap in second_cut.TAPS)),
+    "trim_mv": ("min", tuple((corner, tap) for corner in second_cut.CORNERS for tap in second_cut.TAPS)),
+}
+# the design choices that the sizing varies, each a list in [choices]
+CHOICES = ("tail_fingers", "tail_length", "input_width")
+
+
+class SizeError(Exception):
+    pass
+
+
+def read_targets(data, path):
+    """The [targets] table: for each row its limit and the figure the sizing holds it to."""
+    table = data.get("targets")
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: the table [targets] is missing")
+    targets = {}
+    for name, (sense, _) in TARGETS.items():
+        entry = table.get(name)
+        if not isinstance(entry, dict) or set(entry) != {"limit", "sized"}:
+            raise DesignError(f"{path}: targets.{name} must be a table with limit and sized, got {entry!r}")
+        limit, sized = entry["limit"], entry["sized"]
+        for key, value in (("limit", limit), ("sized", sized)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise DesignError(f"{path}: targets.{name}.{key} must be a positive number, got {value!r}")
+        if (sense == "max" and sized > limit) or (sense == "min" and sized < limit):
+            raise DesignError(f"{path}: targets.{name}.sized = {sized:g} leaves no margin to its "
+                              f"limit of {limit:g}")
+        targets[name] = float(sized)
+    unknown = set(table) - set(TARGETS)
+    if unknown:
+        raise DesignError(f"{path}: unknown targets {', '.join(sorted(unknown))}; "
+                          f"the sizing knows {', '.join(TARGETS)}")
+    return targets
+
+
+def read_choices(data, path):
+    table = data.get("choices")
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: the table [choices] is missing")
+    choices = {}
+    for name in CHOICES:
+        values = table.get(name)
+        if not isinstance(values, list) or not values or any(
+                isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0
+                for value in values):
+            raise DesignError(f"{path}: choices.{name} must be a list of positive numbers, got {values!r}")
+        choices[name] = values
+    for count in choices["tail_fingers"]:
+        if not isinstance(count, int):
+            raise DesignError(f"{path}: choices.tail_fingers must hold whole numbers, got {count!r}")
+    for width in choices["input_width"]:
+        if swept_width(width) is None:
+            raise DesignError(f"{path}: choices.input_width {width:g} um is not a swept finger width")
+    return choices
+
+
+def candidate(data, tail_fingers, tail_length, input_width):
+    """The design with one set of choices."""
+    sized = copy.deepcopy(data)
+    sized["device"]["tail"].update(fingers=tail_fingers, l=tail_length)
+    for name in ("input_p", "input_n", "reference_p", "reference_n"):
+        sized["device"][name]["w"] = input_width
+    return sized
+
+
+def figures(job):
+    """The sized rows of one candidate: the worst prediction of each over its points."""
+    data, root = job
+    models = {corner: second_cut.SecondCut(data, corner, root) for corner in second_cut.CORNERS}
+    rows = {
+        "decision_time_ns": lambda model, tap: model.decision_time(tap) * 1e9,
+        "energy_fj": lambda model, tap: model.energy(tap) * 1e15,
+        "noise_uv": lambda model, tap: model.noise(tap) * 1e6,
+        "kickback_mv": lambda model, tap: model.kickback(tap) * 1e3,
+        "trim_mv": lambda model, tap: min(model.trim_range(tap).values()) * 1e3,
+    }
+    result = {}
+    for name, (sense, points) in TARGETS.items():
+        values = [(rows[name](models[corner], tap), corner, tap) for corner, tap in points]
+        result[name] = (max if sense == "max" else min)(values)
+    return result
+
+
+def shortfall(result, targets):
+    """How far a candidate misses its targets: the sum of each row's relative miss."""
+    total = 0.0
+    for name, (sense, _) in TARGETS.items():
+        value, target = result[name][0], targets[name]
+        total += max(0.0, value / target - 1) if sense == "max" else max(0.0, target / value - 1)
+    return total
+
+
+def size(data, path, root=lut.ROOT, stream=None, jobs=None):
+    """Sizes from the targets; returns (choices, figures) of the chosen point, or raises
+    SizeError with the best point found when none meets every target."""
+    targets = read_targets(data, path)
+    choices = read_choices(data, path)
+    grid = list(itertools.product(*(choices[name] for name in CHOICES)))
+    say = (lambda text: print(text, file=stream, flush=True)) if stream else (lambda text: None)
+    say(f"size: {len(grid)} candidates of {', '.join(CHOICES)}")
+    candidates = [candidate(data, *point) for point in grid]
+    with ProcessPoolExecutor(max_workers=jobs or min(len(grid), os.cpu_count() or 1)) as pool:
+        results = []
+        for number, result in enumerate(pool.map(figures, [(sized, root) for sized in candidates]), start=1):
+            results.append(result)
+            say(f"size: [{number}/{len(grid)}] {describe(grid[number - 1])}: {summary(result)}")
+    feasible = [k for k, result in enumerate(results) if shortfall(result, targets) == 0]
+    if feasible:
+        best = min(feasible, key=lambda k: results[k]["energy_fj"][0])
+        return dict(zip(CHOICES, grid[best])), results[best]
+    best = min(range(len(grid)), key=lambda k: shortfall(results[k], targets))
+    raise SizeError(f"no candidate meets every target; the best ({describe(grid[best])}) predicts "
+                    f"{summary(results[best])} against {format_targets(targets)}")
+
+
+def describe(point):
+    return ", ".join(f"{name} {value:g}" for name, value in zip(CHOICES, point))
+
+
+def summary(result):
+    return "; ".join(f"{name} {value:.3g} ({corner}, tap {tap})" for name, (value, corner, tap) in result.items())
+
+
+def format_targets(targets):
+    return ", ".join(f"{name} {'<=' if TARGETS[name][0] == 'max' else '>='} {value:g}"
+                     for name, value in targets.items())
+
+
+def write(path, choices, result):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"choices": choices,
+                                "predicted": {name: {"value": value, "corner": corner, "tap": tap}
+                                              for name, (value, corner, tap) in result.items()}},
+                               indent=2) + "\n")

@@ -1,0 +1,85 @@
+"""Sizing of the flash comparator from its targets"""
+
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dahgm import cli, design, size
+
+ROOT = Path(__file__).parent.parent
+DESIGN = ROOT / "designs" / "flash_comparator.toml"
+TABLES = ROOT / "build" / "lut"
+
+
+def small(**targets):
+    """The design with two candidates (input fingers of 0.5 and 1 um) and some targets changed."""
+    data = design.load_flash_comparator(DESIGN)
+    data["choices"] = {"tail_fingers": [3], "tail_length": [0.5], "input_width": [0.5, 1.0]}
+    for name, sized in targets.items():
+        data["targets"][name] = {"limit": data["targets"][name]["limit"], "sized": sized}
+    return data
+
+
+def test_infeasible_targets_fail_with_the_best_point():
+    # a noise of 100 uV with an energy of 135 fJ
+    with pytest.raises(size.SizeError, match=r"no candidate meets every target; the best "
+                                             r"\(tail_fingers 3, .*\) predicts .*noise_uv"):
+        size.size(small(noise_uv=100), DESIGN, TABLES, jobs=1)
+
+
+@pytest.mark.parametrize("order", [(0.5, 1.0), (1.0, 0.5)])
+def test_feasible_targets_choose_the_least_energy(order):
+    # loose targets that both candidates meet; the narrower input devices take less energy
+    data = small()
+    data["choices"]["input_width"] = list(order)
+    data["targets"] = {name: {"limit": 1e6 if sense == "max" else 1e-6, "sized": 1e5 if sense == "max" else 1e-5}
+                       for name, (sense, _) in size.TARGETS.items()}
+    choices, result = size.size(data, DESIGN, TABLES, jobs=1)
+    assert choices["input_width"] == 0.5
+    assert result["energy_fj"][0] > 0 and result["energy_fj"][1] == "ff"
+
+
+def test_sized_result_is_written(tmp_path):
+    path = tmp_path / "sizing.json"
+    size.write(path, {"tail_fingers": 3}, {"energy_fj": (200.0, "ff", 31)})
+    assert json.loads(path.read_text())["predicted"]["energy_fj"] == {"value": 200.0, "corner": "ff", "tap": 31}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.pop("noise_uv"), r"targets.noise_uv must be a table with limit and sized, got None"),
+    (lambda t: t.update(noise_uv={"limit": 600}), r"targets.noise_uv must be a table with limit and sized"),
+    (lambda t: t.update(noise_uv={"limit": 600, "sized": "540"}), r"targets.noise_uv.sized must be a positive"),
+    (lambda t: t.update(noise_uv={"limit": 600, "sized": 601}), r"targets.noise_uv.sized = 601 leaves no margin"),
+    (lambda t: t.update(trim_mv={"limit": 20, "sized": 19.9}), r"targets.trim_mv.sized = 19.9 leaves no margin"),
+    (lambda t: t.update(speed={"limit": 1, "sized": 1}), r"unknown targets speed"),
+])
+def test_bad_targets_are_named(change, message):
+    data = design.load_flash_comparator(DESIGN)
+    change(data["targets"])
+    with pytest.raises(design.DesignError, match=message):
+        size.read_targets(data, DESIGN)
+
+
+def test_missing_choices_and_bad_widths_are_named():
+    data = design.load_flash_comparator(DESIGN)
+    broken = copy.deepcopy(data)
+    del broken["choices"]
+    with pytest.raises(design.DesignError, match=r"\[choices\] is missing"):
+        size.read_choices(broken, DESIGN)
+    data["choices"]["input_width"] = [0.7]
+    with pytest.raises(design.DesignError, match=r"choices.input_width 0.7 um is not a swept finger width"):
+        size.read_choices(data, DESIGN)
+
+
+def test_missing_table_fails_with_its_name(tmp_path, capsys):
+    tables = tmp_path / "lut"
+    shutil.copytree(TABLES, tables)
+    (tables / "sg13_lv_nmos_w0.5-ss-125C.npz").unlink()
+    status = cli.main(["size", "flash_comparator", "--tables", str(tables), "--out", str(tmp_path / "s.json"),
+                       "--jobs", "1"])
+    assert status == 1
+    assert "sg13_lv_nmos_w0.5-ss-125C" in capsys.readouterr().err
+    assert not (tmp_path / "s.json").exists()

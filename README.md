@@ -10,7 +10,7 @@ extracted netlist at every corner.
 | Part | State |
 |---|---|
 | gm/ID tables (`dahgm lut`) | 84 tables at six finger widths and every corner of cornerMOSlv, one ngspice run each, built by `make`; see `doc/gmid.rst` |
-| flash comparator | second cut, sized by hand with the gm/ID tables and schematic trials, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN. The predictions model only the first cut, so `dahgm report` has nothing to compare until the sizing tool brings models of the second cut. |
+| flash comparator | second cut, sized by hand with the gm/ID tables and schematic trials, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN. `dahgm report` compares the second cut's models with every signed-off point. `dahgm size` judges candidate sizes with the same models and finds none that meets every target, so the generators still read the hand sizing. |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
@@ -28,8 +28,12 @@ Run them from the repository root.
 | `make datasheet` | redraws the flash comparator's offset, trim, kickback and noise figures from its last sign-off run; this takes about 15 minutes on 8 cores and is not run by CI |
 
 In `.venv`, the command `dahgm` also gives `dahgm lut`, `dahgm lookup`,
-`dahgm plot` (see `doc/gmid.rst`) and `dahgm report` (see
-`doc/flash_comparator.rst`).
+`dahgm plot` (see `doc/gmid.rst`), and `dahgm report`, `dahgm size` and
+`dahgm nodecap` (see `doc/flash_comparator.rst`). `dahgm size flash_comparator`
+reads the targets and choices of `designs/flash_comparator.toml`, judges every
+combination of the choices with the models, and writes
+`build/flash_comparator/sizing.json`, or fails with the best point that it
+found when none meets every target; CI does not run it yet.
 
 `.ci/run` installs what the project uses, creates both virtual environments,
 builds the tables with `make lut` and prints how long they took, runs
