@@ -66,9 +66,11 @@ def run_part(deck, cells, spiceinit, folder, tap, codes):
     start = time.monotonic()
     thresholds, reasons = {}, {}
     resolution = None
-    with open(folder / "run.log", "w") as log:
+    # ngspice's own messages (such as each stop's "condition met") go to stderr, and merged
+    # into one stream they broke a result line in two under load, so stderr keeps its own file
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                                   stdout=subprocess.PIPE, stderr=errors)
         for line in process.stdout:
             log.write(line)
             line = line.strip()
@@ -90,8 +92,9 @@ def run_part(deck, cells, spiceinit, folder, tap, codes):
     # fail a run that ends in an ngspice error or does not state its resolution
     seconds = time.monotonic() - start
     where = f"tap {tap}, codes {codes[0]} to {codes[-1]} (see {folder / 'run.log'})"
-    if process.returncode != 0 or FAILURE.search((folder / "run.log").read_text()):
-        raise TransferError(f"ngspice failed on {where}")
+    logs = (folder / "run.log").read_text() + (folder / "run.err").read_text()
+    if process.returncode != 0 or FAILURE.search(logs):
+        raise TransferError(f"ngspice failed on {where} (see also run.err)")
     if resolution is None:
         raise TransferError(f"the deck stated no threshold resolution on {where}")
     for code in codes:
