@@ -3,16 +3,16 @@ Design review
 
 This table keeps the faults found in the plan of the front end before any
 design work (cases R1 to R8 and m1 to m3) with what covers each of them. A
-second set of cases, read from the plan and the specification, was taken
-with the first layout of the flash comparator (cases C1 to C3), and the first
-schematic and extracted runs of the comparator added cases of their own (S1
-to S5). The checks of the gm/ID tables added G1 to G3 (and the second cut's models G4), and the offset, trim
-and kickback benches added S6, S7, B1 and B2. Cases T1, K1, D1 and D5 of the
-second reading of the plan came with those benches, and N1, D2, D4 and D6 came
-with the noise bench, which added B3, B4 and B5. Cases W1 to W3, w1 and w2
-of the third reading came with the tables at swept finger widths. Each row
-says whether a test or run covers the case now, or which later part brings
-its test.
+second set of cases, read from the plan and the specification, was taken with
+the first layout of the flash comparator (cases C1 to C3), and the first
+schematic and extracted runs of the comparator added cases of their own (S1 to
+S5). The checks of the gm/ID tables added G1 to G3 (and the second cut's models
+G4), and the offset, trim and kickback benches added S6, S7, B1 and B2. Cases
+T1, K1, D1 and D5 of the second reading of the plan came with those benches,
+and N1, D2, D4 and D6 came with the noise bench (N2 with its study runs on the
+second cut), which added B3, B4 and B5. Cases W1 to W3, w1 and w2 of the third
+reading came with the tables at swept finger widths. Each row says whether a
+test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
 stops a flow, and *minor* otherwise.
@@ -278,6 +278,21 @@ stops a flow, and *minor* otherwise.
      - test_rerun_of_one_noise_point_repeats_digit_for_digit and
        test_source_lines_repeat_under_a_seed_and_differ_across_seeds in
        ``tests/test_noise_bench.py``. The trnoise check is in the datasheet.
+   * - N2
+     - On the second cut at tap 31 the isolation devices and the latch NMOS
+       give about as much input-referred noise as the input devices at tt
+       (966 against 1002 uV) and more at ss (1704 against 1427 uV), and the
+       tail stack and clock buffer add about 0.85 mV each at ss, so the
+       noise row cannot be met by more charge on the summing nodes alone.
+     - serious
+     - None yet. The next cut must raise the gain ahead of the latch at
+       tap 31 (the input devices integrate through a larger swing or at a
+       higher gm/ID before the isolation devices open), and the noise model
+       must count the latch's share.
+     - The study runs of the datasheet, section Second-cut noise by part
+       (``noise.py --only``, tested by test_each_device_falls_in_one_group and
+       test_one_group_keeps_its_devices_that_get_a_source in
+       ``tests/test_noise_bench.py``). They run outside CI.
    * - D2
      - Noise sources that set a breakpoint every sample interval make every
        decision two to four times dearer, and a noise run at 80 MHz would

@@ -427,6 +427,94 @@ beside the other benches of the sign-off, within the 15 minutes that the plan
 sets for it. In the sign-off of d09c737, before the chunks ran side by side,
 the ff runs ran past signoff's 30 minutes.
 
+Second-cut noise by part
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study option ``--only`` of the noise bench keeps the noise sources of one
+part of the comparator and leaves out the others: the input devices (channel
+between a summing node and cs), the tail stack (both ends among cs, tl, tg and
+vss), the clock buffer (a clock net on the channel), the latch (the isolation
+devices, the latch, reset and precharge devices on o1, o2, l1, l2) and the
+rest (output buffers, NOR gate, trim DAC). The devices that get a source are
+the same as in the signed-off run. Each run below is ``noise_study.py RUN
+OUT --only PART --decisions 600`` (200 pilot and 600 fitted decisions, so the
+figure prints as vn_study_uv) on the sign-off decks of CI of cbe25ac, and the
+group runs ``inputs``, ``tail``, ``clock`` and ``latch`` at ss, tap 31 gave
+the same figures to the last digit as a scratch run outside the repository
+that made the same selection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - Part
+     - Sources
+     - vn (uV)
+     - fit error (uV)
+   * - ss, 31
+     - every part (signed off)
+     - 50
+     - 2079.9
+     - 71.4
+   * - ss, 31
+     - inputs
+     - 16
+     - 1427.3
+     - 77.3
+   * - ss, 31
+     - latch
+     - 6
+     - 1704.2
+     - 93.5
+   * - ss, 31
+     - tail
+     - 7
+     - 880.8
+     - 64.2
+   * - ss, 31
+     - clock
+     - 3
+     - 840.5
+     - 59.1
+   * - ss, 31
+     - rest
+     - 18
+     - 881.4
+     - 71.5
+   * - tt, 31
+     - every part (signed off)
+     - 43
+     - 1222.2
+     - 44.8
+   * - tt, 31
+     - inputs
+     - 8
+     - 1001.7
+     - 63.9
+   * - tt, 31
+     - latch
+     - 7
+     - 965.6
+     - 50.7
+   * - tt, 0
+     - every part (signed off)
+     - 47
+     - 789.5
+     - 27.5
+   * - tt, 0
+     - inputs
+     - 16
+     - 764.0
+     - 40.9
+
+At tt, tap 0 the input devices give nearly all of the noise. At tap 31 the
+isolation and latch NMOS devices give about as much as the input devices at
+tt, and more at ss, and the tail stack and the clock buffer add about 0.85 mV
+each at ss. The parts do not add in quadrature: at ss, tap 31 their
+quadrature sum is 2.68 mV, against 2.08 mV with every source. The second-cut noise
+model counts the input devices alone, and even for them it gives 516, 629 and
+739 uV where these runs give 764, 1002 and 1427 uV.
+
 Trim transfer
 ~~~~~~~~~~~~~
 
@@ -538,7 +626,8 @@ with the design file of this section's commit, whose devices are those of
 cbe25ac). 26 of 38 points lie within 30 %. The 12 misses stand in
 ``signoff/pending`` with both numbers. The energy model holds within 6 % at
 every point. The noise model counts the input devices alone and falls short
-by 35 to 64 % at tt and at ss, tap 31: the bench's figure grows from tap 0 to
+by 35 to 64 % at tt and at ss, tap 31 (section Second-cut noise by part shows
+that the latch gives as much noise as the input devices at tap 31): the bench's figure grows from tap 0 to
 tap 31 by 1.5 times at tt and 2.5 times at ss, the model's by 1.2 times. The
 offset model expects about half a trim step, about 1.1 mV at 3 sigma, where
 the bench finds 0.11 to 0.26 mV (design review, case T3). The trim model gives

@@ -117,6 +117,24 @@ def test_sources_below_the_negligible_share_are_left_out():
     assert "fq_X1" in names and "fq_X3" in names and "fq_X2" not in names
 
 
+@pytest.mark.parametrize("drain, source, group", [
+    ("s1", "cs", "inputs"), ("cs", "s2", "inputs"), ("cs", "tl", "tail"), ("vss", "tg", "tail"),
+    ("clki", "vdd", "clock"), ("vss", "clkt", "clock"), ("o1", "l1", "latch"), ("vdd", "s2", "latch"),
+    ("outp", "vss", "rest"), ("s1", "e1", "rest")])
+def test_each_device_falls_in_one_group(drain, source, group):
+    assert noise.group_of(drain, source) == group
+
+
+def test_one_group_keeps_its_devices_that_get_a_source():
+    # the latch device below the negligible share stays out, whatever the group's largest
+    entries = {"X1": ("s1", "cs", 1e-23, 1e-5), "X2": ("o1", "l1", 0.99e-27, 1e-5),
+               "X3": ("o2", "l2", 1.01e-27, 1e-5)}
+    assert sorted(noise.only_group(entries, "latch")) == ["X3"]
+    assert sorted(noise.only_group(entries, "inputs")) == ["X1"]
+    with pytest.raises(noise.NoiseError, match="no device of the group clock"):
+        noise.only_group(entries, "clock")
+
+
 # ------------------------------------------------------------ netlist
 
 def test_schematic_netlist_reads_with_its_continuation_lines():

@@ -366,10 +366,37 @@ def step_limit_for(integration):
     return STEP_LIMITS[-1]
 
 
+def group_of(drain, source):
+    """The part of the comparator that a device's channel belongs to, by its nets."""
+    nets = {drain, source}
+    if nets in ({"s1", "cs"}, {"s2", "cs"}):
+        return "inputs"
+    if nets <= {"cs", "tl", "tg", "vss"}:
+        return "tail"
+    if nets & {"clkb", "clki", "clkt"}:
+        return "clock"
+    if nets & {"o1", "o2", "l1", "l2"} or nets in ({"s1", "vdd"}, {"s2", "vdd"}):
+        return "latch"
+    return "rest"
+
+
+GROUPS = ("inputs", "tail", "clock", "latch", "rest")
+
+
 def noisy(noise):
     """The devices that get a source: a density of at least NEGLIGIBLE of the largest."""
     largest = max(entry[2] for entry in noise.values())
     return sorted(name for name, entry in noise.items() if entry[2] >= NEGLIGIBLE * largest)
+
+
+def only_group(noise, group):
+    """The devices of `noise` that get a source and belong to `group`: a study of where
+    the noise comes from. They are the same devices as with every source, and they keep
+    their sources whatever the group's largest density."""
+    kept = {name: noise[name] for name in noisy(noise) if group_of(*noise[name][:2]) == group}
+    if not kept:
+        raise NoiseError(f"no device of the group {group} gets a noise source")
+    return kept
 
 
 def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
@@ -594,6 +621,10 @@ def main(argv=None):
                         help="decide at the decision bench's 80 MHz instead of the noise clock")
     parser.add_argument("--workers", type=int, default=WORKERS,
                         help="chunks run side by side; the figure does not depend on it")
+    parser.add_argument("--only", choices=GROUPS,
+                        help="sources on one part of the comparator alone: the input devices, the "
+                        "tail stack, the clock buffer, the latch with its reset and precharge devices, "
+                        "or the rest")
     parser.add_argument("--step-limit", type=float,
                         help="largest time step of the noisy runs (s), in place of the one chosen "
                         "from the integration time")
@@ -643,6 +674,9 @@ def main(argv=None):
             gamma = density / (4 * BOLTZMANN * (temp + 273.15) * gm) if gm > 0 else float("nan")
             say(f"{name} ({drain}, {source}): {density:.3e} A^2/Hz, gm {gm * 1e6:.2f} uS, "
                 f"gamma {gamma:.2f}")
+        if args.only:
+            noise = only_group(noise, args.only)
+            say(f"sources on the {args.only} alone: {', '.join(sorted(noise))}")
         length = math.ceil((regenerate + 0.2e-9) / SAMPLE - 1e-9) * SAMPLE
         say(f"{len(noisy(noise))} {args.sources} sources of {len(noise)} devices, from each clock edge for "
             f"{length * 1e9:.2f} ns, sampled every "
@@ -680,7 +714,7 @@ def main(argv=None):
     say(f"{spent:.0f} s of one core in ngspice, {time.monotonic() - started:.0f} s of wall time")
     # the figure that signoff reads comes only from the signed-off way of measuring
     signed = (args.decisions >= DECISIONS and args.sources == "pwl" and not args.full
-              and not args.bench_clock and args.step_limit is None)
+              and not args.bench_clock and args.step_limit is None and args.only is None)
     print(f"{'vn_uv' if signed else 'vn_study_uv'} = {sigma * 1e6:.2f}")
     print(f"vn_error_uv = {error * 1e6:.2f}")
     print(f"fitted_decisions = {args.decisions}")

@@ -5,7 +5,7 @@
 RUN_FOLDER is a noise run of signoff (build/signoff/flash_comparator/spec/noise/tt_tap_0,
 say). Its header and extracted netlist are copied into OUT_FOLDER, the signoff
 environment is rebuilt from the header, and noise.py runs there with the options
-given (--sources trnoise, --full, --bench-clock or --step-limit). Its output goes to
+given (--sources trnoise, --full, --bench-clock, --step-limit or --only). Its output goes to
 OUT_FOLDER/study.log as well as to the screen.
 """
 
