@@ -59,6 +59,16 @@ def test_kickback_common_source_limited_by_the_tail(model, monkeypatch):
     assert model.kickback(0) == pytest.approx(1e3 * 3e-15 * 1e9, rel=1e-9)
 
 
+@pytest.mark.parametrize("larger", ["input_p", "reference_n"])
+def test_kickback_is_the_worst_pin_in_either_order(model, monkeypatch, larger):
+    # one pin's device couples 2 fF from its drain, the others 1 fF
+    fixed(model, monkeypatch, integration=(0.2, [20e-6, 20e-6], model.gates(0), 0.9),
+          reset_common_source=0.4, summing=20e-15, tail_current=1.0, tail_on_time=0.1e-9,
+          common_source=10e-15, input_gate_source=0.0,
+          bias=lambda name, output, *args: {"CGD_W": 2e-15 if name == larger else 1e-15, "CGS_W": 0.0}[output])
+    assert model.kickback(0) == pytest.approx(1e3 * 2e-15 * 1e9, rel=1e-9)
+
+
 def test_energy_against_c_v_squared(model, monkeypatch):
     fixed(model, monkeypatch, clock_nets=(1e-15, 2e-15, 3e-15), output=4e-15, stop=5e-15,
           summing=6e-15, latch_source=7e-15, latch_out=8e-15, common_source=9e-15,

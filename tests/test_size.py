@@ -83,3 +83,63 @@ def test_missing_table_fails_with_its_name(tmp_path, capsys):
     assert status == 1
     assert "sg13_lv_nmos_w0.5-ss-125C" in capsys.readouterr().err
     assert not (tmp_path / "s.json").exists()
+
+
+class FakeModel:
+    """Stands in for the second-cut model: each figure from a table by corner and tap."""
+    values = {}
+
+    def __init__(self, data, corner, root):
+        self.corner = corner
+
+    def figure(self, row, tap):
+        return self.values.get((row, self.corner, tap), 1.0)
+
+    def decision_time(self, tap):
+        return self.figure("decision_time_ns", tap) * 1e-9
+
+    def energy(self, tap):
+        return self.figure("energy_fj", tap) * 1e-15
+
+    def noise(self, tap):
+        return self.figure("noise_uv", tap) * 1e-6
+
+    def kickback(self, tap):
+        return self.figure("kickback_mv", tap) * 1e-3
+
+    def trim_range(self, tap):
+        value = self.figure("trim_mv", tap) * 1e-3
+        return {"trim_up": value, "trim_down": value}
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
+def test_figures_keep_the_worst_point_in_either_order(monkeypatch, first, second):
+    # the largest decision time at ss, and the smallest trim range over every point,
+    # where every point not named gives 1
+    monkeypatch.setattr(size.second_cut, "SecondCut", FakeModel)
+    monkeypatch.setattr(FakeModel, "values", {
+        ("decision_time_ns", "ss", 0): 10 * first, ("decision_time_ns", "ss", 31): 10 * second,
+        ("trim_mv", "tt", 0): first, ("trim_mv", "ff", 31): second})
+    result = size.figures((None, TABLES))
+    value, corner, tap = result["decision_time_ns"]
+    assert value == pytest.approx(3.0) and (corner, tap) == ("ss", 0 if first > second else 31)
+    value, corner, tap = result["trim_mv"]
+    assert value == pytest.approx(0.2) and (corner, tap) == (("ff", 31) if first > second else ("tt", 0))
+
+
+@pytest.mark.parametrize("value, misses", [(540.0, False), (540.1, True)])
+def test_shortfall_just_past_a_largest_target(value, misses):
+    result = {name: (1.0, "tt", 0) for name in size.TARGETS}
+    result["noise_uv"] = (value, "ss", 31)
+    targets = {name: 2.0 if sense == "max" else 0.5 for name, (sense, _) in size.TARGETS.items()}
+    targets["noise_uv"] = 540.0
+    assert (size.shortfall(result, targets) > 0) == misses
+
+
+@pytest.mark.parametrize("value, misses", [(30.0, False), (29.9, True)])
+def test_shortfall_just_past_a_least_target(value, misses):
+    result = {name: (1.0, "tt", 0) for name in size.TARGETS}
+    result["trim_mv"] = (value, "ss", 0)
+    targets = {name: 2.0 if sense == "max" else 0.5 for name, (sense, _) in size.TARGETS.items()}
+    targets["trim_mv"] = 30.0
+    assert (size.shortfall(result, targets) > 0) == misses
