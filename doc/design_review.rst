@@ -356,6 +356,9 @@ stops a flow, and *minor* otherwise.
        ``signoff/pending`` holds a ``ci:two_core_run`` row. Since cbe25ac the
        noise bench runs three chunks side by side, and on six cores its
        slowest run took 815 s (0.39 to 0.51 s of one core per decision).
+       The clean-clone run of cbe25ac held to two cores took 4643 s, 17
+       minutes past the limit, with 129.4 core-minutes in sign-off
+       (datasheet, section Second-cut noise figures), so the row stays.
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the

@@ -427,6 +427,16 @@ beside the other benches of the sign-off, within the 15 minutes that the plan
 sets for it. In the sign-off of d09c737, before the chunks ran side by side,
 the ff runs ran past signoff's 30 minutes.
 
+The same commit's clean-clone ``.ci/run`` held to two cores (``taskset -c
+0,1``), while other runs used the other six cores, gave the same six figures
+to the last digit. Its noise runs took 622 to 866 s of wall time each, and
+the whole run took 4643 s: environments 61 s, tables 178 s, tests 98 s,
+netlists 2 s, layouts 1 s, sign-off 4273 s (spec check 3156 s, faults check
+1115 s, 129.4 core-minutes), report 3 s and cost 27 s. That is 17 minutes past
+the 60 that CI may take on a two-core machine, so ``signoff/pending`` holds a
+``ci:two_core_run`` row (design review, case D6). The six-core run of the same
+commit took 1935 s, with 136.7 core-minutes in sign-off.
+
 Second-cut noise by part
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
