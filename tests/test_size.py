@@ -127,19 +127,13 @@ def test_figures_keep_the_worst_point_in_either_order(monkeypatch, first, second
     assert value == pytest.approx(0.2) and (corner, tap) == (("ff", 31) if first > second else ("tt", 0))
 
 
-@pytest.mark.parametrize("value, misses", [(540.0, False), (540.1, True)])
-def test_shortfall_just_past_a_largest_target(value, misses):
-    result = {name: (1.0, "tt", 0) for name in size.TARGETS}
-    result["noise_uv"] = (value, "ss", 31)
-    targets = {name: 2.0 if sense == "max" else 0.5 for name, (sense, _) in size.TARGETS.items()}
-    targets["noise_uv"] = 540.0
-    assert (size.shortfall(result, targets) > 0) == misses
-
-
-@pytest.mark.parametrize("value, misses", [(30.0, False), (29.9, True)])
-def test_shortfall_just_past_a_least_target(value, misses):
-    result = {name: (1.0, "tt", 0) for name in size.TARGETS}
-    result["trim_mv"] = (value, "ss", 0)
-    targets = {name: 2.0 if sense == "max" else 0.5 for name, (sense, _) in size.TARGETS.items()}
-    targets["trim_mv"] = 30.0
+@pytest.mark.parametrize("name, target, value, misses", [
+    ("noise_uv", 540.0, 540.0, False), ("noise_uv", 540.0, 540.1, True),   # a largest target
+    ("trim_mv", 30.0, 30.0, False), ("trim_mv", 30.0, 29.9, True),         # a least target
+])
+def test_shortfall_just_past_a_target(name, target, value, misses):
+    result = {row: (1.0, "tt", 0) for row in size.TARGETS}
+    result[name] = (value, "ss", 31)
+    targets = {row: 2.0 if sense == "max" else 0.5 for row, (sense, _) in size.TARGETS.items()}
+    targets[name] = target
     assert (size.shortfall(result, targets) > 0) == misses
