@@ -631,18 +631,18 @@ a cubic in VDS through both ends with the stored gds as its slopes, within
 The first cut's model tests pass after the change.
 
 The table compares the models with the sign-off of CI on a clean clone of
-cbe25ac (``dahgm report flash_comparator --values`` on its ``values.csv``,
-with the design file of this section's commit, whose devices are those of
-cbe25ac). 26 of 38 points lie within 30 %. The 12 misses stand in
-``signoff/pending`` with both numbers. The energy model holds within 6 % at
-every point. The noise model counts the input devices alone and falls short
-by 35 to 64 % at tt and at ss, tap 31 (section Second-cut noise by part shows
-that the latch gives as much noise as the input devices at tap 31): the bench's figure grows from tap 0 to
+cbe25ac (``dahgm report flash_comparator --values`` on its ``values.csv``, with
+the design file of this section's commit, whose devices are those of cbe25ac).
+26 of 38 points lie within 30 %. The 12 misses stand in ``signoff/pending``
+with both numbers. The energy model holds within 6 % at every point. The noise
+model counts the input devices alone and falls short by 35 to 64 % at tt and at
+ss, tap 31 (section Second-cut noise by part shows that the latch gives as much
+noise as the input devices at tap 31): the bench's figure grows from tap 0 to
 tap 31 by 1.5 times at tt and 2.5 times at ss, the model's by 1.2 times. The
-offset model expects about half a trim step, about 1.1 mV at 3 sigma, where
-the bench finds 0.11 to 0.26 mV (design review, case T3). The trim model gives
-both directions the same range, while the bench finds 34 mV up and 78 mV down
-at ss, tap 0 (cases T2 and T3).
+offset model expects about half a trim step, about 1.1 mV at 3 sigma, where the
+bench finds 0.11 to 0.26 mV (design review, case T3). The trim model gives both
+directions the same range, while the bench finds 34 mV up and 78 mV down at ss,
+tap 0 (cases T2 and T3).
 
 .. list-table::
    :header-rows: 1
@@ -804,8 +804,9 @@ at ss, tap 0 (cases T2 and T3).
      - 66 mV
      - 21%
 
-The energy model at ff, tap 31 divides the 295 fJ that it predicts as
-follows: clock nets 94 fJ (clkb 23, clki 54, clkt 17), summing nodes 83 fJ,
+The energy model at ff, tap 31 (the terms of ``SecondCut.energy`` in
+``dahgm/second_cut.py``, worked out from this commit's design file and tables)
+divides the 295 fJ that it predicts as follows: clock nets 94 fJ (clkb 23, clki 54, clkt 17), summing nodes 83 fJ,
 the output with its 10 fF load 32 fJ, the latch outputs and sources 31 fJ, the
 common source and tail nodes 26 fJ, the stop node 21 fJ and the trim bias
 8 fJ. The clock nets and the summing nodes alone take more than the 150 fJ of
