@@ -4,6 +4,7 @@ import copy
 import itertools
 import json
 import os
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -18,6 +19,10 @@ TARGETS = {
     "kickback_mv": ("max", tuple((corner, tap) for corner in second_cut.CORNERS for tap in second_cut.TAPS)),
     "trim_mv": ("min", tuple((corner, tap) for corner in second_cut.CORNERS for tap in second_cut.TAPS)),
 }
+# the specification's rows that set each target's limit, and the locked limits file
+SPEC_ROWS = {"decision_time_ns": ("decision_time",), "energy_fj": ("energy",), "noise_uv": ("noise",),
+             "kickback_mv": ("kickback",), "trim_mv": ("trim_up", "trim_down")}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "flash_comparator.limits.toml"
 # the design choices that the sizing varies, each a list in [choices]
 CHOICES = ("tail_fingers", "tail_length", "input_width")
 
@@ -26,8 +31,27 @@ class SizeError(Exception):
     pass
 
 
-def read_targets(data, path):
-    """The [targets] table: for each row its limit and the figure the sizing holds it to."""
+def spec_limits(limits=LIMITS):
+    """Each target's limit as the specification states it: {target: limit}."""
+    limits = Path(limits)
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise DesignError(f"cannot read the specification's limits from {limits}: {error}") from None
+    found = {}
+    for target, names in SPEC_ROWS.items():
+        sense = TARGETS[target][0]
+        values = [rows.get(name, {}).get(sense) for name in names]
+        if any(value is None for value in values) or len(set(values)) != 1:
+            raise DesignError(f"{limits}: the rows {', '.join(names)} give no single {sense} for {target}")
+        found[target] = float(values[0])
+    return found
+
+
+def read_targets(data, path, limits=LIMITS):
+    """The [targets] table: for each row its limit, which must be the specification's, and
+    the figure the sizing holds it to."""
+    specified = spec_limits(limits)
     table = data.get("targets")
     if not isinstance(table, dict):
         raise DesignError(f"{path}: the table [targets] is missing")
@@ -40,6 +64,9 @@ def read_targets(data, path):
         for key, value in (("limit", limit), ("sized", sized)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise DesignError(f"{path}: targets.{name}.{key} must be a positive number, got {value!r}")
+        if limit != specified[name]:
+            raise DesignError(f"{path}: targets.{name}.limit = {limit:g} is not the specification's "
+                              f"{specified[name]:g}")
         if (sense == "max" and sized > limit) or (sense == "min" and sized < limit):
             raise DesignError(f"{path}: targets.{name}.sized = {sized:g} leaves no margin to its "
                               f"limit of {limit:g}")
@@ -108,10 +135,10 @@ def shortfall(result, targets):
     return total
 
 
-def size(data, path, root=lut.ROOT, stream=None, jobs=None):
+def size(data, path, root=lut.ROOT, stream=None, jobs=None, limits=LIMITS):
     """Sizes from the targets; returns (choices, figures) of the chosen point, or raises
     SizeError with the best point found when none meets every target."""
-    targets = read_targets(data, path)
+    targets = read_targets(data, path, limits)
     choices = read_choices(data, path)
     grid = list(itertools.product(*(choices[name] for name in CHOICES)))
     say = (lambda text: print(text, file=stream, flush=True)) if stream else (lambda text: None)

@@ -103,8 +103,9 @@ stops a flow, and *minor* otherwise.
        ``tests/test_second_cut.py`` checks its integration phase by hand. CI's
        ``make report`` compares it with the decision bench: against the
        sign-off of cbe25ac it is 14 to 26 % short at tt and ff and 30 and
-       36 % short at ss, where the two points stand in ``signoff/pending``. The crowbar charge of slow edges
-       is not in the energy model, which holds within 6 % without it.
+       36 % short at ss, where the two points stand in ``signoff/pending``.
+       The crowbar charge of slow edges is not in the energy model, which
+       holds within 6 % without it.
    * - R7
      - About 11,000 decisions at 0.5 s each would take the CI run past its
        60 minutes.

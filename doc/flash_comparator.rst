@@ -817,8 +817,9 @@ Second-cut sizing run
 
 ``dahgm size flash_comparator`` reads the section ``[targets]`` of the design
 file (each row's limit and the figure that the sizing holds its prediction to:
-2.7 ns, 135 fJ, 540 uV, 4.5 mV and a trim range of at least 30 mV) and the
-section ``[choices]``, and judges every combination of the choices with the
+2.7 ns, 135 fJ, 540 uV, 4.5 mV and a trim range of at least 30 mV; a limit
+that differs from the one in ``signoff/flash_comparator.limits.toml`` is
+refused) and the section ``[choices]``, and judges every combination of the choices with the
 second-cut models: the worst decision time at ss, energy at ff, noise, kickback
 and trim range over the corners and taps. It keeps the candidate of least
 energy among those that meet every target, and otherwise fails with the

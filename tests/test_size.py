@@ -31,13 +31,19 @@ def test_infeasible_targets_fail_with_the_best_point():
 
 
 @pytest.mark.parametrize("order", [(0.5, 1.0), (1.0, 0.5)])
-def test_feasible_targets_choose_the_least_energy(order):
-    # loose targets that both candidates meet; the narrower input devices take less energy
+def test_feasible_targets_choose_the_least_energy(tmp_path, order):
+    # loose limits and targets, in a limits file of the test's own, that both candidates
+    # meet; the narrower input devices take less energy
     data = small()
     data["choices"]["input_width"] = list(order)
-    data["targets"] = {name: {"limit": 1e6 if sense == "max" else 1e-6, "sized": 1e5 if sense == "max" else 1e-5}
-                       for name, (sense, _) in size.TARGETS.items()}
-    choices, result = size.size(data, DESIGN, TABLES, jobs=1)
+    loose = {name: 1e6 if sense == "max" else 1e-6 for name, (sense, _) in size.TARGETS.items()}
+    data["targets"] = {name: {"limit": limit, "sized": limit / 10 if limit > 1 else limit * 10}
+                       for name, limit in loose.items()}
+    rows = [(spec, sense, loose[name]) for name, specs in size.SPEC_ROWS.items() for spec in specs
+            for sense in [size.TARGETS[name][0]]]
+    limits = tmp_path / "limits.toml"
+    limits.write_text("".join(f"[[spec]]\nname = '{spec}'\n{sense} = {value}\n" for spec, sense, value in rows))
+    choices, result = size.size(data, DESIGN, TABLES, jobs=1, limits=limits)
     assert choices["input_width"] == 0.5
     assert result["energy_fj"][0] > 0 and result["energy_fj"][1] == "ff"
 
@@ -55,6 +61,9 @@ def test_sized_result_is_written(tmp_path):
     (lambda t: t.update(noise_uv={"limit": 600, "sized": 601}), r"targets.noise_uv.sized = 601 leaves no margin"),
     (lambda t: t.update(trim_mv={"limit": 20, "sized": 19.9}), r"targets.trim_mv.sized = 19.9 leaves no margin"),
     (lambda t: t.update(speed={"limit": 1, "sized": 1}), r"unknown targets speed"),
+    (lambda t: t.update(energy_fj={"limit": 160, "sized": 135}),
+     r"targets.energy_fj.limit = 160 is not the specification's 150"),
+    (lambda t: t.update(trim_mv={"limit": 19, "sized": 30}), r"targets.trim_mv.limit = 19 is not the specification's 20"),
 ])
 def test_bad_targets_are_named(change, message):
     data = design.load_flash_comparator(DESIGN)
@@ -137,3 +146,25 @@ def test_shortfall_just_past_a_target(name, target, value, misses):
     targets = {row: 2.0 if sense == "max" else 0.5 for row, (sense, _) in size.TARGETS.items()}
     targets[name] = target
     assert (size.shortfall(result, targets) > 0) == misses
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the specification's limits"),
+    ("[[spec]]\nname = 'energy'\n", "give no single max for decision_time_ns"),
+    ("not toml [", "cannot read the specification's limits"),
+])
+def test_missing_or_garbled_limits_fail(tmp_path, text, message):
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    with pytest.raises(design.DesignError, match=message):
+        size.read_targets(design.load_flash_comparator(DESIGN), DESIGN, limits)
+
+
+def test_unequal_trim_limits_fail(tmp_path):
+    text = size.LIMITS.read_text().replace('name = "trim_down"\nfigure = "trim.down_mv"\nmin = 20',
+                                           'name = "trim_down"\nfigure = "trim.down_mv"\nmin = 25')
+    assert "min = 25" in text
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(design.DesignError, match="give no single min for trim_mv"):
+        size.read_targets(design.load_flash_comparator(DESIGN), DESIGN, tmp_path / "limits.toml")
