@@ -11,7 +11,7 @@ PYTHON = .venv/bin/python
 HDL_PYTHON = .venv-hdl21/bin/python
 BLOCKS = flash_comparator
 
-.PHONY: all venvs lut charts netlists layouts rings signoff report datasheet test clean
+.PHONY: all venvs lut charts sizings netlists layouts rings signoff report datasheet test clean
 
 all: lut rings signoff
 
@@ -41,9 +41,17 @@ lut: venvs
 charts: lut
 	$(PYTHON) -m dahgm.cli plot --corner tt --temp 27 --widths 5 0.3 --out doc/gmid
 
+# size each block from the targets in its design file. --best: while no candidate
+# meets every target, the best one is drawn, marked as such in sizing.json, and
+# dahgm report fails unless signoff/pending lists the shortfall (unbuilt:dahgm:size)
+sizings: $(foreach block,$(BLOCKS),build/$(block)/sizing.json)
+
+build/%/sizing.json: designs/%.toml signoff/%.limits.toml dahgm/size.py dahgm/second_cut.py dahgm/design.py dahgm/lut.py | lut
+	$(PYTHON) -m dahgm.cli size $* --best
+
 netlists: $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 
-build/%.spice: venvs
+build/%.spice: venvs sizings
 	@echo "netlist path: $(NETLIST_PATH)"
 ifeq ($(NETLIST_PATH),hdl21)
 	$(HDL_PYTHON) hdl/$(notdir $*).py $@
@@ -54,7 +62,7 @@ endif
 
 layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 
-build/gds/%.gds: layout/%.py layout/common.py designs/%.toml dahgm/design.py
+build/gds/%.gds: layout/%.py layout/common.py build/%/sizing.json dahgm/design.py
 	$(PYTHON_EXE) layout/$*.py
 
 # check the guard rings of every block's layout

@@ -55,10 +55,15 @@ def report_block(args):
         raise design.DesignError(f"no predictions for block '{args.block}'; the tool predicts "
                                  "flash_comparator only")
     data = design.load_flash_comparator(args.design)
+    # the signed-off block is drawn from the sizing, so the models take its devices
+    sizing = design.load_sizing(args.sizing)
+    data["device"] = sizing["device"]
+    print(f"report: devices of {args.sizing} ({sizing.get('chosen', 'unnamed')})")
     predicted = predict.predictions(data, root=args.tables, stream=sys.stdout)
     points = report.read_values(args.values, {row for row, _, _ in predicted})
     listed = report.read_pending(args.pending, args.block)
     lines, problems = report.compare(predicted, points, listed)
+    problems += report.read_sizing_row(args.pending, args.sizing, sizing.get("meets_targets"))
     print(report.table(lines))
     misses = sum(1 for line in lines if line[-1])
     print(f"{len(lines)} points compared, {misses} beyond {report.LIMIT:.0%}")
@@ -73,9 +78,14 @@ def size_block(args):
         raise design.DesignError(f"no sizing for block '{args.block}'; the tool sizes "
                                  "flash_comparator only")
     data = design.load_flash_comparator(args.design)
-    choices, result = size.size(data, args.design, root=args.tables, stream=sys.stdout, jobs=args.jobs)
-    size.write(args.out, choices, result)
-    print(f"size: {size.describe(choices.values())}; wrote {args.out}")
+    chosen = size.size(data, args.design, root=args.tables, stream=sys.stdout, jobs=args.jobs, best=args.best)
+    size.write(args.out, chosen, size.read_targets(data, args.design), data, args.design)
+    if chosen.meets:
+        print(f"size: {chosen.label} meets every target ({chosen.why}); wrote {args.out}")
+    else:
+        print(f"size: NO CANDIDATE MEETS EVERY TARGET; the best ({chosen.label}) predicts "
+              f"{size.summary(chosen.result)}; {chosen.why}; wrote it to {args.out} as asked by --best, "
+              "marked as not meeting its targets")
 
 
 def node_capacitance(args):
@@ -145,6 +155,8 @@ def main(argv=None):
     command = commands.add_parser("report", help="compare a block's predictions with its sign-off")
     command.add_argument("block", help="flash_comparator")
     command.add_argument("--design", default="designs/flash_comparator.toml")
+    command.add_argument("--sizing", default="build/flash_comparator/sizing.json",
+                         help="the sizing that the signed-off block was drawn from")
     command.add_argument("--values", default="build/signoff/flash_comparator/spec/values.csv")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--tables", default=str(lut.ROOT))
@@ -156,6 +168,8 @@ def main(argv=None):
     command.add_argument("--tables", default=str(lut.ROOT))
     command.add_argument("--out", default="build/flash_comparator/sizing.json")
     command.add_argument("--jobs", type=int, help="candidates judged side by side (default: every core)")
+    command.add_argument("--best", action="store_true",
+                         help="when no candidate meets every target, write the best one, marked as such")
     command.set_defaults(run=size_block)
 
     command = commands.add_parser("nodecap", help="capacitance of the flash comparator's summing "

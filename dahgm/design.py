@@ -1,5 +1,6 @@
 """Design files"""
 
+import json
 import os
 import tomllib
 from pathlib import Path
@@ -17,6 +18,8 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 # Finger widths (um) that the gm/ID tables sweep and that every device is drawn
 # with: trim units, logic and latch devices, input devices and switches.
 FINGER_WIDTHS = (0.15, 0.3, 0.5, 1.0, 2.0, 5.0)
+# drawing grid of the kit (um): every width and length of a sizing lies on it
+GRID = 0.005
 
 
 class DesignError(Exception):
@@ -71,15 +74,26 @@ def swept_width(width):
     return None
 
 
+def on_grid(value):
+    """True when a size (um) lies on the kit's 5 nm drawing grid."""
+    return abs(value / GRID - round(value / GRID)) <= 1e-6
+
+
 def load(path, devices=()):
-    """Read a block's design file, check its kit and the named devices."""
+    """Read a block's design file (TOML) or a sizing written by dahgm size (JSON),
+    check its kit and the named devices."""
     path = Path(path)
+    what = "sizing" if path.suffix == ".json" else "design file"
     if not path.is_file():
-        raise DesignError(f"design file {path} does not exist")
+        raise DesignError(f"{what} {path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        data = json.loads(path.read_text()) if what == "sizing" else tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    except json.JSONDecodeError as error:
+        raise DesignError(f"sizing {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"{what} {path} holds no table")
 
     if "kit" not in data:
         raise DesignError(f"{path}: the key 'kit' is missing")
@@ -98,7 +112,7 @@ def load(path, devices=()):
 
 
 def load_flash_comparator(path):
-    """Read the flash comparator's design file with every device it draws."""
+    """Read the flash comparator's design file, or its sizing, with every device it draws."""
     data = load(path)
     bits = data.get("trim", {}).get("magnitude_bits") if isinstance(data.get("trim"), dict) else None
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
@@ -108,3 +122,20 @@ def load_flash_comparator(path):
     if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
         raise DesignError(f"{path}: trim.bias_stack must be a whole number of at least 1, got {stack!r}")
     return load(path, FLASH_COMPARATOR)
+
+
+def load_sizing(path):
+    """Read the flash comparator's sizing that dahgm size wrote, which the generators
+    draw: every device on the drawing grid."""
+    path = Path(path)
+    if path.suffix != ".json":
+        raise DesignError(f"{path} is not a sizing; the generators read the sizing.json that "
+                          "dahgm size writes")
+    data = load_flash_comparator(path)
+    for name in FLASH_COMPARATOR:
+        for key in ("w", "l"):
+            value = data["device"][name][key]
+            if not on_grid(value):
+                raise DesignError(f"{path}: device.{name}.{key} = {value:g} um is off the "
+                                  f"{GRID * 1000:g} nm drawing grid")
+    return data

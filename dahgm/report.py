@@ -7,6 +7,8 @@ from pathlib import Path
 
 LIMIT = 0.30
 WHERE = re.compile(r"^(?P<corner>\w+) tap=(?P<tap>-?\d+)(?P<samples>, 3sigma of \d+ samples)?$")
+# the pending row that stands while dahgm size finds no design meeting every target
+SIZE_ROW = "unbuilt:dahgm:size"
 PENDING = re.compile(r"^predict:(?P<block>[\w-]+):(?P<row>\w+)/(?P<corner>\w+)/(?P<tap>-?\d+)\s")
 
 
@@ -70,6 +72,24 @@ def read_pending(path, block):
             if match["block"] == block:
                 listed.add((match["row"], match["corner"], int(match["tap"])))
     return listed
+
+
+def read_sizing_row(path, sizing, meets):
+    """Problems when the sizing's verdict and the pending list disagree: a sizing that
+    meets no set of targets must stand in signoff/pending as SIZE_ROW, and one that
+    meets them must not."""
+    if not isinstance(meets, bool):
+        raise ReportError(f"{sizing}: meets_targets must be true or false, got {meets!r}")
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist")
+    listed = any(line.split()[:1] == [SIZE_ROW] for line in path.read_text().splitlines())
+    if not meets and not listed:
+        return [f"{sizing} meets no set of targets (written with --best), a shortfall that "
+                f"signoff/pending does not list ({SIZE_ROW})"]
+    if meets and listed:
+        return [f"{sizing} meets every target, but signoff/pending lists {SIZE_ROW}"]
+    return []
 
 
 def error(predicted, figure):

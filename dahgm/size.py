@@ -6,10 +6,11 @@ import json
 import os
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import lut, second_cut
-from .design import DesignError, swept_width
+from .design import FLASH_COMPARATOR, GRID, DesignError, on_grid, swept_width
 
 # rows that the sizing holds, with where each is judged: (corner, tap) points
 TARGETS = {
@@ -96,6 +97,10 @@ def read_choices(data, path):
     for width in choices["input_width"]:
         if swept_width(width) is None:
             raise DesignError(f"{path}: choices.input_width {width:g} um is not a swept finger width")
+    for length in choices["tail_length"]:
+        if not on_grid(length):
+            raise DesignError(f"{path}: choices.tail_length {length:g} um is off the "
+                              f"{GRID * 1000:g} nm drawing grid")
     return choices
 
 
@@ -135,27 +140,77 @@ def shortfall(result, targets):
     return total
 
 
-def size(data, path, root=lut.ROOT, stream=None, jobs=None, limits=LIMITS):
-    """Sizes from the targets; returns (choices, figures) of the chosen point, or raises
-    SizeError with the best point found when none meets every target."""
+@dataclass
+class Chosen:
+    """The sizing's answer: the chosen design, its label, its figures and why it was taken."""
+    design: dict
+    label: str
+    result: dict
+    meets: bool
+    why: str
+
+
+def no_worse(result, reference):
+    """True when every sized row of a candidate is predicted no worse than the reference's."""
+    return all((result[name][0] <= reference[name][0]) if sense == "max"
+               else (result[name][0] >= reference[name][0]) for name, (sense, _) in TARGETS.items())
+
+
+def choose(results, targets):
+    """Index of the chosen candidate and why; results[0] is the design file's own sizes.
+
+    Among candidates that meet every target, the least energy. When none does, the least
+    shortfall among the candidates predicted no worse than the design file's sizes on
+    every row, so that the sizing never draws a design that its models expect to be worse
+    than the one it replaces; the design file's sizes are among them."""
+    feasible = [k for k, result in enumerate(results) if shortfall(result, targets) == 0]
+    if feasible:
+        best = min(feasible, key=lambda k: results[k]["energy_fj"][0])
+        return best, f"least energy of the {len(feasible)} candidates that meet every target"
+    better = [k for k, result in enumerate(results) if no_worse(result, results[0])]
+    best = min(better, key=lambda k: shortfall(results[k], targets))
+    return best, (f"least shortfall of the {len(better)} candidates predicted no worse than the "
+                  "design file's sizes on every row")
+
+
+def size(data, path, root=lut.ROOT, stream=None, jobs=None, limits=LIMITS, best=False):
+    """Sizes from the targets; returns the Chosen design. When no candidate meets every
+    target it raises SizeError with the best point found, or with best=True returns that
+    point marked as not meeting them."""
     targets = read_targets(data, path, limits)
     choices = read_choices(data, path)
     grid = list(itertools.product(*(choices[name] for name in CHOICES)))
     say = (lambda text: print(text, file=stream, flush=True)) if stream else (lambda text: None)
-    say(f"size: {len(grid)} candidates of {', '.join(CHOICES)}")
-    candidates = [candidate(data, *point) for point in grid]
-    with ProcessPoolExecutor(max_workers=jobs or min(len(grid), os.cpu_count() or 1)) as pool:
+    say(f"size: the design file's sizes and {len(grid)} candidates of {', '.join(CHOICES)}")
+    labels = ["the design file's sizes"] + [describe(point) for point in grid]
+    candidates = [copy.deepcopy(data)] + [candidate(data, *point) for point in grid]
+    with ProcessPoolExecutor(max_workers=jobs or min(len(candidates), os.cpu_count() or 1)) as pool:
         results = []
-        for number, result in enumerate(pool.map(figures, [(sized, root) for sized in candidates]), start=1):
+        for number, result in enumerate(pool.map(figures, [(sized, root) for sized in candidates])):
             results.append(result)
-            say(f"size: [{number}/{len(grid)}] {describe(grid[number - 1])}: {summary(result)}")
-    feasible = [k for k, result in enumerate(results) if shortfall(result, targets) == 0]
-    if feasible:
-        best = min(feasible, key=lambda k: results[k]["energy_fj"][0])
-        return dict(zip(CHOICES, grid[best])), results[best]
-    best = min(range(len(grid)), key=lambda k: shortfall(results[k], targets))
-    raise SizeError(f"no candidate meets every target; the best ({describe(grid[best])}) predicts "
-                    f"{summary(results[best])} against {format_targets(targets)}")
+            say(f"size: [{number + 1}/{len(candidates)}] {labels[number]}: {summary(result)}")
+    index, why = choose(results, targets)
+    chosen = Chosen(candidates[index], labels[index], results[index], shortfall(results[index], targets) == 0,
+                    why)
+    if not chosen.meets and not best:
+        raise SizeError(f"no candidate meets every target; the best ({chosen.label}) predicts "
+                        f"{summary(chosen.result)} against {format_targets(targets)}")
+    return chosen
+
+
+def layout_ready(data):
+    """Every device of the chosen design as the generators draw it, each width and length
+    checked to lie on the drawing grid."""
+    devices = {}
+    for name in FLASH_COMPARATOR:
+        entry = data["device"][name]
+        for key in ("w", "l"):
+            if not on_grid(entry[key]):
+                raise SizeError(f"device.{name}.{key} = {entry[key]:g} um is off the "
+                                f"{GRID * 1000:g} nm drawing grid")
+        devices[name] = {"kind": entry["kind"], "w": round(entry["w"], 3), "l": round(entry["l"], 3),
+                         "fingers": entry.get("fingers", 1), "units": entry.get("units", 1)}
+    return devices
 
 
 def describe(point):
@@ -171,10 +226,21 @@ def format_targets(targets):
                      for name, value in targets.items())
 
 
-def write(path, choices, result):
+def write(path, chosen, targets, data, design_path):
+    """sizing.json: the chosen devices, the trim, the targets and the predicted worst points."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"choices": choices,
-                                "predicted": {name: {"value": value, "corner": corner, "tap": tap}
-                                              for name, (value, corner, tap) in result.items()}},
-                               indent=2) + "\n")
+    sizing = {
+        "written_by": f"dahgm size from {design_path} and the gm/ID tables; do not edit",
+        "block": data["block"],
+        "kit": data["kit"],
+        "meets_targets": chosen.meets,
+        "chosen": chosen.label,
+        "why": chosen.why,
+        "targets": targets,
+        "predicted": {name: {"value": value, "corner": corner, "tap": tap}
+                      for name, (value, corner, tap) in chosen.result.items()},
+        "trim": dict(data["trim"]),
+        "device": layout_ready(chosen.design),
+    }
+    path.write_text(json.dumps(sizing, indent=2) + "\n")

@@ -61,7 +61,13 @@ stops a flow, and *minor* otherwise.
        ``tests/test_second_cut.py`` checks it against the formula worked by
        hand. ``dahgm size`` sizes noise and energy together and fails when no
        candidate meets both, which it does for the drawn topology (datasheet,
-       section Second-cut sizing run). Against the sign-off of cbe25ac the
+       section Second-cut sizing run); test_infeasible_targets_fail_with_the_best_point
+       and test_infeasible_targets_write_nothing_without_best in
+       ``tests/test_size.py`` cover the failure. ``make`` draws the best point
+       that ``dahgm size --best`` writes, marked as not meeting its targets,
+       and ``dahgm report`` fails unless ``signoff/pending`` then lists
+       ``unbuilt:dahgm:size`` (test_sizing_verdict_against_the_pending_row in
+       ``tests/test_report.py``). Against the sign-off of cbe25ac the
        noise model is still 35 to 64 % optimistic at tt and at ss, tap 31,
        and those points stand in ``signoff/pending``; the energy model holds
        within 6 %.

@@ -819,20 +819,49 @@ Second-cut sizing run
 file (each row's limit and the figure that the sizing holds its prediction to:
 2.7 ns, 135 fJ, 540 uV, 4.5 mV and a trim range of at least 30 mV; a limit
 that differs from the one in ``signoff/flash_comparator.limits.toml`` is
-refused) and the section ``[choices]``, and judges every combination of the choices with the
-second-cut models: the worst decision time at ss, energy at ff, noise, kickback
-and trim range over the corners and taps. It keeps the candidate of least
-energy among those that meet every target, and otherwise fails with the
-candidate whose relative misses sum least. Its run on the design file of this
-section's commit (``dahgm size flash_comparator --jobs 2``, held to two cores,
-16 s) judged 24 candidates: the tail of 1 to 4 fingers of 0.5 um and 0.5 or
-1 um long, and input fingers of 0.5, 1 or 2 um. None meets every target. The
-predicted energy lies between 279 and 328 fJ for every candidate, since the
-choices do not reach the clock nets and the summing nodes. The best point
-(one tail finger 0.5 um long, input fingers of 0.5 um) predicts 3.36 ns at ss,
-tap 0, 279 fJ at ff, tap 31, 781 uV at ss, tap 31, 4.51 mV of kick at ff,
-tap 31 and 129 mV of trim range. With input fingers of 2 um the predicted
-noise falls to 454 to 597 uV, and the kick rises to 10.8 to 21.7 mV.
+refused) and the section ``[choices]``, and judges the design file's own sizes
+and every combination of the choices with the second-cut models: the worst
+decision time at ss, energy at ff, noise, kickback and trim range over the
+corners and taps. It keeps the candidate of least energy among those that meet
+every target. When none does, it fails with the best point and writes nothing;
+the best point is the candidate of least shortfall (the sum of each row's
+relative miss) among those that the models predict no worse than the design
+file's sizes on every row, so that the sizing never draws a design that its
+own models expect to be worse than the one it replaces.
+
+``dahgm size`` writes ``build/flash_comparator/sizing.json``: every device's
+kind, finger width, length, finger count and units, each width and length
+checked to lie on the 5 nm drawing grid and each finger width one of the swept
+widths, with the trim bits, the targets, the predicted worst point of each row,
+the chosen candidate and whether it meets every target. The Hdl21 generator
+(``hdl/flash_comparator.py``) and the layout script
+(``layout/flash_comparator.py``) read only this file, so ``make netlists
+layouts`` builds it first (``make sizings``). While no candidate meets every
+target, ``make`` runs ``dahgm size flash_comparator --best``, which writes the
+best point marked ``"meets_targets": false`` and says so in capitals; ``dahgm
+report`` then fails unless ``signoff/pending`` lists ``unbuilt:dahgm:size``,
+and fails if that row stands once a sizing meets every target.
+
+Its run on the design file of this section's commit (``make sizings`` on
+eight cores, 8 s; ``dahgm size flash_comparator --jobs 2`` on the design file
+of 7734c87, held to two cores, took 16 s for 24 candidates) judged the design
+file's sizes and 24 candidates: the tail of 1 to 4 fingers of 0.5 um and 0.5
+or 1 um long, and input fingers of 0.5, 1 or 2 um. None meets every target.
+The predicted energy lies between 279 and 328 fJ for every candidate, since
+the choices do not reach the clock nets and the summing nodes. With input
+fingers of 2 um the predicted noise falls to 454 to 597 uV, and the kick rises
+to 10.8 to 21.7 mV. Every candidate trades one row against another, so none is
+predicted no worse than the second cut's sizes on every row, and the sizing
+keeps those sizes (three tail fingers 0.5 um long, input fingers of 1 um):
+2.50 ns at ss, tap 0, 295 fJ at ff, tap 31, 739 uV at ss, tap 31, 11.7 mV of
+kick at ff, tap 31 and 63 mV of trim range. The netlist and the layout drawn
+from that sizing equal the second cut's (the netlist differs only in its first
+line, which names the sizing; the GDS compared equal with KLayout's
+LayoutDiff). A search of the model over 162 further variations of the second
+cut (precharge and latch NMOS fingers, isolation width, the length of the
+tail driver's PMOS and the width of the clock buffer's PMOS, each around the
+second cut) found no point predicted no worse on every row either; it was a
+study run, and those devices are not among the choices.
 
 First-cut sizes
 ---------------

@@ -14,9 +14,9 @@ from common import snap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from dahgm.design import FLASH_COMPARATOR, DesignError, load_flash_comparator  # noqa: E402
+from dahgm.design import FLASH_COMPARATOR, DesignError, load_sizing  # noqa: E402
 
-DESIGN = ROOT / "designs" / "flash_comparator.toml"
+SIZING = ROOT / "build" / "flash_comparator" / "sizing.json"
 GDS = ROOT / "build" / "gds" / "flash_comparator.gds"
 
 WIRE = 0.20
@@ -78,7 +78,7 @@ class Outline:
 
 def load_design(path):
     try:
-        design = load_flash_comparator(path)
+        design = load_sizing(path)
     except DesignError as error:
         raise SystemExit(f"layout/flash_comparator.py: {error}") from None
     bits = design["trim"]["magnitude_bits"]
@@ -1083,10 +1083,10 @@ def render(gds, png):
 
 def main():
     start = time.time()
-    design = Path(sys.argv[1]) if len(sys.argv) > 1 else DESIGN
+    sizing = Path(sys.argv[1]) if len(sys.argv) > 1 else SIZING
     gds = Path(sys.argv[2]) if len(sys.argv) > 2 else GDS
-    sizes, bits = load_design(design)
-    print(f"design: {design}, {bits} trim bits")
+    sizes, bits = load_design(sizing)
+    print(f"sizing: {sizing}, {bits} trim bits")
     block = build(sizes, bits)
     gds.parent.mkdir(parents=True, exist_ok=True)
     block.layout.write(str(gds))

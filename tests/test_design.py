@@ -96,3 +96,15 @@ def test_device_at_each_swept_width_reads(tmp_path, width):
     head, separator, rest = text.partition("[device.latch_n]\n")
     case.write_text(head + separator + rest.replace("w = 0.5\n", f"w = {width}\n", 1))
     assert design.load_flash_comparator(case)["device"]["latch_n"]["w"] == width
+
+
+def test_sizing_that_holds_no_table_is_named(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text("[1, 2]")
+    with pytest.raises(design.DesignError, match=f"sizing {path} holds no table"):
+        design.load_sizing(path)
+
+
+@pytest.mark.parametrize("value, inside", [(0.26, True), (0.265, True), (0.2625, False), (0.13, True), (0.131, False)])
+def test_drawing_grid(value, inside):
+    assert design.on_grid(value) == inside

@@ -1,12 +1,14 @@
 """Flash comparator generator"""
 
+import json
 import os
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from dahgm import netcheck
+from dahgm import design as designs
+from dahgm import netcheck, size
 
 ROOT = Path(__file__).parent.parent
 HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
@@ -36,6 +38,18 @@ print("gate levels", len(levels))
 """
 
 
+def sizing(tmp_path, change=None):
+    """A sizing as dahgm size writes it, of the design file's own sizes, with one change
+    made to it, in a file of the test's own."""
+    data = designs.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
+    written = {"kit": data["kit"], "trim": data["trim"], "device": size.layout_ready(data)}
+    if change:
+        change(written)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(written))
+    return path
+
+
 def generate(out, design=None):
     command = [str(HDL_PYTHON), str(ROOT / "hdl" / "flash_comparator.py"), str(out)]
     if design:
@@ -47,8 +61,9 @@ def generate(out, design=None):
 def built(tmp_path_factory):
     if not HDL_PYTHON.exists():
         pytest.fail(".venv-hdl21 is missing; run make venvs")
-    out = tmp_path_factory.mktemp("netlist") / "flash_comparator.spice"
-    result = generate(out)
+    folder = tmp_path_factory.mktemp("netlist")
+    out = folder / "flash_comparator.spice"
+    result = generate(out, sizing(folder))
     assert result.returncode == 0, result.stderr
     return out
 
@@ -60,24 +75,41 @@ def test_generated_netlist_sizes_in_range(built):
 
 
 def test_generator_names_a_wrong_kit(tmp_path):
-    design = tmp_path / "flash_comparator.toml"
-    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
-    design.write_text(text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
-    result = generate(tmp_path / "out.spice", design)
+    result = generate(tmp_path / "out.spice", sizing(tmp_path, lambda s: s.update(kit="nokit")))
     assert result.returncode != 0
     assert "nokit" in result.stderr
     assert not (tmp_path / "out.spice").exists()
 
 
+@pytest.mark.parametrize("name, text, words", [
+    ("sizing.json", None, "sizing {path} does not exist"),
+    ("sizing.json", '{"kit": "ihp-sg13g2", "device": ', "sizing {path} is not valid JSON"),
+    ("flash_comparator.toml", 'kit = "ihp-sg13g2"', "{path} is not a sizing"),
+])
+def test_generators_name_a_missing_or_garbled_sizing(tmp_path, name, text, words):
+    path = tmp_path / name
+    if text is not None:
+        path.write_text(text)
+    result = generate(tmp_path / "out.spice", path)
+    assert result.returncode != 0
+    assert words.format(path=path) in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+    drawn, gds = draw(tmp_path, path)
+    assert drawn.returncode != 0
+    assert words.format(path=path) in drawn.stderr
+    assert not gds.exists()
+
+
+def test_generators_refuse_a_size_off_the_grid(tmp_path):
+    path = sizing(tmp_path, lambda s: s["device"]["tail"].update(l=0.502))
+    result = generate(tmp_path / "out.spice", path)
+    assert result.returncode != 0
+    assert "device.tail.l = 0.502 um is off the 5 nm drawing grid" in result.stderr
+
+
 def sized_design(tmp_path, entry, key, value):
-    # change one key of one device entry in a copy of the design file
-    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
-    head, separator, rest = text.partition(f"[device.{entry}]\n")
-    assert separator, entry
-    old = next(line for line in rest.splitlines() if line.startswith(f"{key} = "))
-    design = tmp_path / "flash_comparator.toml"
-    design.write_text(head + separator + rest.replace(old, f"{key} = {value}", 1))
-    return design
+    # change one key of one device entry in a sizing of the design file's sizes
+    return sizing(tmp_path, lambda s: s["device"][entry].update({key: value}))
 
 
 def test_each_input_device_takes_its_own_width(tmp_path):
@@ -91,10 +123,7 @@ def test_each_input_device_takes_its_own_width(tmp_path):
 
 
 def test_fingers_multiply_the_finger_width(tmp_path):
-    text = (ROOT / "designs" / "flash_comparator.toml").read_text()
-    head, separator, rest = text.partition("[device.output_n]\n")
-    design = tmp_path / "flash_comparator.toml"
-    design.write_text(head + separator + "fingers = 2\n" + rest)
+    design = sized_design(tmp_path, "output_n", "fingers", 2)
     out = tmp_path / "out.spice"
     result = generate(out, design)
     assert result.returncode == 0, result.stderr

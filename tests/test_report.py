@@ -83,3 +83,30 @@ def test_garbled_or_missing_pending_fails():
 def test_report_of_another_block_fails(capsys):
     assert cli.main(["report", "sampling_switch"]) == 1
     assert "no predictions for block 'sampling_switch'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("meets, listed, problem", [
+    (False, True, None), (True, False, None),
+    (False, False, "meets no set of targets (written with --best), a shortfall that signoff/pending does not list (unbuilt:dahgm:size)"),
+    (True, True, "meets every target, but signoff/pending lists unbuilt:dahgm:size"),
+])
+def test_sizing_verdict_against_the_pending_row(tmp_path, meets, listed, problem):
+    pending = tmp_path / "pending"
+    rows = ["unbuilt:sampling_switch       not drawn"]
+    if listed:
+        rows.append("unbuilt:dahgm:size   no candidate meets every target")
+    pending.write_text("\n".join(rows) + "\n")
+    problems = report.read_sizing_row(pending, "sizing.json", meets)
+    assert problems == ([] if problem is None else [f"sizing.json {problem}"])
+
+
+def test_sizing_without_a_verdict_or_pending_list_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="meets_targets must be true or false, got None"):
+        report.read_sizing_row(CASES / "pending", "sizing.json", None)
+    with pytest.raises(report.ReportError, match="does not exist"):
+        report.read_sizing_row(tmp_path / "pending", "sizing.json", False)
+
+
+def test_report_names_a_missing_sizing(tmp_path, capsys):
+    assert cli.main(["report", "flash_comparator", "--sizing", str(tmp_path / "sizing.json")]) == 1
+    assert f"sizing {tmp_path / 'sizing.json'} does not exist" in capsys.readouterr().err

@@ -26,8 +26,42 @@ def small(**targets):
 def test_infeasible_targets_fail_with_the_best_point():
     # a noise of 100 uV with an energy of 135 fJ
     with pytest.raises(size.SizeError, match=r"no candidate meets every target; the best "
-                                             r"\(tail_fingers 3, .*\) predicts .*noise_uv"):
+                                             r"\(the design file's sizes\) predicts .*noise_uv"):
         size.size(small(noise_uv=100), DESIGN, TABLES, jobs=1)
+
+
+def two_candidates(tmp_path):
+    """A copy of the design file whose choices give two candidates besides its own sizes."""
+    text = DESIGN.read_text()
+    for name, values in (("tail_fingers", "[3]"), ("tail_length", "[0.5]"), ("input_width", "[0.5, 2.0]")):
+        old = next(line for line in text.splitlines() if line.startswith(f"{name} = "))
+        text = text.replace(old, f"{name} = {values}")
+    path = tmp_path / "flash_comparator.toml"
+    path.write_text(text)
+    return str(path)
+
+
+def test_infeasible_targets_write_nothing_without_best(tmp_path, capsys):
+    out = tmp_path / "sizing.json"
+    status = cli.main(["size", "flash_comparator", "--tables", str(TABLES), "--out", str(out), "--jobs", "2",
+                       "--design", two_candidates(tmp_path)])
+    assert status == 1
+    assert "no candidate meets every target" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_best_writes_the_best_point_marked_as_short(tmp_path, capsys):
+    out = tmp_path / "sizing.json"
+    status = cli.main(["size", "flash_comparator", "--tables", str(TABLES), "--out", str(out), "--jobs", "2",
+                       "--design", two_candidates(tmp_path), "--best"])
+    assert status == 0
+    assert "NO CANDIDATE MEETS EVERY TARGET" in capsys.readouterr().out
+    written = json.loads(out.read_text())
+    assert written["meets_targets"] is False
+    # the generators read it as they read any sizing
+    data = design.load_sizing(out)
+    assert data["device"]["input_p"] == {"kind": "nmos", "w": 1.0, "l": 0.26, "fingers": 1, "units": 4}
+    assert data["device"]["tail"]["fingers"] == written["device"]["tail"]["fingers"]
 
 
 @pytest.mark.parametrize("order", [(0.5, 1.0), (1.0, 0.5)])
@@ -43,15 +77,70 @@ def test_feasible_targets_choose_the_least_energy(tmp_path, order):
             for sense in [size.TARGETS[name][0]]]
     limits = tmp_path / "limits.toml"
     limits.write_text("".join(f"[[spec]]\nname = '{spec}'\n{sense} = {value}\n" for spec, sense, value in rows))
-    choices, result = size.size(data, DESIGN, TABLES, jobs=1, limits=limits)
-    assert choices["input_width"] == 0.5
-    assert result["energy_fj"][0] > 0 and result["energy_fj"][1] == "ff"
+    chosen = size.size(data, DESIGN, TABLES, jobs=1, limits=limits)
+    assert chosen.meets and chosen.label.endswith("input_width 0.5")
+    assert chosen.design["device"]["input_n"]["w"] == 0.5
+    assert chosen.result["energy_fj"][0] > 0 and chosen.result["energy_fj"][1] == "ff"
 
 
 def test_sized_result_is_written(tmp_path):
     path = tmp_path / "sizing.json"
-    size.write(path, {"tail_fingers": 3}, {"energy_fj": (200.0, "ff", 31)})
-    assert json.loads(path.read_text())["predicted"]["energy_fj"] == {"value": 200.0, "corner": "ff", "tap": 31}
+    data = design.load_flash_comparator(DESIGN)
+    chosen = size.Chosen(size.candidate(data, 2, 1.0, 0.5), "tail_fingers 2", {"energy_fj": (200.0, "ff", 31)},
+                         True, "least energy")
+    size.write(path, chosen, {"energy_fj": 135.0}, data, DESIGN)
+    written = json.loads(path.read_text())
+    assert written["predicted"]["energy_fj"] == {"value": 200.0, "corner": "ff", "tap": 31}
+    assert written["meets_targets"] is True
+    assert written["device"]["tail"] == {"kind": "nmos", "w": 0.5, "l": 1.0, "fingers": 2, "units": 1}
+    assert written["device"]["reference_p"]["w"] == 0.5
+
+
+def test_a_size_off_the_grid_is_not_written(tmp_path):
+    path = tmp_path / "sizing.json"
+    data = design.load_flash_comparator(DESIGN)
+    chosen = size.Chosen(size.candidate(data, 2, 0.502, 0.5), "tail_length 0.502", {}, True, "least energy")
+    with pytest.raises(size.SizeError, match=r"device.tail.l = 0.502 um is off the 5 nm drawing grid"):
+        size.write(path, chosen, {}, data, DESIGN)
+    assert not path.exists()
+    data["choices"]["tail_length"] = [0.5, 0.502]
+    with pytest.raises(design.DesignError, match=r"choices.tail_length 0.502 um is off the 5 nm drawing grid"):
+        size.read_choices(data, DESIGN)
+
+
+def figures_of(**rows):
+    """Figures of one candidate: every sized row at 1 (trim at 100) unless named."""
+    result = {name: (100.0 if sense == "min" else 1.0, "tt", 0) for name, (sense, _) in size.TARGETS.items()}
+    result.update({name: (value, "tt", 0) for name, value in rows.items()})
+    return result
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_short_of_every_target_the_choice_is_no_worse_than_the_design_files(order):
+    # candidate 0 is the design file's sizes; candidate A has less noise but more kickback,
+    # so it is not taken however small its shortfall; candidate B is better on noise and
+    # no worse elsewhere, so it is
+    targets = {name: 0.5 if sense == "max" else 200.0 for name, (sense, _) in size.TARGETS.items()}
+    reference = figures_of(noise_uv=3.0, kickback_mv=2.0)
+    worse_kick = figures_of(noise_uv=1.0, kickback_mv=2.1)
+    better = figures_of(noise_uv=2.5, kickback_mv=2.0)
+    results = [reference, None, None]
+    results[order[0]], results[order[1]] = worse_kick, better
+    index, why = size.choose(results, targets)
+    assert index == order[1]
+    assert "no worse than the design file's sizes" in why
+    # with only the candidate that trades kickback for noise, the design file's sizes stay
+    index, _ = size.choose([reference, worse_kick], targets)
+    assert index == 0
+
+
+@pytest.mark.parametrize("name, value, kept", [
+    ("kickback_mv", 2.0, True), ("kickback_mv", 2.001, False),   # a largest row just past the reference
+    ("trim_mv", 100.0, True), ("trim_mv", 99.9, False),          # a least row just past the reference
+])
+def test_no_worse_just_past_the_reference(name, value, kept):
+    reference = figures_of(kickback_mv=2.0)
+    assert size.no_worse(figures_of(**{"kickback_mv": 2.0, name: value}), reference) == kept
 
 
 @pytest.mark.parametrize("change, message", [

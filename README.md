@@ -10,7 +10,7 @@ extracted netlist at every corner.
 | Part | State |
 |---|---|
 | gm/ID tables (`dahgm lut`) | 84 tables at six finger widths and every corner of cornerMOSlv, one ngspice run each, built by `make`; see `doc/gmid.rst` |
-| flash comparator | second cut, sized by hand with the gm/ID tables and schematic trials, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN. `dahgm report` compares the second cut's models with every signed-off point. `dahgm size` judges candidate sizes with the same models and finds none that meets every target, so the generators still read the hand sizing. |
+| flash comparator | second cut, sized by hand with the gm/ID tables and schematic trials, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN. `dahgm report` compares the second cut's models with every signed-off point. `dahgm size` judges candidate sizes with the same models and finds none that meets every target; its best point, which the generators and the layout read from `build/flash_comparator/sizing.json`, is the second cut's own sizes (`doc/flash_comparator.rst`, section Second-cut sizing run). |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
@@ -23,6 +23,7 @@ Run them from the repository root.
 | `make rings` | checks the guard rings of every block's layout with `layout/guard_rings.py` (`make` runs it before sign-off) |
 | `make test` | builds the gm/ID tables where they are missing or out of date, and runs the tests |
 | `make lut` | builds the gm/ID tables in `build/lut/` |
+| `make sizings` | sizes every block with `dahgm size BLOCK --best` into `build/BLOCK/sizing.json`, which the generators read |
 | `make charts` | redraws the tt charts of `doc/gmid.rst` |
 | `make report` | compares each block's predictions with its last sign-off run (`dahgm report BLOCK`) |
 | `make datasheet` | redraws the flash comparator's offset, trim, kickback and noise figures from its last sign-off run; this takes about 15 minutes on 8 cores and is not run by CI |
@@ -33,7 +34,11 @@ In `.venv`, the command `dahgm` also gives `dahgm lut`, `dahgm lookup`,
 reads the targets and choices of `designs/flash_comparator.toml`, judges every
 combination of the choices with the models, and writes
 `build/flash_comparator/sizing.json`, or fails with the best point that it
-found when none meets every target; CI does not run it yet.
+found when none meets every target. With `--best` it writes that best point,
+marked as not meeting its targets. The netlist generator and the layout script
+read only `sizing.json`; `make sizings` (which `make` runs before the netlists
+and layouts) writes it with `--best`, and `dahgm report` fails unless
+`signoff/pending` lists the shortfall as `unbuilt:dahgm:size`.
 
 `.ci/run` installs what the project uses, creates both virtual environments,
 builds the tables with `make lut` and prints how long they took, runs
