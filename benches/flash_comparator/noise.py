@@ -44,9 +44,11 @@ CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its cont
 # with the same sources by the trapezoidal rule, and then by Gear's method at a 50 ps
 # step limit, before the bench fails.
 METHODS = ("gear", "trap", "gear")
-# Reset phase of the noise clock. The second cut precharges its summing nodes
-# slowly to keep the kickback down; on its extraction at ss a 3 ns reset left them
-# 40 to 59 mV short of the 80 MHz level, and 4.5 ns passes the check below.
+# Reset phase of the faster noise clock, a study option since paired runs with the
+# same sources read it up to 12 % above 80 MHz at tt. The second cut precharges its
+# summing nodes slowly to keep the kickback down; on its extraction at ss a 3 ns
+# reset left them 40 to 59 mV short of the 80 MHz level, and 4.5 ns passes the
+# check below.
 RESET = 4.5e-9
 # End of reset, noise clock against 80 MHz (V). The latch and output nodes are
 # reset actively. The summing nodes are precharged through weak devices, so their
@@ -339,17 +341,22 @@ def sample_sigma(density, sample=SAMPLE):
     return math.sqrt(density / (2 * sample))
 
 
-def windowed_charge(rng, density, starts, length, sample=SAMPLE):
+def windowed_charge(rng, density, starts, length, sample=SAMPLE, draws=None):
     """(time, charge) points of white noise current of this one-sided density.
 
     In each window the current is drawn every `sample` seconds, starts and ends
     at zero and runs straight between samples; the charge is its running
-    integral, so it stays constant between windows, where no current flows."""
+    integral, so it stays constant between windows, where no current flows.
+    `draws`, a hash, takes the unit normal draws, so that two runs can show that
+    they used the same sequences."""
     sigma = sample_sigma(density, sample)
     count = int(round(length / sample)) + 1
     points, charge = [], 0.0
     for start in starts:
-        current = rng.normal(0.0, sigma, count)
+        unit = rng.standard_normal(count)
+        if draws is not None:
+            draws.update(unit.tobytes())
+        current = sigma * unit
         current[0] = current[-1] = 0.0
         steps = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * sample)])
         points += [(start + k * sample, charge + step) for k, step in enumerate(steps)]
@@ -399,7 +406,7 @@ def only_group(noise, group):
     return kept
 
 
-def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
+def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None, order=None, sequences=None):
     """Source lines for the noisy devices.
 
     pwl: each source follows the seeded charge through a capacitor of CHARGE_CAP
@@ -407,13 +414,19 @@ def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None):
     controlled source drives the capacitor's current across the channel. The
     charge delivered up to every time step is then exact whatever the step.
     trnoise: ngspice's own white noise of the same density, gated to the same
-    windows; it does not repeat under a seed, and it steps at every sample."""
+    windows; it does not repeat under a seed, and it steps at every sample.
+    order: the devices, in the order in which they draw from the generator
+    (default: the noisy devices by name). sequences: a dict that takes a hash of
+    each device's draws, by name."""
     rng = np.random.default_rng(seed)
     lines = []
-    for name in noisy(noise):
+    for name in noisy(noise) if order is None else order:
         drain, source, density, _ = noise[name]
         if kind == "pwl":
-            points = windowed_charge(rng, density, starts, length)
+            draws = hashlib.sha256() if sequences is not None else None
+            points = windowed_charge(rng, density, starts, length, draws=draws)
+            if draws is not None:
+                sequences[name] = draws.hexdigest()[:16]
             body = ", ".join(f"{t:.6e}, {q / CHARGE_CAP:.7e}" for t, q in points)
             lines += [f"bq_{name} q_{name} vss v = pwl(time, {body})",
                       f"cq_{name} q_{name} m_{name} {CHARGE_CAP:.0e}",
@@ -440,15 +453,16 @@ def noisy_netlist(text, lines):
 # ---------------------------------------------------------------- decisions
 
 def decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, noise, length, seed,
-           kind="pwl", step_limit=STEP_LIMITS[0]):
+           kind="pwl", step_limit=STEP_LIMITS[0], order=None, sequences=None):
     """One chunk: a warm-up period, then one decision per level. Returns the ones and
-    the count of decisions with no output past VDD/2 in their evaluation phase."""
+    the count of decisions with no output past VDD/2 in their evaluation phase.
+    order and sequences go to noisy_sources."""
     overdrives = [threshold] + [threshold + level for level in levels]
     periods = len(overdrives)
     starts = [clock.edge(k) for k in range(1, periods)]
     cells = folder / f"{name}.spice"
     cells.write_text(noisy_netlist(Path(netlist).read_text(),
-                                   noisy_sources(noise, starts, length, seed, kind, clock)))
+                                   noisy_sources(noise, starts, length, seed, kind, clock, order, sequences)))
     seconds, stalls = 0.0, 0
     for attempt, method in enumerate(METHODS):
         limit = step_limit if attempt < len(METHODS) - 1 else min(step_limit, SAMPLE)
@@ -617,8 +631,9 @@ def main(argv=None):
     parser.add_argument("--sources", choices=("pwl", "trnoise"), default="pwl",
                         help="trnoise: the one-off check of the sources, which does not repeat")
     parser.add_argument("--full", action="store_true", help="keep the tied dummies in every deck")
-    parser.add_argument("--bench-clock", action="store_true",
-                        help="decide at the decision bench's 80 MHz instead of the noise clock")
+    parser.add_argument("--noise-clock", action="store_true",
+                        help="decide on the faster noise clock (4.5 ns reset) instead of the decision "
+                        "bench's 80 MHz")
     parser.add_argument("--workers", type=int, default=WORKERS,
                         help="chunks run side by side; the figure does not depend on it")
     parser.add_argument("--only", choices=GROUPS,
@@ -659,7 +674,7 @@ def main(argv=None):
         say(f"integration from {shared * 1e9:.3f} ns (summing nodes' peak) to {regenerate * 1e9:.3f} ns "
             f"(latch nodes parted by VDD/10) after the clock edge; operating point at {middle * 1e9:.3f} ns")
 
-        clock = BENCH_CLOCK if args.bench_clock else NOISE_CLOCK
+        clock = NOISE_CLOCK if args.noise_clock else BENCH_CLOCK
         (report, failures), seconds = reset_agreement(reset, folder, header, run_netlist, vdd, tap,
                                                       threshold, found, clock)
         spent += seconds
@@ -714,7 +729,7 @@ def main(argv=None):
     say(f"{spent:.0f} s of one core in ngspice, {time.monotonic() - started:.0f} s of wall time")
     # the figure that signoff reads comes only from the signed-off way of measuring
     signed = (args.decisions >= DECISIONS and args.sources == "pwl" and not args.full
-              and not args.bench_clock and args.step_limit is None and args.only is None)
+              and not args.noise_clock and args.step_limit is None and args.only is None)
     print(f"{'vn_uv' if signed else 'vn_study_uv'} = {sigma * 1e6:.2f}")
     print(f"vn_error_uv = {error * 1e6:.2f}")
     print(f"fitted_decisions = {args.decisions}")
