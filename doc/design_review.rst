@@ -11,7 +11,8 @@ G4), and the offset, trim and kickback benches added S6, S7, B1 and B2. Cases
 T1, K1, D1 and D5 of the second reading of the plan came with those benches,
 and N1, D2, D4 and D6 came with the noise bench (N2 with its study runs on the
 second cut), which added B3, B4 and B5. Cases W1 to W3, w1 and w2 of the third
-reading came with the tables at swept finger widths. Each row says whether a
+reading came with the tables at swept finger widths, and W4 and W5 with the
+paired checks of the noise bench. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -67,10 +68,11 @@ stops a flow, and *minor* otherwise.
        that ``dahgm size --best`` writes, marked as not meeting its targets,
        and ``dahgm report`` fails unless ``signoff/pending`` then lists
        ``unbuilt:dahgm:size`` (test_sizing_verdict_against_the_pending_row in
-       ``tests/test_report.py``). Against the sign-off of cbe25ac the
-       noise model is still 35 to 64 % optimistic at tt and at ss, tap 31,
-       and those points stand in ``signoff/pending``; the energy model holds
-       within 6 %.
+       ``tests/test_report.py``). Against the noise figures of the sign-off
+       of 41eab34 (80 MHz decisions) the noise model is still 30 to 65 %
+       optimistic at tt and at ss, tap 31, and the points past 30 % (tt,
+       tap 31 and ss, tap 31) stand in ``signoff/pending``. Against the
+       sign-off of cbe25ac the energy model holds within 6 %.
    * - R4
      - Trim devices sharing the input gates lost one direction at tap 31,
        and a 20 mV range left the residual row failing for most seed sets.
@@ -618,6 +620,34 @@ stops a flow, and *minor* otherwise.
        test_each_swept_width_against_a_direct_run in ``tests/test_lut.py``
        (within 5 % at a bias and 3 % at a gm/ID), and
        test_length_between_swept_lengths_takes_its_neighbours.
+   * - W4
+     - A two-core time row that an 8-core CI can neither prove nor disprove,
+       because core-minutes of a run on all cores do not give the time of a
+       run held to two.
+     - serious
+     - The two-core time is a measured figure. Every issue that changes what
+       CI runs ends with a clean-clone run held to two cores, and
+       ``signoff/pending`` holds a ``ci:two_core_run`` row with that run's
+       time and commit while it exceeds 60 minutes (case D6).
+     - The clean-clone runs held to two cores that the datasheet gives step
+       by step (section Second-cut noise figures), and the
+       ``ci:two_core_run`` row with the last one's time.
+   * - W5
+     - Independent noise runs of 1,500 decisions differ by about 5.7 % at one
+       sigma, so they cannot show that a time-saving change of the noise
+       bench is harmless.
+     - serious
+     - A change is accepted only on paired runs with the same source
+       sequences that resolve 2 % at every corner and tap
+       (``benches/flash_comparator/noise_pair.py``).
+     - test_a_five_percent_change_reads_five_percent,
+       test_the_same_run_agrees_within_a_thousandth, test_other_sequences_fail
+       and test_a_missing_or_garbled_decision_file_fails in
+       ``tests/test_noise_pair.py``, on a behavioural comparator. The paired
+       runs at every corner and tap (datasheet, section Paired checks of the
+       noise bench's savings) read the faster noise clock 5.6 to 13.6 % above
+       80 MHz at tt and ff, so the bench now decides at 80 MHz, and show that
+       leaving out the tied dummies moves sigma by at most 0.036 %.
    * - w1
      - The plan's width sentence had its signs reversed.
      - minor

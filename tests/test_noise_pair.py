@@ -88,6 +88,8 @@ def test_a_missing_or_garbled_decision_file_fails(pairs):
 @pytest.mark.parametrize("difference, error, outcome", [
     (0.0199, 0.001, "agrees"), (0.0201, 0.001, "differs by +2.01%"),
     (-0.0201, 0.001, "differs by -2.01%"), (0.0, 0.0051, "cannot resolve 2%: bootstrap error 0.51%"),
+    # past 2 % by more than two errors, and just inside that
+    (0.1001, 0.04, "differs by +10.01%"), (0.0999, 0.04, "cannot resolve 2%: bootstrap error 4.00%"),
 ])
 def test_verdict_just_past_each_limit(difference, error, outcome):
     assert noise_pair.verdict({"difference": difference, "error": error}) == outcome

@@ -45,7 +45,7 @@ CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its cont
 # step limit, before the bench fails.
 METHODS = ("gear", "trap", "gear")
 # Reset phase of the faster noise clock, a study option since paired runs with the
-# same sources read it up to 12 % above 80 MHz at tt. The second cut precharges its
+# same sources read it up to 13.6 % above 80 MHz at tt. The second cut precharges its
 # summing nodes slowly to keep the kickback down; on its extraction at ss a 3 ns
 # reset left them 40 to 59 mV short of the 80 MHz level, and 4.5 ns passes the
 # check below.

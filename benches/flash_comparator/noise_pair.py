@@ -156,11 +156,15 @@ def compare(path_a, path_b):
 
 
 def verdict(result):
-    """'agrees', or why the saving fails its paired check."""
-    if result["error"] > RESOLVE:
-        return f"cannot resolve {AGREE:.0%}: bootstrap error {result['error']:.2%}"
-    if abs(result["difference"]) > AGREE:
-        return f"differs by {result['difference']:+.2%}"
+    """'agrees', or why the change fails its paired check. A difference past 2 % by more
+    than two errors is decided whatever the error."""
+    difference, error = result["difference"], result["error"]
+    if abs(difference) > AGREE + 2 * error:
+        return f"differs by {difference:+.2%}"
+    if error > RESOLVE:
+        return f"cannot resolve {AGREE:.0%}: bootstrap error {error:.2%}"
+    if abs(difference) > AGREE:
+        return f"differs by {difference:+.2%}"
     return "agrees"
 
 

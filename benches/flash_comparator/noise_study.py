@@ -1,13 +1,4 @@
-"""Rerun a signed-off noise point with the bench's study options, for the datasheet.
-
-    noise_study.py RUN_FOLDER OUT_FOLDER [noise.py options]
-
-RUN_FOLDER is a noise run of signoff (build/signoff/flash_comparator/spec/noise/tt_tap_0,
-say). Its header and extracted netlist are copied into OUT_FOLDER, the signoff
-environment is rebuilt from the header, and noise.py runs there with the options
-given (--sources trnoise, --full, --bench-clock, --step-limit or --only). Its output goes to
-OUT_FOLDER/study.log as well as to the screen.
-"""
+"""Study runs of a signed-off noise point"""
 
 import os
 import re
@@ -18,6 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = ROOT / "benches" / "flash_comparator" / "noise.py"
+USAGE = """    noise_study.py RUN_FOLDER OUT_FOLDER [noise.py options]
+
+RUN_FOLDER is a noise run of signoff (build/signoff/flash_comparator/spec/noise/tt_tap_0,
+say). Its header and extracted netlist are copied into OUT_FOLDER, the signoff
+environment is rebuilt from the header, and noise.py runs there with the options
+given (--sources trnoise, --full, --noise-clock, --step-limit or --only). Its output goes to
+OUT_FOLDER/study.log as well as to the screen.
+"""
 SETTINGS = {"corner": r"^\* (tt|ss|ff) tap=\d+$", "temp": r"^\.temp (\S+)$",
             "vdd": r"^\.param vdd=(\S+)$", "tap": r"^\.param tap=(\d+)$", "seed": r"^\.option seed=(\d+)"}
 
@@ -41,7 +40,7 @@ def settings(header):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 2:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     run, out, options = Path(argv[0]), Path(argv[1]), argv[2:]
     try:
