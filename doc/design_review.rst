@@ -193,8 +193,9 @@ stops a flow, and *minor* otherwise.
      - The noise bench fits 1,500 decisions after a pilot of 100 and prints
        the counts (fitted_decisions, noisy_decisions). Given fewer, or any
        study option, it prints its figure as vn_study_uv, which signoff does
-       not read. Its cost per decision and the noise clock are in the
-       datasheet.
+       not read. Its cost per decision and its clock are in the datasheet.
+       Since 41eab34 it decides at 80 MHz, because paired runs read the
+       faster noise clock 5.6 to 13.6 % high at tt and ff (case W5).
    * - T1
      - Trim devices driven by the code and hung on the summing nodes act
        mostly through their channel charge. In the first cut, code 1 moved the
@@ -366,8 +367,11 @@ stops a flow, and *minor* otherwise.
        noise bench runs three chunks side by side, and on six cores its
        slowest run took 815 s (0.39 to 0.51 s of one core per decision).
        The clean-clone run of cbe25ac held to two cores took 4643 s, 17
-       minutes past the limit, with 129.4 core-minutes in sign-off
-       (datasheet, section Second-cut noise figures), so the row stays.
+       minutes past the limit, with 129.4 core-minutes in sign-off. Since
+       41eab34 the noise bench decides at 80 MHz (case W5), and the run of
+       503338f held to two cores took 5607 s, 33 minutes past the limit,
+       with 157.6 core-minutes in sign-off (datasheet, section Second-cut
+       noise figures), so the row stays.
    * - S1
      - With the input-pair drains left near 0 V by the previous evaluation,
        the isolation devices share the latch's charge with them. In the
@@ -500,7 +504,10 @@ stops a flow, and *minor* otherwise.
      - The noise bench at every corner and tap, and
        test_reset_comparison_just_inside_and_past_each_limit in
        ``tests/test_noise_bench.py``. The datasheet records a run at the
-       80 MHz clock at ss, tap 31, where the summing nodes differ most.
+       80 MHz clock at ss, tap 31, where the summing nodes differ most. The
+       second cut's noise clock (a 4.5 ns reset) passed this check and still
+       read 5.6 to 13.6 % high in paired runs at tt and ff, so the check of
+       the reset is not enough, and the bench decides at 80 MHz (case W5).
    * - B4
      - With the trapezoidal rule, the capacitor currents that drive the noise
        sources ring after a cut in the time step. On the schematic, whose

@@ -434,15 +434,22 @@ on a 93 MHz noise clock. The CI run of cbe25ac read 789.5, 1222.2, 848.3,
 above the 80 MHz figures, with costs of 0.391 to 0.508 s per decision. The
 paired checks (next section) took the noise clock out.
 
-The same commit's clean-clone ``.ci/run`` held to two cores (``taskset -c
-0,1``), while other runs used the other six cores, gave the same six figures
-to the last digit. Its noise runs took 622 to 866 s of wall time each, and
-the whole run took 4643 s: environments 61 s, tables 178 s, tests 98 s,
-netlists 2 s, layouts 1 s, sign-off 4273 s (spec check 3156 s, faults check
-1115 s, 129.4 core-minutes), report 3 s and cost 27 s. That is 17 minutes past
-the 60 that CI may take on a two-core machine, so ``signoff/pending`` holds a
-``ci:two_core_run`` row (design review, case D6). The six-core run of the same
-commit took 1935 s, with 136.7 core-minutes in sign-off.
+The clean-clone ``.ci/run`` of 503338f held to two cores (``taskset -c
+0,1``), while a clean-clone run of the same commit used the other six cores
+for its first 38 minutes, gave the same six figures to the last digit. Its
+noise runs took 835 to 1157 s of wall time each (0.46 to 0.66 s of one core
+per decision), and the whole run took 5607 s: environments 58 s, tables 200 s,
+tests 152 s, sizings 27 s, netlists 2 s, layouts 2 s, sign-off 5131 s (spec
+check 3908 s, faults check 1220 s, 157.6 core-minutes), report 5 s and cost
+29 s. That is 33 minutes past the 60 that CI may take on a two-core machine,
+so ``signoff/pending`` holds a ``ci:two_core_run`` row (design review, case
+D6). The two ff runs took more than the 15 minutes that the plan sets for the
+slowest noise run, and signoff's limit for the bench stays at 30 minutes. The
+six-core run took 2258 s, with 154.7 core-minutes in sign-off.
+
+The clean-clone run of cbe25ac, whose noise bench decided on the faster noise
+clock, took 4643 s held to two cores (sign-off 4273 s, 129.4 core-minutes),
+with noise runs of 622 to 866 s.
 
 Paired checks of the noise bench's savings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -528,10 +535,10 @@ more than two errors, so it is out of the bench and the bench decides at
 and 1.46 %) to show 2 %. The thresholds of the two clocks correlate only to
 0.980 to 0.994, against 1.000 for the netlists, so the faster clock changes
 the decisions themselves and not only their noise. The tied dummies change
-no threshold at five points and move sigma by 0.036 % at ss, tap 31, so the
-reduced netlist stays. The noise clock cost 3 to 7 % less CPU time per decision
+no threshold at tt and ff and move sigma by -0.004 % at ss, tap 0 and by
++0.036 % at ss, tap 31, so the reduced netlist stays. The noise clock cost 3 to 7 % less CPU time per decision
 than 80 MHz (0.46 to 0.59 s against 0.48 to 0.63 s of one core), and the
-whole netlist 13 to 18 % more (0.55 to 0.72 s); these costs were measured
+whole netlist 13 to 17 % more (0.55 to 0.72 s); these costs were measured
 while the machine ran other jobs beside them.
 
 These are the only checks of the savings that resolve a few percent. The
