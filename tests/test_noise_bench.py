@@ -447,3 +447,8 @@ def test_pilot_narrows_where_its_levels_split_the_decisions_cleanly():
     center, sigma, _, error = noise.measure(runner, 0.0, 100, 1500, lambda *args: None)
     assert runner.stages[:3] == ["pilot1_", "pilot2_", "decisions"]
     assert abs(sigma - 100e-6) <= 2 * error
+
+
+@pytest.mark.parametrize("regenerate, window", [(1.805e-9, 2.05e-9), (1.8e-9, 2.0e-9), (1.8001e-9, 2.05e-9)])
+def test_window_ends_on_the_sample_grid_past_regeneration(regenerate, window):
+    assert noise.window_length(regenerate) == pytest.approx(window, abs=1e-15)

@@ -100,3 +100,10 @@ def test_a_realization_beyond_the_bracket_fails(tmp_path):
     with pytest.raises(noise_pair.PairError, match="lies beyond \\+-500 uV of the threshold"):
         noise_pair.thresholds(tmp_path, tmp_path / "header.spice", 1.2, 0, side("narrow"), LENGTH, 7, 50e-12,
                               realizations=25, steps=4, span=0.5 * SIGMA, workers=1)
+
+
+def test_a_missing_run_folder_fails_and_writes_nothing(tmp_path, capsys):
+    status = noise_pair.main([str(tmp_path / "nothing"), str(tmp_path / "out"), "--sigma-uv", "500"])
+    assert status == 1
+    assert "header.spice is missing" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

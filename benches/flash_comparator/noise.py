@@ -364,6 +364,11 @@ def windowed_charge(rng, density, starts, length, sample=SAMPLE, draws=None):
     return points
 
 
+def window_length(regenerate):
+    """Each source's window after the clock edge: 0.2 ns past regeneration, on the sample grid."""
+    return math.ceil((regenerate + 0.2e-9) / SAMPLE - 1e-9) * SAMPLE
+
+
 def step_limit_for(integration):
     """The largest step limit that leaves STEPS_PER_INTEGRATION steps in the integration,
     and never less than the last of STEP_LIMITS."""
@@ -692,7 +697,7 @@ def main(argv=None):
         if args.only:
             noise = only_group(noise, args.only)
             say(f"sources on the {args.only} alone: {', '.join(sorted(noise))}")
-        length = math.ceil((regenerate + 0.2e-9) / SAMPLE - 1e-9) * SAMPLE
+        length = window_length(regenerate)
         say(f"{len(noisy(noise))} {args.sources} sources of {len(noise)} devices, from each clock edge for "
             f"{length * 1e9:.2f} ns, sampled every "
             f"{(SAMPLE if args.sources == 'pwl' else TRNOISE_SAMPLE) * 1e12:g} ps, seed {seed}")

@@ -5,7 +5,6 @@ import hashlib
 import json
 import math
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -200,17 +199,7 @@ def main(argv=None):
         if args.sigma_uv <= 0 or args.realizations < 3 or args.steps < 1 or args.workers < 1:
             raise PairError("--sigma-uv must be positive, --realizations at least 3, --steps and --workers "
                             "at least 1")
-        spiceinit = args.run.parent.parent.parent / "spice" / ".spiceinit"
-        for path in (args.run / "header.spice", args.run / "cells.spice", spiceinit):
-            if not path.is_file():
-                raise PairError(f"{path} is missing; give a noise run folder of signoff")
-        found = noise_study.settings(args.run / "header.spice")
-        if args.out.exists() and not args.keep:
-            shutil.rmtree(args.out)
-        args.out.mkdir(parents=True, exist_ok=True)
-        for name in ("header.spice", "cells.spice"):
-            shutil.copy(args.run / name, args.out / name)
-        shutil.copy(spiceinit, args.out / ".spiceinit")
+        found = noise_study.copy_run(args.run, args.out, args.keep)
         os.environ["SPICE_USERINIT_DIR"] = str(args.out.resolve())
         folder, header = args.out.resolve(), (args.out / "header.spice").resolve()
         vdd, tap, corner = float(found["vdd"]), int(found["tap"]), found["corner"]
@@ -220,7 +209,7 @@ def main(argv=None):
 
         path, threshold, noise, shared, regenerate = prepare(folder, header, folder / "cells.spice", vdd, tap,
                                                              True)
-        length = math.ceil((regenerate + 0.2e-9) / bench.SAMPLE - 1e-9) * bench.SAMPLE
+        length = bench.window_length(regenerate)
         step_limit = bench.step_limit_for(regenerate - shared)
         order = bench.noisy(noise)
         sides = [Side("bench", path, bench.BENCH_CLOCK, threshold, noise, order)]

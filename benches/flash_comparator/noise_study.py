@@ -37,6 +37,23 @@ def settings(header):
     return found
 
 
+def copy_run(run, out, keep=False):
+    """Copy a signoff noise run's header, extracted netlist and .spiceinit into `out`,
+    emptied first unless `keep`; returns the header's settings."""
+    spiceinit = run.parent.parent.parent / "spice" / ".spiceinit"
+    for path in (run / "header.spice", run / "cells.spice", spiceinit):
+        if not path.is_file():
+            raise StudyError(f"{path} is missing; give a noise run folder of signoff")
+    found = settings(run / "header.spice")
+    if out.exists() and not keep:
+        shutil.rmtree(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "cells.spice"):
+        shutil.copy(run / name, out / name)
+    shutil.copy(spiceinit, out / ".spiceinit")
+    return found
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 2:
@@ -44,20 +61,10 @@ def main(argv=None):
         return 2
     run, out, options = Path(argv[0]), Path(argv[1]), argv[2:]
     try:
-        spiceinit = run.parent.parent.parent / "spice" / ".spiceinit"
-        for path in (run / "header.spice", run / "cells.spice", spiceinit):
-            if not path.is_file():
-                raise StudyError(f"{path} is missing; give a noise run folder of signoff")
-        found = settings(run / "header.spice")
+        found = copy_run(run, out)
     except (StudyError, OSError) as error:
         print(f"noise_study: {error}", file=sys.stderr)
         return 1
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
-    for name in ("header.spice", "cells.spice"):
-        shutil.copy(run / name, out / name)
-    shutil.copy(spiceinit, out / ".spiceinit")
     env = {**os.environ, "SIGNOFF_DIR": str(out.resolve()), "SIGNOFF_HEADER": str((out / "header.spice").resolve()),
            "SIGNOFF_NETLIST": str((out / "cells.spice").resolve()), "SIGNOFF_CORNER": found["corner"],
            "SIGNOFF_VDD": found["vdd"], "SIGNOFF_TEMP": found["temp"], "SIGNOFF_TAP": found["tap"],
