@@ -22,15 +22,38 @@ venvs: .venv/ready .venv-hdl21/ready
 	.venv/bin/pip install -q -e '.[test]'
 	touch $@
 
-# hdl21 7.0.0 declares Python 3.12 as its newest, so its venv may need another interpreter
-HDL21_PYTHON ?= python3
+# hdl21 7.0.0 declares Python 3.12 as its newest. HDL21_PYTHON, where it is set, is
+# the venv's interpreter; otherwise python3 is, unless it is 3.13 or newer, and then
+# the newest python3.12 or python3.11 on PATH
+HDL21_PYTHON ?=
 
 .venv-hdl21/ready: requirements-hdl21.txt
-	@$(HDL21_PYTHON) -c 'import sys; sys.exit(sys.version_info >= (3, 13))' || { \
-		echo "HDL21_PYTHON=$(HDL21_PYTHON) is Python 3.13 or newer, and hdl21 7.0.0 installs on 3.12 or older;" \
-			"set HDL21_PYTHON to a Python 3.11 or 3.12"; exit 1; }
-	$(HDL21_PYTHON) -m venv .venv-hdl21
-	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
+	@python='$(HDL21_PYTHON)'; \
+	if [ -z "$$python" ]; then \
+		python=python3; \
+		if ! python3 -c 'import sys; sys.exit(sys.version_info >= (3, 13))'; then \
+			python=; \
+			for candidate in python3.12 python3.11; do \
+				if command -v $$candidate >/dev/null; then python=$$(command -v $$candidate); break; fi; \
+			done; \
+			if [ -z "$$python" ]; then \
+				echo ".venv-hdl21: python3 is $$(python3 -V 2>&1 | cut -d' ' -f2) and hdl21 7.0.0 installs on 3.12 or" \
+					"older, and neither python3.12 nor python3.11 is on PATH; set HDL21_PYTHON to a Python 3.11 or 3.12"; \
+				exit 1; \
+			fi; \
+			echo ".venv-hdl21: python3 is $$(python3 -V 2>&1 | cut -d' ' -f2), newer than hdl21 7.0.0 supports;" \
+				"taking $$python ($$($$python -V 2>&1 | cut -d' ' -f2))"; \
+		fi; \
+	elif ! command -v $$python >/dev/null; then \
+		echo ".venv-hdl21: HDL21_PYTHON=$$python is not a command on PATH"; \
+		exit 1; \
+	elif ! $$python -c 'import sys; sys.exit(sys.version_info >= (3, 13))'; then \
+		echo ".venv-hdl21: HDL21_PYTHON=$$python is Python 3.13 or newer, and hdl21 7.0.0 installs on 3.12" \
+			"or older; set HDL21_PYTHON to a Python 3.11 or 3.12, or leave it unset"; \
+		exit 1; \
+	fi; \
+	echo "$$python -m venv .venv-hdl21"; \
+	$$python -m venv .venv-hdl21 && .venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
 # sweep the gm/ID tables; dahgm lut rebuilds only a table whose key changed

@@ -40,11 +40,13 @@ def plot_tables(args):
 def look_up(args):
     table = lut.open_table(args.device, args.corner, args.temp, args.finger_width, args.tables)
     if args.vgs is not None:
-        value = table.look_up_switch(args.output, VGS=args.vgs, L=args.l, VSB=args.vsb)
+        value = table.look_up_switch(args.output, VGS=args.vgs, L=args.l, VSB=args.vsb,
+                                     fingers=args.fingers)
     else:
         if args.gm_id is None or args.vds is None:
             raise lut.LutError("a gm/ID lookup needs --gm-id and --vds; a switch lookup needs --vgs")
-        value = table.look_up(args.output, GM_ID=args.gm_id, L=args.l, VDS=args.vds, VSB=args.vsb)
+        value = table.look_up(args.output, GM_ID=args.gm_id, L=args.l, VDS=args.vds, VSB=args.vsb,
+                              fingers=args.fingers)
     print(f"{args.output} = {value:.6g}  ({table!r})")
 
 
@@ -149,6 +151,8 @@ def main(argv=None):
     command.add_argument("--vds", type=float, help="V")
     command.add_argument("--vgs", type=float, help="V, for a switch lookup at VDS = 0")
     command.add_argument("--vsb", type=float, default=0.0, help="V")
+    command.add_argument("--fingers", type=int, default=1,
+                         help="finger count, which the capacitances and gm/Cgg depend on (default 1)")
     command.add_argument("--tables", default=str(lut.ROOT))
     command.set_defaults(run=look_up)
 

@@ -31,11 +31,25 @@ MODEL_FILES = ("models/cornerMOSlv.lib", "models/sg13g2_moslv_mod.lib",
 DECK = Path(__file__).with_name("sweep.sp")
 ROOT = Path("build/lut")
 
-# quantities stored per table; all but VTH are per um of width
+# quantities stored per table from the one-finger sweep; all but VTH are per um of width
 QUANTITIES = ("ID", "GM", "GDS", "GMB", "VTH", "SID", "CGG", "CGS", "CGD", "CDD", "CSS", "CJD", "CJS")
 SAVED = ("ids", "gm", "gds", "gmb", "vth", "sid", "cgg", "cgs", "cgd", "cdd", "css",
          "cgsol", "cgdol", "cjd", "cjs")
 AXES = ("L", "VSB", "VDS", "VGS")
+
+# The kit's subcircuit gives each capacitance a part per device beside its part per
+# finger: the gate overlaps have a part per device at any finger count, and the
+# junctions follow the drain and source areas and perimeters that the subcircuit
+# works out, which share the diffusion between fingers. With the part per finger P
+# and the part per device D, a device of n fingers has n P + k D, where k is 1 for
+# the gate, drain and source capacitances and for the junctions at an odd n, while
+# at an even n the drain junction has k = 0 and the source junction k = 2. A second
+# sweep with Grid.cap_fingers fingers gives D, stored per um of finger width on a
+# coarser grid of VDS and VGS as DEVICE_<quantity>.
+CAPACITANCES = ("CGG", "CGS", "CGD", "CDD", "CSS", "CJD", "CJS")
+CAP_SAVED = ("cgg", "cgs", "cgd", "cdd", "css", "cgsol", "cgdol", "cjd", "cjs")
+DEVICE_PARTS = tuple(f"DEVICE_{name}" for name in CAPACITANCES)
+CAP_AXES = ("VDS_CAP", "VGS_CAP")
 
 # gm/ID is 0/0 at VDS = 0, so gm/ID lookups use VDS of this or more
 GM_ID_MIN_VDS = 0.05
@@ -45,6 +59,8 @@ OUTPUTS = ("ID_W", "GM_W", "GM_CGG", "GM_GDS", "GAMMA", "VGS", "VTH", "GMB_GM",
            "CGG_W", "CGS_W", "CGD_W", "CDD_W", "CSS_W", "CJD_W", "CJS_W")
 SWITCH_OUTPUTS = ("GON_W", "CGG_W", "CJD_W", "CJS_W")
 BIAS_OUTPUTS = ("ID_W", "GM_W", "GDS_W", "CGG_W", "CGS_W", "CGD_W", "CJD_W", "CJS_W")
+# outputs that depend on the finger count, which their lookups must be given
+FINGER_OUTPUTS = ("GM_CGG",) + tuple(f"{name}_W" for name in CAPACITANCES)
 
 
 class LutError(Exception):
@@ -58,16 +74,45 @@ class Grid:
     vds_step: float = 0.06
     stop: float = 1.32
     vsb: tuple = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
+    # the capacitances' second sweep: its finger count (odd, see CAPACITANCES) and steps
+    cap_fingers: int = 3
+    cap_vgs_step: float = 0.06
+    cap_vds_step: float = 0.12
 
     def vgs(self):
-        return np.round(np.arange(round(self.stop / self.vgs_step) + 1) * self.vgs_step, 9)
+        return _axis(self.stop, self.vgs_step, "VGS")
 
     def vds(self):
-        return np.round(np.arange(round(self.stop / self.vds_step) + 1) * self.vds_step, 9)
+        return _axis(self.stop, self.vds_step, "VDS")
+
+    def capacitance_grid(self):
+        """The grid of the capacitances' second sweep: its points are points of this grid."""
+        if not (isinstance(self.cap_fingers, int) and self.cap_fingers >= 3 and self.cap_fingers % 2):
+            raise LutError(f"the capacitances' second sweep needs an odd finger count of 3 or more, "
+                           f"not {self.cap_fingers!r}")
+        for name, step, fine in (("VGS", self.cap_vgs_step, self.vgs_step),
+                                 ("VDS", self.cap_vds_step, self.vds_step)):
+            ratio = step / fine
+            if ratio < 1 - 1e-9 or abs(ratio - round(ratio)) > 1e-9:
+                raise LutError(f"the capacitances' {name} step {step:g} V is not a whole multiple "
+                               f"of the grid's {fine:g} V")
+        return Grid(lengths=self.lengths, vgs_step=self.cap_vgs_step, vds_step=self.cap_vds_step,
+                    stop=self.stop, vsb=self.vsb, cap_fingers=self.cap_fingers,
+                    cap_vgs_step=self.cap_vgs_step, cap_vds_step=self.cap_vds_step)
 
     def describe(self):
+        coarse = self.capacitance_grid()
         return {"L": list(self.lengths), "VSB": list(self.vsb),
-                "VDS": self.vds().tolist(), "VGS": self.vgs().tolist()}
+                "VDS": self.vds().tolist(), "VGS": self.vgs().tolist(),
+                "cap_fingers": self.cap_fingers, "VDS_CAP": coarse.vds().tolist(),
+                "VGS_CAP": coarse.vgs().tolist()}
+
+
+def _axis(stop, step, name):
+    count = stop / step
+    if abs(count - round(count)) > 1e-9:
+        raise LutError(f"the {name} step {step:g} V does not divide the sweep's end, {stop:g} V")
+    return np.round(np.arange(round(count) + 1) * step, 9)
 
 
 GRID = Grid()
@@ -133,10 +178,16 @@ def table_key(device, width, corner, temp, grid, models, deck_text):
     return hashlib.sha256(json.dumps(identity, sort_keys=True).encode()).hexdigest()
 
 
-def sweep_deck(template, device, width, corner, temp, grid, models_dir):
+def sweep_deck(template, device, width, corner, temp, grid, models_dir, fingers=1):
+    """The deck of one table's sweep: every quantity with one finger, or the
+    capacitances alone with more fingers of the same width."""
     sign = -1 if device.endswith("pmos") else 1
+    saved = SAVED if fingers == 1 else CAP_SAVED
+    saves = "".join(f"    save {' '.join(f'@n.x1.n{device}[{name}]' for name in saved[start:start + 4])}\n"
+                    for start in range(0, len(saved), 4))
     return Template(template).substitute(
-        models=models_dir, corner=corner, temp=temp, model=device, width=f"{width:g}",
+        models=models_dir, corner=corner, temp=temp, model=device,
+        total_width=f"{fingers * width:g}", fingers=fingers, saves=saves,
         first_length=f"{grid.lengths[0]:g}",
         lengths=" ".join(f"{length:g}" for length in grid.lengths),
         bulks=" ".join(f"{-sign * vsb:g}" for vsb in grid.vsb),
@@ -204,8 +255,9 @@ def _vector(names, values, name, where):
     return values[:, names.index(name)]
 
 
-def sweep_quantities(names, values, device, width, length, vsb, grid, where):
-    """Turn one slice of a sweep into the stored quantities, shaped (VDS, VGS)."""
+def sweep_quantities(names, values, device, width, length, vsb, grid, where, fingers=1):
+    """Turn one slice of a sweep into the stored quantities, shaped (VDS, VGS), per um
+    of the device's whole width; a sweep of several fingers gives the capacitances alone."""
     sign = -1 if device.endswith("pmos") else 1
     vgs, vds = grid.vgs(), grid.vds()
     shape = (len(vds), len(vgs))
@@ -226,20 +278,19 @@ def sweep_quantities(names, values, device, width, length, vsb, grid, where):
     # check that the slice is the one the loop meant
     found = {"L": op("l") * 1e6, "W": op("w") * 1e6,
              "VSB": -sign * _vector(names, values, "v(b)", where)}
+    width = fingers * width
     for name, value in (("L", length), ("W", width), ("VSB", vsb)):
         if np.abs(found[name] - value).max() > 1e-9 * max(abs(value), 1.0):
             raise LutError(f"{where}: the slice has {name} = {found[name].flat[0]:g} where the loop "
                            f"set {value:g}; a loop step was skipped or repeated")
 
-    raw = {name: op(name) for name in SAVED}
+    raw = {name: op(name) for name in (SAVED if fingers == 1 else CAP_SAVED)}
     for name, array in raw.items():
         if not np.all(np.isfinite(array)):
             raise LutError(f"{where}: {name} holds a value that is not finite")
 
     # the model's operating-point capacitances leave out the overlaps
-    return {
-        "ID": raw["ids"] / width, "GM": raw["gm"] / width, "GDS": raw["gds"] / width,
-        "GMB": raw["gmb"] / width, "VTH": raw["vth"], "SID": raw["sid"] / width,
+    capacitances = {
         "CGG": (raw["cgg"] + raw["cgsol"] + raw["cgdol"]) / width,
         "CGS": (raw["cgs"] + raw["cgsol"]) / width,
         "CGD": (raw["cgd"] + raw["cgdol"]) / width,
@@ -247,6 +298,11 @@ def sweep_quantities(names, values, device, width, length, vsb, grid, where):
         "CSS": (raw["css"] + raw["cgsol"]) / width,
         "CJD": raw["cjd"] / width, "CJS": raw["cjs"] / width,
     }
+    if fingers > 1:
+        return capacitances
+    return {"ID": raw["ids"] / width, "GM": raw["gm"] / width, "GDS": raw["gds"] / width,
+            "GMB": raw["gmb"] / width, "VTH": raw["vth"], "SID": raw["sid"] / width,
+            **capacitances}
 
 
 def spiceinit(tech):
@@ -257,7 +313,7 @@ def spiceinit(tech):
 LOG_FAULT = re.compile(r"error|abort|skipped", re.IGNORECASE)
 
 
-def run_sweep(folder, deck_text, init_text, device, width, grid):
+def run_sweep(folder, deck_text, init_text, device, width, grid, fingers=1):
     """Run one table's sweep in its own folder; return its slices or raise naming the log."""
     if folder.exists():
         shutil.rmtree(folder)
@@ -275,14 +331,14 @@ def run_sweep(folder, deck_text, init_text, device, width, grid):
         if LOG_FAULT.search(line):
             raise LutError(f"line {number} of the log reads {line.strip()!r}; see {log}")
     try:
-        slices = table_slices(folder / "sweep.raw", device, width, grid)
+        slices = table_slices(folder / "sweep.raw", device, width, grid, fingers)
     except LutError as error:
         raise LutError(f"{error}; see {log}") from None
     shutil.rmtree(folder)
     return slices
 
 
-def table_slices(path, device, width, grid):
+def table_slices(path, device, width, grid, fingers=1):
     """Read one slice per length and VSB, in the loop's order, from a table's raw file."""
     plots = read_raw(path)
     expected = [(il, iv) for il in range(len(grid.lengths)) for iv in range(len(grid.vsb))]
@@ -292,7 +348,8 @@ def table_slices(path, device, width, grid):
     for number, ((il, iv), (names, values)) in enumerate(zip(expected, plots), 1):
         length, vsb = grid.lengths[il], grid.vsb[iv]
         where = f"{path}, slice {number} (L = {length:g} um, VSB = {vsb:g} V)"
-        slices[il, iv] = sweep_quantities(names, values, device, width, length, vsb, grid, where)
+        slices[il, iv] = sweep_quantities(names, values, device, width, length, vsb, grid, where,
+                                          fingers)
     return slices
 
 
@@ -312,7 +369,7 @@ def stored_key(path):
     table stays fast; a lookup reads and checks the arrays themselves."""
     try:
         with np.load(path) as data:
-            if not set(QUANTITIES + AXES + ("meta",)) <= set(data.files):
+            if not set(QUANTITIES + AXES + DEVICE_PARTS + CAP_AXES + ("meta",)) <= set(data.files):
                 return None
             return json.loads(str(data["meta"])).get("key")
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, json.JSONDecodeError):
@@ -348,22 +405,33 @@ def build(root=ROOT, jobs=None, tables=None, grid=GRID, stream=None):
             stale.append((device, width, corner, temp, name, key))
 
     written = []
+    coarse = grid.capacitance_grid()
 
-    def sweep(table):
+    # each table has two runs: every quantity with one finger, and the capacitances
+    # alone with coarse.cap_fingers fingers on the coarser grid
+    def sweep(table, fingers):
         device, width, corner, temp, name, _ = table
-        deck_text = sweep_deck(template, device, width, corner, temp, grid, tech / "models")
-        return run_sweep(root / "runs" / name, deck_text, init_text, device, width, grid)
+        swept = grid if fingers == 1 else coarse
+        deck_text = sweep_deck(template, device, width, corner, temp, swept, tech / "models", fingers)
+        folder = root / "runs" / (name if fingers == 1 else f"{name}-ng{fingers}")
+        return run_sweep(folder, deck_text, init_text, device, width, swept, fingers)
 
+    results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(sweep, table): table for table in stale}
+        futures = {pool.submit(sweep, table, fingers): (table, fingers)
+                   for table in stale for fingers in (1, coarse.cap_fingers)}
         for future in as_completed(futures):
-            table = futures[future]
+            table, fingers = futures[future]
             error = future.exception()
             if error is not None:
                 for other in futures:
                     other.cancel()
-                raise LutError(f"{table[4]}: {error}") from None
-            assemble(root, table, future.result(), grid)
+                raise LutError(f"{table[4]}, {fingers} finger{'s' if fingers > 1 else ''}: {error}") \
+                    from None
+            results.setdefault(table[4], {})[fingers] = future.result()
+            if len(results[table[4]]) < 2:
+                continue
+            assemble(root, table, results.pop(table[4]), grid)
             written.append(table[4])
             print(f"lut [{len(written)}/{len(stale)}] {table[4]} written", file=stream, flush=True)
 
@@ -379,14 +447,29 @@ def build(root=ROOT, jobs=None, tables=None, grid=GRID, stream=None):
 
 
 def assemble(root, table, results, grid):
+    """Write a table from its one-finger slices and its capacitances' second sweep."""
     device, width, corner, temp, name, key = table
+    coarse = grid.capacitance_grid()
+    fingers = coarse.cap_fingers
     shape = (len(grid.lengths), len(grid.vsb), len(grid.vds()), len(grid.vgs()))
     arrays = {q: np.empty(shape) for q in QUANTITIES}
-    for (il, iv), quantities in results.items():
+    for (il, iv), quantities in results[1].items():
         for q in QUANTITIES:
             arrays[q][il, iv] = quantities[q]
+
+    # the coarse grid's points among the grid's
+    rows = np.searchsorted(grid.vds(), coarse.vds() - 1e-9)
+    columns = np.searchsorted(grid.vgs(), coarse.vgs() - 1e-9)
+    coarse_shape = shape[:2] + (len(rows), len(columns))
+    for q in CAPACITANCES:
+        part = np.empty(coarse_shape)
+        for (il, iv), quantities in results[fingers].items():
+            one = arrays[q][il, iv][np.ix_(rows, columns)]
+            # per um of finger width: D = n (C1 - Cn) / (n - 1), with C1 and Cn per um
+            part[il, iv] = fingers * (one - quantities[q]) / (fingers - 1)
+        arrays[f"DEVICE_{q}"] = part
     arrays.update(L=np.array(grid.lengths, float), VSB=np.array(grid.vsb, float),
-                  VDS=grid.vds(), VGS=grid.vgs())
+                  VDS=grid.vds(), VGS=grid.vgs(), VDS_CAP=coarse.vds(), VGS_CAP=coarse.vgs())
     meta = {"device": device, "width": width, "corner": corner, "temp": temp, "key": key}
     write_table(root / f"{name}.npz", arrays, meta)
     shutil.rmtree(root / "runs" / name, ignore_errors=True)
@@ -423,7 +506,8 @@ class Table:
         try:
             with np.load(path) as data:
                 meta = json.loads(str(data["meta"]))
-                arrays = {name: np.array(data[name], float) for name in QUANTITIES + AXES}
+                arrays = {name: np.array(data[name], float)
+                          for name in QUANTITIES + AXES + DEVICE_PARTS + CAP_AXES}
         except KeyError as error:
             raise LutError(f"table {path} lacks {error}; rebuild it with dahgm lut") from None
         except (OSError, ValueError, EOFError, zipfile.BadZipFile, json.JSONDecodeError) as error:
@@ -435,13 +519,16 @@ class Table:
         self.device, self.width = meta["device"], meta["width"]
         self.corner, self.temp = meta["corner"], meta["temp"]
         self.key = meta.get("key")
-        self.axes = {name: arrays.pop(name) for name in AXES}
+        self.axes = {name: arrays.pop(name) for name in AXES + CAP_AXES}
         self.points = {name: axis.tolist() for name, axis in self.axes.items()}
         self._at_length = {}
         shape = tuple(len(self.axes[name]) for name in AXES)
-        for name, array in arrays.items():
-            if array.shape != shape or not np.all(np.isfinite(array)):
-                raise LutError(f"table {path}: {name} does not fill the grid {shape}; "
+        coarse = shape[:2] + tuple(len(self.axes[name]) for name in CAP_AXES)
+        self.parts = {name: arrays.pop(name) for name in DEVICE_PARTS}
+        for name, array in [*arrays.items(), *self.parts.items()]:
+            grid = coarse if name.startswith("DEVICE_") else shape
+            if array.shape != grid or not np.all(np.isfinite(array)):
+                raise LutError(f"table {path}: {name} does not fill the grid {grid}; "
                                "rebuild it with dahgm lut")
         self.data = arrays
         self._gm_id = None
@@ -452,19 +539,33 @@ class Table:
     def __repr__(self):
         return f"Table({self.device}, w={self.width:g} um, {self.corner}, {self.temp} C)"
 
-    def look_up(self, output, GM_ID, L, VDS, VSB=0.0):
-        """Look up an output at a gm/ID (1/V), length (um), VDS and VSB (V)."""
+    def look_up(self, output, GM_ID, L, VDS, VSB=0.0, fingers=None):
+        """Look up an output at a gm/ID (1/V), length (um), VDS and VSB (V).
+
+        Capacitances and gm/Cgg are those of a device of this many fingers, per
+        um of its whole width; the other outputs do not take a finger count."""
         if output not in OUTPUTS:
             raise LutError(f"unknown output '{output}'; choose from {', '.join(OUTPUTS)}")
-        corners = self._corners(L=L, VDS=VDS, VSB=VSB, vds_low=self.vds_first)
-        return sum(weight * self._output(output, self._at_gm_id(GM_ID, il, iv, idd))
-                   for (il, iv, idd), weight in corners)
+        share = self._finger_share(output, fingers)
+        corners = self._corners(L=L, VDS=VDS, VSB=VSB, vds_low=self.vds_first,
+                                inverse=output[:-2] not in CAPACITANCES)
+        total = 0.0
+        for (il, iv, idd), weight in corners:
+            point = self._at_gm_id(GM_ID, il, iv, idd)
+            if share is not None:
+                for name in CAPACITANCES:
+                    point[name] -= share[name] * self._device_part(name, il, iv, self.axes["VDS"][idd],
+                                                                   point["VGS"])
+            total += weight * self._output(output, point)
+        return total
 
-    def look_up_switch(self, output, VGS, L, VSB=0.0):
-        """Look up a switch's on-state figure at VDS = 0 against VGS (V), L (um) and VSB (V)."""
+    def look_up_switch(self, output, VGS, L, VSB=0.0, fingers=None):
+        """Look up a switch's on-state figure at VDS = 0 against VGS (V), L (um) and VSB (V);
+        capacitances are those of a device of this many fingers, per um of its whole width."""
         if output not in SWITCH_OUTPUTS:
             raise LutError(f"unknown switch output '{output}'; choose from "
                            f"{', '.join(SWITCH_OUTPUTS)}")
+        share = self._finger_share(output, fingers)
         name = {"GON_W": "GDS", "CGG_W": "CGG", "CJD_W": "CJD", "CJS_W": "CJS"}[output]
         grid = self.at_length(name, L, logarithm=False)
         gates = _bracket(self.points["VGS"], VGS, "VGS")
@@ -473,15 +574,19 @@ class Table:
         for ig, wg in gates:
             for iv, wv in bulks:
                 total += wg * wv * grid[iv][0][ig]
+        if share is not None:
+            total -= share[name] * self._device_part_at(name, L, 0.0, VGS, VSB)
         return total
 
-    def look_up_bias(self, output, VGS, L, VDS, VSB=0.0):
-        """Look up an output at a bias point: VGS, VDS and VSB (V) and L (um).
+    def look_up_bias(self, output, VGS, L, VDS, VSB=0.0, fingers=None):
+        """Look up an output at a bias point: VGS, VDS and VSB (V) and L (um);
+        capacitances are those of a device of this many fingers, per um of its whole width.
 
         ID and gds are interpolated in their logarithms, every other quantity
         linearly, between the grid points around the bias."""
         if output not in BIAS_OUTPUTS:
             raise LutError(f"unknown bias output '{output}'; choose from {', '.join(BIAS_OUTPUTS)}")
+        share = self._finger_share(output, fingers)
         name = output[:-2]
         logarithm = name in ("ID", "GDS")
         grid = self.at_length(name, L, logarithm)
@@ -496,7 +601,48 @@ class Table:
                 row = grid[iv]
                 for idd, wd in drains:
                     total += wg * wv * wd * row[idd][ig]
+        if share is not None:
+            total -= share[name] * self._device_part_at(name, L, VDS, VGS, VSB)
         return math.exp(total) if logarithm else total
+
+    # ---- finger count
+
+    def _finger_share(self, output, fingers):
+        """None for an output that does not depend on the finger count; else, per
+        capacitance, the share (1 - k/n) of its part per device that a device of n
+        fingers has less per um of its width than one finger has (see CAPACITANCES)."""
+        if output not in FINGER_OUTPUTS:
+            if fingers is not None:
+                check_fingers(fingers)
+            return None
+        if fingers is None:
+            raise LutError(f"{output} depends on the finger count; give the device's fingers")
+        check_fingers(fingers)
+        even = fingers % 2 == 0
+        share = {}
+        for name in CAPACITANCES:
+            k = {"CJD": 0, "CJS": 2}.get(name, 1) if even else 1
+            share[name] = 1 - k / fingers
+        return share
+
+    def _device_part(self, name, il, iv, vds, vgs):
+        """The part per device of a capacitance, per um of finger width, at a length
+        and VSB of the grid, interpolated in VDS and VGS on the coarse grid."""
+        part = self.parts[f"DEVICE_{name}"][il, iv]
+        total = 0.0
+        for idd, wd in _bracket(self.points["VDS_CAP"], vds, "VDS", low=0.0):
+            for ig, wg in _bracket(self.points["VGS_CAP"], vgs, "VGS"):
+                total += wd * wg * float(part[idd, ig])
+        return total
+
+    def _device_part_at(self, name, L, VDS, VGS, VSB):
+        """The part per device of a capacitance, per um of finger width, at any point
+        of the grid, linear in L, VSB, VDS and VGS."""
+        total = 0.0
+        for il, wl in _bracket(self.points["L"], L, "L"):
+            for iv, wv in _bracket(self.points["VSB"], VSB, "VSB"):
+                total += wl * wv * self._device_part(name, il, iv, VDS, VGS)
+        return total
 
     def _triode_current(self, grid, gates, bulks, vds, L):
         """ID below the first VDS step above zero, where ID is 0 at VDS = 0 and its logarithm
@@ -516,7 +662,8 @@ class Table:
         return math.exp(total)
 
     def at_length(self, name, L, logarithm):
-        """One quantity over (VSB, VDS, VGS) at a length, blended in 1/L, as nested lists.
+        """One quantity over (VSB, VDS, VGS) at a length, as nested lists: blended
+        linearly in L for a capacitance, which is linear in L, and in 1/L for any other.
 
         Lookups at one length come back here, so each blend is made once."""
         key = name, L, logarithm
@@ -524,13 +671,14 @@ class Table:
             values = self.data[name]
             if logarithm:
                 values = np.log(np.maximum(values, 1e-30))
-            blend = sum(weight * values[il] for il, weight in _bracket(self.points["L"], L, "L", inverse=True))
+            lengths = _bracket(self.points["L"], L, "L", inverse=name not in CAPACITANCES)
+            blend = sum(weight * values[il] for il, weight in lengths)
             self._at_length[key] = blend.tolist()
         return self._at_length[key]
 
-    def _corners(self, L, VDS, VSB, vds_low):
+    def _corners(self, L, VDS, VSB, vds_low, inverse=True):
         corners = []
-        for il, wl in _bracket(self.points["L"], L, "L", inverse=True):
+        for il, wl in _bracket(self.points["L"], L, "L", inverse=inverse):
             for iv, wv in _bracket(self.points["VSB"], VSB, "VSB"):
                 for idd, wd in _bracket(self.points["VDS"], VDS, "VDS", low=vds_low):
                     corners.append(((il, iv, idd), wl * wv * wd))
@@ -616,6 +764,11 @@ class Table:
             self._gm_id = np.where((current > 0) & (gm > 0),
                                    gm / np.where(current > 0, current, 1.0), 0.0)
         return self._gm_id
+
+
+def check_fingers(fingers):
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise LutError(f"fingers must be a whole number of 1 or more, got {fingers!r}")
 
 
 def open_table(device, corner, temp, finger_width, root=ROOT):

@@ -54,12 +54,17 @@ class Devices:
         size = self.size[name]
         return size["w"] * size.get("units", 1) * size.get("fingers", 1)
 
+    def fingers(self, name):
+        return self.size[name].get("fingers", 1)
+
     def bias(self, name, output, vgs, vds, vsb=0.0):
-        """A bias lookup of the whole device; voltages are clipped into the grid."""
+        """A bias lookup of the whole device, capacitances at its finger count; voltages
+        are clipped into the grid."""
         top = lut.GRID.vgs()[-1]
         return self.table(name).look_up_bias(output, VGS=min(max(vgs, 0.0), top), L=self.size[name]["l"],
                                              VDS=min(max(vds, 0.0), top),
-                                             VSB=min(max(vsb, 0.0), 1.2)) * self.width(name)
+                                             VSB=min(max(vsb, 0.0), 1.2),
+                                             fingers=self.fingers(name)) * self.width(name)
 
     def current(self, name, vgs, vds, vsb=0.0):
         return self.bias(name, "ID_W", vgs, vds, vsb)
@@ -67,7 +72,8 @@ class Devices:
     def switch(self, name, output, vgs, vsb=0.0):
         top = lut.GRID.vgs()[-1]
         return self.table(name).look_up_switch(output, VGS=min(max(vgs, 0.0), top), L=self.size[name]["l"],
-                                               VSB=min(max(vsb, 0.0), 1.2)) * self.width(name)
+                                               VSB=min(max(vsb, 0.0), 1.2),
+                                               fingers=self.fingers(name)) * self.width(name)
 
     def gamma(self, name, vgs, vds, vsb):
         """Noise factor at a bias, through the device's gm/ID there. Past a gm/ID of

@@ -3,11 +3,14 @@
 .options temp=${temp}
 .param length=${first_length}
 
-* source at ground; a PMOS is swept with negative gate, drain and bulk voltages
+* source at ground; a PMOS is swept with negative gate, drain and bulk voltages.
+* Every quantity is swept with one finger, the capacitances alone again with
+* more fingers on a coarser grid, to split their part per device from their
+* part per finger
 vg g 0 0
 vd d 0 0
 vb b 0 0
-x1 d g 0 b ${model} w=${width}u l={length*1e-6} ng=1
+x1 d g 0 b ${model} w=${total_width}u l={length*1e-6} ng=${fingers}
 
 .control
 set num_threads=1
@@ -23,12 +26,7 @@ foreach length ${lengths}
 
     * save what the reset dropped, with the instance's size and the bulk voltage
     save v(g) v(d) v(b) @n.x1.n${model}[l] @n.x1.n${model}[w]
-    save @n.x1.n${model}[ids] @n.x1.n${model}[gm] @n.x1.n${model}[gds] @n.x1.n${model}[gmb]
-    save @n.x1.n${model}[vth] @n.x1.n${model}[sid]
-    save @n.x1.n${model}[cgg] @n.x1.n${model}[cgs] @n.x1.n${model}[cgd] @n.x1.n${model}[cdd]
-    save @n.x1.n${model}[css] @n.x1.n${model}[cgsol] @n.x1.n${model}[cgdol]
-    save @n.x1.n${model}[cjd] @n.x1.n${model}[cjs]
-
+${saves}
     * VGS inside, VDS outside
     dc vg 0 ${vgs_stop} ${vgs_step} vd 0 ${vds_stop} ${vds_step}
     write sweep.raw

@@ -12,7 +12,9 @@ T1, K1, D1 and D5 of the second reading of the plan came with those benches,
 and N1, D2, D4 and D6 came with the noise bench (N2 with its study runs on the
 second cut), which added B3, B4 and B5. Cases W1 to W3, w1 and w2 of the third
 reading came with the tables at swept finger widths, and W4 and W5 with the
-paired checks of the noise bench. Each row says whether a
+paired checks of the noise bench. Case G5, a check of the tables against
+direct runs, and the tables' part of case X5 of the fourth reading came with
+the capacitances of devices with several fingers. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -562,10 +564,34 @@ stops a flow, and *minor* otherwise.
        and L = 0.26 um, an NMOS of four 5 um fingers has 14 % less Cgg per
        um than the one-finger table, while ID/W and gm agree within 0.01 %.
      - minor
-     - None yet. The sizing must allow for it where a multi-finger device's
-       gate capacitance matters, such as on the summing nodes.
-     - test_lookup_cgg_of_a_four_finger_device in ``tests/test_lut.py``, a
-       strict expected failure listed in ``doc/gmid.rst``.
+     - Mended with case G5: every capacitance lookup takes the finger count.
+     - test_lookup_cgg_of_a_four_finger_device in ``tests/test_lut.py``,
+       now a plain test (1.887 against 1.888 fF/um, limit 2 %).
+   * - G5
+     - Capacitances of devices with several fingers. The kit's subcircuit
+       gives the gate overlaps a part per device beside the part per finger,
+       and its drain and source areas share diffusions between fingers, so
+       the one-finger table times the finger count gave six 0.3 um NMOS
+       fingers at tt, L = 0.18 um 18.4 % more gate capacitance than an AC
+       run (the check of 24 random table points that found the case also
+       gave 14.7 % for two 0.5 um fingers at fs and 5.9 % for five 0.15 um
+       fingers at ss), and at that point 80 % more drain junction
+       capacitance than the model's operating point.
+     - serious
+     - Each table holds the part per device of every capacitance from a
+       second sweep of the capacitances alone with three fingers on a coarser
+       grid. A device of n fingers has n P + D, with the junctions' parity
+       rule at an even n (``doc/gmid.rst``, section Stored quantities), and a
+       capacitance lookup without a finger count fails. Capacitances are
+       interpolated linearly in L. The models pass each device's finger
+       count.
+     - ``tests/test_lut_fingers.py``: test_six_fingers_at_the_reported_point
+       (Cgg 3.154 against 3.153 fF), test_minimum_length_device_of_one_and_four_fingers,
+       and test_every_capacitance_within_3_percent at 1, 2 and 6 fingers and
+       three points per device, with one listed miss (the source's
+       capacitance with its junction, 3.21 % at fs with six fingers, from
+       the model's operating-point Css against AC); parity, one-finger,
+       missing finger count and bad finger count tests beside them.
    * - G2
      - The kit sets the PMOS thermal-noise coefficient fnto to 1.85, so the
        PMOS gamma is 1.03 to 2.18 over the saturated grid, against 0.56 to
@@ -655,6 +681,20 @@ stops a flow, and *minor* otherwise.
        noise bench's savings) read the faster noise clock 5.6 to 13.6 % above
        80 MHz at tt and ff, so the bench now decides at 80 MHz, and show that
        leaving out the tied dummies moves sigma by at most 0.036 %.
+   * - X5
+     - The CI time had no credible way back under 60 minutes: a second finger
+       count for the whole grid would double the tables' build, and the noise
+       runs alone take 84 to 116 core-minutes.
+     - serious
+     - Tables: the second finger count is swept for the capacitances alone on
+       a grid of 60 mV in VGS and 120 mV in VDS, 276 points per slice against
+       1541, one run of about 1.0 s per table against 4.6 s. The budgets of
+       the benches and the third cut's cost per decision come with the third
+       cut.
+     - The table build times on eight and on two cores in ``doc/gmid.rst``,
+       section Building the tables, each with the run that gave it. The rest
+       of the case is open until the third cut; ``ci:two_core_run`` stands in
+       ``signoff/pending``.
    * - w1
      - The plan's width sentence had its signs reversed.
      - minor

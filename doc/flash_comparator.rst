@@ -744,12 +744,17 @@ a cubic in VDS through both ends with the stored gds as its slopes, within
 (``tests/test_lut.py``, test_current_below_the_first_vds_step_against_a_direct_run).
 The first cut's model tests pass after the change.
 
-The table compares the models with the sign-off of CI on a clean clone of
-cbe25ac (``dahgm report flash_comparator --values`` on its ``values.csv``, with
-the design file of this section's commit, whose devices are those of cbe25ac).
-The noise rows are from the sign-off of the clean-clone CI run of 41eab34,
-whose noise bench decides at 80 MHz; its other figures equal those of cbe25ac.
-27 of 38 points lie within 30 %. The 11 misses stand in ``signoff/pending``
+The table gives what ``dahgm report flash_comparator`` printed on the tables
+that hold the part per device of every capacitance (design review, case G5),
+against a sign-off of the working tree of 41a24de with those tables, whose
+figures equal those of the clean-clone CI of 41a24de to the last digit (the
+sizing keeps the design file's sizes, so the netlist and the layout are
+unchanged). Against the tables of one finger that 41a24de used, the
+predictions moved by at most 1.5 % (the same report on the same tables with
+the one-finger rule put back: capacitances of one finger times the finger
+count, interpolated in 1/L): decision time 1.2 to 1.5 % shorter, energy 0.9
+to 1.2 % less, kickback 0.9 to 1.1 % more, noise 0.1 to 0.2 % more, trim and
+offset unchanged. 27 of 38 points lie within 30 %. The 11 misses stand in ``signoff/pending``
 with both numbers. The energy model holds within 6 % at every point. The noise
 model counts the input devices alone and falls short by 30 to 65 % at tt and at
 ss, tap 31 (section Second-cut noise by part shows that the latch gives as much
@@ -768,99 +773,99 @@ tap 0 (cases T2 and T3).
      - Signed off
      - Error
    * - decision_time, ff, 0
-     - 1.22 ns
+     - 1.2 ns
      - 1.42 ns
-     - 14%
+     - 15%
    * - decision_time, ff, 31
-     - 1.11 ns
+     - 1.09 ns
      - 1.28 ns
-     - 14%
+     - 15%
    * - decision_time, ss, 0
-     - 2.5 ns
+     - 2.47 ns
      - 3.57 ns
-     - 30% (listed)
+     - 31% (listed)
    * - decision_time, ss, 31
-     - 2.27 ns
+     - 2.24 ns
      - 3.56 ns
-     - 36% (listed)
+     - 37% (listed)
    * - decision_time, tt, 0
-     - 1.66 ns
+     - 1.64 ns
      - 2.13 ns
-     - 22%
+     - 23%
    * - decision_time, tt, 31
-     - 1.49 ns
+     - 1.47 ns
      - 2 ns
-     - 26%
+     - 27%
    * - energy, ff, 0
-     - 288 fJ
+     - 285 fJ
      - 302 fJ
-     - 5%
+     - 6%
    * - energy, ff, 31
-     - 295 fJ
+     - 292 fJ
      - 312 fJ
-     - 5%
+     - 6%
    * - energy, ss, 0
+     - 195 fJ
      - 197 fJ
-     - 197 fJ
-     - 0%
-   * - energy, ss, 31
-     - 204 fJ
-     - 205 fJ
      - 1%
+   * - energy, ss, 31
+     - 201 fJ
+     - 205 fJ
+     - 2%
    * - energy, tt, 0
-     - 238 fJ
+     - 236 fJ
      - 247 fJ
-     - 3%
-   * - energy, tt, 31
-     - 245 fJ
-     - 256 fJ
      - 4%
+   * - energy, tt, 31
+     - 243 fJ
+     - 256 fJ
+     - 5%
    * - kickback, ff, 0
-     - 8.25 mV
+     - 8.33 mV
      - 12.1 mV
-     - 32% (listed)
+     - 31% (listed)
    * - kickback, ff, 31
-     - 11.7 mV
+     - 11.8 mV
      - 17.7 mV
-     - 34% (listed)
+     - 33% (listed)
    * - kickback, ss, 0
-     - 3.68 mV
+     - 3.71 mV
      - 4.47 mV
-     - 18%
+     - 17%
    * - kickback, ss, 31
-     - 4.73 mV
+     - 4.78 mV
      - 6.1 mV
      - 22%
    * - kickback, tt, 0
-     - 5.84 mV
+     - 5.9 mV
      - 7.14 mV
-     - 18%
+     - 17%
    * - kickback, tt, 31
-     - 8.02 mV
+     - 8.1 mV
      - 10.6 mV
      - 24%
    * - noise, ff, 0
-     - 462 uV
+     - 463 uV
      - 413 uV
      - 12%
    * - noise, ff, 31
-     - 567 uV
+     - 568 uV
      - 639 uV
      - 11%
    * - noise, ss, 0
-     - 617 uV
+     - 618 uV
      - 827 uV
      - 25%
    * - noise, ss, 31
-     - 739 uV
+     - 740 uV
      - 2107 uV
      - 65% (listed)
    * - noise, tt, 0
-     - 516 uV
+     - 517 uV
      - 735 uV
      - 30%
    * - noise, tt, 31
-     - 629 uV
+     - 630 uV
      - 1149 uV
      - 45% (listed)
    * - offset_trimmed, tt, 0
@@ -922,10 +927,12 @@ tap 0 (cases T2 and T3).
 
 The energy model at ff, tap 31 (the terms of ``SecondCut.energy`` in
 ``dahgm/second_cut.py``, worked out from this commit's design file and tables)
-divides the 295 fJ that it predicts as follows: clock nets 94 fJ (clkb 23, clki 54, clkt 17), summing nodes 83 fJ,
-the output with its 10 fF load 32 fJ, the latch outputs and sources 31 fJ, the
-common source and tail nodes 26 fJ, the stop node 21 fJ and the trim bias
-8 fJ. The clock nets and the summing nodes alone take more than the 150 fJ of
+divides the 292 fJ that it predicts as follows: clock nets 93 fJ (clkb 23,
+clki 54, clkt 17), summing nodes 83 fJ, the output with its 10 fF load 32 fJ,
+the latch outputs and sources 30 fJ, the common source and tail nodes 25 fJ,
+the stop node 20 fJ and the trim bias 8 fJ. With the one-finger tables of
+41a24de it gave 295 fJ: clock nets 94 fJ, latch 31 fJ, common source and tail
+26 fJ and stop node 21 fJ, the rest as now. The clock nets and the summing nodes alone take more than the 150 fJ of
 the row.
 
 Second-cut sizing run
@@ -963,14 +970,16 @@ eight cores, 8 s; ``dahgm size flash_comparator --jobs 2`` on the design file
 of 7734c87, held to two cores, took 16 s for 24 candidates) judged the design
 file's sizes and 24 candidates: the tail of 1 to 4 fingers of 0.5 um and 0.5
 or 1 um long, and input fingers of 0.5, 1 or 2 um. None meets every target.
-The predicted energy lies between 279 and 328 fJ for every candidate, since
-the choices do not reach the clock nets and the summing nodes. With input
-fingers of 2 um the predicted noise falls to 454 to 597 uV, and the kick rises
-to 10.8 to 21.7 mV. Every candidate trades one row against another, so none is
+The predicted energy lies between 276 and 325 fJ for every candidate (279
+and 328 fJ with the one-finger tables), since the choices do not reach the
+clock nets and the summing nodes. With input fingers of 2 um the predicted
+noise falls to 455 to 598 uV, and the kick rises to 10.9 to 21.9 mV. Every candidate trades one row against another, so none is
 predicted no worse than the second cut's sizes on every row, and the sizing
 keeps those sizes (three tail fingers 0.5 um long, input fingers of 1 um):
-2.50 ns at ss, tap 0, 295 fJ at ff, tap 31, 739 uV at ss, tap 31, 11.7 mV of
-kick at ff, tap 31 and 63 mV of trim range. The netlist and the layout drawn
+2.47 ns at ss, tap 0, 292 fJ at ff, tap 31, 740 uV at ss, tap 31, 11.8 mV of
+kick at ff, tap 31 and 63 mV of trim range (on the tables with the part per
+device of every capacitance; with the one-finger tables of 41a24de it
+printed 2.50 ns, 295 fJ, 739 uV, 11.7 mV and 63 mV). The netlist and the layout drawn
 from that sizing equal the second cut's (the netlist differs only in its first
 line, which names the sizing; the GDS compared equal with KLayout's
 LayoutDiff). A search of the model over 162 further variations of the second

@@ -21,7 +21,8 @@ environment. The command writes 84 tables to ``build/lut/``.
    * - device
      - sg13_lv_nmos, sg13_lv_pmos
    * - finger width
-     - 0.15, 0.3, 0.5, 1, 2 and 5 um, one finger
+     - 0.15, 0.3, 0.5, 1, 2 and 5 um, one finger; the capacitances again with
+       three fingers
    * - corner
      - tt, ss, ff, sf and fs at 27 C, ss at 125 C, ff at -40 C
    * - L
@@ -32,15 +33,19 @@ environment. The command writes 84 tables to ``build/lut/``.
      - 0 to 1.32 V in 60 mV steps
    * - VSB
      - 0 to 1.2 V in 0.2 V steps
+   * - VGS and VDS of the three-finger sweep
+     - 0 to 1.32 V in 60 mV and 120 mV steps
 
 Each sign-off corner has a table at its own process and temperature (tt at
 27 C, ss at 125 C and ff at -40 C). A file is named after its device, finger
 width, corner and temperature, for example ``sg13_lv_nmos_w5-tt-27C.npz`` or
 ``sg13_lv_pmos_w0.3-ff-n40C.npz``.
 
-The sweep deck is ``dahgm/sweep.sp``. There is one ngspice run for each
-device, finger width and corner, 84 runs in all, so the kit's library is read
-once per table. Its control block loops over the lengths and, inside them,
+The sweep deck is ``dahgm/sweep.sp``. There are two ngspice runs for each
+device, finger width and corner: one of every quantity with one finger and
+one of the capacitances alone with three fingers of the same width on the
+coarser grid of VGS and VDS (section Stored quantities), 168 runs in all, so
+the kit's library is read twice per table. Its control block loops over the lengths and, inside them,
 over the VSB values. For each pair it sets the length with ``alterparam`` and
 ``reset``, sets the bulk source with ``alter``, sweeps VGS inside VDS with a
 DC analysis and appends the slice to the run's raw file. Each run uses one
@@ -69,17 +74,26 @@ leakage points at VGS = 0 by up to 2.3e-8 relative.
 
 Every table is keyed by a hash of the kit's model files (``cornerMOSlv.lib``,
 ``sg13g2_moslv_mod.lib``, ``sg13g2_moslv_parm.lib`` and the PSP OSDI
-libraries), the sweep deck and the grid. ``dahgm lut`` sweeps only the
+libraries), the sweep deck and the grid with the three-finger sweep's finger
+count and steps. ``dahgm lut`` sweeps only the
 tables whose key has changed or whose file is missing or unreadable, so a
 second ``make lut`` finishes in about a second.
 
 The tables step of ``.ci/run`` prints the build time. The budget is
-6 minutes on a 2-core machine. A whole build of the 84 tables on the 8 cores
-of this machine took 86 s of wall time and 650 s of processor time, about
-7.7 s for each table, and held to two of them (``taskset -c 0,1 dahgm lut``)
-368 s of wall time, 8 s past the budget. Both builds gave equal tables. The
-build with one run per length and VSB took 359 s for its 28 tables on two
-cores in the CI run of 61776ec.
+6 minutes on a 2-core machine. Before the three-finger sweep, a whole build of
+the 84 tables on the 8 cores of this machine took 86 s of wall time and 650 s
+of processor time, about 7.7 s for each table, and held to two of them
+(``taskset -c 0,1 dahgm lut``) 368 s of wall time, 8 s past the budget; both
+builds gave equal tables. The build with one run per length and VSB took
+359 s for its 28 tables on two cores in the CI run of 61776ec. The
+three-finger sweep has 276 points per slice against the one-finger sweep's
+1541, and for one table (PMOS, 5 um, ss, 125 C) it took 1.0 s of wall time
+against 4.6 s. With both sweeps, a whole build of the 84 tables on the 8
+cores of this machine took 81 s of wall time and 624 s of processor time
+(``dahgm lut`` in the working tree of 41a24de with this change), and held to
+two of them (``taskset -c 0,1``, on otherwise idle cores) 252 s of wall time
+and 504 s of processor time, within the budget; both builds gave equal
+tables, array for array.
 
 The looped build gives the same tables as one run per length and VSB. For the
 5 um NMOS table at tt, the looped build equalled the per-run build of
@@ -113,19 +127,43 @@ conductances and voltages as magnitudes, and the tables store them so.
    * - SID
      - white drain-current noise density (A^2/Hz per um)
    * - CGG, CGS, CGD
-     - gate capacitances, overlaps included
+     - gate capacitances, overlaps included, of one finger
    * - CDD, CSS
-     - drain and source capacitances with the gate overlap, junction left out
+     - drain and source capacitances with the gate overlap, junction left
+       out, of one finger
    * - CJD, CJS
-     - drain and source junction capacitances of the one-finger sweep device
+     - drain and source junction capacitances of one finger
+   * - DEVICE_CGG to DEVICE_CJS
+     - the part per device of each capacitance, per um of finger width, on
+       the three-finger sweep's coarser grid (VDS_CAP and VGS_CAP)
 
 The PSP model's operating-point capacitances leave out the gate overlap, which
 it reports apart as cgsol and cgdol. At 5 um and minimum length the
 operating-point cgg is 1.9 fF against 8.1 fF from an AC analysis, so the
-tables add the overlaps to every gate, drain and source capacitance. The
-junction capacitances depend on the drain and source areas, which change
-with the finger count, so they are kept apart and the sizing scales them for
-each device.
+tables add the overlaps to every gate, drain and source capacitance.
+
+No capacitance is proportional to the finger count. The kit's subcircuit
+gives the overlaps a part per device beside the part per finger: at tt,
+L = 0.18 um, VGS = 0.716 V, VDS = 1.013 V and VSB = 0.111 V, a 0.3 um NMOS
+finger has 0.506 fF of gate capacitance and the device 0.116 fF more, so six
+fingers have 3.153 fF where six times the one-finger table gave 3.733 fF,
+18.4 % more (design review, case G5). The junctions follow the drain and
+source areas and perimeters that the subcircuit works out for the finger
+count, with diffusions shared between neighbouring fingers: at that point
+six fingers have 0.338 fF of drain junction where six times one finger gives
+0.607 fF, 80 % more. Operating points of 1 to 6 fingers show the rule
+exactly (to 0.01 %): with a part per finger P and a part per device D, a
+device of n fingers has n P + D of every gate, drain and source capacitance,
+and of both junctions at an odd n, while at an even n the drain junction is
+n P and the source junction n P + 2 D. The build therefore sweeps the
+capacitances a second time with three fingers and stores
+D = 3 (C1 - C3) / 2 per um of finger width, where C1 and C3 are the one- and
+three-finger capacitances per um of the device's width. A second sweep with
+two fingers would not do, because at an even count the source junction is
+2 (P + D), twice the one-finger figure, and splits nothing. The part per
+device changes slowly with the bias, so the second sweep runs on a grid of
+60 mV in VGS and 120 mV in VDS, whose points are points of the main grid, and
+only the capacitances are saved (design review, case X5).
 
 Looking up a device
 -------------------
@@ -139,7 +177,8 @@ a pygmid user knows. gm/ID is in 1/V, lengths in um and voltages in V.
 
    nmos = lut.open_table("sg13_lv_nmos", "tt", 27, finger_width=5.0)
    nmos.look_up("ID_W", GM_ID=15, L=0.26, VDS=0.6, VSB=0.0)    # 5.06e-06 A/um
-   nmos.look_up("GM_CGG", GM_ID=15, L=0.26, VDS=0.6)           # 3.47e+10 1/s
+   nmos.look_up("GM_CGG", GM_ID=15, L=0.26, VDS=0.6, fingers=1)  # 3.47e+10 1/s
+   nmos.look_up("GM_CGG", GM_ID=15, L=0.26, VDS=0.6, fingers=3)  # 3.96e+10 1/s
    nmos.look_up("GM_GDS", GM_ID=15, L=0.26, VDS=0.6)           # 21.2
    nmos.look_up("VGS", GM_ID=15, L=0.26, VDS=0.6)              # 0.387 V
 
@@ -148,8 +187,9 @@ build described above. For a worked example, take an input device that must
 give gm = 1 mS at gm/ID = 15 and L = 0.26 um. It carries ID = gm / (gm/ID)
 = 66.7 uA, so it needs W = 66.7 uA / 5.06 uA/um = 13.2 um of 5 um fingers.
 Drawn as three fingers of 5 um (15 um) at the same gm/ID, it carries 75.9 uA
-and gives 1.14 mS. Its gate capacitance is about 15 um x 2.19 fF/um =
-32.8 fF (``CGG_W``), and its intrinsic gain is 21. The 1 um table gives
+and gives 1.14 mS. Its gate capacitance is 15 um x 1.92 fF/um = 28.8 fF
+(``CGG_W`` with ``fingers=3``; one finger has 2.19 fF/um, which would give
+32.8 fF), and its intrinsic gain is 21. The 1 um table gives
 4.70 uA/um at the same point, so fourteen fingers of 1 um (14 um) would serve
 as well.
 
@@ -167,7 +207,16 @@ as well.
    * - VGS, VTH, GMB_GM
      - gate-source voltage, threshold and gmb/gm at the point
    * - CGG_W, CGS_W, CGD_W, CDD_W, CSS_W, CJD_W, CJS_W
-     - capacitances per um of width
+     - capacitances per um of the device's whole width
+
+Every capacitance and gm/Cgg depends on the finger count, and a lookup of one
+of them must be given ``fingers``; without it, or with a count that is not a
+whole number of 1 or more, it raises ``LutError``. The lookup returns
+C1 - D (1 - k/n) per um, where C1 is the one-finger figure, D the part per
+device, n the finger count and k the count of parts per device (1, or at an
+even n 0 for the drain junction and 2 for the source junction). A device of
+n fingers of width w in m parallel copies then has the looked-up figure times
+n w m. The other outputs do not depend on the finger count.
 
 A gm/ID lookup follows these rules:
 
@@ -179,7 +228,11 @@ A gm/ID lookup follows these rules:
   exact gm/ID values, and the other quantities are interpolated linearly.
   Across L the lookup is linear in 1/L, and across VDS and VSB it is linear
   between grid points. Linear interpolation in L missed by 3.2 % at
-  L = 0.625 um, where 1/L keeps within 0.5 %.
+  L = 0.625 um, where 1/L keeps within 0.5 %. A capacitance is the exception:
+  it grows linearly with L (channel and overlap), so it is interpolated
+  linearly in L. In 1/L the gate-source capacitance of a 0.5 um NMOS finger at
+  fs, L = 0.138 um came out 2.2 % high against an AC run, and linearly in L
+  0.3 % high.
 * A value outside the grid (of L, VDS, VSB, or of gm/ID on any curve that the
   interpolation needs) raises ``LutError`` with the quantity and the range.
   The lookup never extrapolates.
@@ -197,7 +250,7 @@ needed 10 to 12 widths.
 Switches sit at VDS near zero, where gm/ID means nothing. Use
 ``look_up_switch`` with VGS instead. Its ``GON_W`` is the channel
 conductance per um at VDS = 0, and it also returns ``CGG_W``, ``CJD_W`` and
-``CJS_W`` at that point.
+``CJS_W`` at that point, each at the finger count given.
 
 .. code-block:: python
 
@@ -205,7 +258,8 @@ conductance per um at VDS = 0, and it also returns ``CGG_W``, ``CJD_W`` and
 
 Where a model needs a device at a known bias rather than at a gm/ID, as the
 predictions of a clocked comparator do, use ``look_up_bias`` with VGS, L, VDS
-and VSB. It returns ``ID_W``, ``GM_W``, ``GDS_W`` and the capacitances per um.
+and VSB. It returns ``ID_W``, ``GM_W``, ``GDS_W`` and the capacitances per um
+at the finger count given.
 ID and gds are interpolated in their logarithms and every other quantity
 linearly, between the grid points around the bias, and a bias outside the
 grid raises ``LutError``. On the grid it returns the stored value. gds was
@@ -229,7 +283,8 @@ such as the comparator's predictions, costs about 10 us per call.
 
 The command ``dahgm lookup`` gives the same figures from the shell, for
 example ``dahgm lookup sg13_lv_nmos ID_W --l 0.26 --gm-id 15 --vds 0.6`` or
-``dahgm lookup sg13_lv_nmos GON_W --l 0.13 --vgs 1.2 --vsb 0.78``.
+``dahgm lookup sg13_lv_nmos GON_W --l 0.13 --vgs 1.2 --vsb 0.78``; its
+``--fingers`` (default 1) sets the finger count of a capacitance.
 
 Charts
 ------
@@ -251,14 +306,16 @@ Checks
 ------
 
 ``tests/test_lut.py`` compares the tables with direct ngspice runs and with
-hand calculations, ``tests/test_lut_input.py`` tests the grid edges, the
-swept widths, the table key and bad input, ``tests/test_lut_sweep.py`` the
+hand calculations, ``tests/test_lut_fingers.py`` the capacitances of devices
+of 1 to 6 fingers with direct AC runs, ``tests/test_lut_input.py`` tests the
+grid edges, the swept widths, the table key, the three-finger sweep's grid
+and bad input, ``tests/test_lut_sweep.py`` the
 looped build against per-run decks and against a skipped ``alterparam``, an
 aborted point, an abort line in the log and a missing slice, and
 ``tests/test_plot.py`` the charts and the ``dahgm lookup`` command. All but
 the sweep tests read the tables that ``make lut`` builds. The results below
-are what ``pytest -s tests/test_lut.py`` printed on the tables of the build
-described above.
+are what ``pytest -s tests/test_lut.py tests/test_lut_fingers.py`` printed
+on the tables of the build described above.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +337,27 @@ described above.
    * - ID/W, gm and Cgg at gm/ID = 15, L = 0.26 um, VDS = 0.6 V against a
        4 um one-finger device biased at gm/ID = 15, from the 5 um table
      - within 2 % for both devices (NMOS ID/W 1.2 % low, Cgg within 0.1 %)
+   * - Cgg per um of four 5 um NMOS fingers at gm/ID = 15, L = 0.26 um,
+       VDS = 0.6 V, against a direct run at that gm/ID (limit 2 %)
+     - 1.887 against 1.888 fF/um (the one-finger table gives 14 % more)
+   * - Cgg, Cgs and Cgd from the gate current with the gate, source and drain
+       driven in turn, the drain's and the source's capacitance with their
+       junctions, and the model's junction capacitances, against AC runs of
+       six 0.3 um NMOS fingers at tt, L = 0.18 um, VGS = 0.716 V,
+       VDS = 1.013 V, VSB = 0.111 V (case G5), and of one and four 1 um
+       NMOS fingers at L = 0.13 um, VGS = 0.7 V, VDS = 0.6 V (limit 3 %)
+     - Cgg, Cgs, Cgd and the junctions within 0.4 %; the drain with its
+       junction 2.0 to 2.4 % low, the source with its junction 2.7 to 2.8 %
+       high
+   * - the same at 1, 2 and 6 fingers at three points per device: the NMOS
+       at tt (0.3 um, L = 0.18 um), fs (0.5 um, L = 0.138 um) and ss, 27 C
+       (0.15 um, L = 0.5 um), the PMOS at tt (1 um, L = 0.13 um), ss, 125 C
+       (0.5 um, L = 0.3 um) and ff, -40 C in triode (2 um, L = 0.75 um),
+       each off the grid (limit 3 %)
+     - Cgg, Cgs and Cgd within 0.6 % and the junctions within 0.4 % at every
+       finger count; the drain with its junction within 2.5 %; the source
+       with its junction up to 2.99 % at one finger, 2.95 % at two and 3.21 %
+       at six (NMOS at fs), the one miss (see below)
    * - latch NMOS at gm/ID = 10, L = 0.13 um, VDS = 0.3 V, VSB = 0.75 V
      - within 2 %
    * - switch at VGS = 1.2 V, VSB = 0.78 V, L = 0.13 um, against the current
@@ -312,11 +390,21 @@ shows them without failing, and fails once they pass.
   of 2.
   The lookup returns the model's figure, so noise predictions for a PMOS
   carry the factor.
-* The kit's model gives a multi-finger device less overlap capacitance per um
-  than a one-finger device of the same finger width. At gm/ID = 15 and
-  L = 0.26 um, four 5 um fingers of NMOS have 14 % less Cgg per um than the
-  table. ID/W and gm agree within 0.01 %. Gate capacitances of multi-finger
-  devices are therefore overestimated by the lookup.
+* The source's capacitance with its junction, of six 0.5 um NMOS fingers at
+  fs, L = 0.138 um, VGS = 0.704 V, VDS = 1.162 V and VSB = 0.347 V: 3.092 fF
+  from the tables against 2.996 fF from AC, 3.21 % high
+  (``test_every_capacitance_within_3_percent`` in
+  ``tests/test_lut_fingers.py``). The model's operating-point Css, which the
+  tables store, lies above what the AC run's source current gives by a part
+  that grows with the device's gm, and the drain's capacitance lies below it
+  by about as much: for one 1 um NMOS finger at L = 0.13 um, tt and
+  VDS = 0.6 V, the source's figure is 0.00 % high with the gate at 0 V,
+  0.12 % at 0.4 V, 2.7 % at 0.7 V and 6.9 % at 1.2 V. At this point it is
+  2.9 % with one finger, and the part per device adds 0.2 %. The gate
+  capacitances and the junctions agree with the AC runs, and no model of
+  the project reads ``CDD_W`` or ``CSS_W``. The earlier miss
+  of multi-finger gate capacitance (14 % too much Cgg per um for four 5 um
+  fingers) is mended by the part per device (case G5).
 * At a fixed bias the current depends on the finger width more than per-um
   scaling follows. A 4 um one-finger NMOS at VGS = 0.45 V, VDS = 0.31 V,
   VSB = 0.15 V and L = 0.26 um carries about 6 % less current per um than

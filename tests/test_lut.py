@@ -79,7 +79,7 @@ print cgate
 @pytest.mark.parametrize("device", lut.DEVICES)
 def test_lookup_matches_a_device_of_another_width(tmp_path, device):
     point = dict(GM_ID=15, L=0.26, VDS=0.6, VSB=0.0)
-    looked = {name: table(device).look_up(name, **point) for name in ("ID_W", "GM_W", "CGG_W")}
+    looked = {name: table(device).look_up(name, **point, fingers=1) for name in ("ID_W", "GM_W", "CGG_W")}
 
     # a 4 um device of one finger, looked up in the 5 um table
     direct = direct_point(tmp_path, device, 4, 1, 15, 0.26, 0.6, 0.0)
@@ -88,11 +88,9 @@ def test_lookup_matches_a_device_of_another_width(tmp_path, device):
         assert direct[name] == pytest.approx(value, rel=0.02, abs=0), name
 
 
-@pytest.mark.xfail(strict=True, reason="the kit's model gives a multi-finger device less overlap "
-                   "capacitance per um than one finger: 4 fingers of 5 um have 14 % less Cgg per "
-                   "um (NMOS) than the one-finger table")
 def test_lookup_cgg_of_a_four_finger_device(tmp_path):
-    looked = table("sg13_lv_nmos").look_up("CGG_W", GM_ID=15, L=0.26, VDS=0.6, VSB=0.0)
+    # case G5: the one-finger table gave four fingers of 5 um 14 % more Cgg per um (NMOS)
+    looked = table("sg13_lv_nmos").look_up("CGG_W", GM_ID=15, L=0.26, VDS=0.6, VSB=0.0, fingers=4)
     direct = direct_point(tmp_path, "sg13_lv_nmos", 20, 4, 15, 0.26, 0.6, 0.0)
     print(f"Cgg per um: lookup {looked:.5g}, direct {direct['CGG_W']:.5g}")
     assert direct["CGG_W"] == pytest.approx(looked, rel=0.02, abs=0)
@@ -297,7 +295,7 @@ def test_lookup_at_a_swept_width_against_a_direct_run(tmp_path, device, corner, 
     bias = dict(VGS=vgs, L=length, VDS=vds, VSB=vsb)
     misses = []
     for name in ("ID_W", "GM_W", "GDS_W", "CGG_W"):
-        looked = tab.look_up_bias(name, **bias)
+        looked = tab.look_up_bias(name, **bias, fingers=1)
         error = looked / direct[name] - 1
         print(f"{device} {corner} {temp} C, {width:g} um: {name} lookup {looked:.5g}, direct "
               f"{direct[name]:.5g}, {error:+.2%}")
@@ -344,7 +342,7 @@ def test_each_swept_width_against_a_direct_run(tmp_path, device, width):
     direct = direct_bias(tmp_path, device, "tt", 27, width, length, vgs, vds, vsb)
     tab = lut.open_table(device, "tt", 27, width)
     for name in ("ID_W", "GM_W", "GDS_W", "CGG_W"):
-        looked = tab.look_up_bias(name, VGS=vgs, L=length, VDS=vds, VSB=vsb)
+        looked = tab.look_up_bias(name, VGS=vgs, L=length, VDS=vds, VSB=vsb, fingers=1)
         print(f"{device} {width:g} um: {name} lookup {looked:.5g}, direct {direct[name]:.5g}, "
               f"{looked / direct[name] - 1:+.2%}")
         assert looked == pytest.approx(direct[name], rel=0.05, abs=0), name

@@ -183,12 +183,27 @@ def write_without_gds(path):
     np.savez(path, **arrays)
 
 
+def write_without_device_part(path):
+    with np.load(NMOS) as data:
+        arrays = {name: data[name] for name in data.files if name != "DEVICE_CJS"}
+    np.savez(path, **arrays)
+
+
+def write_short_device_part(path):
+    with np.load(NMOS) as data:
+        arrays = {name: data[name] for name in data.files}
+    arrays["DEVICE_CGG"] = arrays["DEVICE_CGG"][:, :, :-1]
+    np.savez(path, **arrays)
+
+
 @pytest.mark.parametrize("write, words", [
     (None, "does not exist"),
     (write_truncated, "cannot be read"),
     (write_garbled, "cannot be read"),
     (write_without_gds, "lacks 'GDS"),
-], ids=["missing", "truncated", "garbled", "without_gds"])
+    (write_without_device_part, "lacks 'DEVICE_CJS"),
+    (write_short_device_part, r"DEVICE_CGG does not fill the grid \(10, 7, 12, 23\)"),
+], ids=["missing", "truncated", "garbled", "without_gds", "without_device_part", "short_device_part"])
 def test_bad_table_file_fails(tmp_path, write, words):
     path = tmp_path / "sg13_lv_nmos_w5-tt-27C.npz"
     if write:
@@ -319,7 +334,8 @@ def test_build_writes_table_then_is_up_to_date(tmp_path, monkeypatch):
     stream = io.StringIO()
     assert lut.build(root=tmp_path, tables=ONE_TABLE, grid=SMALL, stream=stream) == \
         ["sg13_lv_nmos_w5-tt-27C"]
-    assert len(runs) == 1
+    # one run with one finger, one of the capacitances with three
+    assert [path.name for path in runs] == ["sg13_lv_nmos_w5-tt-27C", "sg13_lv_nmos_w5-tt-27C-ng3"]
     assert [path.name for path in tmp_path.glob("*.npz")] == ["sg13_lv_nmos_w5-tt-27C.npz"]
     table = lut.Table(tmp_path / "sg13_lv_nmos_w5-tt-27C.npz")
     assert math.isfinite(table.look_up("ID_W", 15, **CURVE))
@@ -344,7 +360,7 @@ def test_changed_deck_rebuilds(tmp_path, monkeypatch):
     runs = count_runs(monkeypatch)
     assert lut.build(root=out, tables=ONE_TABLE, grid=SMALL, stream=io.StringIO()) == \
         ["sg13_lv_nmos_w5-tt-27C"]
-    assert len(runs) == 1
+    assert len(runs) == 2
     assert lut.stored_key(path) not in (None, key)
 
 
@@ -361,6 +377,26 @@ def test_table_that_does_not_open_is_rebuilt(tmp_path):
 
     lut.build(root=tmp_path, tables=ONE_TABLE, grid=SMALL, stream=io.StringIO())
     assert math.isfinite(lut.Table(path).look_up("ID_W", 15, **CURVE))
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"cap_fingers": 2}, "odd finger count of 3 or more, not 2"),
+    ({"cap_fingers": 1}, "odd finger count of 3 or more, not 1"),
+    ({"cap_vgs_step": 0.05}, "VGS step 0.05 V is not a whole multiple of the grid's 0.02 V"),
+    ({"cap_vds_step": 0.03}, "VDS step 0.03 V is not a whole multiple of the grid's 0.06 V"),
+    ({"cap_vds_step": 0.18, "vds_step": 0.06, "stop": 1.32}, "VDS step 0.18 V does not divide"),
+], ids=["even", "one", "vgs_step", "vds_below_grid", "vds_not_dividing"])
+def test_bad_capacitance_sweep_fails(change, words):
+    grid = lut.Grid(**change)
+    with pytest.raises(lut.LutError, match=re.escape(words)):
+        grid.describe()
+
+
+def test_table_key_follows_the_capacitance_sweep():
+    deck = lut.DECK.read_text()
+    key = lut.table_key(*ONE_TABLE[0], lut.GRID, "a" * 64, deck)
+    assert lut.table_key(*ONE_TABLE[0], lut.Grid(cap_fingers=5), "a" * 64, deck) != key
+    assert lut.table_key(*ONE_TABLE[0], lut.Grid(cap_vgs_step=0.04), "a" * 64, deck) != key
 
 
 def test_table_key_ignores_width_type():

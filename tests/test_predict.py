@@ -56,18 +56,19 @@ def test_shared_level_by_hand(model):
 
 
 def test_kickback_by_hand(model):
-    # vip at tap 0: drain charge Cgd x V_share delivered over the jump time into 1 kOhm
+    # vip at tap 0: drain charge Cgd x V_share delivered over the jump time into 1 kOhm;
+    # every device of the first cut has one finger
     table = lut.open_table("sg13_lv_nmos", "tt", 27, 1.0)
-    coupling = table.look_up_bias("CGD_W", VGS=0.6, L=0.26, VDS=0.0) * 4.0
-    gate = table.look_up_switch("CGG_W", VGS=0.6, L=0.26) * 4.0
+    coupling = table.look_up_bias("CGD_W", VGS=0.6, L=0.26, VDS=0.0, fingers=1) * 4.0
+    gate = table.look_up_switch("CGG_W", VGS=0.6, L=0.26, fingers=1) * 4.0
     pull_up = lut.open_table("sg13_lv_pmos", "tt", 27, 1.0).look_up_switch("GON_W", VGS=1.2, L=0.13) * 1.0
     narrow = lut.open_table("sg13_lv_nmos", "tt", 27, 0.3)
     nmos = lut.open_table("sg13_lv_nmos", "tt", 27, 0.5)
     pmos = lut.open_table("sg13_lv_pmos", "tt", 27, 0.5)
-    clock = (10.7e-15 + narrow.look_up_switch("CGG_W", VGS=1.2, L=0.8) * 0.3
-             + 2 * nmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.5
-             + 2 * pmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.5
-             + 2 * pmos.look_up_switch("CGG_W", VGS=1.2, L=0.13) * 0.5)
+    clock = (10.7e-15 + narrow.look_up_switch("CGG_W", VGS=1.2, L=0.8, fingers=1) * 0.3
+             + 2 * nmos.look_up_switch("CGG_W", VGS=1.2, L=0.13, fingers=1) * 0.5
+             + 2 * pmos.look_up_switch("CGG_W", VGS=1.2, L=0.13, fingers=1) * 0.5
+             + 2 * pmos.look_up_switch("CGG_W", VGS=1.2, L=0.13, fingers=1) * 0.5)
     series = model.latch * model.summing_node / (model.latch + model.summing_node)
     isolation = nmos.look_up_switch("GON_W", VGS=1.2 - model.share, L=0.13, VSB=model.share) * 0.5
     jump = 2.2 * clock / pull_up + series / isolation

@@ -58,8 +58,14 @@ end.
   `.venv-hdl21` for the Hdl21 generators (hdl21 and ihp-hdl21 pinned in
   `requirements-hdl21.txt`). hdl21 7.0.0 declares Python 3.12 as its newest,
   so `.venv-hdl21` needs Python 3.11 or 3.12. `make` takes that interpreter
-  from `HDL21_PYTHON` (default `python3`) and stops with a message when it is
-  3.13 or newer, as Debian 13's `/usr/bin/python3` is.
+  from `HDL21_PYTHON` where it is set, and stops with a message when that is
+  3.13 or newer or not a command. Otherwise it takes `python3`, and where
+  `python3` is 3.13 or newer, as Debian 13's `/usr/bin/python3` is, the newest
+  `python3.12` or `python3.11` on `PATH`, and prints which; it stops with a
+  message only when neither is there. On a fresh clone with only `/usr/bin`
+  and `/bin` on `PATH` (Debian 13), `make venvs` printed
+  `.venv-hdl21: python3 is 3.13.5, newer than hdl21 7.0.0 supports; taking
+  /usr/bin/python3.11 (3.11.2)` and installed both environments.
 
 ## Netlist path
 
