@@ -11,7 +11,7 @@ PYTHON = .venv/bin/python
 HDL_PYTHON = .venv-hdl21/bin/python
 BLOCKS = flash_comparator
 
-.PHONY: all venvs lut charts sizings netlists layouts rings signoff report datasheet test clean
+.PHONY: all venvs lut charts sizings netlists layouts rings signoff report history datasheet test clean
 
 all: lut rings signoff
 
@@ -100,6 +100,12 @@ report: venvs lut
 	for block in $(BLOCKS); do $(PYTHON) -m dahgm.cli report $$block || exit $$?; done
 	signoff extract signoff/flash_comparator.toml
 	$(PYTHON) -m dahgm.cli nodecap
+
+# the threshold after two ones and after two zeros at every corner and tap, on the
+# extracted netlists of the last sign-off; a point past the third cut's budget of
+# 0.1 mV must stand in signoff/pending
+history: venvs
+	$(PYTHON) benches/flash_comparator/history.py
 
 # redraw the datasheet figures from the last sign-off run (not run by CI)
 datasheet: venvs

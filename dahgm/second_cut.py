@@ -350,28 +350,97 @@ class SecondCut(Devices):
         return bisect(lambda level: 1e-9 * width - self.current(name, gates[name] - level, self.vdd - level,
                                                                   level), 0.0, gates[name])
 
+    # the decision's phases, each from the mark where the one before ends
+    PHASES = ("clock_buffer", "tail_driver", "tail_stack", "integration", "sharing", "regeneration",
+              "output_buffer")
+
+    def phases(self, tap):
+        """Each phase of a decision 1 mV beyond the threshold (s), with the marks by which
+        the extracted second cut was timed: clk, clkb and clkt at VDD/2, the summing nodes
+        10 mV below VDD, the first latch source 10 mV below its reset level, the winning
+        latch output 10 mV below VDD, the latch outputs VDD/2 apart and the output at VDD/2."""
+        return {name: getattr(self, f"{name}_time")(tap) for name in self.PHASES}
+
     def decision_time(self, tap):
-        """Clock buffer, the tail driver's edge, integration down to the latch level, the
-        latch sources' fall, regeneration to VDD/2 and the output buffer into its load (s)."""
-        vdd = self.vdd
-        clkb, clki, _ = self.clock_nets()
-        buffer = (clkb * vdd / 2 / self.saturated("clock_in_n", vdd)
-                  + clki * vdd / 2 / self.saturated("clock_out_p", vdd))
-        common_source, currents, gates, drain = self.integration(tap)
+        """Clock input at VDD/2 to the first output at VDD/2 (s): the sum of the phases."""
+        return sum(self.phases(tap).values())
+
+    def miller(self, nmos, pmos):
+        """The gate-drain capacitance of an inverter's own pair, which its output and input
+        swing through twice over, half way through the edge."""
+        half = self.vdd / 2
+        return 2 * (self.bias(nmos, "CGD_W", half, half, 0.0) + self.bias(pmos, "CGD_W", half, half, 0.0))
+
+    def clock_buffer_time(self, tap):
+        """clkb's fall to VDD/2 through the first inverter's NMOS."""
+        clkb = self.clock_nets()[0] + self.miller("clock_in_n", "clock_in_p")
+        return clkb * self.vdd / 2 / self.saturated("clock_in_n", self.vdd)
+
+    def tail_driver_time(self, tap):
+        """clkt's rise to VDD/2 through the tail driver's weak PMOS. Its gate, clkb, reaches
+        the full drive one clock-buffer delay after its half-way mark, so that delay adds."""
+        return self.tail_on_time() + self.clock_buffer_time(tap)
+
+    def tail_stack_time(self, tap):
+        """From clkt at VDD/2 until the summing nodes fall. The tail current grows over clkt's
+        remaining rise t_r (one tail-driver edge) while it pulls the common source node from
+        its reset level to the integration level, so Q = I t^2 / (2 t_r); then the summing
+        nodes fall back from the kick of the internal clock's edge to 10 mV below VDD."""
+        common_source, currents, _, _ = self.integration(tap)
+        reset = self.reset_common_source(tap)
+        charge = self.common_source() * max(reset - common_source, 0.0)
+        current = self.tail_current((reset + common_source) / 2)
+        rise = self.tail_on_time()
+        pull = math.sqrt(2 * charge * rise / current) if charge > 0 else 0.0
         side = sum(currents) / 2
-        integrate = self.summing() * self.swing() / side
-        # the latch NMOS turns on once the latch sources fall a threshold below VDD
-        vth = self.threshold("latch_n")
-        fall = (self.summing() + self.latch_source()) * vth / side
-        # regeneration from the imbalance that the overdrive leaves on the latch outputs,
-        # both latch devices 0.1 V past their thresholds with the outputs at VDD/2
-        gm = (self.bias("latch_n", "GM_W", vth + 0.1, vdd / 2)
-              + self.bias("latch_p", "GM_W", self.threshold("latch_p") + 0.1, vdd / 2))
-        tau = self.latch_out() / gm
-        imbalance = self.signal_gain(tap) * OVERDRIVE / side * self.swing()
-        regenerate = tau * math.log((vdd / 2) / imbalance)
-        out = self.output() * vdd / 2 / self.saturated("output_p", vdd)
-        return buffer + self.tail_on_time() + integrate + fall + regenerate + out
+        return pull + self.summing() * (self.summing_kick() + 10e-3) / side
+
+    def summing_kick(self):
+        """Rise of the summing nodes above VDD as the internal clock rises (V): its swing
+        through the gate-drain capacitance of the precharge and isolation devices."""
+        coupling = (self.bias("precharge", "CGD_W", 0.0, 0.0, 0.0)
+                    + self.bias("isolation", "CGD_W", self.vdd - self.vdd, 0.0, 0.0))
+        return self.vdd * coupling / (self.summing() + coupling)
+
+    def integration_time(self, tap):
+        """The summing nodes' fall over the swing at the side current."""
+        _, currents, _, _ = self.integration(tap)
+        return self.summing() * self.swing() / (sum(currents) / 2)
+
+    def latch_on_level(self):
+        """Latch-source level at which the latch NMOS, gate at VDD, is 0.1 V past its
+        threshold with the latch source as its source (V)."""
+        table = self.table("latch_n")
+
+        def excess(level):
+            vth = table.look_up("VTH", GM_ID=10.0, L=self.size["latch_n"]["l"], VDS=0.1,
+                                VSB=min(level, 1.2))
+            return level - (self.vdd - vth - 0.1)
+        return bisect(excess, 0.0, self.vdd)
+
+    def sharing_time(self, tap):
+        """The isolation device opens and the latch source falls with the summing node until
+        the latch NMOS conducts: the latch source from VDD and the summing node from the
+        latch level, both to the latch-on level, at the side current."""
+        _, currents, _, _ = self.integration(tap)
+        level = self.latch_on_level()
+        charge = (self.latch_source() * (self.vdd - level)
+                  + self.summing() * max(self.latch_level() - level, 0.0))
+        return charge / (sum(currents) / 2)
+
+    def regeneration_time(self, tap):
+        """The winning latch output falls by three quarters of VDD, where the outputs are VDD/2
+        apart, while its latch source and summing node run down from the latch-on level, all
+        at the side current: slewing, not the small-signal growth, sets this phase."""
+        _, currents, _, _ = self.integration(tap)
+        charge = (self.latch_out() * 0.75 * self.vdd
+                  + (self.latch_source() + self.summing()) * self.latch_on_level())
+        return charge / (sum(currents) / 2)
+
+    def output_buffer_time(self, tap):
+        """The output inverter's PMOS into the output's load, to VDD/2."""
+        load = self.output() + self.miller("output_n", "output_p")
+        return load * self.vdd / 2 / self.saturated("output_p", self.vdd)
 
     def threshold(self, name):
         """A device's threshold from its table, at a gm/ID of 10, VDS 0.1 V and no body bias."""
@@ -379,7 +448,7 @@ class SecondCut(Devices):
 
     def tail_on_time(self):
         """Rise of clkt through the tail driver's weak PMOS, to VDD/2 (s)."""
-        clkt = self.clock_nets()[2]
+        clkt = self.clock_nets()[2] + self.miller("tail_clock_n", "tail_clock_p")
         return clkt * self.vdd / 2 / self.saturated("tail_clock_p", self.vdd)
 
     def kickback(self, tap):

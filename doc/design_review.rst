@@ -14,7 +14,9 @@ second cut), which added B3, B4 and B5. Cases W1 to W3, w1 and w2 of the third
 reading came with the tables at swept finger widths, and W4 and W5 with the
 paired checks of the noise bench. Case G5, a check of the tables against
 direct runs, and the tables' part of case X5 of the fourth reading came with
-the capacitances of devices with several fingers. Each row says whether a
+the capacitances of devices with several fingers. Cases X1, X2 and x1 came
+with the history bench and the second cut's decision phases and kickback
+edges, and N3 with the noise bench's settled start. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -293,9 +295,11 @@ stops a flow, and *minor* otherwise.
    * - N2
      - On the second cut at tap 31 the isolation devices and the latch NMOS
        give about as much input-referred noise as the input devices at tt
-       (966 against 1002 uV) and more at ss (1704 against 1427 uV), and the
-       tail stack and clock buffer add about 0.85 mV each at ss, so the
+       (966 against 1002 uV) and more at ss (1704 against 1427 uV), so the
        noise row cannot be met by more charge on the summing nodes alone.
+       The tail stack's and clock buffer's 0.85 mV each at ss came from the
+       bench's start (case N3), and these part runs predate the settled
+       start.
      - serious
      - None yet. The next cut must raise the gain ahead of the latch at
        tap 31 (the input devices integrate through a larger swing or at a
@@ -305,6 +309,29 @@ stops a flow, and *minor* otherwise.
        (``noise.py --only``, tested by test_each_device_falls_in_one_group and
        test_one_group_keeps_its_devices_that_get_a_source in
        ``tests/test_noise_bench.py``). They run outside CI.
+   * - N3
+     - The common-mode parts' 0.84 to 0.88 mV at ss, tap 31 (case N2) came
+       from the noise bench's method. Each chunk of 25 decisions started
+       from the DC point with one warm-up period, while the trim DAC's bias
+       settles over about 40 clock periods (its nodes moved by up to 0.18 V,
+       and the threshold by about 4 mV over the first periods, at ss, tap
+       31 of the extracted second cut). In every chunk the second to fourth
+       decisions at +1 mV went the other way. With every source's current
+       scaled to zero the bench read 786 uV (fit error 31 uV) at ss, tap 31,
+       and that floor adds in quadrature to every figure.
+     - serious
+     - The bench first runs the comparator without noise, 40 periods at a
+       time, each run from where the last ended, until no internal net moves
+       by more than 0.2 mV between two periods at the same input, and every
+       deck (the threshold search, the operating point and each chunk)
+       starts from that state through ``.ic``. ``--from-dc`` keeps the old
+       start for studies.
+     - The scaled-source runs of the datasheet, section Second-cut noise by
+       part (with every current scaled to zero the settled bench's 600
+       pilot decisions split cleanly at the threshold), and
+       test_scaled_sources_follow_the_same_draws in
+       ``tests/test_noise_bench.py``. The signed-off noise figures come from
+       the settled start since this change.
    * - D2
      - Noise sources that set a breakpoint every sample interval make every
        decision two to four times dearer, and a noise run at 80 MHz would
@@ -681,6 +708,50 @@ stops a flow, and *minor* otherwise.
        noise bench's savings) read the faster noise clock 5.6 to 13.6 % above
        80 MHz at tt and ff, so the bench now decides at 80 MHz, and show that
        leaving out the tied dummies moves sigma by at most 0.036 %.
+   * - X1
+     - The decision-time budget was smaller than the model's known error:
+       the second cut's model gave 2.50 and 2.27 ns at ss against 3.57 and
+       3.56 ns signed off.
+     - serious
+     - The model is a chain of seven phases with the marks by which the
+       extracted second cut's decision decks were timed (clock buffer, tail
+       driver, the tail stack's turn-on, integration, charge sharing with the
+       latch-source fall, regeneration, output buffer). The inverters count
+       their own gate-drain capacitance twice, the tail driver waits one
+       clock-buffer delay for its gate's full drive, the tail current grows
+       with clkt's rise, and regeneration slews the latch output and the
+       nodes under it at the side current. It now gives 3.03 and 2.63 ns at
+       ss (15 % and 26 % short). 13 of the 21 phase points lie within 10 %;
+       charge sharing (43 to 49 % short) and regeneration at ss (27 and 50 %
+       short) do not, so the case stays open.
+     - test_each_phase_within_10_percent_of_the_extracted_second_cut in
+       ``tests/test_second_cut.py``, with the eight misses listed there and
+       in the datasheet, section Second-cut decision phases.
+   * - X2
+     - The kickback budget left out the mechanism that failed: the model
+       gave 11.7 mV at ff, tap 31 against 17.7 mV signed off.
+     - serious
+     - Open. The extracted second cut's kick was split by edge and node at
+       all six points (datasheet, section Second-cut kickback by edge): the
+       largest kick at ff and at tt, tap 0 comes at the reset edge, as the
+       precharge devices pull the summing nodes (1.5 to 2.4 V/ns) and the
+       common source node back up, which the model does not count. A model of
+       that edge needs the summing and common-source levels where the tail
+       stops, which no model gives yet.
+     - The edge study of the datasheet; the ``predict:`` rows of kickback at
+       ff stay in ``signoff/pending``.
+   * - x1
+     - A history figure resolved to 0.02 mV meets undecided evaluations: at
+       ss the second cut had not decided 5.25 ns after the edge within
+       0.02 mV of its threshold.
+     - minor
+     - The history bench reads each decision over the whole evaluation phase
+       and fails on an evaluation with neither output past VDD/2, never
+       counting it as a decision. On the second cut's sign-off decks no
+       evaluation was undecided, from the settled state, at any corner.
+     - test_undecided_comparator_fails in ``tests/test_history_bench.py``
+       and the CI step ``make history`` (datasheet, section Threshold
+       history).
    * - X5
      - The CI time had no credible way back under 60 minutes: a second finger
        count for the whole grid would double the tables' build, and the noise

@@ -362,6 +362,64 @@ The design file limits each summing node to 25 fF in total, and s1 carries
 Second-cut noise figures
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
+Since the bench starts from the settled state (design review, case N3), a
+sign-off of the working tree of 4f8eee8 gave the figures below (each 200 pilot
+and 1,500 fitted decisions at 80 MHz, three chunks side by side, on a machine
+that ran two noise studies beside it). Its run at ff, tap 0 stopped after
+four warm-up runs, the limit then, and the figure there comes from a study run
+of the same bench (``noise_study.py``, with the header's seed) after five.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - vn (uV)
+     - fit error (uV)
+     - warm-up runs
+     - integration (ns)
+     - cost (s per decision)
+   * - tt, 0
+     - 582.5
+     - 19.5
+     - 3
+     - 0.435 to 2.135
+     - 0.70
+   * - tt, 31
+     - 1301.5
+     - 44.2
+     - 3
+     - 0.445 to 2.015
+     - 0.70
+   * - ss, 0
+     - 1124.3
+     - 39.1
+     - 2
+     - 0.725 to 3.965
+     - 0.70
+   * - ss, 31
+     - 2680.0
+     - 90.4
+     - 2
+     - 0.745 to 3.885
+     - 0.71
+   * - ff, 0 (study run)
+     - 408.4
+     - 14.0
+     - 5
+     - 0.295 to 1.435
+     - 0.63
+   * - ff, 31
+     - 738.0
+     - 24.7
+     - 4
+     - 0.295 to 1.315
+     - 0.88
+
+The settled comparator integrates longer at tt and ss than it did in the
+bench's chunks from the DC point (at ss, tap 31 3.14 against 2.48 ns), and
+its noise at tt, tap 31, at ss and at ff, tap 31 is higher. The figures below
+were made from the DC point.
+
 The six noise runs of the sign-off of CI on a clean clone of 41eab34, each
 200 pilot and 1,500 fitted decisions at the decision bench's 80 MHz with the
 tied dummies left out, three chunks of 25 decisions side by side. The machine
@@ -639,6 +697,48 @@ quadrature sum is 2.68 mV, against 2.08 mV with every source. The second-cut noi
 model counts the input devices alone, and even for them it gives 516, 629 and
 739 uV where these runs give 764, 1002 and 1427 uV.
 
+These runs were made before the bench started from the settled state (design
+review, case N3), and the tail's and clock buffer's figures come from the
+bench's method, not from their noise. Each chunk of 25 decisions started from
+the DC point with one warm-up period, while the trim DAC's bias settles over
+about 40 periods at ss, tap 31, moving the threshold by about 4 mV over the
+first periods. ``noise_study.py`` with ``--scale 0`` (every source kept, with
+no current) on the sign-off decks of 41a24de's working tree gave 786 uV (fit
+error 31 uV) with the old start (``--from-dc``, 3,200 noisy decisions, 1,500
+fitted), and in every chunk the second to fourth decisions at +1 mV went the
+other way. A floor of about 0.8 mV in quadrature also explains why the parts
+did not add up: taking 0.84 mV from each run in quadrature leaves the parts'
+squares adding to the whole.
+
+From the settled state the bench is linear in its sources. At ss, tap 31 on
+the same decks, with 1,500 fitted decisions each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Every source's current times
+     - vn (uV)
+     - fit error (uV)
+   * - 0
+     - no spread: the 600 pilot decisions at 0.54 to 1.62 mV either side split
+       into all zeros below and all ones above, so no fit was possible
+     -
+   * - 1
+     - 2575.5
+     - 87.3
+   * - 2
+     - 5392.8
+     - 182.9
+
+The doubled sources give 2.094 times the figure, 242 uV above twice it,
+against a combined error of 253 uV. The settled comparator is noisier than
+the one the old bench measured (2575 against 2107 uV at ss, tap 31): its
+integration between charge sharing and regeneration lasts 3.14 ns against
+2.48 ns, and the threshold search finds it 2.42 mV from the nominal against
+2.64 mV. The figures of the part runs above are therefore not repeated from
+the settled state, and the noise model's latch share (design review, case N2)
+is still to be built against the settled bench.
+
 Trim transfer
 ~~~~~~~~~~~~~
 
@@ -744,26 +844,38 @@ a cubic in VDS through both ends with the stored gds as its slopes, within
 (``tests/test_lut.py``, test_current_below_the_first_vds_step_against_a_direct_run).
 The first cut's model tests pass after the change.
 
-The table gives what ``dahgm report flash_comparator`` printed on the tables
-that hold the part per device of every capacitance (design review, case G5),
-against a sign-off of the working tree of 41a24de with those tables, whose
-figures equal those of the clean-clone CI of 41a24de to the last digit (the
-sizing keeps the design file's sizes, so the netlist and the layout are
-unchanged). Against the tables of one finger that 41a24de used, the
-predictions moved by at most 1.5 % (the same report on the same tables with
-the one-finger rule put back: capacitances of one finger times the finger
-count, interpolated in 1/L): decision time 1.2 to 1.5 % shorter, energy 0.9
-to 1.2 % less, kickback 0.9 to 1.1 % more, noise 0.1 to 0.2 % more, trim and
-offset unchanged. 27 of 38 points lie within 30 %. The 11 misses stand in ``signoff/pending``
-with both numbers. The energy model holds within 6 % at every point. The noise
-model counts the input devices alone and falls short by 30 to 65 % at tt and at
-ss, tap 31 (section Second-cut noise by part shows that the latch gives as much
-noise as the input devices at tap 31): the bench's figure grows from tap 0 to
-tap 31 by 1.6 times at tt and 2.5 times at ss, the model's by 1.2 times. The
-offset model expects about half a trim step, about 1.1 mV at 3 sigma, where the
-bench finds 0.11 to 0.26 mV (design review, case T3). The trim model gives both
-directions the same range, while the bench finds 34 mV up and 78 mV down at ss,
-tap 0 (cases T2 and T3).
+The table gives what ``dahgm report flash_comparator`` printed on a sign-off
+of the working tree of 4f8eee8 with the noise bench started from the settled
+state (design review, case N3) and the decision-time model of phases (section
+Second-cut decision phases); the noise figure at ff, tap 0 comes from a study
+run of the same bench, since the sign-off's run there stopped before the bench
+allowed eight warm-up runs. Its other figures equal those of the clean-clone
+CI of 41a24de to the last digit (the sizing keeps the design file's sizes, so
+the netlist and the layout are unchanged). 28 of 38 points lie within 30 %,
+and the 10 misses stand in ``signoff/pending`` with both numbers.
+
+Against the report of 4f8eee8 (the tables with the part per device of every
+capacitance, design review case G5), the decision time at ss moved from 31 %
+and 37 % short to 15 % and 26 % short, and at ff, tap 0 from 15 % short to 2 %
+long. The kickback predictions moved by 2 % with the tail driver's edge, and
+still miss at ff by 33 and 34 %, since the largest kick there comes at the
+reset edge (section Second-cut kickback by edge). The noise figures from the
+settled state are higher at tt, tap 31, at ss and at ff, tap 31 (1124 against
+827 uV at ss, tap 0, and 2680 against 2107 uV at ss, tap 31) and lower at tt,
+tap 0 and ff, tap 0, so the noise model, which counts the input devices alone, now misses at
+ss, tap 0 as well (45 %), and at tt, tap 31 and ss, tap 31 by 52 and 72 %. The
+energy model holds within 6 % at every point. The offset model expects about
+half a trim step, about 1.1 mV at 3 sigma, where the bench finds 0.11 to
+0.26 mV (design review, case T3). The trim model gives both directions the
+same range, while the bench finds 34 mV up and 78 mV down at ss, tap 0 (cases
+T2 and T3).
+
+The tables' part per device moved the predictions by at most 1.5 % against
+the tables of one finger that 41a24de used (the same report on the same
+tables with the one-finger rule put back: capacitances of one finger times the
+finger count, interpolated in 1/L): decision time 1.2 to 1.5 % shorter, energy
+0.9 to 1.2 % less, kickback 0.9 to 1.1 % more, noise 0.1 to 0.2 % more, trim
+and offset unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -773,29 +885,29 @@ tap 0 (cases T2 and T3).
      - Signed off
      - Error
    * - decision_time, ff, 0
-     - 1.2 ns
+     - 1.45 ns
      - 1.42 ns
-     - 15%
+     - 2%
    * - decision_time, ff, 31
-     - 1.09 ns
+     - 1.15 ns
      - 1.28 ns
-     - 15%
+     - 10%
    * - decision_time, ss, 0
-     - 2.47 ns
+     - 3.03 ns
      - 3.57 ns
-     - 31% (listed)
+     - 15%
    * - decision_time, ss, 31
-     - 2.24 ns
+     - 2.63 ns
      - 3.56 ns
-     - 37% (listed)
+     - 26%
    * - decision_time, tt, 0
-     - 1.64 ns
+     - 1.99 ns
      - 2.13 ns
-     - 23%
+     - 6%
    * - decision_time, tt, 31
-     - 1.47 ns
+     - 1.63 ns
      - 2 ns
-     - 27%
+     - 19%
    * - energy, ff, 0
      - 285 fJ
      - 302 fJ
@@ -821,53 +933,53 @@ tap 0 (cases T2 and T3).
      - 256 fJ
      - 5%
    * - kickback, ff, 0
-     - 8.33 mV
+     - 8.15 mV
      - 12.1 mV
-     - 31% (listed)
-   * - kickback, ff, 31
-     - 11.8 mV
-     - 17.7 mV
      - 33% (listed)
+   * - kickback, ff, 31
+     - 11.6 mV
+     - 17.7 mV
+     - 34% (listed)
    * - kickback, ss, 0
-     - 3.71 mV
+     - 3.64 mV
      - 4.47 mV
-     - 17%
+     - 19%
    * - kickback, ss, 31
-     - 4.78 mV
+     - 4.69 mV
      - 6.1 mV
-     - 22%
+     - 23%
    * - kickback, tt, 0
-     - 5.9 mV
+     - 5.77 mV
      - 7.14 mV
-     - 17%
+     - 19%
    * - kickback, tt, 31
-     - 8.1 mV
+     - 7.94 mV
      - 10.6 mV
-     - 24%
+     - 25%
    * - noise, ff, 0
      - 463 uV
-     - 413 uV
-     - 12%
+     - 408 uV
+     - 13%
    * - noise, ff, 31
      - 568 uV
-     - 639 uV
-     - 11%
+     - 738 uV
+     - 23%
    * - noise, ss, 0
      - 618 uV
-     - 827 uV
-     - 25%
+     - 1124 uV
+     - 45% (listed)
    * - noise, ss, 31
      - 740 uV
-     - 2107 uV
-     - 65% (listed)
+     - 2680 uV
+     - 72% (listed)
    * - noise, tt, 0
      - 517 uV
-     - 735 uV
-     - 30%
+     - 583 uV
+     - 11%
    * - noise, tt, 31
      - 630 uV
-     - 1149 uV
-     - 45% (listed)
+     - 1301 uV
+     - 52% (listed)
    * - offset_trimmed, tt, 0
      - (-1.12, 1.12) mV
      - (-0.107, 0.128) mV
@@ -934,6 +1046,147 @@ the stop node 20 fJ and the trim bias 8 fJ. With the one-finger tables of
 41a24de it gave 295 fJ: clock nets 94 fJ, latch 31 fJ, common source and tail
 26 fJ and stop node 21 fJ, the rest as now. The clock nets and the summing nodes alone take more than the 150 fJ of
 the row.
+
+Second-cut decision phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision-time model (``SecondCut.phases``) is a chain of seven phases, each
+from the mark where the one before it ends: clk at VDD/2, clkb at VDD/2, clkt
+at VDD/2, the summing nodes 10 mV below VDD, the first latch source 10 mV below
+its reset level (the isolation device has opened), the winning latch output
+10 mV below VDD (the latch NMOS conducts), the latch outputs VDD/2 apart, and
+the output at VDD/2. The extracted second cut was timed with the same marks
+from 1 ps waveforms of the sign-off decision decks of 41a24de's working tree
+(a study run outside the repository; the chain adds up to each deck's own
+delay within 6 ps, the difference of the finer time step). Each cell below
+gives the model, the extracted run and the error, in ps, at the worse sign of
+each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - ss, tap 0
+     - ss, tap 31
+     - tt, tap 0
+   * - clock buffer (clk to clkb)
+     - 119 / 131 (-9 %)
+     - 119 / 131 (-9 %)
+     - 71 / 83 (-15 %)
+   * - tail driver (clkb to clkt)
+     - 636 / 619 (+3 %)
+     - 636 / 622 (+2 %)
+     - 367 / 363 (+1 %)
+   * - tail stack (clkt to the summing nodes' fall)
+     - 390 / 424 (-8 %)
+     - 390 / 409 (-5 %)
+     - 216 / 253 (-15 %)
+   * - integration
+     - 560 / 592 (-5 %)
+     - 431 / 497 (-13 %)
+     - 358 / 384 (-7 %)
+   * - charge sharing and latch-source fall
+     - 158 / 275 (-43 %)
+     - 121 / 239 (-49 %)
+     - 100 / 176 (-43 %)
+   * - regeneration
+     - 988 / 1358 (-27 %)
+     - 760 / 1512 (-50 %)
+     - 767 / 754 (+2 %)
+   * - output buffer
+     - 175 / 176 (0 %)
+     - 175 / 160 (+10 %)
+     - 111 / 120 (-7 %)
+   * - decision time
+     - 3027 / 3574 (-15 %)
+     - 2632 / 3570 (-26 %)
+     - 1989 / 2132 (-7 %)
+
+Each inverter edge (clock buffer, tail driver, output buffer) is C VDD/2 over
+the driving device's saturation current, with the inverter's own gate-drain
+capacitance counted twice, since its input and output swing in opposite
+directions. The tail driver's weak PMOS reaches its full drive only when clkb
+has fallen, one clock-buffer delay after clkb's half-way mark, so that delay
+adds to its edge. Before the summing nodes fall, the tail current grows over
+clkt's remaining rise (one tail-driver edge, t_r) while it pulls the common
+source node from its reset level to the integration level, so that
+Q = I t^2 / (2 t_r), and then the summing nodes come down from the kick of the
+internal clock's edge. Charge sharing moves the latch source from VDD and the
+summing node from the latch level down to where the latch NMOS is 0.1 V past
+its threshold. Regeneration is a slew at ss: the winning latch output falls by
+three quarters of VDD while the latch source and summing node under it run
+down, all at the side current. The extracted runs show what the model still
+misses. The summing node goes on falling, about 0.16 V below the latch
+source, while the latch source falls, and at ss the side current collapses
+with the common source node during regeneration, more slowly at tap 31 than
+at tap 0 (1.51 against 1.36 ns), where the model takes the larger side current
+of tap 31. ``tests/test_second_cut.py`` holds every phase to its extracted
+time within 10 %, with the eight misses of the table listed, and checks each
+phase against a hand calculation.
+
+Second-cut kickback by edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A study run split the kick of the extracted second cut at every corner and tap
+by edge and by node (the sign-off kickback decks of 41a24de's working tree,
+rerun with the input devices' capacitances and the node waveforms saved; each
+pin's deviation is rebuilt from its summing-node and common-source terms
+within 0.06 mV rms, and the decks printed the signed-off kick_mv to the last
+digit). The largest kick at ff and at tt, tap 0 comes at the reset edge,
+about 0.45 ns after clk falls, as the precharge devices pull the summing nodes
+back up and the common source node follows, an edge that the kickback model
+leaves out. At ss and at tt, tap 31 it comes as the summing nodes fall in the
+evaluation, the edge that the model counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - Largest kick (mV)
+     - Time after the clock edge (ns)
+     - Edge
+     - ds/dt, dcs/dt (V/ns)
+   * - ff, 31
+     - +17.69 (vrp)
+     - 6.71
+     - reset: precharge
+     - +1.56, +1.15
+   * - ff, 0
+     - +12.08 (vrp)
+     - 6.71
+     - reset: precharge
+     - +2.39, +0.75
+   * - tt, 0
+     - +7.14 (vrp)
+     - 6.93
+     - reset: precharge
+     - +1.11, +0.54
+   * - tt, 31
+     - -10.61 (vrp)
+     - 0.74
+     - summing nodes' fall, with the tail's turn-on
+     - -1.79, -0.72
+   * - ss, 31
+     - -6.10 (vrp)
+     - 1.52
+     - summing nodes' fall
+     - -1.50, -0.11
+   * - ss, 0
+     - -4.47 (vrp)
+     - 1.52
+     - summing nodes' fall
+     - -1.17, -0.07
+
+At ff, tap 31 the evaluation edges give -16.5 mV on vrp at the tail's turn-on
+(0.48 ns) and -11.1 mV as the input devices enter triode (0.90 ns), where the
+gate-drain capacitance of the four vip devices grows from 1.9 to 5.3 fF. The
+reference pins kick more than the signal pins because of wiring: the extraction
+puts 1.54 fF between vrp and s2 and 1.48 fF between vrn and s1, against 0.45
+and 0.51 fF for vin and vip. The stop of the tail accounts for about a quarter
+of the dip at the decision (-4.95 mV on vrp at ff, tap 31: -4.66 mV with the
+tail's gates held at VDD, -3.64 mV with the stop net held at VDD). The model
+(design review, case X2) counts neither the reset edge nor the wiring between
+the pins and the summing nodes, and it stays open.
 
 Second-cut sizing run
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1195,8 +1448,19 @@ Noise bench
 
 ``benches/flash_comparator/noise.py`` is the bench named ``noise``, a command
 bench that signoff runs once for each corner and tap with the extracted
-netlist. It works in five steps, each printed as it runs.
+netlist. It works in six steps, each printed as it runs.
 
+0. **Settled state.** The trim DAC's bias settles over tens of clock periods
+   from the DC point (design review, case N3), so the bench first runs the
+   comparator without noise, 40 periods of 80 MHz at a time with the input
+   5 mV either side of the nominal threshold, each run from where the last
+   ended, until no internal net moves by more than 0.2 mV between two periods
+   at the same input (at most eight runs). Every later deck starts from the
+   internal nets' levels at the last run's mid-reset through ``.ic``, and the
+   bench writes them with its threshold to ``steady.json`` in its run folder,
+   where the history bench reads them. On the second cut this took two runs
+   at ss, three at tt and four or more at ff, where the unit sources of the
+   switched-off DAC units settle last.
 1. **Threshold.** The trim bench's search at code 0 gives the comparator's own
    threshold at 80 MHz.
 2. **Operating point.** Two 80 MHz periods at that threshold. In the second
@@ -1248,7 +1512,8 @@ netlist. It works in five steps, each printed as it runs.
    its standard error as ``vn_error_uv`` (``dahgm/probit.py``). Where a level
    of those 1,500 lies outside 1 % to 99 % of ones, the pilot and they are
    fitted together and the 1,500 are made again at the new levels. Decisions
-   run in chunks of 25, each one ngspice run after one warm-up period, with
+   run in chunks of 25, each one ngspice run from the settled state and one
+   warm-up period, with
    its own seed derived from the corner, the tap and the chunk; every
    source's points are searched at every time step, so a longer chunk costs
    more per decision. A chunk that ngspice stops with a time step too small
@@ -1261,7 +1526,8 @@ netlist. It works in five steps, each printed as it runs.
 The bench also prints its clock, the count of fitted and of all noisy
 decisions, and its cost per noisy decision in CPU seconds of ngspice. Its
 options (``--sources trnoise``, ``--full``, ``--noise-clock``,
-``--step-limit``, ``--only``, fewer decisions) serve the checks below; with any of them it
+``--step-limit``, ``--only``, ``--scale``, ``--from-dc``, fewer decisions) serve the
+checks below; with any of them it
 prints its figure as ``vn_study_uv``, which signoff does not read.
 ``benches/flash_comparator/noise_study.py`` reruns one sign-off noise point with
 such options. ``benches/flash_comparator/plot_noise.py`` draws the fraction of
@@ -1865,6 +2131,79 @@ The offset model counts only the input devices' mismatch, takes a uniform
 step and no systematic offset, and does not see that the end codes do not
 reach at tap 31. Every miss stands in
 ``signoff/pending`` with both numbers.
+
+Threshold history
+-----------------
+
+``benches/flash_comparator/history.py`` (``make history``, run by CI after
+sign-off) measures the comparator's threshold after two ones and after two
+zeros, with no noise sources, on the extracted netlist of the last sign-off at
+every corner and tap. The third cut's budget for the difference is 0.1 mV,
+because the noise bench reads a threshold that follows the last decisions as
+noise. Each threshold is one ngspice run of ``history.sp``, one continuous
+transient at 80 MHz with the trim at code 0 that starts from the noise bench's
+settled state (``steady.json`` in the noise run's folder) and searches a
+window of 0.25 mV either side of the noise bench's settled zero-code
+threshold. Each trial takes three clock periods: two at 1 mV beyond the trial
+level in the sense asked, whose decisions must go that way, then one at the
+trial level. The search first checks that the window's top gives a one and
+its bottom a zero, widening an end four times where it does not (up to
+16 mV), and then halves the window until it is 20 uV wide or less; the
+threshold is the middle of the last bracket. An evaluation with neither
+output past VDD/2 is an error of the bench, never a decision (design review,
+case x1), and so is a conditioning decision that goes the other way or a
+bracket that does not close in 60 periods. The two runs of a point go side by
+side, each on one thread.
+
+The step fails on any error, on a point past the budget that
+``signoff/pending`` does not list as ``history:flash_comparator:CORNER/TAP``,
+and on a listed point within the budget. ``tests/test_history_bench.py``
+runs it on a behavioural comparator whose threshold moves by a set amount
+with its last decision: 70 uV in either sense passes (78.1 uV measured), 130
+uV fails unless listed (140.6 uV measured), and a comparator that never
+decides, a threshold outside the search, a missing or garbled settled state,
+a netlist that ngspice refuses and a missing pending list each fail.
+
+On the sign-off decks of 41a24de's working tree (with the settled noise bench;
+the state at ff, tap 0 came from a study run of the noise bench, since the
+sign-off run there stopped before the bench allowed eight warm-up runs) it
+printed, in uV, with each threshold resolved to 15.6 uV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tap
+     - After two ones (mV)
+     - After two zeros (mV)
+     - History (uV)
+   * - tt, 0
+     - +1.1016
+     - +1.0391
+     - +62.5
+   * - tt, 31
+     - +1.9297
+     - +1.8516
+     - +78.1
+   * - ss, 0
+     - +1.7891
+     - +1.7578
+     - +31.2
+   * - ss, 31
+     - +2.2578
+     - +2.2109
+     - +46.9
+   * - ff, 0
+     - +1.7891
+     - +1.7734
+     - +15.6
+   * - ff, 31
+     - +3.0234
+     - +2.9922
+     - +31.2
+
+Every point lies within the budget, so the second cut's history (at most
+78 uV, at tt, tap 31) does not explain its noise figures. The twelve runs took
+6.6 core-minutes of ngspice and 80 s on eight cores, beside a noise run.
 
 Cost per decision
 -----------------

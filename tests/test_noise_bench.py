@@ -109,6 +109,38 @@ def test_source_lines_repeat_under_a_seed_and_differ_across_seeds():
     assert any(line.startswith("fq_X1 s1 cs vq_X1 1") for line in first)
 
 
+def charges(lines):
+    """The control voltages of each pwl source line, by source."""
+    found = {}
+    for line in lines:
+        if line.startswith("bq_"):
+            values = [float(value) for value in line.split("pwl(time, ", 1)[1].rstrip(")").split(", ")]
+            found[line.split()[0]] = np.array(values[1::2])
+    return found
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, 0.0])
+def test_scaled_sources_follow_the_same_draws(scale):
+    # the linearity study scales every current and keeps the draws and the sources
+    entries = {"X1": ("s1", "cs", 5e-24, 1e-5), "X2": ("s2", "cs", 4e-24, 1e-5)}
+    starts = [noise.NOISE_CLOCK.edge(k) for k in range(1, 4)]
+    plain = noise.noisy_sources(entries, starts, 2e-9, 11)
+    scaled = noise.noisy_sources(entries, starts, 2e-9, 11, scale=scale)
+    assert len(scaled) == len(plain)
+    one, other = charges(plain), charges(scaled)
+    assert sorted(one) == ["bq_X1", "bq_X2"]
+    for name in one:
+        assert np.abs(one[name]).max() > 0
+        # the lines hold 8 significant digits
+        assert other[name] == pytest.approx(scale * one[name], rel=1e-6, abs=1e-6 * np.abs(one[name]).max())
+
+
+@pytest.mark.parametrize("scale", ["-1", "nan", "inf"])
+def test_negative_or_undefined_scale_fails(tmp_path, capsys, scale):
+    assert noise.main(["--scale", scale]) == 1
+    assert "the sources' scale must be 0 or more" in capsys.readouterr().err
+
+
 def test_sources_below_the_negligible_share_are_left_out():
     entries = {"X1": ("s1", "cs", 1e-23, 1e-5), "X2": ("o1", "l1", 0.99e-27, 1e-5),
                "X3": ("o2", "l2", 1.01e-27, 1e-5)}
@@ -363,7 +395,7 @@ def test_chunks_side_by_side_keep_their_order(tmp_path, monkeypatch):
     # each chunk decides its own chunk number; later chunks finish first
     import time
 
-    def fake_decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, *rest):
+    def fake_decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, *rest, **options):
         chunk = int(name[-3:])
         time.sleep(0.02 * (5 - chunk))
         return np.full(len(levels), chunk), 1, 2.0, 0
@@ -452,3 +484,51 @@ def test_pilot_narrows_where_its_levels_split_the_decisions_cleanly():
 @pytest.mark.parametrize("regenerate, window", [(1.805e-9, 2.05e-9), (1.8e-9, 2.0e-9), (1.8001e-9, 2.05e-9)])
 def test_window_ends_on_the_sample_grid_past_regeneration(regenerate, window):
     assert noise.window_length(regenerate) == pytest.approx(window, abs=1e-15)
+
+
+# ---------------------------------------------------------------- settled start
+
+def settling_ngspice(moves, decks):
+    """Stands in for ngspice in the warm-up runs: run k prints every net at mid-reset,
+    with the last period `moves[k]` (V) above the one two periods before."""
+    def run(folder, name, text):
+        decks.append(text)
+        move = moves[len(decks) - 1]
+        lines = []
+        for key in ("last", "before"):
+            for k in range(len(re.findall(rf"meas tran {key}_\d+ ", text))):
+                lines.append(f"{key}_{k} = {0.5 + (move if key == 'last' else 0.0) + 0.01 * k:.9e}")
+        return "\n".join(lines) + "\n", 3.0
+    return run
+
+
+FOUND = [("X1", "s1", "clk", "cs", "vss", "sg13_lv_nmos", "w=1u l=0.13u"),
+         ("X2", "vb", "vb", "vss", "vss", "sg13_lv_nmos", "w=1u l=1u")]
+
+
+def test_warm_up_runs_until_no_net_moves(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(noise, "ngspice", settling_ngspice([5e-3, 0.21e-3, 0.19e-3], decks))
+    state, (net, move), runs, seconds = noise.steady_state(tmp_path, "header.spice", "cells.spice", 1.2, 0, FOUND)
+    # the third run moves less than 0.2 mV; each run starts from where the last ended
+    assert runs == 3 and seconds == 9.0 and move == pytest.approx(0.19e-3)
+    assert sorted(state) == ["cs", "s1", "vb"] and net in state
+    assert ".ic" not in decks[0] and ".ic v(xdut.cs)=" in decks[1] and ".ic v(xdut.vb)=" in decks[2]
+    assert "v(xdut.clk)" not in decks[1]
+
+
+def test_comparator_that_never_settles_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "ngspice", settling_ngspice([1e-3] * noise.WARM_RUNS, []))
+    with pytest.raises(noise.NoiseError, match=r"has not settled after 8 runs of 40 periods: .* 1.000 mV"):
+        noise.steady_state(tmp_path, "header.spice", "cells.spice", 1.2, 0, FOUND)
+
+
+def test_warm_up_without_a_net_in_its_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "ngspice", lambda folder, name, text: ("last_0 = 0.5\n", 1.0))
+    with pytest.raises(noise.NoiseError, match="steady1.log lacks a net's voltage"):
+        noise.steady_state(tmp_path, "header.spice", "cells.spice", 1.2, 0, FOUND)
+
+
+def test_initial_conditions_of_a_state():
+    assert noise.initial_conditions(None) == ""
+    assert noise.initial_conditions({"s2": 1.2, "cs": 0.45}) == ".ic v(xdut.cs)=0.450000\n.ic v(xdut.s2)=1.200000\n"

@@ -81,10 +81,91 @@ def test_energy_against_c_v_squared(model, monkeypatch):
 def test_integration_time_within_the_decision_time(model, monkeypatch):
     # with every other phase set to nothing, the decision time is the summing node's
     # fall C dV / I: 20 fF over 0.5 V at 10 uA is 1 ns
-    fixed(model, monkeypatch, clock_nets=(0.0, 0.0, 0.0), output=0.0, latch_out=0.0,
-          summing=20e-15, latch_source=-20e-15, swing=0.5,
-          integration=(0.2, [10e-6, 10e-6], model.gates(0), 0.9), signal_gain=1e-4)
+    others = {f"{name}_time": 0.0 for name in model.PHASES if name != "integration"}
+    fixed(model, monkeypatch, summing=20e-15, swing=0.5,
+          integration=(0.2, [10e-6, 10e-6], model.gates(0), 0.9), **others)
     assert model.decision_time(0) == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_decision_time_is_the_sum_of_its_phases(model):
+    phases = model.phases(31)
+    assert list(phases) == list(model.PHASES)
+    assert all(value > 0 for value in phases.values())
+    assert model.decision_time(31) == pytest.approx(sum(phases.values()), rel=1e-12)
+
+
+def test_tail_stack_phase_by_hand(model, monkeypatch):
+    # 10 fF pulled down 0.3 V (3 fC) by a tail current that grows to 60 uA over 0.2 ns:
+    # t = sqrt(2 Q t_r / I) = 0.1414 ns; then 20 fF falls 50 mV + 10 mV at 12 uA, 0.1 ns
+    fixed(model, monkeypatch, integration=(0.2, [12e-6, 12e-6], model.gates(0), 0.9),
+          reset_common_source=0.5, common_source=10e-15, tail_current=60e-6, tail_on_time=0.2e-9,
+          summing=20e-15, summing_kick=50e-3)
+    assert model.tail_stack_time(0) == pytest.approx(math.sqrt(2 * 3e-15 * 0.2e-9 / 60e-6) + 0.1e-9, rel=1e-9)
+
+
+def test_sharing_and_regeneration_by_hand(model, monkeypatch):
+    # at 10 uA: the latch source (2 fF) falls 1.2 - 0.5 V and the summing node (20 fF)
+    # 0.6 - 0.5 V, 3.4 fC in 0.34 ns; then the latch output (10 fF) falls 0.9 V and both
+    # nodes the remaining 0.5 V, 20 fC in 2 ns
+    fixed(model, monkeypatch, integration=(0.2, [10e-6, 10e-6], model.gates(0), 0.9),
+          latch_source=2e-15, summing=20e-15, latch_out=10e-15, latch_level=0.6, latch_on_level=0.5)
+    assert model.sharing_time(0) == pytest.approx(0.34e-9, rel=1e-9)
+    assert model.regeneration_time(0) == pytest.approx(2e-9, rel=1e-9)
+
+
+def test_inverter_edge_counts_its_own_pair_twice(model, monkeypatch):
+    # clkb of 10 fF with 1 fF of gate-drain capacitance in each device, driven at 60 uA
+    fixed(model, monkeypatch, clock_nets=(10e-15, 0.0, 0.0), saturated=60e-6,
+          bias=lambda name, output, *args: {"CGD_W": 1e-15}[output], width=lambda name: 1.0)
+    assert model.clock_buffer_time(0) == pytest.approx(14e-15 * 0.6 / 60e-6, rel=1e-9)
+
+
+# Phases of the second cut's decision on its extracted netlist (ps), each at the worse
+# sign of the decision bench: timed from 1 ps waveforms of the sign-off decision decks of
+# 41a24de's working tree (datasheet, section Second-cut decision phases)
+EXTRACTED_PHASES = {
+    ("ss", 0): dict(clock_buffer=130.7, tail_driver=619.2, tail_stack=424.1, integration=591.8,
+                    sharing=275.2, regeneration=1357.9, output_buffer=175.5),
+    ("ss", 31): dict(clock_buffer=130.7, tail_driver=622.3, tail_stack=409.0, integration=496.9,
+                     sharing=239.3, regeneration=1512.1, output_buffer=159.5),
+    ("tt", 0): dict(clock_buffer=82.7, tail_driver=362.8, tail_stack=253.1, integration=384.2,
+                    sharing=175.8, regeneration=754.0, output_buffer=119.8),
+}
+# listed misses of the phase model, with what the model gave in the run of this commit
+PHASE_MISSES = {
+    ("ss", 0, "sharing"): "158 ps against 275 ps: the summing node falls 0.16 V past the latch-on level "
+                          "in the extracted run, and the latch source carries more than its junctions",
+    ("ss", 0, "regeneration"): "988 ps against 1358 ps: the side current collapses with the common source",
+    ("ss", 31, "integration"): "431 ps against 497 ps",
+    ("ss", 31, "sharing"): "121 ps against 239 ps, as at tap 0",
+    ("ss", 31, "regeneration"): "760 ps against 1512 ps: the model takes the larger side current of tap 31, "
+                                "while the extracted run regenerates more slowly at tap 31 than at tap 0",
+    ("tt", 0, "clock_buffer"): "71 ps against 83 ps",
+    ("tt", 0, "tail_stack"): "216 ps against 253 ps",
+    ("tt", 0, "sharing"): "100 ps against 176 ps, as at ss",
+}
+
+
+def phase_cases():
+    for (corner, tap), phases in EXTRACTED_PHASES.items():
+        for name, value in phases.items():
+            reason = PHASE_MISSES.get((corner, tap, name))
+            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+            yield pytest.param(corner, tap, name, value, marks=marks, id=f"{corner}-{tap}-{name}")
+
+
+@pytest.fixture(scope="module")
+def corner_models():
+    data = design.load_flash_comparator(DESIGN)
+    return {corner: second_cut.SecondCut(data, corner, TABLES) for corner in ("tt", "ss")}
+
+
+@pytest.mark.parametrize("corner, tap, name, measured", phase_cases())
+def test_each_phase_within_10_percent_of_the_extracted_second_cut(corner_models, corner, tap, name, measured):
+    predicted = corner_models[corner].phases(tap)[name] * 1e12
+    print(f"{corner}, tap {tap}, {name}: model {predicted:.1f} ps, extracted {measured:.1f} ps, "
+          f"{predicted / measured - 1:+.1%}")
+    assert predicted == pytest.approx(measured, rel=0.10)
 
 
 def test_trim_range_is_the_whole_dac_against_the_gain(model, monkeypatch):

@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import json
 import math
 import os
 import re
@@ -68,6 +69,17 @@ CHUNK = 25
 WORKERS = 3
 TARGET = 540e-6         # the design's predicted noise, where the pilot starts
 SLOW = 0.01             # at most this share of decisions without an output past VDD/2
+# The trim DAC's bias settles over tens of clock periods from the DC point: on the
+# second cut's extraction at ss, tap 31 its nodes moved by up to 0.18 V over 40
+# periods, and the threshold with them by about 4 mV, while each chunk had one
+# warm-up period. Every deck therefore starts from the periodic state that noiseless
+# runs reach: WARM periods at inputs LEAN either side of the nominal threshold, each
+# run from where the last one ended, until no internal net moves by more than
+# SETTLED between two periods at the same input.
+WARM = 40
+LEAN = 5e-3
+SETTLED = 0.2e-3
+WARM_RUNS = 8
 NEGLIGIBLE = 1e-4       # sources below this share of the largest density are left out
 
 
@@ -202,14 +214,15 @@ def stimulus(vdd, tap, clock, overdrives):
     return "\n".join(lines)
 
 
-def find_threshold(folder, header, netlist):
-    """The threshold at code 0 against the nominal one (V), by the trim bench's search."""
+def find_threshold(folder, header, netlist, state=None):
+    """The threshold at code 0 against the nominal one (V), by the trim bench's search,
+    from `state` (see steady_state) where it is given."""
     body = TRIM.read_text().split("\n", 1)[1]
     body, count = re.subn(r"(?m)^[ \t]*set codes = \(.*\)[ \t]*$", "set codes = ( 0 )", body)
     if count != 1:
         raise NoiseError(f"{TRIM} holds no single list of codes")
     output, seconds = ngspice(folder, "threshold", f"* threshold search\n.include {header}\n"
-                                                  f".include {netlist}\n{body}")
+                                                  f".include {netlist}\n{initial_conditions(state)}{body}")
     found = re.findall(r"^offset_mv = (\S+)", output, re.M)
     if len(found) != 1:
         raise NoiseError("the threshold search printed no offset_mv")
@@ -220,11 +233,18 @@ def nets_of(found):
     return sorted({net for device in found for net in device[1:5]} - {"vss"})
 
 
-def transient(folder, name, header, netlist, vdd, tap, clock, overdrives, nets):
-    """A noiseless run; returns time and the voltage of each net."""
+def initial_conditions(state):
+    """.ic lines that start a deck's DC point from `state` (internal net: V), or nothing."""
+    if not state:
+        return ""
+    return "".join(f".ic v(xdut.{net})={value:.6f}\n" for net, value in sorted(state.items()))
+
+
+def transient(folder, name, header, netlist, vdd, tap, clock, overdrives, nets, state=None):
+    """A noiseless run, from `state` where it is given; returns time and the voltage of each net."""
     probes = [f"v({net})" if net in PORTS else f"v(xdut.{net})" for net in nets]
     stop = (len(overdrives) - 0.5) * clock.period + clock.low
-    text = (f"* {name}\n.include {header}\n.include {netlist}\n"
+    text = (f"* {name}\n.include {header}\n.include {netlist}\n{initial_conditions(state)}"
             f"{stimulus(vdd, tap, clock, overdrives)}\n.control\nset num_threads=1\n"
             f"tran 5p {stop:.6e} 0 10p\nwrdata {name}.txt {' '.join(probes)}\n.endc\n.end\n")
     _, seconds = ngspice(folder, name, text)
@@ -234,7 +254,41 @@ def transient(folder, name, header, netlist, vdd, tap, clock, overdrives, nets):
     return data[:, 0], {net: data[:, 2 * k + 1] for k, net in enumerate(nets)}, seconds
 
 
-def integration_point(folder, header, netlist, vdd, tap, threshold, found):
+def steady_state(folder, header, netlist, vdd, tap, found):
+    """The internal nets at mid-reset once the trim DAC's bias has settled (see WARM).
+
+    Returns the state, the net that moved most between the last two periods at the same
+    input with its move, the count of runs and their CPU seconds."""
+    nets = [net for net in nets_of(found) if net not in PORTS]
+    overdrives = [LEAN if k % 2 == 0 else -LEAN for k in range(WARM)]
+    clock = BENCH_CLOCK
+    instants = {"last": clock.edge(WARM - 1) - clock.low / 2, "before": clock.edge(WARM - 3) - clock.low / 2}
+    state, seconds = None, 0.0
+    for run in range(1, WARM_RUNS + 1):
+        # the benches' own step limit, and the nets read where they are needed alone
+        lines = [f"meas tran {key}_{k} find v(xdut.{net}) at={instant:.6e}"
+                 for key, instant in instants.items() for k, net in enumerate(nets)]
+        text = (f"* steady{run}: noiseless warm-up\n.include {header}\n.include {netlist}\n"
+                f"{initial_conditions(state)}{stimulus(vdd, tap, clock, overdrives)}\n.control\n"
+                f"set num_threads=1\ntran 10p {instants['last'] + 1e-9:.6e} 0 50p\n" + "\n".join(lines)
+                + "\n.endc\n.end\n")
+        output, spent = ngspice(folder, f"steady{run}", text)
+        seconds += spent
+        printed = dict(re.findall(r"^(\w+_\d+)\s*=\s*(\S+)", output, re.M))
+        try:
+            values = {key: {net: float(printed[f"{key}_{k}"]) for k, net in enumerate(nets)} for key in instants}
+        except (KeyError, ValueError):
+            raise NoiseError(f"steady{run}.log lacks a net's voltage at mid-reset") from None
+        state, before = values["last"], values["before"]
+        net = max(nets, key=lambda name: abs(state[name] - before[name]))
+        move = abs(state[net] - before[net])
+        if move <= SETTLED:
+            return state, (net, move), run, seconds
+    raise NoiseError(f"the comparator has not settled after {WARM_RUNS} runs of {WARM} periods: {net} "
+                     f"still moves by {move * 1e3:.3f} mV in two periods")
+
+
+def integration_point(folder, header, netlist, vdd, tap, threshold, found, state=None):
     """Mid-integration of the second 80 MHz decision at the threshold.
 
     Returns the node voltages there and at the end of the reset before it, and the
@@ -244,7 +298,7 @@ def integration_point(folder, header, netlist, vdd, tap, threshold, found):
         if net not in nets:
             raise NoiseError(f"the netlist has no net {net}, which the bench reads")
     time_axis, wave, seconds = transient(folder, "point", header, netlist, vdd, tap, BENCH_CLOCK,
-                                         [threshold] * 2, nets)
+                                         [threshold] * 2, nets, state)
     edge = BENCH_CLOCK.edge(1)
     after = time_axis >= edge
     common = (wave["s1"] + wave["s2"]) / 2
@@ -270,12 +324,12 @@ def at(time_axis, wave, instant):
 NOISE_CLOCK = Clock(HALF, RESET)
 
 
-def reset_agreement(reference, folder, header, netlist, vdd, tap, threshold, found, clock):
+def reset_agreement(reference, folder, header, netlist, vdd, tap, threshold, found, clock, state=None):
     """Compare the nodes at the end of the noise clock's third reset with those at the
     end of the 80 MHz bench's second. Returns the lines to print, and the failures."""
     nets = nets_of(found)
     time_axis, wave, seconds = transient(folder, "reset", header, netlist, vdd, tap, clock,
-                                         [threshold] * 3, nets)
+                                         [threshold] * 3, nets, state)
     volts = at(time_axis, wave, clock.edge(2))
     return compare_reset(volts, reference), seconds
 
@@ -411,7 +465,8 @@ def only_group(noise, group):
     return kept
 
 
-def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None, order=None, sequences=None):
+def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None, order=None, sequences=None,
+                  scale=1.0):
     """Source lines for the noisy devices.
 
     pwl: each source follows the seeded charge through a capacitor of CHARGE_CAP
@@ -422,11 +477,14 @@ def noisy_sources(noise, starts, length, seed, kind="pwl", clock=None, order=Non
     windows; it does not repeat under a seed, and it steps at every sample.
     order: the devices, in the order in which they draw from the generator
     (default: the noisy devices by name). sequences: a dict that takes a hash of
-    each device's draws, by name."""
+    each device's draws, by name. scale: every source's current times this, from the
+    same draws (a study of the bench's linearity; 0 leaves the sources in place with
+    no current)."""
     rng = np.random.default_rng(seed)
     lines = []
     for name in noisy(noise) if order is None else order:
         drain, source, density, _ = noise[name]
+        density *= scale * scale
         if kind == "pwl":
             draws = hashlib.sha256() if sequences is not None else None
             points = windowed_charge(rng, density, starts, length, draws=draws)
@@ -458,21 +516,22 @@ def noisy_netlist(text, lines):
 # ---------------------------------------------------------------- decisions
 
 def decide(folder, name, header, netlist, vdd, tap, clock, threshold, levels, noise, length, seed,
-           kind="pwl", step_limit=STEP_LIMITS[0], order=None, sequences=None):
-    """One chunk: a warm-up period, then one decision per level. Returns the ones and
-    the count of decisions with no output past VDD/2 in their evaluation phase.
-    order and sequences go to noisy_sources."""
+           kind="pwl", step_limit=STEP_LIMITS[0], order=None, sequences=None, scale=1.0, state=None):
+    """One chunk: a warm-up period, then one decision per level, from `state` where it
+    is given. Returns the ones and the count of decisions with no output past VDD/2 in
+    their evaluation phase. order, sequences and scale go to noisy_sources."""
     overdrives = [threshold] + [threshold + level for level in levels]
     periods = len(overdrives)
     starts = [clock.edge(k) for k in range(1, periods)]
     cells = folder / f"{name}.spice"
     cells.write_text(noisy_netlist(Path(netlist).read_text(),
-                                   noisy_sources(noise, starts, length, seed, kind, clock, order, sequences)))
+                                   noisy_sources(noise, starts, length, seed, kind, clock, order, sequences,
+                                                 scale)))
     seconds, stalls = 0.0, 0
     for attempt, method in enumerate(METHODS):
         limit = step_limit if attempt < len(METHODS) - 1 else min(step_limit, SAMPLE)
         text = (f"* {name}: noisy decisions\n.include {header}\n.include {cells.name}\n"
-                f"{stimulus(vdd, tap, clock, overdrives)}\n.option method={method}\n"
+                f"{initial_conditions(state)}{stimulus(vdd, tap, clock, overdrives)}\n.option method={method}\n"
                 f".control\nset num_threads=1\nsave v(outp) v(outn)\n"
                 f"tran 10p {clock.edge(periods - 1) + clock.high:.6e} 0 {limit:.0e}\n"
                 f"wrdata {name}.txt v(outp) v(outn)\n.endc\n.end\n")
@@ -505,9 +564,9 @@ class Runner:
     """Runs noisy decisions of one corner and tap in chunks, and keeps their count and cost."""
 
     def __init__(self, folder, header, netlist, vdd, tap, clock, noise, length, seed, kind, step_limit,
-                 workers=WORKERS):
+                 workers=WORKERS, scale=1.0, state=None):
         self.folder, self.header, self.netlist, self.step_limit = folder, header, netlist, step_limit
-        self.workers = workers
+        self.workers, self.scale, self.state = workers, scale, state
         self.vdd, self.tap, self.clock = vdd, tap, clock
         self.noise, self.length, self.seed, self.kind = noise, length, seed, kind
         self.seconds, self.decisions, self.slow, self.stalls = 0.0, 0, 0, 0
@@ -520,7 +579,7 @@ class Runner:
             return decide(self.folder, f"{stage}{chunk + 1:03d}", self.header, self.netlist,
                           self.vdd, self.tap, self.clock, threshold,
                           levels[first:first + CHUNK], self.noise, self.length, chunk_seed,
-                          self.kind, self.step_limit)
+                          self.kind, self.step_limit, scale=self.scale, state=self.state)
 
         chunks = range(math.ceil(len(levels) / CHUNK))
         with ThreadPoolExecutor(self.workers) as pool:
@@ -645,6 +704,12 @@ def main(argv=None):
                         help="sources on one part of the comparator alone: the input devices, the "
                         "tail stack, the clock buffer, the latch with its reset and precharge devices, "
                         "or the rest")
+    parser.add_argument("--from-dc", action="store_true",
+                        help="start every deck from the DC point, as the bench did before it started "
+                        "from the settled state")
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="every source's current times this, from the same draws: 2 must double "
+                        "the figure, and 0 leaves the sources with no current")
     parser.add_argument("--step-limit", type=float,
                         help="largest time step of the noisy runs (s), in place of the one chosen "
                         "from the integration time")
@@ -656,6 +721,8 @@ def main(argv=None):
             raise NoiseError("the pilot and the fit need at least two decisions each")
         if args.workers < 1:
             raise NoiseError(f"--workers {args.workers}: at least one chunk must run at a time")
+        if not (args.scale >= 0 and math.isfinite(args.scale)):
+            raise NoiseError(f"--scale {args.scale:g}: the sources' scale must be 0 or more")
         folder, header, netlist, vdd, temp, tap, corner, seed = environment()
         text, found = read_netlist(netlist)
         if args.full:
@@ -668,12 +735,23 @@ def main(argv=None):
         seed = int(hashlib.sha256(f"{seed} {corner} {tap}".encode()).hexdigest()[:8], 16)
         spent = 0.0
 
-        threshold, seconds = find_threshold(folder, header, run_netlist)
+        state = None
+        if not args.from_dc:
+            state, (net, move), runs, seconds = steady_state(folder, header, run_netlist, vdd, tap, found)
+            spent += seconds
+            say(f"settled in {runs} noiseless runs of {WARM} periods: {net} moves by {move * 1e3:.3f} mV "
+                f"in two periods at the end ({seconds:.1f} s); every deck starts from there")
+
+        threshold, seconds = find_threshold(folder, header, run_netlist, state)
         spent += seconds
         say(f"threshold at code 0: {threshold * 1e3:+.4f} mV from the nominal ({seconds:.1f} s)")
+        if state is not None:
+            # the history bench starts from here as well
+            (folder / "steady.json").write_text(json.dumps({"threshold_mv": threshold * 1e3, "state": state},
+                                                           indent=1, sort_keys=True) + "\n")
 
         volts, reset, shared, regenerate, seconds = integration_point(
-            folder, header, run_netlist, vdd, tap, threshold, found)
+            folder, header, run_netlist, vdd, tap, threshold, found, state)
         spent += seconds
         middle = (shared + regenerate) / 2
         say(f"integration from {shared * 1e9:.3f} ns (summing nodes' peak) to {regenerate * 1e9:.3f} ns "
@@ -681,7 +759,7 @@ def main(argv=None):
 
         clock = NOISE_CLOCK if args.noise_clock else BENCH_CLOCK
         (report, failures), seconds = reset_agreement(reset, folder, header, run_netlist, vdd, tap,
-                                                      threshold, found, clock)
+                                                      threshold, found, clock, state)
         spent += seconds
         say(f"noise clock {clock.describe()}; end of reset against 80 MHz: {report}")
         if failures:
@@ -700,12 +778,13 @@ def main(argv=None):
         length = window_length(regenerate)
         say(f"{len(noisy(noise))} {args.sources} sources of {len(noise)} devices, from each clock edge for "
             f"{length * 1e9:.2f} ns, sampled every "
-            f"{(SAMPLE if args.sources == 'pwl' else TRNOISE_SAMPLE) * 1e12:g} ps, seed {seed}")
+            f"{(SAMPLE if args.sources == 'pwl' else TRNOISE_SAMPLE) * 1e12:g} ps, seed {seed}"
+            + (f", every current times {args.scale:g}" if args.scale != 1 else ""))
 
         step_limit = args.step_limit or step_limit_for(regenerate - shared)
         say(f"step limit {step_limit * 1e12:.0f} ps for {(regenerate - shared) * 1e9:.3f} ns of integration")
         runner = Runner(folder, header, run_netlist, vdd, tap, clock, noise, length, seed, args.sources,
-                        step_limit, args.workers)
+                        step_limit, args.workers, args.scale, state)
         rows = []
 
         def record(stage, values, hits, counts):
@@ -734,7 +813,8 @@ def main(argv=None):
     say(f"{spent:.0f} s of one core in ngspice, {time.monotonic() - started:.0f} s of wall time")
     # the figure that signoff reads comes only from the signed-off way of measuring
     signed = (args.decisions >= DECISIONS and args.sources == "pwl" and not args.full
-              and not args.noise_clock and args.step_limit is None and args.only is None)
+              and not args.noise_clock and args.step_limit is None and args.only is None
+              and args.scale == 1 and not args.from_dc)
     print(f"{'vn_uv' if signed else 'vn_study_uv'} = {sigma * 1e6:.2f}")
     print(f"vn_error_uv = {error * 1e6:.2f}")
     print(f"fitted_decisions = {args.decisions}")
