@@ -366,8 +366,11 @@ Since the bench starts from the settled state (design review, case N3), a
 sign-off of the working tree of 4f8eee8 gave the figures below (each 200 pilot
 and 1,500 fitted decisions at 80 MHz, three chunks side by side, on a machine
 that ran two noise studies beside it). Its run at ff, tap 0 stopped after
-four warm-up runs, the limit then, and the figure there comes from a study run
-of the same bench (``noise_study.py``, with the header's seed) after five.
+four warm-up runs, the limit then; the figure there comes from a study run of
+the same bench (``noise_study.py``, with the header's seed) after five. The
+sign-off of the clean-clone CI run of dd8f84d, which allows eight, repeated
+the other five figures to the last digit and gave 396.9 uV at ff, tap 0 with
+the sign-off's seed.
 
 .. list-table::
    :header-rows: 1
@@ -2203,7 +2206,9 @@ printed, in uV, with each threshold resolved to 15.6 uV:
 
 Every point lies within the budget, so the second cut's history (at most
 78 uV, at tt, tap 31) does not explain its noise figures. The twelve runs took
-6.6 core-minutes of ngspice and 80 s on eight cores, beside a noise run.
+6.6 core-minutes of ngspice and 80 s on eight cores, beside a noise run; the
+history step of the clean-clone CI run of dd8f84d printed the same figures
+to the last digit in 5.9 core-minutes and 56 s.
 
 Cost per decision
 -----------------
