@@ -1229,13 +1229,16 @@ or 1 um long, and input fingers of 0.5, 1 or 2 um. None meets every target.
 The predicted energy lies between 276 and 325 fJ for every candidate (279
 and 328 fJ with the one-finger tables), since the choices do not reach the
 clock nets and the summing nodes. With input fingers of 2 um the predicted
-noise falls to 455 to 598 uV, and the kick rises to 10.9 to 21.9 mV. Every candidate trades one row against another, so none is
-predicted no worse than the second cut's sizes on every row, and the sizing
-keeps those sizes (three tail fingers 0.5 um long, input fingers of 1 um):
-2.47 ns at ss, tap 0, 292 fJ at ff, tap 31, 740 uV at ss, tap 31, 11.8 mV of
-kick at ff, tap 31 and 63 mV of trim range (on the tables with the part per
-device of every capacitance; with the one-finger tables of 41a24de it
-printed 2.50 ns, 295 fJ, 739 uV, 11.7 mV and 63 mV). The netlist and the layout drawn
+noise falls to 455 to 598 uV, and the kick rises to 10.6 to 21.5 mV. Every
+candidate trades one row against another, so none is predicted no worse than
+the second cut's sizes on every row, and the sizing keeps those sizes (three
+tail fingers 0.5 um long, input fingers of 1 um): 3.03 ns at ss, tap 0,
+292 fJ at ff, tap 31, 740 uV at ss, tap 31, 11.6 mV of kick at ff, tap 31 and
+63 mV of trim range, as the sizing step of the clean-clone CI run of dd8f84d
+printed with the decision-time model of phases (section Second-cut decision
+phases). With the earlier decision-time model it printed 2.47 ns and 11.8 mV,
+and with the one-finger tables of 41a24de 2.50 ns, 295 fJ, 739 uV, 11.7 mV
+and 63 mV. The netlist and the layout drawn
 from that sizing equal the second cut's (the netlist differs only in its first
 line, which names the sizing; the GDS compared equal with KLayout's
 LayoutDiff). A search of the model over 162 further variations of the second
