@@ -109,7 +109,10 @@ def compare(predicted, points, listed):
     for key in sorted(predicted, key=lambda k: (k[0], k[1], k[2])):
         row, corner, tap = key
         if key not in points:
-            problems.append(f"{row} at {corner}, tap {tap} is predicted but has no signed-off point")
+            # a row whose runs gave no figure stands in the pending list with its reason
+            if key not in listed:
+                problems.append(f"{row} at {corner}, tap {tap} is predicted but has no signed-off point, "
+                                f"and signoff/pending does not list it")
             continue
         value, figure = predicted[key], points[key]
         miss = error(value, figure) > LIMIT

@@ -16,7 +16,8 @@ paired checks of the noise bench. Case G5, a check of the tables against
 direct runs, and the tables' part of case X5 of the fourth reading came with
 the capacitances of devices with several fingers. Cases X1, X2 and x1 came
 with the history bench and the second cut's decision phases and kickback
-edges, and N3 with the noise bench's settled start. Each row says whether a
+edges, N3 with the noise bench's settled start, and T4 with the offset bench's
+settled reading. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -215,9 +216,9 @@ stops a flow, and *minor* otherwise.
        threshold by -23.0 mV at tap 0 and -24.5 mV at tap 31, and the
        transfer moves back at 17 (tap 0) and 31 (tap 31) of 63 steps in each
        direction. The first cut fails the offset row. The second cut's DAC of
-       63 identical units meets the offset row in the sign-off run of commit
-       d09c737 (3 sigma of 40 samples -0.23 to 0.26 mV at tap 31, -0.11 to
-       0.13 mV at tap 0), and its transfer is in the datasheet (case T2).
+       63 identical units meets the trim rows, and its offset row fails
+       (case T4). Its transfer, read while the bias settles, is in the
+       datasheet (case T2).
    * - T2
      - The second cut's trim DAC has one output node, about 38 fF with its
        wiring, that the sign bit steers to one side. That side's summing node
@@ -243,7 +244,15 @@ stops a flow, and *minor* otherwise.
      - Found on the extraction of commit d09c737: a code step from 0 to 49
        took vb from 0.243 V to 0.123 V, back to 0.275 V after about 200 ns.
        The transfer in the datasheet steps back at every run start and at
-       codes 16, 32 and 48. The offset row still passes in that sign-off run.
+       codes 16, 32 and 48. The trim deck and the transfer still read within
+       16 periods of a change. The offset bench waits (case T4).
+   * - T4
+     - The offset bench judged each code one period after changing it, while
+       the bias settled (case T3).
+     - serious
+     - Wait eight periods; refuse readings that a second one moves by 0.1 mV.
+     - ``tests/test_offset_bench.py``, ``tests/test_offset_corners.py``.
+       The row fails, pending.
    * - K1
      - The first cut kicks its inputs through 1 kOhm by far more than 5 mV,
        with the same sign on all four pins about 0.25 ns after the rising

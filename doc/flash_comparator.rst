@@ -57,7 +57,10 @@ Ports
      - reference pair from the ladder
    * - trim_sign, trim5 to trim0
      - input
-     - trim code, static digital levels (trim_sign high adds current to side 1)
+     - trim code, static digital levels (trim_sign high adds current to side 1).
+       After a code change the DAC's bias recovers over about 200 ns (design
+       review, case T3), so a decision must wait at least 20 clock periods
+       before it shows the new code's threshold.
    * - outp, outn
      - output
      - buffered decisions, both low during reset. outp goes high when
@@ -80,9 +83,10 @@ The second cut keeps the first cut's StrongARM latch, input quads, isolation
 devices, clock buffer and output buffers, and changes the input stage, the tail
 and the trim. Its schematic is ``cells/flash_comparator.spice``, generated from
 ``designs/flash_comparator.toml``, and its layout is DRC and LVS clean. It
-meets the offset and trim rows at every corner, tap and sample, and misses the
-decision-time, energy, noise and kickback rows (section Second-cut design
-record).
+meets the trim rows at every corner and tap. It misses the offset row, whose
+thresholds do not settle within the bench's reading (section Offset bench),
+and the decision-time, energy, noise and kickback rows (section Second-cut
+design record).
 
 Weak PMOS devices (three fingers of 0.15 um by 0.5 um) precharge the summing
 nodes to VDD during reset, so the input devices start each evaluation in
@@ -304,9 +308,11 @@ first sizing. The second cut's noise was not run on its schematic.
    * - offset_trimmed (+-1.5 mV)
      - -418 to 427 mV, tap 31
      - not run
-     - -0.23 to 0.26 mV, tap 31 (-0.11 to 0.13 mV at tap 0)
-     - A current DAC of identical units away from the summing nodes, with a
-       step of 1.0 to 1.8 mV at tt.
+     - not measured: runs whose second reading moves by more than 0.1 mV give
+       no figure (section Offset bench, and ``signoff/pending``)
+     - A current DAC of identical units away from the summing nodes. Its bias
+       settles over about 200 ns after a code change (case T3). The figures
+       that sign-off runs of d09c737 gave were read while it settled.
    * - kickback (5 mV)
      - 43.4 mV, ff, tap 31
      - 25.1 mV, ff, tap 31
@@ -768,10 +774,11 @@ the shared unit gate node vb falls. On the extraction, a step from code 0 to
 code 49 took vb from 0.243 V to 0.123 V, and it recovered to 0.275 V only about
 200 ns later, while the trim deck judges each code's threshold within about
 200 ns of the change. From code 1 to code 15 at tap 0 the threshold falls by
-0 to 2.25 mV per code, 1.56 mV on average.
-The end codes of the trim bench (0, 63 and -63 in one transient) and the offset
-bench's search are measured with the bias moving in the same way (design
-review, case T3).
+0 to 2.25 mV per code, 1.56 mV on average, as read while the bias settles.
+The end codes of the trim bench (0, 63 and -63 in one transient) are measured
+with the bias moving in the same way (design review, case T3). The offset
+bench waits at each new code and reads its last threshold twice (section
+Offset bench).
 
 Second-cut models
 ~~~~~~~~~~~~~~~~~
@@ -848,8 +855,10 @@ a cubic in VDS through both ends with the stored gds as its slopes, within
 The first cut's model tests pass after the change.
 
 The table gives what ``dahgm report flash_comparator`` printed on a sign-off
-of the working tree of 4f8eee8 with the noise bench started from the settled
-state (design review, case N3) and the decision-time model of phases (section
+of the working tree of 4f8eee8, whose offset bench read each threshold one
+clock period after a code change while the DAC's bias settled (design review,
+case T4), so its offset figures are not the settled ones. It was made with
+the noise bench started from the settled state (design review, case N3) and the decision-time model of phases (section
 Second-cut decision phases); the noise figure at ff, tap 0 comes from a study
 run of the same bench, since the sign-off's run there stopped before the bench
 allowed eight warm-up runs. Its other figures equal those of the clean-clone
@@ -868,10 +877,10 @@ settled state are higher at tt, tap 31, at ss and at ff, tap 31 (1124 against
 tap 0 and ff, tap 0, so the noise model, which counts the input devices alone, now misses at
 ss, tap 0 as well (45 %), and at tt, tap 31 and ss, tap 31 by 52 and 72 %. The
 energy model holds within 6 % at every point. The offset model expects about
-half a trim step, about 1.1 mV at 3 sigma, where the bench finds 0.11 to
-0.26 mV (design review, case T3). The trim model gives both directions the
-same range, while the bench finds 34 mV up and 78 mV down at ss, tap 0 (cases
-T2 and T3).
+half a trim step, about 1.1 mV at 3 sigma. The trim bench reads each end code
+within 16 clock periods of its change from the zero code, while the DAC's bias
+still settles (design review, case T3), so its trim figures lie below the
+settled range, most at ss, tap 0, where the model misses by 85 %.
 
 The tables' part per device moved the predictions by at most 1.5 % against
 the tables of one finger that 41a24de used (the same report on the same
@@ -1369,38 +1378,48 @@ Offset bench
 runs it on the extracted netlist once for each of 40 fixed-seed mismatch
 samples at tt, at taps 0 and 31, and judges the mean - 3 sigma and the mean +
 3 sigma of the printed ``residual_mv`` against +-1.5 mV. Each run is one
-continuous transient at 80 MHz with 10 fF on each output, and it makes exactly
-15 decisions: one warm-up decision at the zero code, seven that search the
-code and seven that measure thresholds. The code and the inputs change in the
-reset phase, 1.25 ns after each falling clock edge.
+continuous transient at 80 MHz with 10 fF on each output. The code and the
+inputs change in the reset phase, 1.25 ns after a falling clock edge.
+
+After a trim code change the DAC's bias takes many clock periods to settle
+(design review, case T3), so the bench reads every threshold in the clocked
+steady state. It runs ``settle`` clock periods (``.param settle=8``) at each new
+code before it uses a decision there, and it starts with 2 x settle + 2
+periods at the zero code.
 
 The signed code c runs from -63 to 63 (trim_sign high and magnitude c for
 c > 0). A higher code adds current to side 1, so at the nominal threshold the
 decision goes from outn to outp as the code rises. The search is a bisection
 on the sign of that decision, and it ends with two neighbouring codes: the
 lowest code that gives outp, whose threshold lies below the nominal one, and
-the one below it. The remaining decisions bracket the distance of each
-neighbour's threshold from the nominal one. They start at 0.5 mV and grow by
-four times until the threshold is bracketed, then halve the bracket, and they
-alternate between the two neighbours until one bracket lies wholly below the
-other. The nearer neighbour is kept and takes every decision left.
+the one below it. Each neighbour's threshold is then measured in full, one
+after the other. The bench sets the code, runs the settling periods with the
+input 0.1 mV past the nominal threshold on the side away from the neighbour's
+threshold, and checks that the decision there still agrees with the code
+search. It then gallops from 0.5 mV by four times until the threshold is
+bracketed and bisects to 16 uV, with one clock period at each trial input. The
+last neighbour is read a second time from its settling periods on, and the two
+readings must agree within 0.1 mV. The nearer neighbour is kept.
 
 The bench prints the residual (the middle of the kept bracket, with its sign),
-``bracket_mv`` (half the bracket's width, so the true residual lies within it),
-``trim_code``, ``clipped`` and ``decisions``. When even the end code leaves the
-decision at the nominal threshold unchanged, the offset lies past the trim
-range, ``clipped`` is 1, and the residual at that end code is measured and
-printed like any other. A threshold that the seven decisions leave
-unbracketed and a clock period without a decision print no figure and say
-why, and so does a transient that did not pause where the search set it,
-since ngspice can ignore a ``stop`` and run on (case B1). Every measure is a maximum over a window, which cannot fail, so the bench
-has no ``may_fail``.
+``bracket_mv`` (half the bracket's width), ``trim_code``, ``clipped``,
+``decisions`` and ``periods``. When even the end code leaves the decision at
+the nominal threshold unchanged, the offset lies past the trim range,
+``clipped`` is 1, and the residual at that end code is printed like any other.
+A run prints no figure and says why when the decision 0.1 mV past the nominal
+threshold disagrees with the code search, when the second reading moves by
+more than 0.1 mV, when a threshold stays unbracketed, when a clock period has
+no decision, when the search would pass its cap of 11 x settle + 150 periods,
+and when the transient did not pause where the search set it, since ngspice
+can ignore a ``stop`` and run on (case B1). signoff then counts the row as not
+measured. Every measure is a maximum over a window, which cannot fail, so the
+bench has no ``may_fail``.
 
-Most decisions follow a code change, and the budget of 15 decisions leaves no
-room for a settling decision after each. In a run outside the repository, the
-first decision after a sign-bit change moved the first cut's threshold at code
-+1 by 0.14 mV. On the first cut the path of the search matters more than that,
-because its trim nodes float when a bit is off (design review, case S6).
+``make offset-corners`` runs the same bench through ``signoff sim`` with 40
+mismatch samples at tt, ss and ff, since signoff's own Monte Carlo runs at tt
+only, and writes ``build/datasheet/offset_corners.csv``. A point beyond +-1.5 mV,
+or with a run that printed no residual, must stand in ``signoff/pending`` as
+``offset:flash_comparator:CORNER/TAP``. It runs outside CI.
 
 Trim bench
 ----------
@@ -2068,11 +2087,11 @@ check counted the fault as caught, because ``make rings`` exited with 2 and
 printed ``FAIL open p+ ring``.
 
 The first two patched copies are DRC and LVS clean. signoff counts a fault as
-caught only where its row passes without it. The second cut meets the offset
-row, and in the sign-off run of commit 8eb6c67 the halved vip device turned it
-from pass to fail, so halved_input_device is caught and no longer stands in
-``signoff/pending``. The second cut misses the kickback row, so
-shorted_isolation cannot be caught and stays listed there. The patches were
+caught only where its row passes without it. The second cut misses the offset
+row, since its runs are not all measured (section Offset bench), so
+halved_input_device cannot be caught and stands in ``signoff/pending``. The
+second cut misses the kickback row, so shorted_isolation cannot be caught and
+stays listed there. The patches were
 redrawn against the second cut's generators, and on a copy with
 shorted_isolation applied LVS matches, with l1 and l2 merged into s1 and s2 in
 both views.
@@ -2088,7 +2107,8 @@ figure and error for every point. A prediction more than 30 % from its figure
 is a miss and must stand in ``signoff/pending`` as
 ``predict:flash_comparator:ROW/CORNER/TAP``. The report fails on an unlisted
 miss, on a listed point that no longer misses, on a prediction with no
-signed-off point, and on a missing or unreadable file. The offset row is
+signed-off point that the pending list does not name, and on a missing or
+unreadable file. The offset row is
 predicted at tt only, as the pair mean - 3 sigma and mean + 3 sigma, and the
 pairs are matched by sign. The first cut's models, described here, predict
 the offset, trim and kickback rows of the first cut; the second cut's are in

@@ -46,7 +46,13 @@ def test_listed_row_that_is_not_predicted_fails():
 
 def test_prediction_without_a_point_fails():
     _, problems = report.compare({("kickback", "ss", 0): 10.0}, points(), set())
-    assert problems == ["kickback at ss, tap 0 is predicted but has no signed-off point"]
+    assert problems == ["kickback at ss, tap 0 is predicted but has no signed-off point, and signoff/pending "
+                        "does not list it"]
+
+
+def test_prediction_without_a_point_passes_where_pending_lists_it():
+    lines, problems = report.compare({("kickback", "ss", 0): 10.0}, points(), {("kickback", "ss", 0)})
+    assert problems == [] and lines == []
 
 
 @pytest.mark.parametrize("predicted, miss", [

@@ -104,15 +104,16 @@ def worst(results):
     return max(results, key=lambda point: abs(results[point]["history_mv"]))
 
 
-def read_pending(path):
-    """The history points that the pending list holds, as (corner, tap)."""
+def read_pending(path, row=ROW):
+    """The points under a key (the history's by default) that the pending list holds,
+    as (corner, tap)."""
     if not Path(path).is_file():
         raise HistoryError(f"{path} is missing")
     listed = set()
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.startswith(ROW):
+        if not line.startswith(row):
             continue
-        key = line.split()[0][len(ROW):]
+        key = line.split()[0][len(row):]
         match = re.fullmatch(r"(tt|ss|ff)/(0|31)", key)
         if not match:
             raise HistoryError(f"{path}, line {number}: {line.split()[0]} names no corner and tap "
