@@ -467,6 +467,7 @@ stops a flow, and *minor* otherwise.
        two sides leaves a systematic offset of -4.6 to -19.8 mV. Crossing o1
        and o2 symmetrically in the gate channel had cut it, with the first
        sizes, from -15.9 mV and -44.3 mV at tt.
+     - serious
      - None yet. The trim rows must move beside the input quads so that the
        summing nodes are short, and dahgm size must size the tail and the
        reservoir with the layout's capacitance. A trial with a stronger tail

@@ -323,7 +323,9 @@ first sizing. The second cut's noise was not run on its schematic.
    * - trim_up, trim_down (20 mV)
      - 150 to 295 mV, with a 25 mV step
      - 32 to 64 mV
-     - 34.1 to 116.97 mV
+     - 34.1 to 116.97 mV, each end code read within 16 clock periods of its
+       change, while the DAC's bias settles (case T3), so below the settled
+       range
      - The DAC's range, with a one-finger mirror diode for the wider tail.
 
 Three sign-off runs were made of the second cut. The first (commit e459a81)
@@ -857,7 +859,9 @@ The first cut's model tests pass after the change.
 The table gives what ``dahgm report flash_comparator`` printed on a sign-off
 of the working tree of 4f8eee8, whose offset bench read each threshold one
 clock period after a code change while the DAC's bias settled (design review,
-case T4), so its offset figures are not the settled ones. It was made with
+case T4), so its offset figures are not the settled ones. Its trim figures
+are read within 16 clock periods of each code change and lie below the
+settled range (case T3). It was made with
 the noise bench started from the settled state (design review, case N3) and the decision-time model of phases (section
 Second-cut decision phases); the noise figure at ff, tap 0 comes from a study
 run of the same bench, since the sign-off's run there stopped before the bench
@@ -1435,7 +1439,10 @@ is found by a bisection of 15 decisions over +-512 mV about the nominal
 threshold, which resolves 31.25 uV, in one continuous transient with one
 unjudged decision after each code change (48 clock periods per run). A
 threshold at the edge of the range, a decision that does not come, and a
-transient that did not pause where the search set it print no figure. At tt,
+transient that did not pause where the search set it print no figure. Each
+end code is read within 16 clock periods of its change, while the DAC's bias
+still settles (design review, case T3), so ``up_mv`` and ``down_mv`` lie below
+the settled range. At tt,
 tap 0 its zero-code threshold (-4.64 mV) agrees with the decision bench's
 (-4.60 mV) within 0.05 mV, although one search runs continuously and the
 other starts each transient from the operating point.
