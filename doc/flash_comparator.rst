@@ -1389,7 +1389,10 @@ After a trim code change the DAC's bias takes many clock periods to settle
 (design review, case T3), so the bench reads every threshold in the clocked
 steady state. It runs ``settle`` clock periods (``.param settle=8``) at each new
 code before it uses a decision there, and it starts with 2 x settle + 2
-periods at the zero code.
+periods at the zero code. The drawn DAC needs about 20 periods (section
+Ports), more than the count that keeps the row's 80 runs and their fault run
+within CI's time, so a run whose threshold still moves is refused rather than
+read. A run takes about 110 periods, 61 to 69 s of one core at tt.
 
 The signed code c runs from -63 to 63 (trim_sign high and magnitude c for
 c > 0). A higher code adds current to side 1, so at the nominal threshold the
