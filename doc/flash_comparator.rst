@@ -309,7 +309,8 @@ first sizing. The second cut's noise was not run on its schematic.
      - -418 to 427 mV, tap 31
      - not run
      - not measured: runs whose second reading moves by more than 0.1 mV give
-       no figure (section Offset bench, and ``signoff/pending``)
+       no figure at every corner and tap but ff, tap 31, which misses with
+       -2.76/+2.56 mV (section Offset bench, and ``signoff/pending``)
      - A current DAC of identical units away from the summing nodes. Its bias
        settles over about 200 ns after a code change (case T3). The figures
        that sign-off runs of d09c737 gave were read while it settled.
@@ -1425,8 +1426,69 @@ bench has no ``may_fail``.
 ``make offset-corners`` runs the same bench through ``signoff sim`` with 40
 mismatch samples at tt, ss and ff, since signoff's own Monte Carlo runs at tt
 only, and writes ``build/datasheet/offset_corners.csv``. A point beyond +-1.5 mV,
-or with a run that printed no residual, must stand in ``signoff/pending`` as
-``offset:flash_comparator:CORNER/TAP``. It runs outside CI.
+or with a run that printed no residual, must be named as 'CORNER, tap N' in the
+row ``flash_comparator:spec:offset_trimmed`` of ``signoff/pending``, the only
+key that the locked list of open items allows for this row. It runs outside CI.
+
+Its run on the extraction of the drawn second cut (netlist unchanged since
+071d478; run at commit 7f8b895, settle = 8, 5 runs at a time, 1147 s at tt,
+1202 s at ss and 1282 s at ff) gave the figures below. No point meets the row:
+every one but ff, tap 31 has runs that refused their figure (case T4), 13 and
+16 of them at ss, and the runs that printed a residual miss +-1.5 mV at all but
+ss, tap 0.
+
+.. list-table:: Residual offset after the trim search, drawn second cut (mV, of the runs that printed a residual)
+   :header-rows: 1
+
+   * - corner, tap
+     - runs with a figure
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+     - largest
+   * - tt, 0
+     - 36 of 40
+     - -0.06
+     - 0.53
+     - -1.64
+     - +1.51
+     - +1.05
+   * - tt, 31
+     - 36 of 40
+     - +0.12
+     - 0.71
+     - -2.01
+     - +2.25
+     - -1.36
+   * - ss, 0
+     - 27 of 40
+     - +0.07
+     - 0.35
+     - -0.98
+     - +1.12
+     - +0.70
+   * - ss, 31
+     - 24 of 40
+     - -0.15
+     - 0.62
+     - -2.00
+     - +1.70
+     - -1.26
+   * - ff, 0
+     - 39 of 40
+     - -0.13
+     - 0.67
+     - -2.13
+     - +1.86
+     - +1.71
+   * - ff, 31
+     - 40 of 40
+     - -0.10
+     - 0.89
+     - -2.76
+     - +2.56
+     - -1.75
 
 Trim bench
 ----------

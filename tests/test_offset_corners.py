@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches" / "flash_comparator"))
 import offset_corners  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "offset_corners"
-KEY = "offset:flash_comparator:"
+KEY = "flash_comparator:spec:offset_trimmed"
 
 
 def spread_of(mean, sigma):
@@ -87,18 +87,35 @@ def test_point_just_past_the_limit_fails_unless_listed(tmp_path, capsys):
     corner_tree(tmp_path, taps={0: near_limit(1.51)})
     assert run(tmp_path) == 1
     captured = capsys.readouterr()
-    assert f"{KEY}tt/0" in captured.out
-    assert f"{KEY}tt/0 is beyond +-1.5 mV or not measured in every run, and signoff/pending does not list it" in captured.err
+    assert f"({KEY}: 'tt, tap 0')" in captured.out
+    assert (f"offset_trimmed at tt, tap 0 is beyond +-1.5 mV or not measured in every run, and signoff/pending "
+            f"holds no row {KEY}") in captured.err
     assert table(tmp_path)[("tt", 0)]["status"] == "missed"
-    listed = pending(tmp_path, f"{KEY}tt/0    +1.51 mV at tt, tap 0")
+    listed = pending(tmp_path, f"{KEY}    +1.51 mV at tt, tap 0")
     assert run(tmp_path, listed) == 0
 
 
-def test_listed_point_within_the_limit_fails(tmp_path, capsys):
+def test_row_that_does_not_name_the_point_fails(tmp_path, capsys):
+    corner_tree(tmp_path, taps={31: near_limit(1.51)})
+    assert run(tmp_path, pending(tmp_path, f"{KEY}    +1.51 mV at tt, tap 0")) == 1
+    assert f"the row {KEY} of signoff/pending does not name 'tt, tap 31'" in capsys.readouterr().err
+
+
+def test_listed_row_while_every_point_is_within_the_limit_fails(tmp_path, capsys):
+    for corner in ("tt", "ss", "ff"):
+        corner_tree(tmp_path, corner)
+    listed = pending(tmp_path, f"{KEY}    +1.6 mV at tt, tap 31")
+    assert run(tmp_path, listed, corners=("tt", "ss", "ff")) == 1
+    assert f"every point lies within +-1.5 mV, yet signoff/pending holds the row {KEY}" in capsys.readouterr().err
+    # a run of some corners cannot tell that the row stands for nothing
+    assert run(tmp_path, listed) == 0
+
+
+@pytest.mark.parametrize("rows", [(f"{KEY}    tt, tap 0", f"{KEY}    tt, tap 31"), (KEY,)], ids=["twice", "no_reason"])
+def test_garbled_pending_row_fails(tmp_path, capsys, rows):
     corner_tree(tmp_path)
-    listed = pending(tmp_path, f"{KEY}tt/31    +1.6 mV at tt, tap 31")
-    assert run(tmp_path, listed) == 1
-    assert f"{KEY}tt/31 is within +-1.5 mV, yet signoff/pending lists it" in capsys.readouterr().err
+    assert run(tmp_path, pending(tmp_path, *rows)) == 1
+    assert KEY in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("first, second", [(-1.2, 0.9), (0.9, -1.2)], ids=["negative_first", "positive_first"])
@@ -120,7 +137,7 @@ def test_worst_side_beyond_the_limit_fails(tmp_path, capsys, mean, side):
     # mean -+ 3 x 0.38 mV reaches -1.54 or +1.54 mV, the other side +0.74 or -0.74 mV
     corner_tree(tmp_path, taps={0: spread_of(mean, 0.38)})
     assert run(tmp_path) == 1
-    assert f"{KEY}tt/0 is beyond" in capsys.readouterr().err
+    assert "offset_trimmed at tt, tap 0 is beyond" in capsys.readouterr().err
     row = table(tmp_path)[("tt", 0)]
     assert float(row[f"{side}_mv"]) == pytest.approx(-1.54 if side == "low" else 1.54, abs=1e-4)
 
@@ -187,13 +204,13 @@ def test_refused_run_fails_a_point_that_pending_does_not_list(tmp_path, capsys):
     assert run(tmp_path) == 1
     captured = capsys.readouterr()
     assert "not measured in" in captured.out
-    assert f"{KEY}tt/0 is beyond +-1.5 mV or not measured in every run" in captured.err
+    assert "offset_trimmed at tt, tap 0 is beyond +-1.5 mV or not measured in every run" in captured.err
 
 
 def test_refused_run_passes_where_pending_lists_its_point(tmp_path):
     corner_tree(tmp_path)
     refuse_one_run(tmp_path)
-    assert run(tmp_path, pending(tmp_path, f"{KEY}tt/0    a run refused its figure")) == 0
+    assert run(tmp_path, pending(tmp_path, f"{KEY}    a run refused its figure at tt, tap 0")) == 0
     rows = table(tmp_path)
     assert (rows[("tt", 0)]["refused"], rows[("tt", 0)]["samples"], rows[("tt", 0)]["status"]) == ("1", "39", "missed")
     assert (rows[("tt", 31)]["refused"], rows[("tt", 31)]["status"]) == ("0", "met")
@@ -212,7 +229,7 @@ def test_table_that_gives_a_row_beside_a_refused_run_fails(tmp_path, capsys):
     corner_tree(tmp_path)
     run_log = tmp_path / "tt" / "offset" / "tt_tap_0_sample_5" / "run.log"
     run_log.write_text((CASES / "run_failed.txt").read_text())
-    assert run(tmp_path, pending(tmp_path, f"{KEY}tt/0    a run refused its figure")) == 1
+    assert run(tmp_path, pending(tmp_path, f"{KEY}    a run refused its figure at tt, tap 0")) == 1
     assert "although 1 runs printed no residual" in capsys.readouterr().err
 
 

@@ -13,9 +13,6 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "flash_comparator"))
-from history import HistoryError, read_pending  # noqa: E402
-
 CONFIG = "signoff/flash_comparator.toml"
 DECK = ROOT / "benches" / "flash_comparator" / "offset.sp"
 RUNS = ROOT / "build" / "signoff" / "flash_comparator.sim.offset" / "spec"
@@ -26,8 +23,10 @@ CORNERS = ("tt", "ss", "ff")
 TAPS = (0, 31)
 SAMPLES = 40
 LIMIT_MV = 1.5
-ROW = "offset:flash_comparator:"
 SPEC_ROW = "offset_trimmed"
+# the pending row of the specification's offset row, the only key that the locked list
+# of open items allows for it; it names each point that misses as 'CORNER, tap N'
+KEY = "flash_comparator:spec:offset_trimmed"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 # signoff writes values.csv to the full precision of a float, from the same printed figures
 AGREE_MV = 1e-9
@@ -209,23 +208,39 @@ def simulate(corner, out, settle, jobs):
                 shutil.copy(run / name, target / name)
 
 
+def read_listed(path):
+    """The reason of the offset row in the pending list, or None where it holds no such row."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"{path} is missing")
+    found = [line.split(None, 1) for line in path.read_text().splitlines() if line.split()[:1] == [KEY]]
+    if len(found) > 1:
+        raise CornerError(f"{path} holds {len(found)} rows {KEY}, not one")
+    if found and len(found[0]) < 2:
+        raise CornerError(f"{path}: the row {KEY} gives no reason")
+    return found[0][1] if found else None
+
+
 def beyond(result, limit=LIMIT_MV):
     """A point fails beyond the limit, or where a run gave no residual."""
     return result["refused"] > 0 or result["low_mv"] < -limit or result["high_mv"] > limit
 
 
-def judge(points, listed, limit=LIMIT_MV):
-    """Problems: a point beyond the limit that is not listed, or a listed point within it."""
+def judge(points, reason, whole, limit=LIMIT_MV):
+    """Problems: a point beyond the limit that the pending row does not name, or a pending
+    row while every point of every corner lies within the limit (whole: all corners judged)."""
     problems = []
-    for point, result in sorted(points.items()):
-        if beyond(result, limit) == (point in listed):
-            continue
-        key = f"{ROW}{point[0]}/{point[1]}"
-        if beyond(result, limit):
-            problems.append(f"{key} is beyond +-{limit:g} mV or not measured in every run, and "
-                            f"signoff/pending does not list it")
-        else:
-            problems.append(f"{key} is within +-{limit:g} mV, yet signoff/pending lists it")
+    missed = [point for point, result in sorted(points.items()) if beyond(result, limit)]
+    for corner, tap in missed:
+        where = f"{corner}, tap {tap}"
+        if reason is None:
+            problems.append(f"{SPEC_ROW} at {where} is beyond +-{limit:g} mV or not measured in every run, and "
+                            f"signoff/pending holds no row {KEY}")
+        elif where not in reason:
+            problems.append(f"{SPEC_ROW} at {where} is beyond +-{limit:g} mV or not measured in every run, and "
+                            f"the row {KEY} of signoff/pending does not name '{where}'")
+    if not missed and whole and reason is not None:
+        problems.append(f"every point lies within +-{limit:g} mV, yet signoff/pending holds the row {KEY}")
     return problems
 
 
@@ -257,7 +272,7 @@ def main(argv=None):
     try:
         if args.settle is not None and args.settle < 1:
             raise CornerError(f"--settle {args.settle} is less than one clock period")
-        listed = read_pending(args.pending, ROW)
+        reason = read_listed(args.pending)
         settle = str(args.settle) if args.settle is not None else default_settle()
         folder = Path(args.source) if args.source else Path(args.out)
 
@@ -284,15 +299,15 @@ def main(argv=None):
             print(f"{corner:6} {tap:>3} {result['settle']:>6} {result['samples']:>4} {result['mean_mv']:+8.4f} "
                   f"{result['sigma_mv']:7.4f} {result['low_mv']:+8.4f} {result['high_mv']:+8.4f} "
                   f"{result['clipped']:>7} {result['largest_mv']:+8.4f}  {verdict} +-{LIMIT_MV:g} mV"
-                  + (f": {ROW}{corner}/{tap}" if beyond(result) else ""))
+                  + (f" ({KEY}: '{corner}, tap {tap}')" if beyond(result) else ""))
         write_table(points, Path(args.csv))
         print(f"offset corners: wrote {args.csv}")
 
         # hold each point beyond the limit to the pending list
-        problems = judge(points, listed)
+        problems = judge(points, reason, set(corners) == set(CORNERS))
         if problems:
             raise CornerError("\n".join(problems))
-    except (CornerError, HistoryError, OSError) as error:
+    except (CornerError, OSError) as error:
         print(f"offset corners: FAIL {error}", file=sys.stderr)
         return 1
     return 0

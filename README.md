@@ -27,7 +27,7 @@ Run them from the repository root.
 | `make charts` | redraws the tt charts of `doc/gmid.rst` |
 | `make report` | compares each block's predictions with its last sign-off run (`dahgm report BLOCK`) |
 | `make history` | measures the flash comparator's threshold after two ones and after two zeros at every corner and tap on the extracted netlists of its last sign-off run (`benches/flash_comparator/history.py`); a point past the third cut's budget of 0.1 mV must stand in `signoff/pending` |
-| `make offset-corners` | runs the offset bench through `signoff sim` with 40 mismatch samples at tt, ss and ff on the extracted netlist (`benches/flash_comparator/offset_corners.py`), since signoff's own Monte Carlo runs at tt only; a point beyond +-1.5 mV, or with a run that gave no figure, must stand in `signoff/pending`; it is not run by CI |
+| `make offset-corners` | runs the offset bench through `signoff sim` with 40 mismatch samples at tt, ss and ff on the extracted netlist (`benches/flash_comparator/offset_corners.py`), since signoff's own Monte Carlo runs at tt only; a point beyond +-1.5 mV, or with a run that gave no figure, must be named in the row `flash_comparator:spec:offset_trimmed` of `signoff/pending`; it is not run by CI |
 | `make datasheet` | redraws the flash comparator's offset, trim, kickback and noise figures from its last sign-off run; this takes about 15 minutes on 8 cores and is not run by CI |
 
 In `.venv`, the command `dahgm` also gives `dahgm lut`, `dahgm lookup`,
