@@ -10,9 +10,11 @@ FLASH_COMPARATOR = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "t
                     "tail_clock_p", "tail", "tail_stop", "tail_switch", "stop_n", "stop_p",
                     "input_p", "input_n", "reference_p", "reference_n", "precharge",
                     "isolation", "latch_n", "latch_p", "reset_out", "reset_source",
-                    "output_n", "output_p", "sign_n", "sign_p", "bias_source", "bias_cascode",
-                    "bias_mirror", "trim_unit", "trim_bit", "trim_eval", "trim_dump",
-                    "trim_steer", "trim_cascode"]
+                    "output_n", "output_p", "sign_n", "sign_p", "divider_n", "divider_p",
+                    "replica", "replica_load", "bias_mirror_in", "bias_mirror_out", "pass_diode",
+                    "clamp_diode", "bias_cascode", "bias_mirror", "bias_cap_n", "bias_cap_p",
+                    "trim_unit", "trim_bit", "trim_steer", "trim_cascode", "trim_pass",
+                    "trim_clamp"]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Finger widths (um) that the gm/ID tables sweep and that every device is drawn
@@ -118,9 +120,9 @@ def load_flash_comparator(path):
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise DesignError(f"{path}: trim.magnitude_bits must be a whole number of at least 1, got {bits!r}")
     trim = data["trim"]
-    stack = trim.get("bias_stack")
-    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
-        raise DesignError(f"{path}: trim.bias_stack must be a whole number of at least 1, got {stack!r}")
+    units = trim.get("pass_units")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DesignError(f"{path}: trim.pass_units must be a whole number of at least 1, got {units!r}")
     return load(path, FLASH_COMPARATOR)
 
 

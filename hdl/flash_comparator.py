@@ -24,7 +24,7 @@ def mos(size):
 def comparator(design):
     size = design["device"]
     bits = design["trim"]["magnitude_bits"]
-    stack = design["trim"]["bias_stack"]
+    copies = design["trim"]["pass_units"]
 
     module = h.Module(name="flash_comparator")
     for name in ("clk", "vip", "vin", "vrp", "vrn", "trim_sign"):
@@ -35,7 +35,7 @@ def comparator(design):
     for name in ("vdd", "vss"):
         module.add(h.Port(name=name))
     for name in ("clkb", "clki", "clkt", "cs", "tl", "tg", "go", "nr", "s1", "s2", "l1", "l2",
-                 "o1", "o2", "sgb", "vb", "vc", "dac", "f", "e1", "e2", "e3"):
+                 "o1", "o2", "sgb", "vb", "vc", "vh", "vp", "vm", "pd", "rx", "dac", "e1", "e2", "g1", "g2"):
         module.add(h.Signal(name=name))
 
     def add(name, device, d, g, s, b, units=None):
@@ -88,29 +88,48 @@ def comparator(design):
     add("ob2n", "output_n", m.outn, m.o2, m.vss, m.vss)
     add("ob2p", "output_p", m.outn, m.o2, m.vdd, m.vdd)
 
-    # trim bias: PMOS devices in series into the cascode and mirror diodes
-    chain = [m.vdd] + [module.add(h.Signal(name=f"bp{k}")) for k in range(1, stack)] + [m.vc]
-    for k in range(stack):
-        add(f"bp{k}", "bias_source", chain[k + 1], m.vss, chain[k], m.vdd)
+    # trim bias: a replica of the input devices, its gate at the midpoint of vrp and vrn,
+    # sets the unit current, which a PMOS mirror copies into the diode stack of the
+    # unit, cascode and clamp gates (vb, vc, vh) and into the pass gate's diode (vp)
+    divider = [m.vrp, module.add(h.Signal(name="dv1")), m.vm, module.add(h.Signal(name="dv2")), m.vrn]
+    for k in range(4):
+        add(f"dvn{k}", "divider_n", divider[k], m.vdd, divider[k + 1], m.vss)
+        add(f"dvp{k}", "divider_p", divider[k], m.vss, divider[k + 1], m.vdd)
+    add("rep", "replica", m.pd, m.vm, m.rx, m.vss)
+    add("rdg", "replica_load", m.rx, m.rx, m.vss, m.vss)
+    add("pmd", "bias_mirror_in", m.pd, m.pd, m.vdd, m.vdd)
+    add("pmo", "bias_mirror_out", m.vh, m.pd, m.vdd, m.vdd)
+    add("pmp", "bias_mirror_in", m.vp, m.pd, m.vdd, m.vdd, units=copies)
+    add("dpp", "pass_diode", m.vp, m.vp, m.vss, m.vss, units=copies)
+    add("dh", "clamp_diode", m.vh, m.vh, m.vc, m.vss)
     add("dc", "bias_cascode", m.vc, m.vc, m.vb, m.vss)
     add("db", "bias_mirror", m.vb, m.vb, m.vss, m.vss)
+    add("cb", "bias_cap_n", m.vss, m.vb, m.vss, m.vss)
+    add("cc", "bias_cap_n", m.vss, m.vc, m.vss, m.vss)
+    add("chh", "bias_cap_n", m.vss, m.vh, m.vss, m.vss)
+    add("cp", "bias_cap_p", m.vdd, m.vp, m.vdd, m.vdd)
 
-    # trim DAC: 2^k units per bit, switched at their sources by the static code
+    # trim DAC: bit k switches the drains of 2^k units onto dac, which the sign joins
+    # to one side; a keep-alive unit holds each side's cascode on at the zero code
     add("sgn", "sign_n", m.sgb, m.trim_sign, m.vss, m.vss)
     add("sgp", "sign_p", m.sgb, m.trim_sign, m.vdd, m.vdd)
     for k in range(bits):
-        node = module.add(h.Signal(name=f"us{k}"))
-        add(f"u{k}", "trim_unit", m.dac, m.vb, node, m.vss, units=2 ** k)
-        add(f"b{k}", "trim_bit", node, trim[k], m.vss, m.vss)
+        node = module.add(h.Signal(name=f"ud{k}"))
+        add(f"u{k}", "trim_unit", node, m.vb, m.vss, m.vss, units=2 ** k)
+        add(f"b{k}", "trim_bit", m.dac, trim[k], node, m.vss)
+    add("st1", "trim_steer", m.e1, m.trim_sign, m.dac, m.vss)
+    add("st2", "trim_steer", m.e2, m.sgb, m.dac, m.vss)
+    add("ka1", "trim_unit", m.e1, m.vb, m.vss, m.vss)
+    add("ka2", "trim_unit", m.e2, m.vb, m.vss, m.vss)
 
-    # dump the DAC current to vdd in reset, steer it to one summing node in evaluation
-    add("ev", "trim_eval", m.dac, m.clki, m.f, m.vss)
-    add("dp", "trim_dump", m.dac, m.clkb, m.e3, m.vss)
-    add("ca3", "trim_cascode", m.vdd, m.vc, m.e3, m.vss)
-    add("st1", "trim_steer", m.f, m.trim_sign, m.e1, m.vss)
-    add("st2", "trim_steer", m.f, m.sgb, m.e2, m.vss)
-    add("ca1", "trim_cascode", m.s1, m.vc, m.e1, m.vss)
-    add("ca2", "trim_cascode", m.s2, m.vc, m.e2, m.vss)
+    # cascodes, and pass devices that join them to the summing nodes while those lie
+    # high; the clamps hold the cascode drains up once the pass devices cut off
+    add("ca1", "trim_cascode", m.g1, m.vc, m.e1, m.vss)
+    add("ca2", "trim_cascode", m.g2, m.vc, m.e2, m.vss)
+    add("ps1", "trim_pass", m.g1, m.vp, m.s1, m.vdd)
+    add("ps2", "trim_pass", m.g2, m.vp, m.s2, m.vdd)
+    add("cl1", "trim_clamp", m.vdd, m.vh, m.g1, m.vss)
+    add("cl2", "trim_clamp", m.vdd, m.vh, m.g2, m.vss)
     return module
 
 

@@ -25,8 +25,8 @@ BAND = 0.50
 # A gate via stack carries a 0.39 um Metal2 pad; tracks keep this far from its centre.
 CLEAR = 0.51
 STUB = 0.20
-# centre distance of two Via1 cuts at their minimum space
-VIA_PITCH = 0.41
+# centre distance of two Metal1 via pads along a track at their minimum space
+PAD_PITCH = 0.47
 # a 0.16 um strip meets the 0.09 um2 Metal1 minimum area at this length
 STRIP = 0.60
 PAD = 0.30
@@ -38,6 +38,9 @@ CORE_GAP = 0.22
 NWELL_SPACE = 0.25
 PIN = 0.40
 BAR = 0.16
+# An island's well reaches 0.85 um past its PMOS rows. Rows this far inside a
+# side keep that well off the rail and 0.62 um from the centre island's well.
+WELL_INSET = 0.25
 
 # orient the outer via pads where a horizontal wire meets a vertical one
 H1_V2 = {"Metal1": "x", "Metal2": "y"}
@@ -104,7 +107,7 @@ def load_design(path):
                                  f"{theirs:g}; the four input devices of the quads need one {word}")
     if sizes[first].units < 2 or sizes[first].units % 2:
         raise SystemExit(f"{path}: device.{first} and the other inputs need an even number of units for the quads")
-    return sizes, bits
+    return sizes, bits, design["trim"]["pass_units"]
 
 
 def snap_up(value):
@@ -112,9 +115,10 @@ def snap_up(value):
 
 
 class Block:
-    def __init__(self, sizes, bits):
+    def __init__(self, sizes, bits, copies):
         self.sizes = sizes
         self.bits = bits
+        self.copies = copies
         self.layout, self.top = common.new_layout("flash_comparator")
         self.outlines = {}
 
@@ -225,8 +229,9 @@ def build_quads(block):
                 else:
                     block.rect("Metal1", source.left, source.top, source.right, target.bottom)
 
-    # assign side columns from the quads outwards: signal input, reference input, s, cs
-    slots = [snap(x - 0.30 - TRACK * i) for i in range(8)]
+    # assign side columns from the quads outwards: signal input, reference input, s, cs,
+    # then the floor nets and the outputs, and the rail
+    slots = [snap(x - 0.30 - TRACK * i) for i in range(9)]
     exits = {"ip": slots[0], "in": -slots[0], "rn": slots[1], "rp": -slots[1]}
     s_column, cs_column = slots[2], slots[3]
 
@@ -295,7 +300,7 @@ def build_quads(block):
     for s in (1, -1):
         block.vwire("Metal3", cs_column, low.center().y, high.center().y, s)
     return {"rows": rows, "buses": buses, "x": x, "span": span, "exits": exits, "channels": channels,
-            "s_column": s_column, "s_low": min(s_tracks), "slots": slots, "rail": slots[7]}
+            "s_column": s_column, "s_low": min(s_tracks), "slots": slots, "rail": slots[8]}
 
 
 def plan_core(block):
@@ -322,13 +327,14 @@ def column_left(block, name, column):
 
 
 def side_rows(block):
-    # Split the trim units into pieces of at most four fingers, bit 5 left.
-    # Only rows of one pattern may face each other across a channel, as the
-    # strips of another pattern would cross on their way to the tracks.
+    # Split the trim units into pieces of at most four fingers, bit 5 left,
+    # two pieces to a row. Rows that face each other across a channel share
+    # at most one net, as strips of two shared nets would cross on their way
+    # to the tracks.
     unit = block.sizes["trim_unit"]
     pieces = {0: [1], 1: [2], 2: [4], 3: [4, 4], 4: [4, 4, 4, 4], 5: [4] * 8}
-    left = [[(5, i)] for i in range(8)] + [[(1, 0), (0, 0)]]
-    right = [[(4, i)] for i in range(4)] + [[(3, 0)], [(3, 1)], [(2, 0)]]
+    left = [[(5, 2 * i), (5, 2 * i + 1)] for i in range(4)] + [[(1, 0), (0, 0)]]
+    right = [[(4, 0), (4, 1)], [(4, 2), (4, 3)], [(3, 0), (3, 1)], [(2, 0)]]
     sides = []
     for layout in (left, right):
         rows = []
@@ -340,45 +346,94 @@ def side_rows(block):
                 block.sizes[name] = Size(kind="nmos", w=unit.w * ng, l=unit.l, ng=ng, units=1)
                 rows[-1].append((name, name))
             rows[-1].append(("dummy", "unit_dummy"))
-        sides.append(rows)
+        sides.append({"units": rows})
     block.sizes["unit_dummy"] = Size(kind="nmos", w=unit.w, l=unit.l, ng=1, units=1)
+    width = max(row_width(block, row) for side in sides for row in side["units"])
+    width = max(width, block.outline("divider_n").width, block.outline("divider_p").width + 2 * WELL_INSET)
 
     # put the bit switches and bias diodes in a first row of their own
-    sides[0].insert(0, [("b0", "trim_bit"), ("b1", "trim_bit"), ("b5", "trim_bit"), ("db", "bias_mirror")])
-    sides[1].insert(0, [("b2", "trim_bit"), ("b3", "trim_bit"), ("b4", "trim_bit"), ("dc", "bias_cascode")])
+    sides[0]["units"].insert(0, [("b0", "trim_bit"), ("b1", "trim_bit"), ("b5", "trim_bit"), ("db", "bias_mirror"),
+                                 ("dh", "clamp_diode")])
+    sides[1]["units"].insert(0, [("b2", "trim_bit"), ("b3", "trim_bit"), ("b4", "trim_bit"), ("dc", "bias_cascode")])
 
-    # fold the bias stack into three rows of two fingers
-    size = block.sizes["bias_source"]
-    block.sizes["bias_pair"] = Size(kind="pmos", w=size.w * 2, l=size.l, ng=2, units=1)
-    wells = [[(f"bias{i}", "bias_pair")] for i in range(3)]
-    return sides, wells
+    # fold the pass copies into fingers
+    for name, entry in (("pass_mirror", "bias_mirror_in"), ("pass_diodes", "pass_diode")):
+        size = block.sizes[entry]
+        block.sizes[name] = Size(kind=size.kind, w=size.w * block.copies, l=size.l, ng=size.ng * block.copies,
+                                 units=1)
+
+    # Side 1 continues with the capacitors and the pass diode, and takes the
+    # PMOS mirror in its n-well; side 2 continues with the replica and the
+    # divider, one long device to a row. Only pd and the references then
+    # cross between the sides.
+    capacitors = [("cb", "bias_cap_n"), ("cc", "bias_cap_n"), ("chh", "bias_cap_n")]
+    rest = fill(block, capacitors, [("dpp", "pass_diodes")], width)
+    sides[0]["units"] += [capacitors] + pack(block, rest, width)
+    well = [("pmo", "bias_mirror_out"), ("pmd", "bias_mirror_in"), ("pmp", "pass_mirror"), ("cp", "bias_cap_p")]
+    sides[0]["wells"] = pack(block, well, width - 2 * WELL_INSET)
+    sides[1]["units"].append([("rep", "replica"), ("rdg", "replica_load")])
+    sides[1]["units"] += [[(f"dvn{k}", "divider_n")] for k in range(4)]
+    sides[1]["wells"] = [[(f"dvp{k}", "divider_p")] for k in range(4)]
+    return sides
+
+
+def fill(block, row, entries, width):
+    # add entries to the row while it fits, and return the rest
+    rest = []
+    for entry in entries:
+        if not rest and row_width(block, row + [entry]) <= width:
+            row.append(entry)
+        else:
+            rest.append(entry)
+    return rest
+
+
+def row_width(block, row):
+    return sum(block.outline(size_name).width for _, size_name in row) + XA_GAP * (len(row) - 1)
+
+
+def pack(block, entries, width):
+    # fill rows in order up to the given width
+    rows = []
+    for entry in entries:
+        if not rows or row_width(block, rows[-1] + [entry]) > width:
+            rows.append([])
+        rows[-1].append(entry)
+    return rows
 
 
 NETS = {
-    "ca3": ("e3", "vdd", "vc"), "dp": ("e3", "dac", "clkb"), "ev": ("f", "dac", "clki"),
     "tail": ("tl", "cs", "vdd"), "stp": ("tg", "tl", "go"), "tsw": ("vss", "tg", "clkt"),
     "ckt_n": ("vss", "clkt", "clkb"), "nr3": ("vss", "go", "outp"), "nr4": ("vss", "go", "outn"),
-    "ca1": ("e1", "s1", "vc"), "st1": ("e1", "f", "trim_sign"), "st2": ("f", "e2", "sgb"),
-    "ca2": ("s2", "e2", "vc"), "dc": ("vb", "vc", "vc"), "db": ("vss", "vb", "vb"),
-    "pre1": ("vdd", "s1", "clki"), "pre2": ("s2", "vdd", "clki"), "nr1": ("vdd", "nr", "outp"),
-    "nr2": ("nr", "go", "outn"), "ckt_p": ("vdd", "clkt", "clkb"), "dummy": ("vss", "vss", "vss"),
+    "cl1": ("vdd", "g1", "vh"), "ca1": ("g1", "e1", "vc"), "ka1": ("vss", "e1", "vb"),
+    "st1": ("e1", "dac", "trim_sign"), "st2": ("dac", "e2", "sgb"), "ka2": ("e2", "vss", "vb"),
+    "ca2": ("e2", "g2", "vc"), "cl2": ("g2", "vdd", "vh"),
+    "ps1": ("g1", "s1", "vp"), "pre1": ("s1", "vdd", "clki"), "nr1": ("vdd", "nr", "outp"),
+    "nr2": ("nr", "go", "outn"), "ckt_p": ("vdd", "clkt", "clkb"), "pre2": ("vdd", "s2", "clki"),
+    "ps2": ("s2", "g2", "vp"), "dummy": ("vss", "vss", "vss"),
+    "dc": ("vb", "vc", "vc"), "db": ("vss", "vb", "vb"), "dh": ("vc", "vh", "vh"),
+    "cb": ("vss", "vss", "vb"), "cc": ("vss", "vss", "vc"), "chh": ("vss", "vss", "vh"),
+    "pmo": ("vdd", "vh", "pd"), "pmd": ("vdd", "pd", "pd"), "pmp": ("vdd", "vp", "pd"), "cp": ("vdd", "vdd", "vp"),
+    "dpp": ("vss", "vp", "vp"), "rep": ("rx", "pd", "vm"), "rdg": ("vss", "rx", "rx"),
 }
 for _k in range(6):
-    NETS[f"b{_k}"] = ("vss", f"us{_k}", f"trim{_k}")
+    NETS[f"b{_k}"] = (f"ud{_k}", "dac", f"trim{_k}")
+
+# divider sections from vrp to vrn, gates at vdd (NMOS) and vss (PMOS)
+DIVIDER = ["vrp", "dv1", "vm", "dv2", "vrn"]
+for _k in range(4):
+    NETS[f"dvn{_k}"] = (DIVIDER[_k], DIVIDER[_k + 1], "vdd")
+    NETS[f"dvp{_k}"] = (DIVIDER[_k], DIVIDER[_k + 1], "vss")
 
 # side 2 nets that share their side 1 partner's track in a channel
-PARTNERS = {"s2": "s1", "e2": "e1"}
+PARTNERS = {"s2": "s1", "e2": "e1", "g2": "g1"}
 
 
 def strip_nets(name, ng):
     # name the net of every strip, left to right, and the gate net
-    if name.startswith("bias"):
-        chain = ["vdd", "bp1", "bp2", "bp3", "bp4", "bp5", "vc"]
-        i = 2 * int(name[4])
-        return chain[i:i + 3], "vss"
     if name.startswith("unit"):
         k = name[4]
-        return [f"us{k}" if i % 2 == 0 else "dac" for i in range(ng + 1)], "vb"
+        return ["vss" if i % 2 == 0 else f"ud{k}" for i in range(ng + 1)], "vb"
     source, drain, gate = NETS[name]
     return [source if i % 2 == 0 else drain for i in range(ng + 1)], gate
 
@@ -464,20 +519,20 @@ def join_rows(block, placed, channels):
             x = device.gate.center().x
             y = channels[gate]["tracks"][gate_net]
             ends = channels[gate]["ends"].setdefault(gate_net, [])
+            # Lay the gate's pad along the track too; the next track's pad may sit at the same x.
             stub(block, device, x, y, via=False)
-            share(block, ends, x, y, V1_H2)
+            share(block, ends, x, y)
             ends.append(x)
 
 
 def share(block, ends, x, y, axis="x"):
-    # Facing rows may land two ends closer than two vias allow. The second
-    # end then joins the first on Metal1 along the track instead.
-    near = [end for end in ends if abs(x - end) < VIA_PITCH]
+    # Facing rows may land two ends closer than two via pads allow. The later
+    # end then joins every near one on Metal1 along the track instead.
+    near = [end for end in ends if abs(x - end) < PAD_PITCH]
     if not near:
         block.via(x, y, "Metal1", "Metal2", axis)
         return
-    end = min(near, key=lambda end: abs(x - end))
-    block.rect("Metal1", min(x, end) - 0.08, y - 0.145, max(x, end) + 0.08, y + 0.145)
+    block.rect("Metal1", min(x, *near) - 0.08, y - 0.145, max(x, *near) + 0.08, y + 0.145)
 
 
 def draw_tracks(block, channels, columns, reach):
@@ -498,13 +553,15 @@ def draw_tracks(block, channels, columns, reach):
 
 def build_trim(block, quads, plan):
     rows = [
-        [("ca3", "trim_cascode"), ("dp", "trim_dump"), ("ev", "trim_eval"), ("tail", "tail"),
-         ("stp", "tail_stop"), ("tsw", "tail_switch"), ("ckt_n", "tail_clock_n"), ("nr3", "stop_n"),
-         ("nr4", "stop_n")],
-        [("ca1", "trim_cascode"), ("st1", "trim_steer"), ("st2", "trim_steer"), ("ca2", "trim_cascode")],
+        [("tail", "tail"), ("stp", "tail_stop"), ("tsw", "tail_switch"), ("ckt_n", "tail_clock_n"),
+         ("nr3", "stop_n"), ("nr4", "stop_n")],
+        [("cl1", "trim_clamp"), ("ca1", "trim_cascode"), ("ka1", "trim_unit"), ("st1", "trim_steer"),
+         ("st2", "trim_steer"), ("ka2", "trim_unit"), ("ca2", "trim_cascode"), ("cl2", "trim_clamp")],
     ]
-    wells = [[("pre1", "precharge"), ("nr1", "stop_p"), ("nr2", "stop_p"), ("ckt_p", "tail_clock_p"),
-              ("pre2", "precharge")]]
+
+    # place the pass devices outermost
+    wells = [[("ps1", "trim_pass"), ("pre1", "precharge"), ("nr1", "stop_p"), ("nr2", "stop_p"),
+              ("ckt_p", "tail_clock_p"), ("pre2", "precharge"), ("ps2", "trim_pass")]]
 
     # stack the NMOS rows over the quads and the PMOS row in its own well
     placed, channels, y = stack_rows(block, rows, snap(quads["buses"][-1].top))
@@ -535,29 +592,38 @@ def well_stack(block, wells, well_bottom, centre):
     return {"channels": channels, "ring": ring, "placed": placed}
 
 
+# nets that cross the block on the floor tracks
+FLOOR = ("vb", "vc", "dac", "vh", "vp", "pd", "vrp", "vrn")
+
+
 def build_sides(block, quads):
-    sides, wells = side_rows(block)
+    sides = side_rows(block)
 
     # run the floor tracks under the quads for the nets that cross the block
     low = quads["buses"][0]
-    floor = {net: snap(low.bottom - 1.00 - TRACK * i) for i, net in enumerate(("vb", "vc", "dac"))}
+    floor = {net: snap(low.bottom - 1.00 - TRACK * i) for i, net in enumerate(FLOOR)}
     start = snap(max(floor.values()) + 0.10)
 
-    # place a column of rows beside each quad, clear of the rails
-    width = max(sum(block.outline(size_name).width for _, size_name in row) + XA_GAP * (len(row) - 1)
-                for rows in sides for row in rows)
-    centre = snap(quads["rail"] - 0.70 - width / 2)
+    # Place a column of rows beside each quad, clear of the rails by the ring
+    # and well that an n-well island adds around its rows.
+    width = max([row_width(block, row) for side in sides for row in side["units"]] +
+                [row_width(block, row) + 2 * WELL_INSET for side in sides for row in side["wells"]])
+    centre = snap(quads["rail"] - 0.85 - width / 2)
     result = []
     for rows, s in zip(sides, (1, -1)):
-        placed, channels, y = stack_rows(block, rows, start, s * centre)
+        placed, channels, y = stack_rows(block, rows["units"], start, s * centre)
         join_rows(block, placed, channels)
-        side = {"channels": channels, "nmos": [device for row in placed for _, device in row], "s": s,
-                "left": s * centre - width / 2, "right": s * centre + width / 2, "top": y}
-        if s == 1:
-            island = well_stack(block, wells, snap(y + 0.5), centre)
-            side.update(well_channels=island["channels"], well_ring=island["ring"], top=island["ring"].outer.top)
-        result.append(side)
-    print(f"sides: {width:.2f} um wide at {centre:.2f} um, tops {result[0]['top']:.2f} and {result[1]['top']:.2f} um")
+
+        # start the n-well right over the last channel, which holds no device
+        island = well_stack(block, rows["wells"], y, s * centre)
+        devices = [device for row in placed for _, device in row]
+        result.append({"channels": channels, "nmos": devices, "s": s,
+                       "left": s * centre - width / 2, "right": s * centre + width / 2,
+                       "well_channels": island["channels"], "well_ring": island["ring"],
+                       "top": island["ring"].outer.top})
+    rows = " and ".join(f"{len(side['units'])} + {len(side['wells'])}" for side in sides)
+    print(f"sides: {rows} NMOS + PMOS rows, {width:.2f} um wide at {centre:.2f} um, "
+          f"tops {result[0]['top']:.2f} and {result[1]['top']:.2f} um")
     return {"sides": result, "floor": floor, "bottom": start}
 
 
@@ -781,6 +847,11 @@ def twist(block, core):
         block.vwire("Metal3", column, core["clki_low"], core["clki"], s)
 
 
+def ring_side(ring, s):
+    # take the x of a ring's centre line on side 1 (left) or side 2 (right)
+    return ring.inner.left - common.RING_WIDTH / 2 if s == 1 else ring.inner.right + common.RING_WIDTH / 2
+
+
 def block_mirror(box, s):
     return box if s == 1 else db.DBox(-box.right, box.bottom, -box.left, box.top)
 
@@ -884,17 +955,21 @@ def route_trim(block, quads, trim, sides, core, ring, well_ring, half):
     island = trim["well_ring"]
     slots, floor = quads["slots"], sides["floor"]
 
-    # fix the columns that meet other routes
-    fixed = {"s1": quads["s_column"], "s2": -quads["s_column"], "cs": slots[3], "dac": slots[4], "vc": -slots[4],
-             "outp": slots[5], "outn": -slots[5], "vdd": -slots[7]}
+    # Fix the columns that meet other routes; those of the floor nets pass the
+    # quads outside them. g1 and g2 take the slots that vb and vh leave above
+    # the gate channel, away from the s columns.
+    fixed = {"s1": quads["s_column"], "s2": -quads["s_column"], "cs": slots[3], "vp": slots[4], "vc": -slots[4],
+             "dac": slots[5], "vb": slots[6], "vh": -slots[6], "g1": slots[6], "g2": -slots[6],
+             "vdd": -slots[7], "outp": slots[8], "outn": -slots[8]}
     spans = channel_spans(channels)
     spans["s1"] = spans["s2"] = [quads["s_low"], core["vss"]]
     spans["cs"] = [quads["buses"][-1].center().y, trim["channels"][0]["tracks"]["cs"]]
     y_tie = snap(well_ring.inner.bottom + 0.50)
     for net in ("outp", "outn"):
         spans[net].append(core["mid"])
-    for net in ("dac", "vc"):
-        spans[net].append(floor[net])
+    for net in FLOOR:
+        if net in spans:
+            spans[net].append(floor[net])
     spans["vdd"].append(y_tie)
     taken = [(x, spans[net]) for net, x in fixed.items()]
     taken += [(x, [core["band"][net], well_ring.inner.bottom]) for net, x in core["drops"].items()]
@@ -937,17 +1012,31 @@ def route_units(block, quads, sides, centre, ring, well_ring, half):
     ends = {net: [x] for net, x in centre.items() if net in floor}
     for net, (x,) in ends.items():
         block.via(x, floor[net], "Metal2", "Metal3", H2_V3)
+
+    # take the reference pins' columns down to their floor tracks
+    for net, name in (("vrp", "rp"), ("vrn", "rn")):
+        x = quads["exits"][name]
+        ends.setdefault(net, []).append(x)
+        block.via(x, floor[net], "Metal2", "Metal3", H2_V3)
     for side in sides["sides"]:
         s = side["s"]
-        channels = side["channels"] + side.get("well_channels", [])
+        channels = side["channels"] + side["well_channels"]
+        island = side["well_ring"]
+
+        # Tie a ring whose rows carry no vdd to the vdd column at its top. The
+        # via sits 0.05 um off the ring's centre line to keep its Metal2 pad
+        # clear of the last track.
+        bare = not any("vdd" in channel["tracks"] for channel in side["well_channels"])
+        y_ring = snap(island.inner.top + common.RING_WIDTH / 2 + 0.05)
 
         # take columns inside the side, the floor nets down to the floor
         spans = channel_spans(channels)
         for net in floor:
             if net in spans:
                 spans[net].append(floor[net])
-        if "well_ring" in side:
-            spans["vdd"].append(y_tie)
+        spans.setdefault("vdd", []).append(y_tie)
+        if bare:
+            spans["vdd"].append(y_ring)
         pool = [snap(side["right"] - 0.20 - TRACK * i) for i in range(int((side["right"] - side["left"]) / TRACK))]
         columns = assign_columns(spans, {}, pool, [])
         for net, x in columns.items():
@@ -957,27 +1046,28 @@ def route_units(block, quads, sides, centre, ring, well_ring, half):
                 block.via(x, floor[net], "Metal2", "Metal3", H2_V3)
 
         # tie vss tracks to the ring, vdd tracks to the island ring, codes to the edge
-        x_ring = s * (ring.inner.left - common.RING_WIDTH / 2)
+        x_ring = ring_side(ring, s)
         edge = s * (-half + WIRE / 2)
         for channel in side["channels"]:
             if "vss" in channel["tracks"]:
                 block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
         reach = {f"trim{k}": [edge] for k in range(block.bits)}
         draw_tracks(block, side["channels"], columns, dict(reach, vss=[x_ring]))
-        if "well_ring" in side:
-            island = side["well_ring"]
-            x_island = island.inner.left - common.RING_WIDTH / 2
-            for channel in side["well_channels"]:
-                if "vdd" in channel["tracks"]:
-                    block.via(x_island, channel["tracks"]["vdd"], "Metal1", "Metal2", "x")
-                if "vss" in channel["tracks"]:
-                    block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
-            draw_tracks(block, side["well_channels"], columns, {"vdd": [x_island], "vss": [x_ring]})
+        x_island = ring_side(island, s)
+        for channel in side["well_channels"]:
+            if "vdd" in channel["tracks"]:
+                block.via(x_island, channel["tracks"]["vdd"], "Metal1", "Metal2", "x")
+            if "vss" in channel["tracks"]:
+                block.via(x_ring, channel["tracks"]["vss"], "Metal1", "Metal2", "x")
+        draw_tracks(block, side["well_channels"], columns, {"vdd": [x_island], "vss": [x_ring]})
 
-            # strap the island's vdd column to the core well ring
-            x_vdd = columns["vdd"]
-            block.via(x_vdd, y_tie, "Metal1", "Metal3", H1_V3)
-            block.hwire("Metal1", x_vdd, well_ring.inner.left, y_tie)
+        # strap the island's vdd column to the core well ring
+        x_vdd = columns["vdd"]
+        if bare:
+            block.via(x_vdd, y_ring, "Metal1", "Metal3", H1_V3)
+            block.hwire("Metal1", x_vdd, min(max(x_vdd, island.inner.left), island.inner.right), y_ring)
+        block.via(x_vdd, y_tie, "Metal1", "Metal3", H1_V3)
+        block.hwire("Metal1", x_vdd, well_ring.inner.left if s == 1 else well_ring.inner.right, y_tie)
         print(f"side {s}: {len(columns)} columns")
 
     # run the floor tracks across the block
@@ -985,8 +1075,8 @@ def route_units(block, quads, sides, centre, ring, well_ring, half):
         block.hwire("Metal2", min(ends[net]), max(ends[net]), y)
 
 
-def build(sizes, bits):
-    block = Block(sizes, bits)
+def build(sizes, bits, copies):
+    block = Block(sizes, bits, copies)
     quads = build_quads(block)
     plan = plan_core(block)
     trim = build_trim(block, quads, plan)
@@ -1000,11 +1090,13 @@ def build(sizes, bits):
     nmos += trim["nmos"]
     nmos += core["nmos"]
     bars = [core["l1_bar"], block_mirror(core["l1_bar"], -1)]
-    island = sides["sides"][0]["well_ring"].outer
-    outer = [trim["well_ring"].outer, island, db.DBox(-island.right, island.bottom, -island.left, island.top)]
+    outer = [trim["well_ring"].outer]
+    for side in sides["sides"]:
+        island = side["well_ring"].outer
+        outer += [island, db.DBox(-island.right, island.bottom, -island.left, island.top)]
     for side in sides["sides"]:
         nmos += side["nmos"]
-    floor = db.DBox(quads["x"], sides["bottom"], -quads["x"], sides["bottom"])
+    floor = db.DBox(quads["x"], min(sides["floor"].values()) - WIRE / 2, -quads["x"], sides["bottom"])
     ring = common.guard_ring(block.top, common.bounding_box(nmos + quads["buses"] + outer + bars + [floor]))
     print(f"nmos: {len(nmos)} devices, guard ring {ring.outer.width():.2f} x {ring.outer.height():.2f} um")
     well_ring = build_pmos(block, plan, core, ring)
@@ -1023,6 +1115,19 @@ def build(sizes, bits):
     for x in (quads["rail"], -quads["rail"]):
         box = block.rect("Metal1", x - 0.15, ring.inner.bottom - 0.15, x + 0.15, ring.inner.top + 0.15)
         rails.append(common.Ring(outer=box, inner=box, metal=db.DPolygon(box)))
+
+    # Tap the substrate on each rail halfway up the trim's gate channel, as the
+    # centre lies over 20 um from the guard ring (LU.b). A small closed tap
+    # ring stands in for a plain tap, since the guard-ring check takes every
+    # p+ tap for a ring.
+    ys = trim["channels"][1]["tracks"].values()
+    y_tap = snap((min(ys) + max(ys)) / 2)
+    for x in (quads["rail"], -quads["rail"]):
+        tap = common.guard_ring(block.top, db.DBox(x - 0.21, y_tap - 0.21, x + 0.21, y_tap + 0.21), gap=0.0)
+
+        # Fill its hole in implant and metal, which the rules refuse as too small.
+        common.rect(block.top, "pSD", tap.outer)
+        common.rect(block.top, "Metal1", tap.metal.bbox())
 
     # run the vss bus across the centre under the lower core row
     block.rect("Metal1", quads["rail"], core["vss"], -quads["rail"], core["vss"] + VSS_BUS)
@@ -1085,9 +1190,9 @@ def main():
     start = time.time()
     sizing = Path(sys.argv[1]) if len(sys.argv) > 1 else SIZING
     gds = Path(sys.argv[2]) if len(sys.argv) > 2 else GDS
-    sizes, bits = load_design(sizing)
-    print(f"sizing: {sizing}, {bits} trim bits")
-    block = build(sizes, bits)
+    sizes, bits, copies = load_design(sizing)
+    print(f"sizing: {sizing}, {bits} trim bits, {copies} pass units")
+    block = build(sizes, bits, copies)
     gds.parent.mkdir(parents=True, exist_ok=True)
     block.layout.write(str(gds))
     print(f"wrote {gds} in {time.time() - start:.1f} s")

@@ -44,14 +44,14 @@ def test_flash_comparator_reads_every_drawn_device():
     data = design.load_flash_comparator(ROOT / "designs" / "flash_comparator.toml")
     assert data["device"]["trim_unit"]["kind"] == "nmos"
     assert data["device"]["tail"]["fingers"] == 3
-    assert data["trim"]["bias_stack"] == 6
+    assert data["trim"]["pass_units"] == 4
 
 
-def test_flash_comparator_needs_its_bias_stack(tmp_path):
+def test_flash_comparator_needs_its_pass_units(tmp_path):
     case = tmp_path / "flash_comparator.toml"
     text = (ROOT / "designs" / "flash_comparator.toml").read_text()
-    case.write_text(text.replace("bias_stack = 6", "bias_stack = 0"))
-    with pytest.raises(design.DesignError, match="trim.bias_stack must be a whole number"):
+    case.write_text(text.replace("pass_units = 4", "pass_units = 0"))
+    with pytest.raises(design.DesignError, match="trim.pass_units must be a whole number"):
         design.load_flash_comparator(case)
 
 

@@ -147,9 +147,8 @@ def test_layout_draws_each_input_width(tmp_path):
     assert probe.returncode == 0, probe.stderr
     print(probe.stdout)
 
-    # 12 full-width units, 8 dummies and the 3 trim cascodes of the same size, 4 halved
-    # vip units; one gate level per quad row and two for the cascodes
-    assert probe.stdout.split("\n")[:3] == ["nmos_w1_l0p26_ng1 23", "nmos_w0p5_l0p26_ng1 4", "gate levels 6"]
+    # 12 full-width units and 8 dummies, 4 halved vip units; one gate level per quad row
+    assert probe.stdout.split("\n")[:3] == ["nmos_w1_l0p26_ng1 20", "nmos_w0p5_l0p26_ng1 4", "gate levels 4"]
 
 
 @pytest.mark.parametrize("entry, key, value, words", [

@@ -171,7 +171,7 @@ def test_one_group_keeps_its_devices_that_get_a_source():
 
 def test_schematic_netlist_reads_with_its_continuation_lines():
     text, found = noise.read_netlist(SCHEMATIC)
-    assert len(found) == 62
+    assert len(found) == 78
     assert all(device[5] in noise.MODELS for device in found)
     assert "\n+" not in text
     names = {device[0] for device in found}
@@ -471,6 +471,51 @@ def test_pilot_widens_where_its_levels_lie_on_one_side():
 ])
 def test_step_limit_leaves_six_steps_in_the_integration(integration, limit):
     assert noise.step_limit_for(integration) == limit
+
+
+def test_step_limit_check_keeps_the_first_limit_with_no_wrong_decision():
+    tried = []
+
+    def wrong_at(limit):
+        tried.append(limit)
+        return {200e-12: 1, 100e-12: 0, 50e-12: 0}[limit]
+
+    limit, counts = noise.checked_step_limit(noise.STEP_LIMITS, wrong_at)
+    assert limit == 100e-12 and tried == [200e-12, 100e-12]
+    assert counts == ["1 at 200 ps", "0 at 100 ps"]
+    assert noise.checked_step_limit(noise.STEP_LIMITS, lambda limit: 0)[0] == 200e-12
+
+
+def test_step_limit_check_fails_where_every_limit_decides_wrong():
+    with pytest.raises(noise.NoiseError, match="every step limit tried"):
+        noise.checked_step_limit(noise.STEP_LIMITS[1:], lambda limit: 1)
+
+
+def test_step_limit_check_fails_where_a_run_fails():
+    def wrong_at(limit):
+        raise noise.NoiseError("ngspice failed")
+
+    with pytest.raises(noise.NoiseError, match="ngspice failed"):
+        noise.checked_step_limit(noise.STEP_LIMITS, wrong_at)
+
+
+class LateRunner:
+    """Decides noiselessly with its threshold `late` above the given one."""
+
+    def __init__(self, late):
+        self.late, self.step_limit, self.stages = late, 100e-12, []
+
+    def run(self, stage, threshold, levels):
+        self.stages.append(stage)
+        return (levels > self.late).astype(int)
+
+
+@pytest.mark.parametrize("late, wrong", [(0.0, 0), (0.99 * noise.TARGET, 0), (1.01 * noise.TARGET, 13),
+                                         (-1.01 * noise.TARGET, 12)])
+def test_noiseless_check_counts_decisions_against_their_input(late, wrong):
+    runner = LateRunner(late)
+    assert noise.noiseless_wrong(runner, 0.0) == wrong
+    assert runner.stages == ["check100_"]
 
 
 def test_pilot_narrows_where_its_levels_split_the_decisions_cleanly():

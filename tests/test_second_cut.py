@@ -133,15 +133,22 @@ EXTRACTED_PHASES = {
 }
 # listed misses of the phase model, with what the model gave in the run of this commit
 PHASE_MISSES = {
+    ("ss", 0, "clock_buffer"): "99 ps against 131 ps: the clock nets of 41a24de's extraction still carried the "
+                               "gates of the trim DAC's dump and evaluation switches, which the drawn DAC no "
+                               "longer has, and the design file now gives the wiring of the drawn layout",
+    ("ss", 31, "clock_buffer"): "99 ps against 131 ps, as at tap 0",
+    ("ss", 0, "output_buffer"): "194 ps against 176 ps: the design file gives the drawn layout's output wiring "
+                                "(9.15 fF), and 41a24de's extraction carried 7.04 fF",
+    ("ss", 31, "output_buffer"): "194 ps against 160 ps, as at tap 0",
     ("ss", 0, "sharing"): "158 ps against 275 ps: the summing node falls 0.16 V past the latch-on level "
                           "in the extracted run, and the latch source carries more than its junctions",
-    ("ss", 0, "regeneration"): "988 ps against 1358 ps: the side current collapses with the common source",
-    ("ss", 31, "integration"): "431 ps against 497 ps",
+    ("ss", 0, "regeneration"): "977 ps against 1358 ps: the side current collapses with the common source",
+    ("ss", 31, "integration"): "420 ps against 497 ps",
     ("ss", 31, "sharing"): "121 ps against 239 ps, as at tap 0",
-    ("ss", 31, "regeneration"): "760 ps against 1512 ps: the model takes the larger side current of tap 31, "
+    ("ss", 31, "regeneration"): "751 ps against 1512 ps: the model takes the larger side current of tap 31, "
                                 "while the extracted run regenerates more slowly at tap 31 than at tap 0",
-    ("tt", 0, "clock_buffer"): "71 ps against 83 ps",
-    ("tt", 0, "tail_stack"): "216 ps against 253 ps",
+    ("tt", 0, "clock_buffer"): "59 ps against 83 ps, as at ss",
+    ("tt", 0, "tail_stack"): "219 ps against 253 ps",
     ("tt", 0, "sharing"): "100 ps against 176 ps, as at ss",
 }
 
@@ -191,8 +198,8 @@ def test_unit_mismatch_widens_the_residual(model, monkeypatch, spread, larger):
 # ---------------------------------------------------------------- against ngspice
 
 def test_tail_stack_and_trim_bias_against_an_operating_point(tmp_path, model):
-    # the tail, stop and switch with gates at VDD and the drain at 0.2 V, and the trim bias
-    # chain, solved from the tables and by ngspice at tt
+    # the tail, stop and switch with gates at VDD and the drain at 0.2 V, and the trim bias's
+    # replica and diode stack, solved from the tables and by ngspice at tt
     tech, _ = lut.model_paths()
     size = model.size
 
@@ -202,22 +209,25 @@ def test_tail_stack_and_trim_bias_against_an_operating_point(tmp_path, model):
         return (f"x{name} {d} {g} {s} {b} {kind} w={size[key]['w'] * fingers:g}u "
                 f"l={size[key]['l']:g}u ng={fingers}")
 
-    chain = ["vdd"] + [f"p{k}" for k in range(1, model.stack)] + ["vc"]
     lines = ["* tail stack and trim bias", f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt",
-             ".temp 27", "vdd vdd 0 1.2", "vcs cs 0 0.2",
+             ".temp 27", "vdd vdd 0 1.2", "vcs cs 0 0.2", "vm vm 0 0.6",
              mos("t", "cs", "vdd", "tl", "0", "tail"), mos("s", "tl", "vdd", "tg", "0", "tail_stop"),
              mos("w", "tg", "vdd", "0", "0", "tail_switch")]
-    lines += [mos(f"b{k}", chain[k + 1], "0", chain[k], "vdd", "bias_source") for k in range(model.stack)]
-    lines += ["vmeter vc vcm 0", mos("c", "vcm", "vcm", "vb", "0", "bias_cascode"),
+    lines += [mos("r", "pd", "vm", "rx", "0", "replica"), mos("g", "rx", "rx", "0", "0", "replica_load"),
+              "vmeter vdd pm 0", mos("i", "pd", "pd", "pm", "vdd", "bias_mirror_in"),
+              mos("o", "vh", "pd", "vdd", "vdd", "bias_mirror_out"), "vchain vh vhm 0",
+              mos("h", "vhm", "vhm", "vc", "0", "clamp_diode"), mos("c", "vc", "vc", "vb", "0", "bias_cascode"),
               mos("m", "vb", "vb", "0", "0", "bias_mirror"),
-              ".control", "set num_threads=1", "op", "print -i(vcs) i(vmeter)", ".endc", ".end"]
+              ".control", "set num_threads=1", "op", "print -i(vcs) i(vmeter) i(vchain)", ".endc", ".end"]
     (tmp_path / "stack.sp").write_text("\n".join(lines) + "\n")
     (tmp_path / ".spiceinit").write_text(lut.spiceinit(tech))
     done = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=tmp_path, capture_output=True, text=True)
     tail = re.search(r"-i\(vcs\)\s*=\s*(\S+)", done.stdout)
     bias = re.search(r"i\(vmeter\)\s*=\s*(\S+)", done.stdout)
-    assert done.returncode == 0 and tail and bias, done.stdout[-2000:] + done.stderr[-2000:]
+    chain = re.search(r"i\(vchain\)\s*=\s*(\S+)", done.stdout)
+    assert done.returncode == 0 and tail and bias and chain, done.stdout[-2000:] + done.stderr[-2000:]
     assert model.tail_current(0.2) == pytest.approx(float(tail.group(1)), rel=0.05)
+    assert model.chain_current() == pytest.approx(float(chain.group(1)), rel=0.05)
     assert model.bias_current() == pytest.approx(float(bias.group(1)), rel=0.05)
 
 

@@ -37,6 +37,11 @@ TRNOISE_SAMPLE = 49.99e-12
 # At ff, tap 31 (0.79 ns of integration) a 200 ps limit read 15 % above a 50 ps one.
 STEP_LIMITS = (200e-12, 100e-12, 50e-12)
 STEPS_PER_INTEGRATION = 6
+# The rule alone is not enough: on the drawn second cut at ff, tap 0 (1.21 ns of
+# integration) a 200 ps limit turned noiseless decisions 1.6 mV from the threshold
+# the wrong way, and 100 ps did not. So one noiseless chunk at +-TARGET about the
+# threshold runs at the chosen limit first, and the next smaller limit takes over
+# until every one of its decisions follows its input.
 CHARGE_CAP = 1e-15      # each source's charge over this capacitance is its control voltage
 # The noisy runs integrate by Gear's second-order method: the trapezoidal rule lets the
 # sources' capacitor currents ring after a cut in the time step, which stalled the
@@ -432,6 +437,27 @@ def step_limit_for(integration):
     return STEP_LIMITS[-1]
 
 
+def checked_step_limit(limits, wrong_at):
+    """The first of `limits` at which `wrong_at(limit)`, the count of noiseless
+    decisions against their input, is zero; fails where none is."""
+    counts = []
+    for limit in limits:
+        wrong = wrong_at(limit)
+        counts.append(f"{wrong} at {limit * 1e12:g} ps")
+        if wrong == 0:
+            return limit, counts
+    raise NoiseError(f"noiseless decisions at +-{TARGET * 1e6:.0f} uV about the threshold go against "
+                     f"their input at every step limit tried ({', '.join(counts)} of {CHUNK})")
+
+
+def noiseless_wrong(runner, threshold):
+    """Decisions of one noiseless chunk at +-TARGET about `threshold` that go against
+    their input (the runner's scale must be 0)."""
+    levels = cycle(CHUNK, [TARGET, -TARGET])
+    ones = runner.run(f"check{runner.step_limit * 1e12:.0f}_", threshold, levels)
+    return int(np.sum(ones != (levels > 0)))
+
+
 def group_of(drain, source):
     """The part of the comparator that a device's channel belongs to, by its nets."""
     nets = {drain, source}
@@ -781,8 +807,23 @@ def main(argv=None):
             f"{(SAMPLE if args.sources == 'pwl' else TRNOISE_SAMPLE) * 1e12:g} ps, seed {seed}"
             + (f", every current times {args.scale:g}" if args.scale != 1 else ""))
 
-        step_limit = args.step_limit or step_limit_for(regenerate - shared)
-        say(f"step limit {step_limit * 1e12:.0f} ps for {(regenerate - shared) * 1e9:.3f} ns of integration")
+        if args.step_limit:
+            limits = [args.step_limit]
+        else:
+            first = step_limit_for(regenerate - shared)
+            limits = STEP_LIMITS[STEP_LIMITS.index(first):]
+
+        def wrong_at(limit):
+            quiet = Runner(folder, header, run_netlist, vdd, tap, clock, noise, length, seed, args.sources,
+                           limit, args.workers, 0.0, state)
+            nonlocal spent
+            wrong = noiseless_wrong(quiet, threshold)
+            spent += quiet.seconds
+            return wrong
+
+        step_limit, counts = checked_step_limit(limits, wrong_at)
+        say(f"step limit {step_limit * 1e12:.0f} ps for {(regenerate - shared) * 1e9:.3f} ns of integration; "
+            f"noiseless decisions at +-{TARGET * 1e6:.0f} uV against their input: {', '.join(counts)} of {CHUNK}")
         runner = Runner(folder, header, run_netlist, vdd, tap, clock, noise, length, seed, args.sources,
                         step_limit, args.workers, args.scale, state)
         rows = []

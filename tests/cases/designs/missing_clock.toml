@@ -4,7 +4,7 @@ kit = "ihp-sg13g2"
 
 [trim]
 magnitude_bits = 6
-bias_stack = 6
+pass_units = 4
 
 [device.tail]
 kind = "nmos"
