@@ -16,8 +16,8 @@ paired checks of the noise bench. Case G5, a check of the tables against
 direct runs, and the tables' part of case X5 of the fourth reading came with
 the capacitances of devices with several fingers. Cases X1, X2 and x1 came
 with the history bench and the second cut's decision phases and kickback
-edges, N3 with the noise bench's settled start, and T4 with the offset bench's
-settled reading. Each row says whether a
+edges, N3 with the noise bench's settled start, T4 with the offset bench's
+settled reading, and T5 with the redrawn trim DAC. Each row says whether a
 test or run covers the case now, or which later part brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
@@ -226,8 +226,9 @@ stops a flow, and *minor* otherwise.
        evaluation, so the threshold moves when the sign changes and the
        transfer steps back between codes 0 and 1.
      - serious
-     - None yet. A DAC per side, or a matched dummy node on the side that the
-       sign does not select, would keep both summing nodes loaded alike.
+     - The DAC node now joins a cascode's source, and a pass device and a
+       clamp keep the cascode drain off the summing node (case T5), so each
+       summing node carries one pass device whatever the code.
      - Found on the extraction of commit d09c737 by the trim deck at codes -4
        to 4 (codes 0 and 1 at 1.08 and 3.77 mV at tt, tap 0), and shown by
        the transfer in the datasheet. The offset row still passes in that
@@ -239,13 +240,13 @@ stops a flow, and *minor* otherwise.
        Every bench that changes the code inside one transient (trim, offset
        and the transfer) measures the DAC while it settles.
      - serious
-     - None yet. Switching the units at their drains keeps their gates and
-       sources still when the code changes.
+     - The units are now switched at their drains (case T5), so their gates
+       and sources stay still when the code changes.
      - Found on the extraction of commit d09c737: a code step from 0 to 49
        took vb from 0.243 V to 0.123 V, back to 0.275 V after about 200 ns.
        The transfer in the datasheet steps back at every run start and at
-       codes 16, 32 and 48. The trim deck and the transfer still read within
-       16 periods of a change. The offset bench waits (case T4).
+       codes 16, 32 and 48. ``benches/flash_comparator/code_wait.py``
+       (``tests/test_code_wait.py``) measures the wait on the present DAC.
    * - T4
      - The offset bench judged each code one period after changing it, while
        the bias settled (case T3).
@@ -253,6 +254,13 @@ stops a flow, and *minor* otherwise.
      - Wait eight periods; refuse readings that a second one moves by 0.1 mV.
      - ``tests/test_offset_bench.py``, ``tests/test_offset_corners.py``.
        The row fails, pending.
+   * - T5
+     - The settled trim step, 1.5 to 3.3 mV and uneven, missed +-1.5 mV at
+       tt, ss and ff, where only tt was measured.
+     - serious
+     - Drain-switched units behind pass devices, a replica bias, and the DAC
+       node routed clear of outp.
+     - ``make offset-corners``, ``make history``.
    * - K1
      - The first cut kicks its inputs through 1 kOhm by far more than 5 mV,
        with the same sign on all four pins about 0.25 ns after the rising
@@ -574,11 +582,13 @@ stops a flow, and *minor* otherwise.
        the 200 ps run agreed with trnoise sources, which step at every sample.
      - serious
      - The step limit is the largest of 200, 100 and 50 ps that leaves six
-       steps in the integration: 200 ps at tt and ss, 100 ps at ff.
+       steps in the integration and at which a noiseless chunk at +-540 uV
+       decides every time with its input (200 ps at ff, tap 0 of the present
+       DAC turned such decisions the wrong way).
      - Runs outside CI with ``benches/flash_comparator/noise_study.py`` at
        ff, taps 0 and 31, with 50 ps and 100 ps limits, in the datasheet, and
-       test_step_limit_leaves_six_steps_in_the_integration in
-       ``tests/test_noise_bench.py``. Open: the signed-off 100 ps run at ff,
+       test_step_limit_leaves_six_steps_in_the_integration and the step-limit
+       check's tests in ``tests/test_noise_bench.py``. Open: the signed-off 100 ps run at ff,
        tap 31 (2350.88 +- 79.59 uV) lies 2.4 combined errors above the 50 ps
        check and 1.9 above another 100 ps run with its own seed, so the runs
        there spread more than their fit errors say.
