@@ -42,7 +42,7 @@ class WaitError(Exception):
 
 
 def code_pins(code):
-    """Sources of trim_sign and trim5 to trim0 for a signed code at supply `vdd`."""
+    """Levels (0 or 1) of trim_sign and trim5 to trim0 for a signed code."""
     if not -63 <= code <= 63:
         raise WaitError(f"code {code} lies outside -63 to 63")
     sign, magnitude = int(code > 0), abs(code)
