@@ -74,10 +74,11 @@ CHUNK = 25
 WORKERS = 3
 TARGET = 540e-6         # the design's predicted noise, where the pilot starts
 SLOW = 0.01             # at most this share of decisions without an output past VDD/2
-# The trim DAC's bias settles over tens of clock periods from the DC point: on the
-# second cut's extraction at ss, tap 31 its nodes moved by up to 0.18 V over 40
-# periods, and the threshold with them by about 4 mV, while each chunk had one
-# warm-up period. Every deck therefore starts from the periodic state that noiseless
+# A trim DAC's bias can settle over tens of clock periods from the DC point: with
+# the DAC drawn before the present one, at ss, tap 31, its nodes moved by up to
+# 0.18 V over 40 periods, and the threshold with them by about 4 mV, while each chunk
+# had one warm-up period (the present DAC settles within one run of WARM periods at
+# every corner and tap). Every deck therefore starts from the periodic state that noiseless
 # runs reach: WARM periods at inputs LEAN either side of the nominal threshold, each
 # run from where the last one ended, until no internal net moves by more than
 # SETTLED between two periods at the same input.
