@@ -11,7 +11,7 @@ PYTHON = .venv/bin/python
 HDL_PYTHON = .venv-hdl21/bin/python
 BLOCKS = flash_comparator
 
-.PHONY: all venvs lut charts sizings netlists layouts rings signoff report history offset-corners datasheet test clean
+.PHONY: all venvs lut charts sizings netlists layouts rings signoff report history hot offset-corners datasheet test clean
 
 all: lut rings signoff
 
@@ -106,6 +106,12 @@ report: venvs lut
 # 0.1 mV must stand in signoff/pending
 history: venvs
 	$(PYTHON) benches/flash_comparator/history.py
+
+# eight decisions at ff, 1.32 V, 125 C and taps -31, 0 and 31, on the extracted
+# netlist of the last sign-off, whose ff corner is at -40 C; each must be right with
+# the outputs at full levels
+hot: venvs
+	$(PYTHON) benches/flash_comparator/hot.py
 
 # the residual offset after the trim search at tt, ss and ff, each from signoff sim's
 # 40 mismatch samples on the extracted netlist; a point beyond +-1.5 mV as mean +-

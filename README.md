@@ -10,7 +10,7 @@ extracted netlist at every corner.
 | Part | State |
 |---|---|
 | gm/ID tables (`dahgm lut`) | 84 tables at six finger widths and every corner of cornerMOSlv, one ngspice run each, built by `make`; see `doc/gmid.rst` |
-| flash comparator | second cut, sized by hand with the gm/ID tables and schematic trials, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and then the threshold-history bench on the signed-off netlists. `dahgm report` compares the second cut's models with every signed-off point. `dahgm size` judges candidate sizes with the same models and finds none that meets every target; its best point, which the generators and the layout read from `build/flash_comparator/sizing.json`, is the second cut's own sizes (`doc/flash_comparator.rst`, section Second-cut sizing run). |
+| flash comparator | second cut, sized by hand with the gm/ID tables and schematic trials, drawn and extracted. Decision, offset, trim, kickback and noise benches, the guard-ring check and three planted faults; CI runs signoff on it, which ends in SIGNOFF OPEN, and then the threshold-history bench and the hot bench on the signed-off netlists. `dahgm report` compares the second cut's models with every signed-off point. `dahgm size` judges candidate sizes with the same models and finds none that meets every target; its best point, which the generators and the layout read from `build/flash_comparator/sizing.json`, is the second cut's own sizes (`doc/flash_comparator.rst`, section Second-cut sizing run). |
 | sampling switch, SAR comparator, trim DAC | not built yet (see `signoff/pending`) |
 
 ## Commands
@@ -27,6 +27,7 @@ Run them from the repository root.
 | `make charts` | redraws the tt charts of `doc/gmid.rst` |
 | `make report` | compares each block's predictions with its last sign-off run (`dahgm report BLOCK`) |
 | `make history` | measures the flash comparator's threshold after two ones and after two zeros at every corner and tap on the extracted netlists of its last sign-off run (`benches/flash_comparator/history.py`); a point past the third cut's budget of 0.1 mV must stand in `signoff/pending` |
+| `make hot` | runs eight decisions of the flash comparator at ff, 1.32 V, 125 C, taps -31, 0 and 31, on the extracted netlist of its last sign-off run (`benches/flash_comparator/hot.py`), since sign-off runs ff only at -40 C; each decision must be right, with the higher output above 0.9 VDD and the lower below 0.1 VDD at the end of the evaluation |
 | `make offset-corners` | runs the offset bench through `signoff sim` with 40 mismatch samples at tt, ss and ff on the extracted netlist (`benches/flash_comparator/offset_corners.py`), since signoff's own Monte Carlo runs at tt only; a point beyond +-1.5 mV, or with a run that gave no figure, must be named in the row `flash_comparator:spec:offset_trimmed` of `signoff/pending`; it is not run by CI |
 | `make datasheet` | redraws the flash comparator's offset, trim, kickback and noise figures from its last sign-off run; this takes about 15 minutes on 8 cores and is not run by CI |
 
@@ -44,7 +45,7 @@ and layouts) writes it with `--best`, and `dahgm report` fails unless
 
 `.ci/run` installs what the project uses, creates both virtual environments,
 builds the tables with `make lut` and prints how long they took, runs
-`make test`, `make`, `make report` and `make history`, and prints
+`make test`, `make`, `make report`, `make history` and `make hot`, and prints
 `signoff/pending` at its end.
 
 ## Tools the project needs
