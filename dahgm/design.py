@@ -12,7 +12,7 @@ FLASH_COMPARATOR = ["clock_in_n", "clock_in_p", "clock_out_n", "clock_out_p", "t
                     "isolation", "latch_n", "latch_p", "reset_out", "reset_source",
                     "output_n", "output_p", "sign_n", "sign_p", "divider_n", "divider_p",
                     "replica", "replica_load", "bias_mirror_in", "bias_mirror_out", "pass_diode",
-                    "clamp_diode", "bias_cascode", "bias_mirror", "bias_cap_n", "bias_cap_p",
+                    "stack_diode", "bias_cascode", "bias_mirror", "bias_cap_n", "bias_cap_p",
                     "trim_unit", "trim_bit", "trim_steer", "trim_cascode", "trim_pass",
                     "trim_clamp"]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}

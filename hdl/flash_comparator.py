@@ -90,7 +90,7 @@ def comparator(design):
 
     # trim bias: a replica of the input devices, its gate at the midpoint of vrp and vrn,
     # sets the unit current, which a PMOS mirror copies into the diode stack of the
-    # unit, cascode and clamp gates (vb, vc, vh) and into the pass gate's diode (vp)
+    # unit gates (vb) and the cascode and follower gates (vc), and into the pass gate's diode (vp)
     divider = [m.vrp, module.add(h.Signal(name="dv1")), m.vm, module.add(h.Signal(name="dv2")), m.vrn]
     for k in range(4):
         add(f"dvn{k}", "divider_n", divider[k], m.vdd, divider[k + 1], m.vss)
@@ -101,7 +101,7 @@ def comparator(design):
     add("pmo", "bias_mirror_out", m.vh, m.pd, m.vdd, m.vdd)
     add("pmp", "bias_mirror_in", m.vp, m.pd, m.vdd, m.vdd, units=copies)
     add("dpp", "pass_diode", m.vp, m.vp, m.vss, m.vss, units=copies)
-    add("dh", "clamp_diode", m.vh, m.vh, m.vc, m.vss)
+    add("dh", "stack_diode", m.vh, m.vh, m.vc, m.vss)
     add("dc", "bias_cascode", m.vc, m.vc, m.vb, m.vss)
     add("db", "bias_mirror", m.vb, m.vb, m.vss, m.vss)
     add("cb", "bias_cap_n", m.vss, m.vb, m.vss, m.vss)
@@ -123,13 +123,14 @@ def comparator(design):
     add("ka2", "trim_unit", m.e2, m.vb, m.vss, m.vss)
 
     # cascodes, and pass devices that join them to the summing nodes while those lie
-    # high; the clamps hold the cascode drains up once the pass devices cut off
+    # high; the followers (clamps), gate vc, hold the cascode drains up once the pass
+    # devices cut off, low enough that the pass devices stay off from the drain side
     add("ca1", "trim_cascode", m.g1, m.vc, m.e1, m.vss)
     add("ca2", "trim_cascode", m.g2, m.vc, m.e2, m.vss)
     add("ps1", "trim_pass", m.g1, m.vp, m.s1, m.vdd)
     add("ps2", "trim_pass", m.g2, m.vp, m.s2, m.vdd)
-    add("cl1", "trim_clamp", m.vdd, m.vh, m.g1, m.vss)
-    add("cl2", "trim_clamp", m.vdd, m.vh, m.g2, m.vss)
+    add("cl1", "trim_clamp", m.vdd, m.vc, m.g1, m.vss)
+    add("cl2", "trim_clamp", m.vdd, m.vc, m.g2, m.vss)
     return module
 
 

@@ -353,7 +353,7 @@ def side_rows(block):
 
     # put the bit switches and bias diodes in a first row of their own
     sides[0]["units"].insert(0, [("b0", "trim_bit"), ("b1", "trim_bit"), ("b5", "trim_bit"), ("db", "bias_mirror"),
-                                 ("dh", "clamp_diode")])
+                                 ("dh", "stack_diode")])
     sides[1]["units"].insert(0, [("b2", "trim_bit"), ("b3", "trim_bit"), ("b4", "trim_bit"), ("dc", "bias_cascode")])
 
     # fold the pass copies into fingers
@@ -405,9 +405,9 @@ def pack(block, entries, width):
 NETS = {
     "tail": ("tl", "cs", "vdd"), "stp": ("tg", "tl", "go"), "tsw": ("vss", "tg", "clkt"),
     "ckt_n": ("vss", "clkt", "clkb"), "nr3": ("vss", "go", "outp"), "nr4": ("vss", "go", "outn"),
-    "cl1": ("vdd", "g1", "vh"), "ca1": ("g1", "e1", "vc"), "ka1": ("vss", "e1", "vb"),
+    "cl1": ("vdd", "g1", "vc"), "ca1": ("g1", "e1", "vc"), "ka1": ("vss", "e1", "vb"),
     "st1": ("e1", "dac", "trim_sign"), "st2": ("dac", "e2", "sgb"), "ka2": ("e2", "vss", "vb"),
-    "ca2": ("e2", "g2", "vc"), "cl2": ("g2", "vdd", "vh"),
+    "ca2": ("e2", "g2", "vc"), "cl2": ("g2", "vdd", "vc"),
     "ps1": ("g1", "s1", "vp"), "pre1": ("s1", "vdd", "clki"), "nr1": ("vdd", "nr", "outp"),
     "nr2": ("nr", "go", "outn"), "ckt_p": ("vdd", "clkt", "clkb"), "pre2": ("vdd", "s2", "clki"),
     "ps2": ("s2", "g2", "vp"), "dummy": ("vss", "vss", "vss"),
@@ -593,7 +593,7 @@ def well_stack(block, wells, well_bottom, centre):
 
 
 # nets that cross the block on the floor tracks
-FLOOR = ("vb", "vc", "dac", "vh", "vp", "pd", "vrp", "vrn")
+FLOOR = ("vb", "vc", "dac", "vp", "pd", "vrp", "vrn")
 
 
 def build_sides(block, quads):
@@ -956,10 +956,10 @@ def route_trim(block, quads, trim, sides, core, ring, well_ring, half):
     slots, floor = quads["slots"], sides["floor"]
 
     # Fix the columns that meet other routes; those of the floor nets pass the
-    # quads outside them. g1 and g2 take the slots that vb and vh leave above
-    # the gate channel, away from the s columns.
+    # quads outside them. g1 shares vb's slot and g2 takes its mirror, above the
+    # gate channel, away from the s columns.
     fixed = {"s1": quads["s_column"], "s2": -quads["s_column"], "cs": slots[3], "vp": slots[4], "vc": -slots[4],
-             "dac": slots[5], "vb": slots[6], "vh": -slots[6], "g1": slots[6], "g2": -slots[6],
+             "dac": slots[5], "vb": slots[6], "g1": slots[6], "g2": -slots[6],
              "vdd": -slots[7], "outp": slots[8], "outn": -slots[8]}
     spans = channel_spans(channels)
     spans["s1"] = spans["s2"] = [quads["s_low"], core["vss"]]

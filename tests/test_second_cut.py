@@ -216,7 +216,7 @@ def test_tail_stack_and_trim_bias_against_an_operating_point(tmp_path, model):
     lines += [mos("r", "pd", "vm", "rx", "0", "replica"), mos("g", "rx", "rx", "0", "0", "replica_load"),
               "vmeter vdd pm 0", mos("i", "pd", "pd", "pm", "vdd", "bias_mirror_in"),
               mos("o", "vh", "pd", "vdd", "vdd", "bias_mirror_out"), "vchain vh vhm 0",
-              mos("h", "vhm", "vhm", "vc", "0", "clamp_diode"), mos("c", "vc", "vc", "vb", "0", "bias_cascode"),
+              mos("h", "vhm", "vhm", "vc", "0", "stack_diode"), mos("c", "vc", "vc", "vb", "0", "bias_cascode"),
               mos("m", "vb", "vb", "0", "0", "bias_mirror"),
               ".control", "set num_threads=1", "op", "print -i(vcs) i(vmeter) i(vchain)", ".endc", ".end"]
     (tmp_path / "stack.sp").write_text("\n".join(lines) + "\n")
