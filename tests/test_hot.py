@@ -96,3 +96,17 @@ def test_deck_against_the_hand_calculation(tmp_path, level, passes):
         assert float(high) == pytest.approx(level * VDD, abs=2e-3)
         assert float(low) == pytest.approx(0.0, abs=2e-3)
         assert row["ok"] == str(int(passes))
+
+
+def test_missing_kit_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    netlist = behavioural(tmp_path, 1.0)
+    assert hot.main(["--netlist", str(netlist), "--out", str(tmp_path / "out"), "--taps", "0"]) == 1
+    assert "is not installed under" in capsys.readouterr().err
+
+
+def test_missing_simulator_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    netlist = behavioural(tmp_path, 1.0)
+    assert hot.main(["--netlist", str(netlist), "--out", str(tmp_path / "out"), "--taps", "0"]) == 1
+    assert "ngspice did not start" in capsys.readouterr().err

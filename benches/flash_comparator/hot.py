@@ -9,6 +9,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from dahgm.design import DesignError, kit_root
+from dahgm.lut import spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "flash_comparator" / "hot.sp"
 NETLIST = ROOT / "build" / "signoff" / "flash_comparator" / "netlists" / "flash_comparator.spice"
@@ -24,28 +27,20 @@ EXPECTED = (1, 0, 1, 0, 0, 1, 1, 0)
 # full levels at the end of an evaluation, as fractions of the supply
 HIGH, LOW = 0.9, 0.1
 FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+KIT = "ihp-sg13g2"
 
 
 class HotError(Exception):
     pass
 
 
-def header(tap, corner=CORNER, pdk_root=None):
+def header(tap, corner=CORNER):
     """The model and parameter lines of one run."""
-    models = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not models.is_dir():
-        raise HotError(f"{models} is missing; set PDK_ROOT to the folder that holds ihp-sg13g2")
+    models = kit_root(KIT) / "libs.tech" / "ngspice" / "models"
     return (f".lib {models}/cornerMOSlv.lib mos_{corner['process']}\n"
             f".lib {models}/cornerRES.lib res_{corner['passives']}\n"
             f".lib {models}/cornerCAP.lib cap_{corner['passives']}\n"
             f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n.param tap={tap}\n")
-
-
-def spiceinit(pdk_root=None):
-    """ngspice's start-up lines: one thread, and the kit's compiled models."""
-    osdi = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI)
 
 
 def parse(text, where):
@@ -84,13 +79,16 @@ def judge(supply, levels, expected=EXPECTED):
 def run(folder, tap, netlist):
     """One run of the deck at one tap, in its own folder; the judged decisions."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(kit_root(KIT) / "libs.tech" / "ngspice"))
     body = DECK.read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text(f"* hot, fast devices, tap {tap}\n{header(tap)}.include {netlist}\n{body}")
     env = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    try:
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    except OSError as error:
+        raise HotError(f"ngspice did not start ({error})") from None
     if status != 0:
         raise HotError(f"{folder / 'run.log'}: ngspice exit {status}")
     return judge(*parse((folder / "run.log").read_text(errors="replace"), folder / "run.log"))
@@ -113,7 +111,7 @@ def main(argv=None):
         with ThreadPoolExecutor(args.jobs) as pool:
             results = dict(zip(args.taps, pool.map(lambda tap: run(args.out / f"tap_{tap}", tap, netlist),
                                                    args.taps)))
-    except HotError as error:
+    except (HotError, DesignError) as error:
         print(f"hot: {error}", file=sys.stderr)
         return 1
 
