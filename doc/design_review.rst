@@ -17,8 +17,9 @@ direct runs, and the tables' part of case X5 of the fourth reading came with
 the capacitances of devices with several fingers. Cases X1, X2 and x1 came
 with the history bench and the second cut's decision phases and kickback
 edges, N3 with the noise bench's settled start, T4 with the offset bench's
-settled reading, and T5 with the redrawn trim DAC. Each row says whether a
-test or run covers the case now, or which later part brings its test.
+settled reading, T5 with the redrawn trim DAC, and T6 with the hot bench.
+Each row says whether a test or run covers the case now, or which later part
+brings its test.
 
 Severity is *serious* for a case that fails a row of the specification or
 stops a flow, and *minor* otherwise.
@@ -261,6 +262,13 @@ stops a flow, and *minor* otherwise.
      - Drain-switched units behind pass devices, a replica bias, and the DAC
        node routed clear of outp.
      - ``make offset-corners``, ``make history``.
+   * - T6
+     - The clamp held each cascode drain above vp plus a PMOS threshold,
+       feeding the low summing node after decisions; ff, 1.32 V, 125 C lost
+       decisions.
+     - serious
+     - Clamp gate at vc; a longer pass diode.
+     - ``make hot``, ``tests/test_hot.py``.
    * - K1
      - The first cut kicks its inputs through 1 kOhm by far more than 5 mV,
        with the same sign on all four pins about 0.25 ns after the rising

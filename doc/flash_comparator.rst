@@ -58,13 +58,12 @@ Ports
    * - trim_sign, trim5 to trim0
      - input
      - trim code, static digital levels (trim_sign high adds current to side 1).
-       A decision must wait at least 8 clock periods after a code change before
+       A decision must wait at least 4 clock periods after a code change before
        it shows the new code's threshold to within 0.5 mV. From the zero code to
        codes +-16 and +-40 at tap 0, the threshold stays within 0.5 mV of its
-       settled value from period 8 on at tt, 5 at ss and 7 at ff, and within
-       0.2 mV from period 49 at tt (code -40), 25 at ss and 18 at ff (code -40),
-       while at ff, code +40 it follows the run of earlier decisions by more
-       than 0.2 mV (section Code-change wait).
+       settled value from period 4 on at tt, ss and ff, and within 0.2 mV from
+       period 16 at tt (code +40), 17 at ss (code -40) and 12 at ff (code +40)
+       (section Code-change wait).
    * - outp, outn
      - output
      - buffered decisions, both low during reset. outp goes high when
@@ -80,6 +79,10 @@ The supply is 1.2 V (1.08 V at ss and 1.32 V at ff), the clock runs at 80 MHz
 with 50 % duty, the inputs sit about a common mode of 0.6 V, and each output
 drives 10 fF. The limits are those of ``signoff/flash_comparator.limits.toml``.
 
+For the offset figures, vip, vin, vrp and vrn are driven from ideal sources,
+with no source impedance. The kickback row and the hot bench drive each of
+them through 1 kOhm.
+
 Second cut
 ----------
 
@@ -87,11 +90,15 @@ The second cut keeps the first cut's StrongARM latch, input quads, isolation
 devices, clock buffer and output buffers, and changes the input stage, the tail
 and the trim. Its schematic is ``cells/flash_comparator.spice``, generated from
 ``designs/flash_comparator.toml``, and its layout is DRC and LVS clean. It
-meets the trim rows at every corner and tap. Its settled residual offset lies
-within +-1.5 mV at 3 sigma at every corner and tap, but the offset bench
-refuses a few runs at tap 31, so the row is not measured (section Offset
-bench). It misses the decision-time, energy, noise and kickback rows (section
-Second-cut design record).
+meets the trim rows at every corner and tap, and it decides at ff, 1.32 V and
+125 C (section Hot bench). With vip, vin, vrp and vrn driven from ideal
+sources (section Operating point), its settled residual offset lies within
++-1.5 mV at 3 sigma at tt and ff, taps 0 and 31, and at ss, tap 0, and just
+past it at ss, tap 31 (-1.57 mV); the offset bench also refuses a few runs,
+so the row is not met (section Offset bench). These offset figures do not
+cover a drive of 1 kOhm per pin, the kickback row's source: no offset run of
+this circuit was made with that drive. It misses the decision-time, energy,
+noise and kickback rows (section Second-cut design record).
 
 Weak PMOS devices (three fingers of 0.15 um by 0.5 um) precharge the summing
 nodes to VDD during reset, so the input devices start each evaluation in
@@ -116,21 +123,37 @@ node, so the unit gates and sources stay still when the code changes. The sign
 switches join the DAC node to the source of one of two cascodes (2 um by 1 um),
 and a keep-alive unit on each cascode source keeps both cascodes conducting at
 every code. Each cascode drain reaches its summing node through a PMOS pass
-device (0.5 um by 0.13 um, gate vp). The DAC current therefore flows all the
-period, in reset from the precharged summing node and in evaluation until that
-node falls to about vp plus a PMOS threshold, where the pass device cuts off.
-An NMOS follower on each cascode drain (2 um by 1 um, gate vh) then holds the
-drain up, so the DAC nodes do not follow the summing node down, and each
-decision starts from the same DAC state.
+device (0.5 um by 0.13 um, gate vp, n-well at VDD). The DAC current therefore
+flows all the period, in reset from the precharged summing node and in
+evaluation until that node falls to about vp plus a PMOS threshold, where the
+pass device cuts off. An NMOS follower on each cascode drain (2 um by 1 um)
+takes its gate from vc, the cascodes' gate, and then holds the drain near the
+cascode's source, so the DAC nodes do not follow the summing node down, and
+each decision starts from the same DAC state. The held drain lies less than a
+PMOS threshold above vp, which a long pass diode (0.15 um by 2.5 um, four
+copies) sets, so when the latch has pulled a summing node low and the tail has
+stopped, the pass device conducts only subthreshold current from the drain
+into it. At tap 0, at the end of an evaluation 25 mV above the threshold, the
+held drains lie at 0.62 and 0.63 V at tt, 0.63 and 0.62 V at ss, 0.55 and
+0.59 V at ff and -40 C and 0.60 and 0.61 V at ff, 1.32 V and 125 C, with vp at
+0.26, 0.26, 0.27 and 0.32 V; at ff, 1.32 V, 125 C the two summing nodes rise
+from 0.123 to 0.135 V between the decision and the end of the evaluation. A
+single pass device at the higher held drain, that vp and that summing-node
+level conducts 20 nA at tt, 43 nA at ss, 2.5 nA at ff and -40 C and 0.12 uA
+at ff and 125 C. These figures come from runs of the hot bench's deck at tap
+0 with the internal nets printed, on the extraction of the tree of commit
+c6a13a2, and from operating points of one pass device at each corner (study
+runs, not committed); the hot bench (section Hot bench) checks the decisions
+at ff, 1.32 V and 125 C.
 
 The unit current follows the input devices over the corners. Four
 transmission gates in series, of long devices (NMOS 0.15 um and PMOS 0.5 um
 wide, 10 um long), divide vrp - vrn, and their midpoint drives the gate of a
 replica of an input device (0.15 um by 0.26 um, degenerated by a diode of 0.15 um by 3 um).
 A PMOS mirror (0.3 um by 2 um) copies the replica's current four times into a
-stack of three diodes that gives the clamp, cascode and unit gates (vh, vc and
-vb), and four times into the diode of the pass gate (vp). MOS capacitors of
-5 um by 1.5 um hold the four bias nodes.
+stack of three diodes (vh, vc and vb), whose vc drives the cascode and follower
+gates and vb the unit gates, and four times into the diode of the pass gate
+(vp). MOS capacitors of 5 um by 1.5 um hold the four bias nodes.
 
 Second-cut sizing
 ~~~~~~~~~~~~~~~~~
@@ -283,11 +306,9 @@ Second-cut design record
 
 The table gives, for each row, the first cut's worst figure, the second cut's
 figure on its schematic and after extraction, and what changed it. The
-extracted figures come from the sign-off run (``make signoff`` on eight cores)
-of the tree of commit 1a80f2c, the drawn design with its DAC of drain-switched
-units, except the noise figures at ff, which come from ``signoff sim
-signoff/flash_comparator.toml noise --corner ff`` on the same extraction with
-that commit's noise bench (section Noise bench). The schematic figures of the
+extracted figures come from the sign-off run (``make signoff`` on eight cores,
+beside the offset-corners runs) of the tree of commit c6a13a2, the drawn
+design. The schematic figures of the
 decision, energy and kickback rows come from the trial ``second_cut`` above,
 and those of the trim rows from ``signoff sim signoff/flash_comparator.toml
 trim --schematic`` on the first sizing, both with the DAC drawn before the
@@ -310,15 +331,15 @@ its schematic.
    * - energy (150 fJ)
      - 166.5 fJ, ff, tap 31
      - 160.0 fJ, ff
-     - 324.4 fJ, ff, tap 31
+     - 325.9 fJ, ff, tap 31
      - Precharged summing nodes that swing about 1.2 V on each side, the wider
        tail, about 90 fF of wiring on the switching nets, and the DAC's
        replica bias and keep-alive units, which draw current all period.
    * - noise (600 uV)
      - 8372 uV, ss, tap 31
      - not run
-     - 2203 uV, ss, tap 31 (897 uV at ss, tap 0; 525 and 1581 uV at tt; 386
-       and 707 uV at ff)
+     - 2493 uV, ss, tap 31 (887 uV at ss, tap 0; 572 and 1381 uV at tt; 388
+       and 652 uV at ff)
      - More charge on the summing nodes (about 24 fF each, devices and
        wiring, over a swing of about 1 V), but the conducting input devices
        integrate at a gm/ID of about 10 at tap 31 (section Second-cut models).
@@ -326,23 +347,25 @@ its schematic.
      - -418 to 427 mV, tap 31
      - not run
      - not measured: 2 of the 40 runs at tt, tap 31 refuse their figure; the
-       38 that print one give -0.96/+0.92 mV (section Offset bench)
+       38 that print one give -0.86/+0.90 mV as mean -/+ 3 sigma, and the 40
+       at tap 0 -0.65/+0.50 mV. At ss, tap 31 the offset-corners run gives
+       -1.57 mV (section Offset bench)
      - A DAC of 63 identical units switched at their drains, whose current
        reaches the summing nodes through a cascode and a pass device on each
        side, biased from a replica of an input device (case T5).
    * - kickback (5 mV)
      - 43.4 mV, ff, tap 31
      - 25.1 mV, ff, tap 31
-     - 16.8 mV, ff, tap 31
+     - 17.5 mV, ff, tap 31
      - Precharged summing nodes and a tail stopped after the decision.
    * - trim_up, trim_down (20 mV)
      - 150 to 295 mV, with a 25 mV step
      - 32 to 64 mV
-     - 35.6 to 79.3 mV
+     - 38.3 to 80.6 mV
      - The DAC's range, whose unit current follows a replica of an input
        device over the corners.
 
-The drawn layout is 45.54 um by 49.11 um (section Layout).
+The drawn layout is 45.54 um by 49.63 um (section Layout).
 
 The extracted wiring of the nodes that the first layout made slow is given by
 ``dahgm nodecap`` (the sum of every extracted capacitor on the net, and the
@@ -359,37 +382,36 @@ of reset at tt), which ``make report`` runs after ``signoff extract``.
      - Second cut, total
    * - s1, s2
      - 12.9, 12.5 fF
-     - 14.92, 14.07 fF
+     - 14.87, 14.00 fF
      - 9.10, 9.10 fF
-     - 24.02, 23.17 fF
+     - 23.97, 23.10 fF
    * - cs
      - 18.3 fF
-     - 17.44 fF
+     - 17.43 fF
      - 18.46 fF
      - 35.89 fF
    * - clki
      - 10.7 fF
-     - 15.93 fF
+     - 16.28 fF
      - 10.82 fF
-     - 26.75 fF
+     - 27.10 fF
 
 The design file limits each summing node to 25 fF in total, and s1 carries
-24.02 fF (``dahgm nodecap`` on the extraction of the sign-off run of the tree
-of 1a80f2c).
+23.97 fF (``dahgm nodecap`` on the extraction of the tree of c6a13a2 by
+``signoff run signoff/flash_comparator.toml --only drc,lvs,pex``).
 
 Second-cut noise figures
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn design (the tree of commit 1a80f2c, with its DAC of drain-switched
-units) gave the figures below, each of 200 pilot and 1,500 fitted decisions at
-80 MHz from the settled state, three chunks side by side. Those at tt and ss
-come from the sign-off run named in section Second-cut design record, on
-eight cores beside other runs. Those at ff come from ``signoff sim
-signoff/flash_comparator.toml noise --corner ff`` with the commit's bench; in
-the sign-off run, whose bench took the step limit from the integration time
-alone, ff, tap 0 failed (section Noise bench). At ff, tap 0 the noiseless
-chunk decided one of 25 decisions the wrong way at 200 ps and none at 100 ps.
-Every point settled in one warm-up run, and no chunk stalled.
+The drawn design (the tree of commit c6a13a2) gave the figures below in the
+sign-off run named in section Second-cut design record, each of 200 pilot and
+1,500 fitted decisions at 80 MHz from the settled state, three chunks side by
+side, on eight cores beside other runs. At every point the noiseless chunk
+decided all 25 decisions at +-540 uV the right way at the step limit given
+(200 ps, and 100 ps at ff). Every point settled in one warm-up run. At tt,
+tap 0 ngspice stopped one pilot chunk with a time step too small, and the
+bench ran it again with the same sources and the trap method; that chunk is
+the one counted as run again after a stall.
 
 .. list-table::
    :header-rows: 1
@@ -402,47 +424,47 @@ Every point settled in one warm-up run, and no chunk stalled.
      - cost (s per decision)
      - wall (s)
    * - tt, 0
-     - 525.1
-     - 17.4
-     - 0.395 to 2.435
+     - 572.0
+     - 19.0
+     - 0.405 to 2.395
      - 200
-     - 0.381
-     - 585
+     - 0.536
+     - 1033
    * - tt, 31
-     - 1580.6
-     - 56.8
-     - 0.395 to 2.295
+     - 1381.4
+     - 47.7
+     - 0.405 to 2.245
      - 200
-     - 0.392
-     - 607
+     - 0.528
+     - 1020
    * - ss, 0
-     - 897.0
-     - 30.8
-     - 0.605 to 3.985
+     - 887.4
+     - 31.0
+     - 0.615 to 3.865
      - 200
-     - 0.397
-     - 660
+     - 0.555
+     - 1101
    * - ss, 31
-     - 2202.7
-     - 73.6
-     - 0.595 to 3.885
+     - 2493.4
+     - 83.7
+     - 0.595 to 4.055
      - 200
-     - 0.404
-     - 657
+     - 0.573
+     - 1131
    * - ff, 0
-     - 385.7
-     - 12.9
-     - 0.265 to 1.475
+     - 387.7
+     - 13.7
+     - 0.275 to 1.465
      - 100
-     - 0.455
-     - 830
+     - 0.679
+     - 1231
    * - ff, 31
-     - 707.0
-     - 25.5
-     - 0.265 to 1.315
+     - 652.3
+     - 22.2
+     - 0.275 to 1.295
      - 100
-     - 0.495
-     - 867
+     - 0.663
+     - 1195
 
 The noise row is met at tt, tap 0 and ff, tap 0. The figures below were
 made on earlier layouts of the second cut, with the DAC drawn before the
@@ -771,27 +793,29 @@ Trim transfer
 ~~~~~~~~~~~~~
 
 ``benches/flash_comparator/trim_transfer.py`` measured every code at tt, taps 0
-and 31, on the trim decks of the sign-off run of the tree of commit 1a80f2c,
-in eight runs per tap of 15 or 16 codes each (``--jobs 2``, 20 minutes of wall
-time beside other runs). Each code is read by the trim bench's search, within
-16 clock periods of the change from the code before it. The figure below is
-drawn from ``build/datasheet/trim_transfer_second_cut.csv``.
+and 31, on the trim decks of the sign-off run of the tree of commit c6a13a2,
+in eight runs per tap of 15 or 16 codes each (``--jobs 2``, 58 minutes of
+wall time beside the offset-corners runs and the sign-off's faults check).
+Each code is read by the trim bench's search, within 16 clock periods of the
+change from the code before it. The figure below is drawn from
+``build/datasheet/trim_transfer_second_cut.csv``.
 
 .. figure:: flash_comparator/trim_transfer_second_cut.png
 
    Threshold against trim code of the second cut at tt, taps 0 and 31
    (``benches/flash_comparator/trim_transfer.py``, generated from the trim
-   decks of the sign-off run of the tree of commit 1a80f2c).
+   decks of the sign-off run of the tree of commit c6a13a2).
 
-The threshold at the zero code lies 5.42 mV (tap 0) and 8.14 mV (tap 31)
+The threshold at the zero code lies 4.92 mV (tap 0) and 7.08 mV (tap 31)
 above the nominal one. At tap 0 a step between neighbouring codes moves it by
-0.57 mV on average, at most 0.97 mV upwards (codes 49 to 50) and 1.13 mV
-downwards (codes -47 to -48); at tap 31 by 0.85 to 0.89 mV on average, at most
-1.72 and 1.75 mV at the same codes. The transfer is monotonic but for one step,
-codes 48 to 49, which moves back by 0.09 mV at tap 0 and 0.22 mV at tap 31,
-against a resolution of 0.03 mV. Codes 0 and 1 lie 0.66 mV apart at tap 0
-and 1.03 mV at tap 31, and codes 0 and -1 0.75 and 1.03 mV, so the sign
-bit no longer moves the threshold by itself (design review, case T2).
+0.61 mV on average, at most 0.97 mV upwards (codes 33 to 34) and 0.88 mV
+downwards (codes -41 to -42); at tap 31 by 0.90 to 0.94 mV on average, at most
+1.47 mV (codes 49 to 50) and 1.38 mV (codes -37 to -38). The transfer is
+monotonic but for one step, codes 31 to 32, which moves back by 0.06 mV at
+tap 0 and 0.13 mV at tap 31, against a resolution of 0.03 mV. Codes 0 and 1
+lie 0.72 mV apart at tap 0 and 1.06 mV at tap 31, and codes 0 and -1 0.75 and
+1.09 mV, so the sign bit does not move the threshold by itself (design
+review, case T2).
 
 Code-change wait
 ~~~~~~~~~~~~~~~~
@@ -810,11 +834,12 @@ every decision on both sides agrees with its input. A band counts as reached
 only where at least the last 16 decisions agree, and otherwise as not reached
 in 64 periods. ``tests/test_code_wait.py`` checks it against a hand
 calculation on a behavioural comparator whose threshold settles
-exponentially. CI does not run it.
+exponentially. CI runs those tests, but not the study itself.
 
-Its run on the extraction of the tree of commit 1a80f2c (tap 0, ``--jobs 6``,
-23 minutes of wall time, 95 minutes of one core) gave these waits, in clock
-periods after the change from the zero code:
+Its run on the extraction of the tree of commit c6a13a2 (tap 0, ``--jobs 2``,
+63 minutes of wall time beside the offset-corners runs, the trim transfer and
+the sign-off's faults check, on a copy of the sign-off's noise runs) gave
+these waits, in clock periods after the change from the zero code:
 
 .. list-table:: Code-change wait, drawn second cut, tap 0 (clock periods)
    :header-rows: 1
@@ -825,72 +850,70 @@ periods after the change from the zero code:
      - within 0.5 mV
      - within 1 mV
    * - tt, +16
-     - -4.45
-     - 2
+     - -5.36
+     - 1
      - 1
      - 1
    * - tt, -16
-     - +15.64
+     - +15.52
      - 3
-     - 2
+     - 1
      - 1
    * - tt, +40
-     - -18.30
-     - 29
-     - 8
+     - -20.08
+     - 16
      - 3
+     - 2
    * - tt, -40
-     - +29.89
-     - 49
+     - +30.52
+     - 5
      - 4
      - 3
    * - ss, +16
-     - -8.39
-     - 1
-     - 1
-     - 1
-   * - ss, -16
-     - +20.33
-     - 3
-     - 1
-     - 1
-   * - ss, +40
-     - -27.45
-     - 15
-     - 4
-     - 4
-   * - ss, -40
-     - +39.95
-     - 25
-     - 5
-     - 4
-   * - ff, +16
-     - -8.33
-     - 6
+     - -10.55
      - 2
+     - 2
+     - 2
+   * - ss, -16
+     - +21.27
+     - 3
+     - 2
+     - 2
+   * - ss, +40
+     - -30.89
+     - 12
+     - 4
+     - 3
+   * - ss, -40
+     - +41.98
+     - 17
+     - 4
+     - 3
+   * - ff, +16
+     - -9.14
+     - 5
+     - 1
      - 1
    * - ff, -16
-     - +19.77
+     - +19.55
      - 2
      - 2
      - 1
    * - ff, +40
-     - -27.33
-     - not in 64
-     - 7
+     - -29.17
+     - 12
+     - 4
      - 2
    * - ff, -40
-     - +39.23
-     - 18
+     - +40.11
+     - 3
      - 3
      - 2
 
-Within 0.1 mV, seven of the twelve changes are not reached in 64 periods. At
-a fixed input the threshold follows the run of earlier decisions: at ff, code
-+40, 0.2 mV below the settled threshold, one decision in four or five still
-flips after 30 periods of the same input. The history bench reads the threshold
-after two decisions of one sign only (section Threshold history), so this
-longer memory is not in its figure.
+Within 0.1 mV, four of the twelve changes are not reached in 64 periods (tt
+and ss at code +40, ff at codes +16 and +40). The history bench reads the
+threshold after two decisions of one sign only (section Threshold history), so
+a memory of longer runs of one decision is not in its figure.
 
 Second-cut models
 ~~~~~~~~~~~~~~~~~
@@ -1499,7 +1522,8 @@ Offset bench
 runs it on the extracted netlist once for each of 40 fixed-seed mismatch
 samples at tt, at taps 0 and 31, and judges the mean - 3 sigma and the mean +
 3 sigma of the printed ``residual_mv`` against +-1.5 mV. Each run is one
-continuous transient at 80 MHz with 10 fF on each output. The code and the
+continuous transient at 80 MHz with 10 fF on each output. The four input pins
+(vip, vin, vrp and vrn) are driven from ideal sources. The code and the
 inputs change in the reset phase, 1.25 ns after a falling clock edge.
 
 After a trim code change the threshold takes some clock periods to settle
@@ -1510,7 +1534,7 @@ periods at the zero code. Eight periods bring the threshold within 0.5 mV of
 its settled value after a change of up to 40 codes, but not always within the
 0.1 mV that the bench's checks allow, so a run whose threshold still moves is
 refused rather than read. A run takes 108 to 114 periods at tt (the sign-off
-run of the tree of 1a80f2c).
+run of the tree of c6a13a2).
 
 The signed code c runs from -63 to 63 (trim_sign high and magnitude c for
 c > 0). A higher code adds current to side 1, so at the nominal threshold the
@@ -1547,18 +1571,19 @@ or with a run that printed no residual, must be named as 'CORNER, tap N' in the
 row ``flash_comparator:spec:offset_trimmed`` of ``signoff/pending``, the only
 key that the locked list of open items allows for this row. It runs outside CI.
 
-Its run on the extraction of the tree of commit 1a80f2c (settle = 8) gave the
-figures below. The tt corner ran through ``make offset-corners`` (4 runs at a
-time, 1608 s beside the sign-off run); ss and ff ran as the same ``signoff
-sim`` command side by side (2 runs at a time each), and ``offset_corners.py
---from`` judged the three. Every run at tap 0 printed a residual. At tap 31,
-2 runs at tt, 3 at ss and 2 at ff refused their figure (case T4): in six the
-decision 0.1 mV past the nominal threshold contradicted the code search after
-the change to one of the two codes it reads (-32 and 48 at tt, -28 and 13 at
-ss, -11 and 12 at ff), and in one the second reading moved by more than 0.1 mV
-(code -22 at ss). The runs that printed a residual lie within +-1.5 mV at
-every corner and tap, and the points at tap 31 stand in ``signoff/pending`` as
-not measured.
+Its run on the extraction of the tree of commit c6a13a2 (settle = 8) gave the
+figures below. The tt and ss corners ran through ``make offset-corners`` (4
+runs at a time, 3744 s and 3437 s beside the sign-off run and the other
+studies); ff ran as the same command with ``--corners ff --jobs 2`` in a copy
+of the tree, side by side (6185 s), and ``offset_corners.py --from`` judged
+the three. In six runs the bench refused its figure (case T4): at tt, tap 31
+the second reading at codes 54 and 31 crossed the nominal threshold; at ss,
+tap 0 the threshold at code -8 moved by more than 0.1 mV after more settling;
+at ss, tap 31 the second reading at code -8 crossed the nominal threshold and
+the threshold at code 29 moved; at ff, tap 31 the second reading at code 15
+crossed it. The runs that printed a residual lie within +-1.5 mV at every
+corner and tap but ss, tap 31, where the mean - 3 sigma is -1.57 mV. All four
+points stand in ``signoff/pending`` as not met.
 
 .. list-table:: Residual offset after the trim search, drawn second cut (mV, of the runs that printed a residual)
    :header-rows: 1
@@ -1572,46 +1597,46 @@ not measured.
      - largest
    * - tt, 0
      - 40 of 40
-     - +0.03
-     - 0.16
-     - -0.46
-     - +0.52
-     - +0.34
+     - -0.08
+     - 0.19
+     - -0.65
+     - +0.50
+     - -0.51
    * - tt, 31
      - 38 of 40
-     - -0.02
-     - 0.31
-     - -0.96
-     - +0.92
-     - -0.98
-   * - ss, 0
-     - 40 of 40
-     - -0.02
-     - 0.31
-     - -0.94
-     - +0.91
-     - -0.75
-   * - ss, 31
-     - 37 of 40
      - +0.02
-     - 0.44
-     - -1.31
-     - +1.35
+     - 0.29
      - -0.86
+     - +0.90
+     - +0.65
+   * - ss, 0
+     - 39 of 40
+     - +0.08
+     - 0.30
+     - -0.83
+     - +0.98
+     - +0.68
+   * - ss, 31
+     - 38 of 40
+     - -0.03
+     - 0.51
+     - -1.57
+     - +1.50
+     - -1.24
    * - ff, 0
      - 40 of 40
-     - -0.06
-     - 0.26
-     - -0.85
-     - +0.73
-     - +0.47
+     - -0.02
+     - 0.34
+     - -1.04
+     - +1.00
+     - +0.68
    * - ff, 31
-     - 38 of 40
-     - +0.00
-     - 0.43
-     - -1.28
-     - +1.28
-     - -0.98
+     - 39 of 40
+     - -0.02
+     - 0.44
+     - -1.35
+     - +1.31
+     - -1.17
 
 Trim bench
 ----------
@@ -1788,12 +1813,12 @@ and the same number of units, or the script stops with an error.
 
 The trim DAC's units sit beside the quads in two columns of rows, each row of
 two four-finger pieces with a dummy at both ends, with their bit switches on the
-same side. Side 1's column also holds the unit, clamp and cascode diodes, the
+same side. Side 1's column also holds the bias stack's three diodes, the
 pass gate's diode and the four MOS capacitors, with the PMOS mirror and the
 pass gate's capacitor in an n-well ring at its top. Side 2's column holds the
 replica, its load diode and the divider's NMOS devices, with the divider's
-PMOS devices in an n-well ring at its top. Eight tracks under the quads (vb,
-vc, dac, vh, vp, pd, vrp and vrn) join the two columns. Above the quads are
+PMOS devices in an n-well ring at its top. Seven tracks under the quads (vb,
+vc, dac, vp, pd, vrp and vrn) join the two columns. Above the quads are
 the row of the tail, stop and tail switch (on the common source node) with
 the NOR's NMOS and the tail-switch inverter, then a mirrored row with the
 clamps, trim cascodes, keep-alive units and sign switches, a PMOS row with the
@@ -1805,8 +1830,8 @@ all NMOS devices, and a small closed p+ tap ring on each rail of the centre
 keeps every device within the kit's latch-up distance of a tap. Side 1 (s1,
 l1, o1, outp and their clamp, cascode, pass device and sign switch) is the
 mirror image of side 2 about the vertical axis. All ports are labelled on
-metal in the top cell. signoff gives the block an area of 2236 um2 (45.54 um
-by 49.11 um) with DRC clean and LVS matched (the sign-off run named in section
+metal in the top cell. signoff gives the block an area of 2260 um2 (45.54 um
+by 49.63 um) with DRC clean and LVS matched (the sign-off run named in section
 Second-cut design record). The first cut was 15.99 um by 27.77 um, without the DAC,
 its bias and the precharge and stop devices.
 
@@ -2396,10 +2421,9 @@ uV fails unless listed (140.6 uV measured), and a comparator that never
 decides, a threshold outside the search, a missing or garbled settled state,
 a netlist that ngspice refuses and a missing pending list each fail.
 
-On the sign-off decks of the tree of 1a80f2c (the state at ff, tap 0 from the
-sign-off's noise run, which settled before its decisions failed; section
-Second-cut noise figures) it printed, with each threshold resolved to
-15.6 uV:
+On the sign-off decks of the tree of c6a13a2 (``history.py --signoff`` on a
+copy of the sign-off's noise runs, while the sign-off's faults check ran) it
+printed, with each threshold resolved to 15.6 uV:
 
 .. list-table::
    :header-rows: 1
@@ -2409,35 +2433,67 @@ Second-cut noise figures) it printed, with each threshold resolved to
      - After two zeros (mV)
      - History (uV)
    * - tt, 0
-     - +5.4453
-     - +5.3984
-     - +46.9
+     - +4.9453
+     - +4.9141
+     - +31.2
    * - tt, 31
-     - +8.1641
-     - +8.1172
-     - +46.9
+     - +7.1016
+     - +7.0703
+     - +31.2
    * - ss, 0
-     - +5.8516
-     - +5.8203
+     - +5.2734
+     - +5.2422
      - +31.2
    * - ss, 31
-     - +8.4453
-     - +8.3984
-     - +46.9
+     - +6.8672
+     - +6.8359
+     - +31.2
    * - ff, 0
-     - +5.3672
-     - +5.3516
+     - +4.9297
+     - +4.9141
      - +15.6
    * - ff, 31
-     - +8.2422
-     - +8.2266
+     - +7.4297
+     - +7.4141
      - +15.6
 
-Every point lies within the budget (at most 46.9 uV, at tt, taps 0 and 31, and
-at ss, tap 31).
-The twelve runs took 3.06 core-minutes of ngspice and 38 s on eight cores,
+Every point lies within the budget (at most 31.2 uV, at tt and ss).
+The twelve runs took 3.98 core-minutes of ngspice and 111 s on eight cores,
 beside other runs. A longer run of one decision moves the threshold further
 (section Code-change wait), which this bench does not measure.
+
+Hot bench
+---------
+
+Sign-off runs ff devices only at -40 C. ``benches/flash_comparator/hot.py``
+(``make hot``, run by CI after the history bench) runs ``hot.sp`` on the
+extracted netlist of the last sign-off with ff devices and bcs passives at
+1.32 V and 125 C, at taps -31, 0 and 31, each tap in one ngspice run on one
+thread. Each of vip, vin, vrp and vrn is driven through 1 kOhm, the clock is
+the benches' ideal 80 MHz source, the trim is at code 0 and each output
+carries 10 fF. One continuous transient takes eight decisions: 25 mV above
+and below the tap's threshold (vrp - vrn), 60 mV above and below it, -0.45 V
+and +0.45 V across the input pair, and 25 mV above and below the threshold
+again, each input set in the reset phase 1.25 ns after a falling clock edge.
+Each decision must go the input's way with its outputs at full levels 25 ps
+before the clock falls: the higher above 0.9 VDD and the lower below 0.1 VDD.
+The step fails on any wrong or short decision and on any ngspice error or
+missing figure.
+
+``tests/test_hot.py`` checks the judgement at levels 1 mV either side of each
+bar, on both sides, and on outputs that are both low; a garbled, missing or
+repeated figure, a missing netlist, a missing kit and a missing ngspice each
+fail. It runs the deck on a
+behavioural comparator whose winning output rises to a set fraction of VDD:
+the outputs read that fraction of 1.32 V and 0 V within 2 mV at taps -31 and
+31, every decision follows the input's sign, and 0.92 VDD passes while 0.88
+VDD fails.
+
+On the extraction of the tree of commit c6a13a2 (``signoff run
+signoff/flash_comparator.toml --only drc,lvs,pex``) it printed all 24
+decisions right: the higher output ended each evaluation at 1.317 to 1.320 V
+and the lower at 0.000 V. The three runs took 45 s of one core, 30 s of wall
+time beside the sign-off run.
 
 Cost per decision
 -----------------
